@@ -1,0 +1,36 @@
+# KARDIS
+
+PYTHON ?= python3
+CORNER ?= tt
+TEMP ?= 27
+CONFIG := signoff/kardis.toml
+BENCHES := function sparam noise iip3 cds loop startup power paths
+
+.PHONY: all tables size bench test check layout sweep-iip3 blocker crossings datasheet
+
+all: size
+
+tables:
+	$(PYTHON) -m kardis.tables
+
+size:
+	$(PYTHON) -m kardis.sizing
+
+# every bench at one corner
+bench:
+	@for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --at temp=$(TEMP) || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+# the whole sign-off of every configuration
+check: test
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || exit 1; \
+	done
+
+layout sweep-iip3 blocker crossings datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending"
+	@exit 1

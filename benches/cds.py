@@ -1,0 +1,23 @@
+# CDS benefit: IIP3 at the corner's code minus IIP3 at code 0
+import os
+import sys
+
+from kardis.iip3 import iip3_two_levels
+from kardis.raw import read_raw
+
+WINDOW = (3e-9, 8e-9)
+
+try:
+    plots = read_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cds.raw"))
+    if len(plots) != 4:
+        raise ValueError(f"cds.raw holds {len(plots)} plots, not 4")
+    traces = [plot.trace("v(rfout)") for plot in plots]
+    on, on_slope = iip3_two_levels(traces[0], traces[1], *WINDOW)
+    off, off_slope = iip3_two_levels(traces[2], traces[3], *WINDOW)
+except Exception as error:
+    sys.exit(f"cds: {error}")
+
+print(f"iip3_on_dbm = {on:.3f}")
+print(f"iip3_off_dbm = {off:.3f}")
+print(f"im3_slope_off = {off_slope:.3f}")
+print(f"iip3_gain_db = {on - off:.3f}")

@@ -1,0 +1,49 @@
+* KARDIS bias network
+.include sizes.inc
+.subckt kardis_bias IBIAS VG1 VCAS VBN1 VBN2 VBP2 VBF TRIM2 TRIM1 TRIM0 VDD VSS
+* reference diode for iref, long channel for mirror accuracy
+XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w={w_mb} l={l_mb} ng={ng_mb}
+
+* pMOS reference, 1:1 from iref
+XMBP VPB IBIAS VSS VSS sg13_lv_nmos w={w_mb} l={l_mb} ng={ng_mb}
+XMPB VPB VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
+
+* VG1 from a one-finger replica of M1 at iref
+XMPG VG1 VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
+XMRG VG1 VG1 VSS VSS sg13_lv_nmos w={w_m1/ng_m1} l={l_m1} ng=1
+
+* VCAS held at VDD through 7 kohm, so X sits one VGS below it
+XRC VCAS VDD VSS rppd w=0.5u l=20u
+
+* VBN1 from a one-finger replica of N1 at iref
+XMPN VBN1 VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
+XMRN VBN1 VBN1 VSS VSS sg13_lv_nmos w={w_n1/ng_n1} l={l_n1} ng=1
+
+* VBF from a one-finger replica of the sink at iref
+XMPF VBF VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
+XMRS VBF VBF VSS VSS sg13_lv_nmos w={w_ms/ng_ms} l={l_ms} ng=1
+
+* trim legs, 5, 10 and 20 fingers of the reference for 62.5, 125 and 250 uA
+XMT0 T0D IBIAS VSS VSS sg13_lv_nmos w={5*w_mb/ng_mb} l={l_mb} ng=5
+XMS0 VBP2 TRIM0 T0D VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMT1 T1D IBIAS VSS VSS sg13_lv_nmos w={10*w_mb/ng_mb} l={l_mb} ng=10
+XMS1 VBP2 TRIM1 T1D VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XMT2 T2D IBIAS VSS VSS sg13_lv_nmos w={20*w_mb/ng_mb} l={l_mb} ng=20
+XMS2 VBP2 TRIM2 T2D VSS sg13_lv_nmos w=8u l=0.13u ng=4
+
+* VBP2 from a full-size replica of MP2, pulled to VDD at code 0
+XMRP2 VBP2 VBP2 VDD VDD sg13_lv_pmos w={w_mp2} l={l_mp2} ng={ng_mp2}
+XRUP VBP2 VDD VSS rppd w=0.5u l=100u
+
+* VBN2 from a full-size replica of MN2, fed 1:1 from VBP2, pulled to VSS at code 0
+XMPM VBN2 VBP2 VDD VDD sg13_lv_pmos w={w_mp2} l={l_mp2} ng={ng_mp2}
+XMRN2 VBN2 VBN2 VSS VSS sg13_lv_nmos w={w_mn2} l={l_mn2} ng={ng_mn2}
+XRDN VBN2 VSS VSS rppd w=0.5u l=100u
+
+* decoupling, 0.6 pF each
+XCVC VCAS VSS cap_cmim w=20u l=20u
+XCN1 VBN1 VSS cap_cmim w=20u l=20u
+XCN2 VBN2 VSS cap_cmim w=20u l=20u
+XCP2 VBP2 VDD cap_cmim w=20u l=20u
+XCF VBF VSS cap_cmim w=20u l=20u
+.ends kardis_bias

@@ -1,0 +1,1 @@
+# KARDIS design and measurement package
