@@ -6,7 +6,7 @@ XMAIN gate src x drain vcas vdd 0 kardis_main
 XCDS gate x fbo fbi vbn1 vbn2 vbp2 vdd 0 kardis_cds
 XBIAS ibias vg1 vcas vbn1 vbn2 vbp2 vbf trim2 trim1 trim0 vdd 0 kardis_bias
 XBUF drain rfout vbf vdd 0 kardis_buffer
-XL1 mid vg1 coil l=1.4n
-XLG mid gate coil l=0.6n
-XLS src 0 coil l=0.2n
-XLD drain vdd coil l=2.05n
+XL1 mid vg1 coil l={l_l1}
+XLG mid gate coil l={l_lg}
+XLS src 0 coil l={l_ls}
+XLD drain vdd coil l={l_ld}

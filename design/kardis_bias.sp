@@ -12,7 +12,7 @@ XMPB VPB VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
 XMPG VG1 VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
 XMRG VG1 VG1 VSS VSS sg13_lv_nmos w={w_m1/ng_m1} l={l_m1} ng=1
 
-* VCAS held at VDD through 7 kohm, so X sits one VGS below it
+* VCAS held at VDD through 10 kohm, so X sits one VGS below it
 XRC VCAS VDD VSS rppd w=0.5u l=20u
 
 * VBN1 from a one-finger replica of N1 at iref
@@ -31,7 +31,7 @@ XMS1 VBP2 TRIM1 T1D VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMT2 T2D IBIAS VSS VSS sg13_lv_nmos w={20*w_mb/ng_mb} l={l_mb} ng=20
 XMS2 VBP2 TRIM2 T2D VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
-* VBP2 from a full-size replica of MP2, pulled to VDD at code 0
+* VBP2 from a full-size replica of MP2, pulled to VDD through 51 kohm at code 0
 XMRP2 VBP2 VBP2 VDD VDD sg13_lv_pmos w={w_mp2} l={l_mp2} ng={ng_mp2}
 XRUP VBP2 VDD VSS rppd w=0.5u l=100u
 

@@ -4,17 +4,17 @@
 * stage 1 input coupling, 0.6 pF each
 XCC1 GATE N1G cap_cmim w=20u l=20u
 XCC1P GATE FBI cap_cmim w=20u l=20u
-* N1 gate bias from its replica, about 10 kohm
+* N1 gate bias from its replica, 5.2 kohm
 XRB1 VBN1 N1G VSS rppd w=0.5u l=10u
 * stage 1 nMOS, current mirrored from iref
 XN1 S1 N1G VSS VSS sg13_lv_nmos w={w_n1} l={l_n1} ng={ng_n1}
 * stage 1 pMOS, gate held by Rf
 XP1 S1 FBI VDD VDD sg13_lv_pmos w={w_p1} l={l_p1} ng={ng_p1}
-* Rf, about 26 kohm, opens the loop above a few MHz with Cc1p
+* Rf, 26 kohm, puts the loop's dominant pole near 10 MHz with Cc1p
 XRF S1 FBO VSS rppd w=0.5u l=50u
-* stage 1 load, about 480 ohm, AC-coupled so the bias is untouched
+* stage 1 load, 390 ohm, AC-coupled so the bias is untouched
 XCL S1 LD cap_cmim w=20u l=20u
-XRL LD VSS VSS rppd w=2u l=3.5u
+XRL LD VSS VSS rppd w=2u l=2.77u
 * pair coupling, 0.34 pF each
 XCC2N S1 N2G cap_cmim w=15u l=15u
 XCC2P S1 P2G cap_cmim w=15u l=15u

@@ -5,8 +5,8 @@
 XM1 X GATE SRC VSS sg13_lv_nmos w={w_m1} l={l_m1} ng={ng_m1}
 * cascode sized for a low X-node capacitance
 XM2 DRAIN VCAS X VSS sg13_lv_nmos w={w_m2} l={l_m2} ng={ng_m2}
-* Rd sets the load Q near 1.5 with Ld, about 250 ohm
-XRD DRAIN VDD VSS rppd w=2u l=1.8u
+* Rd, 340 ohm, sets the load Q near 1.5 with Ld
+XRD DRAIN VDD VSS rppd w=2u l=2.37u
 * estimated wire loads
 XPG GATE VSS cparasitic c=20f
 XPX X VSS cparasitic c=10f
