@@ -6,7 +6,7 @@ TEMP ?= 27
 CONFIG := signoff/kardis.toml
 BENCHES := function sparam noise iip3 cds loop startup power paths
 
-.PHONY: all tables size bench test check layout sweep-iip3 blocker crossings datasheet
+.PHONY: all tables size bench paths test check layout sweep-iip3 blocker crossings datasheet
 
 all: size
 
@@ -20,6 +20,12 @@ size:
 bench:
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --at temp=$(TEMP) || exit 1; \
+	done
+
+# AC block bench of both paths at every corner
+paths:
+	@for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim $(CONFIG) paths --corner $$corner || exit 1; \
 	done
 
 test:

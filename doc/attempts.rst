@@ -1,0 +1,41 @@
+Attempts at missed rows
+=======================
+
+Each attempt at a row that is still missed is recorded with what was changed
+and the figure it gave. Figures are at tt on the schematic, from the cds,
+noise and iip3 benches (``signoff sim signoff/kardis.toml BENCH --corner
+tt``) or from the same decks run with the listed values.
+
+cds_benefit (at least 6 dB)
+---------------------------
+
+1. Triode-nMOS load on stage 1, M1 of 110 um, S21 of 15 dB: 0.8 dB. The pair
+   added to M1's IM3 (see the design notes).
+2. 480 ohm rppd load (abs(A1) near 3.4), Ls of 0.4 nH, pair at 250 uA:
+   6.1 dB (+4.3 dBm against -1.8 dBm), but S21 fell to 6.2 dB at the band
+   edge, so the match was reworked.
+3. Match retuned for S21 (Ls of 0.2 nH, Lg of 0.6 nH, 270 ohm drain load):
+   2.7 dB, with S21 of 9.9 dB at the band minimum.
+4. M1 moved to 83 um for the gm3 sign rule, coils and loads from a search of
+   400 points for S21 above 10.3 dB and S11 under -9.5 dB: 3.2 dB (-2.97 dBm
+   against -6.17 dBm). The stage-1 lag is 15 degrees behind the main path's
+   at 7.5 GHz against the 8 degrees that the cancellation needs.
+5. Trim code swept on the same circuit: 1.7, 2.5, 3.2, 3.8, 4.2 and 4.6 dB
+   for codes 2 to 7, with NF rising from 4.84 to 5.98 dB, so more pair
+   current alone trades the nf row for this one.
+
+nf (at most 5.0 dB)
+-------------------
+
+1. First match (Ls of 0.2 nH, M1 of 100 um): 5.28 dB at tt, 5.84 dB at
+   ss_hot. With the pair cut off (code 0) the same circuit gives 3.83 dB,
+   and noiseless coils give 4.96 dB.
+2. Search of 400 points of the match and loads: 4.83 dB at tt, but IIP3 fell
+   to -5.47 dBm at ss_hot and the iip3 row failed.
+3. The circuit now in ``design/``: 5.45 dB at tt and 5.95 dB at ss_hot. The
+   path removes r = 0.21 of M1's a1 at tt, which alone costs about 2 dB of
+   gain and NF.
+
+The two rows pull against each other through r. The next step is a faster
+stage 1 with more gain (more current or a smaller pMOS), which gives the
+same cancellation for a smaller r.

@@ -1,0 +1,61 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was designed, with its
+cause and its fix. The figures come from ngspice runs of the schematic at tt
+unless a corner is named.
+
+Cascode bias starved at 1.2 V
+-----------------------------
+
+VCAS first came from a stack of two diode-connected replicas (M1 under M2)
+fed by a pMOS mirror leg. The stack needs VGS1 plus VGS2 with body effect,
+about 1.38 V at 100 uA, so the leg ran in triode and VCAS sat at 1.146 V
+with less than its current. VCAS is now held at VDD through 10 kohm and
+decoupled, so X sits one VGS below VDD (0.53 V at tt) and every corner keeps
+M1 and M2 in saturation.
+
+Triode load made stage 1 expansive
+----------------------------------
+
+An AC-coupled triode nMOS biased from VBN1 was tried as the stage-1 load,
+because its conductance tracks gm over temperature. The IM3 current of the
+pair then arrived at X in phase with M1's (-110 degrees against -110
+degrees), so the path added to M1's IM3. The triode channel loses
+conductance with swing, so the voltage across it expands, and stage 1's own
+IM3 (47 dB under its tone) set the pair's IM3. IIP3 with the path on was only
+0.8 dB better than with it off. The load is now an AC-coupled rppd resistor.
+
+Pair on the wrong side of its gm3 zero
+--------------------------------------
+
+With the pair at 20 A/m (VGS near 0.6 V) its gm3 was positive while M1 sat
+at its zero, so the pair could only add to the IM3. The pair now runs at
+62 to 83 A/m, where gm3 is negative, and ``make size`` checks the sign at
+every corner.
+
+M1 crossed its gm3 zero at ff_cold
+----------------------------------
+
+M1 at gm/ID 7.0 (95 um for 5 mA) sat just above its gm3 zero at tt, and
+``make size`` failed because M1 moved below the zero at ff_cold while the
+CDS devices stayed above theirs. M1 now runs at gm/ID 6.6 (83 um), which
+keeps gm3 negative at all four corners.
+
+Too much gain for the buffer
+----------------------------
+
+The first match gave 15 dB of S21 at 7.5 GHz, and the follower then swung
+100 mV a tone into 50 ohm at -25 dBm a tone. The follower's IM3 set the
+IIP3 (-7.5 dBm at the port against -4.6 dBm at DRAIN), and the drain swing
+pushed M2 toward triode. The load was lowered to 340 ohm and the follower
+raised to 10 mA, which brought the IIP3 to -3 dBm at tt for 14 dB of S21 at
+7.5 GHz.
+
+Inductor currents are not saved in a transient
+----------------------------------------------
+
+A scratch bench read M1's current through the Ls coil as
+``l.xdut.xls.lcoil#branch``. ngspice keeps that vector in the operating point
+but not in the transient plot unless it is saved, so the write failed. The
+current was read from the voltage across the coil's series resistor instead.
