@@ -1,26 +1,16 @@
 # Raw file reader tests
 
 import math
-import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kardis.raw import RawFileError, read_raw
 
-CASES = Path(__file__).parent / "cases"
+from helpers import run_deck
+
 PLOT_NAMES = ["Operating Point", "AC Analysis", "Transient Analysis"]
 
-
-def run_deck(deck, folder, output):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert (folder / output).is_file(), f"{deck} wrote no {output}\n{result.stdout[-2000:]}"
-    print(f"ran {deck} in {folder}")
 
 
 @pytest.fixture(scope="module")
