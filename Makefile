@@ -16,17 +16,17 @@ tables:
 size:
 	$(PYTHON) -m kardis.sizing
 
-# every bench at one corner
+# every bench at one corner, then fail if any missed its rows
 bench:
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) --at temp=$(TEMP) || exit 1; \
-	done
+	@status=0; for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $(CORNER) --at temp=$(TEMP) || status=1; \
+	done; exit $$status
 
 # AC block bench of both paths at every corner
 paths:
-	@for corner in tt ss_hot ss_cold ff_cold; do \
-		signoff sim $(CONFIG) paths --corner $$corner || exit 1; \
-	done
+	@status=0; for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim $(CONFIG) paths --corner $$corner || status=1; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest tests -q

@@ -23,6 +23,14 @@ cds_benefit (at least 6 dB)
 5. Trim code swept on the same circuit: 1.7, 2.5, 3.2, 3.8, 4.2 and 4.6 dB
    for codes 2 to 7, with NF rising from 4.84 to 5.98 dB, so more pair
    current alone trades the nf row for this one.
+6. Search of 600 points over M1 current (5, 6 and 7 mA), stage-1 current
+   (1.5, 2 and 2.5 mA), pair current (0.5 to 1.5 times), both loads and the
+   four coils, kept where NF at ss_hot was under 5.2 dB and S21 above 9.3 dB:
+   11 points passed, and the best of them gained 1.75 dB. On the circuit in
+   ``design/`` the IIP3 at DRAIN is -0.75 dBm with the path on and -3.54 dBm
+   with it off, while the port reads -2.97 and -6.17 dBm, so the follower's
+   own IM3 is about as large as the core's and caps what the path can show
+   at the port.
 
 nf (at most 5.0 dB)
 -------------------
@@ -35,7 +43,11 @@ nf (at most 5.0 dB)
 3. The circuit now in ``design/``: 5.45 dB at tt and 5.95 dB at ss_hot. The
    path removes r = 0.21 of M1's a1 at tt, which alone costs about 2 dB of
    gain and NF.
+4. The search of cds_benefit attempt 6 found points with NF of 4.4 to
+   5.0 dB at ss_hot (M1 at 7 mA), but each of them left IIP3 at -3.8 dBm or
+   lower at tt with a CDS gain under 1.8 dB.
 
-The two rows pull against each other through r. The next step is a faster
-stage 1 with more gain (more current or a smaller pMOS), which gives the
-same cancellation for a smaller r.
+The two rows pull against each other through r, and the follower's IM3
+limits what the path can show at the port. The next steps are a more linear
+buffer (its IM3 10 dB under the core's) and a faster stage 1 with more gain,
+which gives the same cancellation for a smaller r.

@@ -48,8 +48,8 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - serious
      - The stage-1 nMOS is mirrored from iref and the pMOS is held by the Rf
        loop, so abs(A1) stays within 10 % at code 4.
-     - The iip3 row at ss_cold and ff_cold, and ``abs_a1`` at every corner
-       (2.86 to 3.51 against 3.22 at tt, still open).
+     - The iip3 row at ss_cold and ff_cold, and the row stage1_gain
+       (``abs_a1`` 2.86 to 3.51 against 3.22 at tt, still open).
    * - R5
      - With the pair on the wrong side of its gm3 zero, IM3 doubles and the
        cds row reads about -4 dB.
@@ -119,8 +119,9 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - minor
      - The loop bench prints the DC loop gain, and a loop that never
        crosses 1 fails the run.
-     - ``benches/loop.sp`` (``dc_loop_gain`` 5.2 to 7.3, a failed crossover
-       measure voids the run) and the bias_loop_pm row.
+     - ``benches/loop.sp`` (``dc_loop_gain`` 5.2 to 7.3), the bias_loop_pm
+       row, and ``tests/test_loop.py``, which checks the probe on a loop of
+       known gain and shows that a loop under 1 prints no margin.
    * - R15
      - The configuration of kind models runs no DRC or LVS, so the extracted
        rows could stay on the schematic.
@@ -157,6 +158,7 @@ Second review of the plan
        ``doc/design_notes.rst``), so the rppd load stays for now. The
        mismatch bench must fail unless its DC abs(A1) agrees with the
        in-band value.
-     - ``abs_a1`` from ``benches/paths.sp``: 2.86 at ss_hot and 3.25 at
-       ss_cold against 3.22 at tt, so the drift shows. Listed in
-       ``signoff/pending``.
+     - The row stage1_gain of ``signoff/kardis.toml`` (``abs_a1`` from
+       ``benches/paths.sp`` within 10 % of 3.22): 2.86 at ss_hot, so the
+       drift shows and the row is listed in ``signoff/pending``. The rule for
+       the mismatch bench is written into its pending row.

@@ -55,6 +55,7 @@ layout. The core is not drawn yet.
 | phase margin of the stage-1 bias loop | loop | 91 deg | at least 60 deg | met |
 | start-up settling | startup | 0.033 us | at most 2 us | met |
 | gain of a -30 dBm tone at 7.5 GHz | function | 14.1 dB | at least 9 dB | met |
+| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 3.22 | 2.90 to 3.54 | met at tt, missed at ss_hot |
 
 The missed rows, the benches not built yet and the parts still to come are
 listed in `signoff/pending`, which CI prints. `doc/attempts.rst` records the
