@@ -4,7 +4,7 @@
 
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
 * near 7.5 GHz, and Ls sets the real part. Ld peaks the drain near 8.5 GHz with Rd.
-.param l_l1=1.82n l_lg=0.85n l_ls=0.28n l_ld=2.03n
+.param l_l1=1.73n l_lg=1.03n l_ls=0.21n l_ld=1.69n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS kardis_core

@@ -14,7 +14,7 @@ XP1 S1 FBI VDD VDD sg13_lv_pmos w={w_p1} l={l_p1} ng={ng_p1}
 XRF S1 FBO VSS rppd w=0.5u l=50u
 * stage 1 load, 390 ohm, AC-coupled so the bias is untouched
 XCL S1 LD cap_cmim w=20u l=20u
-XRL LD VSS VSS rppd w=2u l=2.77u
+XRL LD VSS VSS rppd w=2u l=2.85u
 * pair coupling, 0.34 pF each
 XCC2N S1 N2G cap_cmim w=15u l=15u
 XCC2P S1 P2G cap_cmim w=15u l=15u

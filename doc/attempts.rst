@@ -26,11 +26,15 @@ cds_benefit (at least 6 dB)
 6. Search of 600 points over M1 current (5, 6 and 7 mA), stage-1 current
    (1.5, 2 and 2.5 mA), pair current (0.5 to 1.5 times), both loads and the
    four coils, kept where NF at ss_hot was under 5.2 dB and S21 above 9.3 dB:
-   11 points passed, and the best of them gained 1.75 dB. On the circuit in
-   ``design/`` the IIP3 at DRAIN is -0.75 dBm with the path on and -3.54 dBm
+   11 points passed, and the best of them gained 1.75 dB. On the circuit of
+   attempt 4 the IIP3 at DRAIN is -0.75 dBm with the path on and -3.54 dBm
    with it off, while the port reads -2.97 and -6.17 dBm, so the follower's
    own IM3 is about as large as the core's and caps what the path can show
    at the port.
+7. M2 widened for headroom (gm/ID 8), coils and loads searched again over
+   400 points: 2.95 dB (-2.27 dBm against -5.21 dBm). The smaller Ls of this
+   match lowers the main path's lag to 17 degrees, so the phase gap grew to
+   19 degrees. This is the circuit now in ``design/``.
 
 nf (at most 5.0 dB)
 -------------------
@@ -40,12 +44,14 @@ nf (at most 5.0 dB)
    and noiseless coils give 4.96 dB.
 2. Search of 400 points of the match and loads: 4.83 dB at tt, but IIP3 fell
    to -5.47 dBm at ss_hot and the iip3 row failed.
-3. The circuit now in ``design/``: 5.45 dB at tt and 5.95 dB at ss_hot. The
-   path removes r = 0.21 of M1's a1 at tt, which alone costs about 2 dB of
-   gain and NF.
+3. Circuit of cds_benefit attempt 4: 5.45 dB at tt and 5.95 dB at ss_hot.
+   The path removes r = 0.21 of M1's a1 at tt, which alone costs about 2 dB
+   of gain and NF.
 4. The search of cds_benefit attempt 6 found points with NF of 4.4 to
    5.0 dB at ss_hot (M1 at 7 mA), but each of them left IIP3 at -3.8 dBm or
    lower at tt with a CDS gain under 1.8 dB.
+5. Circuit of cds_benefit attempt 7, now in ``design/``: 5.44 dB at tt and
+   5.87 dB at ss_hot, with r = 0.18 at tt.
 
 The two rows pull against each other through r, and the follower's IM3
 limits what the path can show at the port. The next steps are a more linear

@@ -12,8 +12,7 @@ VCAS first came from a stack of two diode-connected replicas (M1 under M2)
 fed by a pMOS mirror leg. The stack needs VGS1 plus VGS2 with body effect,
 about 1.38 V at 100 uA, so the leg ran in triode and VCAS sat at 1.146 V
 with less than its current. VCAS is now held at VDD through 10 kohm and
-decoupled, so X sits one VGS below VDD (0.53 V at tt) and every corner keeps
-M1 and M2 in saturation.
+decoupled, so X sits one VGS of M2 below VDD (0.51 V at tt).
 
 Triode load made stage 1 expansive
 ----------------------------------
@@ -51,6 +50,17 @@ IIP3 (-7.5 dBm at the port against -4.6 dBm at DRAIN), and the drain swing
 pushed M2 toward triode. The load was lowered to 340 ohm and the follower
 raised to 10 mA, which brought the IIP3 to -3 dBm at tt for 14 dB of S21 at
 7.5 GHz.
+
+Cascode left M1 under its headroom
+----------------------------------
+
+With M2 at gm/ID 6 (66 um), X sat 0.42 V above ground at tt, and the
+operating point left M1 only 77 mV over VDSAT at ss_cold and 74 mV at ss_hot,
+with MN2 at 93 mV, against the 100 mV that the two-tone peak needs. M2 now
+runs at gm/ID 8 (130 um), which raises X by 90 mV and leaves M1 161 mV and
+MN2 177 mV over VDSAT at ss_cold (M2 keeps 0.43 V or more). The wider M2 loads
+X, so the coils and loads were searched again to bring S21 back to 9.9 dB at
+ss_hot. IIP3 rose by 0.7 to 1 dB at every corner.
 
 Inductor currents are not saved in a transient
 ----------------------------------------------

@@ -25,7 +25,7 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
        so stage 1 gets a matching pole near 17 to 22 GHz.
      - ``benches/paths.sp`` prints ``lag_main_deg``, ``lag_cds_deg`` and
        ``lag_diff_deg`` (``make paths`` at every corner), and the cds row.
-       Measured 15 degrees at tt and 21 degrees at ss_hot, so the rule is
+       Measured 19 degrees at tt and 24 degrees at ss_hot, so the rule is
        still open in ``signoff/pending``.
    * - R2
      - A 0.4 mA stage 1 loaded by ro and Rf has its pole near 1.3 GHz, and
@@ -40,7 +40,7 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - serious
      - r is held at 0.15 or below and both budgets carry it.
      - The sparam and noise rows at ss_hot and ``r_share`` from
-       ``benches/paths.sp``. Measured r is 0.17 to 0.24, and the nf row is
+       ``benches/paths.sp``. Measured r is 0.15 to 0.21, and the nf row is
        open.
    * - R4
      - A self-biased stage 1 loses its current at ss_cold and over-cancels
@@ -49,7 +49,7 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - The stage-1 nMOS is mirrored from iref and the pMOS is held by the Rf
        loop, so abs(A1) stays within 10 % at code 4.
      - The iip3 row at ss_cold and ff_cold, and the row stage1_gain
-       (``abs_a1`` 2.86 to 3.51 against 3.22 at tt, still open).
+       (``abs_a1`` 2.89 to 3.55 against 3.26 at tt, still open).
    * - R5
      - With the pair on the wrong side of its gm3 zero, IM3 doubles and the
        cds row reads about -4 dB.
@@ -79,7 +79,7 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - serious
      - The follower gate is AC-coupled and held at VDD, and the trough must
        stay 100 mV above the sink's VDSAT at ss_cold.
-     - ``benches/iip3.sp`` prints ``buffer_headroom_mv``. Measured 97 mV at
+     - ``benches/iip3.sp`` prints ``buffer_headroom_mv``. Measured 99 mV at
        tt and 14 mV at ss_cold, still open.
    * - R9
      - A 5 ns window holds 37.5 periods of 7.5 GHz and reads the tone 3.9 dB
@@ -101,8 +101,8 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - Levels of -25 and -30 dBm, a floor 20 dB under the smallest IM3, and
        the slope within 2.7 to 3.3.
      - ``tests/test_iip3.py`` (slope refusal), ``tests/test_spectrum.py``
-       (attenuator floor) and ``im3_slope`` from the iip3 bench (3.06 to
-       3.20).
+       (attenuator floor) and ``im3_slope`` from the iip3 bench (3.12 to
+       3.16).
    * - R12
      - A load Q of 1.5 centred at 7.5 GHz leaves S21 at 9 GHz 2.7 dB under
        mid-band.
@@ -159,6 +159,6 @@ Second review of the plan
        mismatch bench must fail unless its DC abs(A1) agrees with the
        in-band value.
      - The row stage1_gain of ``signoff/kardis.toml`` (``abs_a1`` from
-       ``benches/paths.sp`` within 10 % of 3.22): 2.86 at ss_hot, so the
+       ``benches/paths.sp`` within 10 % of 3.26): 2.89 at ss_hot, so the
        drift shows and the row is listed in ``signoff/pending``. The rule for
        the mismatch bench is written into its pending row.

@@ -46,7 +46,7 @@ class Copy:
 
 DESIGN = [
     Device("m1", "n", 0.13 * UM, 5 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", 50),
-    Device("m2", "n", 0.13 * UM, 5 * MA, 6.0, 0.6, 4 * UM, "cascode at high density for a low X-node capacitance", 20),
+    Device("m2", "n", 0.13 * UM, 5 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT", 20),
     Device("n1", "n", 0.13 * UM, 1.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", 15),
     Device("p1", "p", 0.13 * UM, 1.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf", 10),
     Device("mn2", "n", 0.13 * UM, 0.25 * MA, 5.3, 0.5, 4 * UM, "CDS pair nMOS in strong inversion", 1),
