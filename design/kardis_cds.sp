@@ -12,7 +12,7 @@ XN1 S1 N1G VSS VSS sg13_lv_nmos w={w_n1} l={l_n1} ng={ng_n1}
 XP1 S1 FBI VDD VDD sg13_lv_pmos w={w_p1} l={l_p1} ng={ng_p1}
 * Rf, 26 kohm, puts the loop's dominant pole near 10 MHz with Cc1p
 XRF S1 FBO VSS rppd w=0.5u l=50u
-* stage 1 load, 390 ohm, AC-coupled so the bias is untouched
+* stage 1 load, 400 ohm, AC-coupled so the bias is untouched
 XCL S1 LD cap_cmim w=20u l=20u
 XRL LD VSS VSS rppd w=2u l=2.85u
 * pair coupling, 0.34 pF each

@@ -3,9 +3,9 @@
 .subckt kardis_main GATE SRC X DRAIN VCAS VDD VSS
 * M1 just above its gm3 zero at 5 mA, so the CDS path sees a compressive a3
 XM1 X GATE SRC VSS sg13_lv_nmos w={w_m1} l={l_m1} ng={ng_m1}
-* cascode sized for a low X-node capacitance
+* cascode wide enough to leave M1 and the pair 100 mV over VDSAT
 XM2 DRAIN VCAS X VSS sg13_lv_nmos w={w_m2} l={l_m2} ng={ng_m2}
-* Rd, 340 ohm, sets the load Q near 1.5 with Ld
+* Rd, 310 ohm, in parallel with Ld
 XRD DRAIN VDD VSS rppd w=2u l=2.16u
 * estimated wire loads
 XPG GATE VSS cparasitic c=20f
