@@ -23,12 +23,12 @@ XMRN VBN1 VBN1 VSS VSS sg13_lv_nmos w={w_n1/ng_n1} l={l_n1} ng=1
 XMPF VBF VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
 XMRS VBF VBF VSS VSS sg13_lv_nmos w={w_ms/ng_ms} l={l_ms} ng=1
 
-* trim legs, 5, 10 and 20 fingers of the reference for 62.5, 125 and 250 uA
-XMT0 T0D IBIAS VSS VSS sg13_lv_nmos w={5*w_mb/ng_mb} l={l_mb} ng=5
+* trim legs, copies of the reference for 62.5, 125 and 250 uA
+XMT0 T0D IBIAS VSS VSS sg13_lv_nmos w={w_mt0} l={l_mt0} ng={ng_mt0}
 XMS0 VBP2 TRIM0 T0D VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMT1 T1D IBIAS VSS VSS sg13_lv_nmos w={10*w_mb/ng_mb} l={l_mb} ng=10
+XMT1 T1D IBIAS VSS VSS sg13_lv_nmos w={w_mt1} l={l_mt1} ng={ng_mt1}
 XMS1 VBP2 TRIM1 T1D VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XMT2 T2D IBIAS VSS VSS sg13_lv_nmos w={20*w_mb/ng_mb} l={l_mb} ng=20
+XMT2 T2D IBIAS VSS VSS sg13_lv_nmos w={w_mt2} l={l_mt2} ng={ng_mt2}
 XMS2 VBP2 TRIM2 T2D VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * VBP2 from a full-size replica of MP2, pulled to VDD through 51 kohm at code 0

@@ -32,7 +32,8 @@ cds_benefit (at least 6 dB)
    own IM3 is about as large as the core's and caps what the path can show
    at the port.
 7. M2 widened for headroom (gm/ID 8), coils and loads searched again over
-   400 points: 2.95 dB (-2.27 dBm against -5.21 dBm). The smaller Ls of this
+   400 points, and finger counts of unmirrored devices set by their largest
+   finger: 2.94 dB (-2.23 dBm against -5.17 dBm). The smaller Ls of this
    match lowers the main path's lag to 17 degrees, so the phase gap grew to
    19 degrees. This is the circuit now in ``design/``.
 
@@ -50,8 +51,8 @@ nf (at most 5.0 dB)
 4. The search of cds_benefit attempt 6 found points with NF of 4.4 to
    5.0 dB at ss_hot (M1 at 7 mA), but each of them left IIP3 at -3.8 dBm or
    lower at tt with a CDS gain under 1.8 dB.
-5. Circuit of cds_benefit attempt 7, now in ``design/``: 5.44 dB at tt and
-   5.87 dB at ss_hot, with r = 0.18 at tt.
+5. Circuit of cds_benefit attempt 7, now in ``design/``: 5.45 dB at tt and
+   5.90 dB at ss_hot, with r = 0.18 at tt.
 
 The two rows pull against each other through r, and the follower's IM3
 limits what the path can show at the port. The next steps are a more linear

@@ -79,8 +79,8 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - serious
      - The follower gate is AC-coupled and held at VDD, and the trough must
        stay 100 mV above the sink's VDSAT at ss_cold.
-     - ``benches/iip3.sp`` prints ``buffer_headroom_mv``. Measured 99 mV at
-       tt and 14 mV at ss_cold, still open.
+     - ``benches/iip3.sp`` prints ``buffer_headroom_mv``. Measured 103 mV at
+       tt and 18 mV at ss_cold, still open.
    * - R9
      - A 5 ns window holds 37.5 periods of 7.5 GHz and reads the tone 3.9 dB
        low.
@@ -101,7 +101,7 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - Levels of -25 and -30 dBm, a floor 20 dB under the smallest IM3, and
        the slope within 2.7 to 3.3.
      - ``tests/test_iip3.py`` (slope refusal), ``tests/test_spectrum.py``
-       (attenuator floor) and ``im3_slope`` from the iip3 bench (3.12 to
+       (attenuator floor) and ``im3_slope`` from the iip3 bench (3.11 to
        3.16).
    * - R12
      - A load Q of 1.5 centred at 7.5 GHz leaves S21 at 9 GHz 2.7 dB under

@@ -27,7 +27,7 @@ class Device:
     vds: float
     finger_max: float
     reason: str
-    fingers: int = 0
+    mirrored: bool = False
 
 
 @dataclass(frozen=True)
@@ -40,21 +40,25 @@ class Copy:
 
 # Design intent
 # Device(name, type n or p, L, drain current at tt, gm/ID at tt, VDS, largest finger width, reason,
-# fingers) takes the finger count as given where a one-finger replica at iref (100 uA) mirrors it.
+# mirrored). A mirrored device copies a one-finger replica that carries iref, so its finger count
+# is its current over iref.
 # Copy(name, device it mirrors, drain current at tt, reason) keeps L and finger width and
 # scales the finger count by the current ratio, so the ratio is exact.
 
 DESIGN = [
-    Device("m1", "n", 0.13 * UM, 5 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", 50),
-    Device("m2", "n", 0.13 * UM, 5 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT", 20),
-    Device("n1", "n", 0.13 * UM, 1.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", 15),
-    Device("p1", "p", 0.13 * UM, 1.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf", 10),
-    Device("mn2", "n", 0.13 * UM, 0.25 * MA, 5.3, 0.5, 4 * UM, "CDS pair nMOS in strong inversion", 1),
-    Device("mp2", "p", 0.13 * UM, 0.25 * MA, 4.3, 0.6, 4 * UM, "CDS pair pMOS in strong inversion", 1),
-    Device("mf", "n", 0.13 * UM, 10 * MA, 7.5, 0.6, 4 * UM, "output follower, 10 mA for linearity into 50 ohm", 60),
-    Device("ms", "n", 0.13 * UM, 10 * MA, 8.8, 0.5, 4 * UM, "follower sink, mirrored 1:100 from its replica", 100),
-    Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy", 8),
-    Device("pb", "p", 1 * UM, 0.1 * MA, 12, 0.6, 6 * UM, "pMOS mirror from iref to the replicas", 8),
+    Device("m1", "n", 0.13 * UM, 5 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
+    Device("m2", "n", 0.13 * UM, 5 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT"),
+    Device("n1", "n", 0.13 * UM, 1.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
+    Device("p1", "p", 0.13 * UM, 1.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
+    Device("mn2", "n", 0.13 * UM, 0.25 * MA, 5.3, 0.5, 4 * UM, "CDS pair nMOS in strong inversion"),
+    Device("mp2", "p", 0.13 * UM, 0.25 * MA, 4.3, 0.6, 4 * UM, "CDS pair pMOS in strong inversion"),
+    Device("mf", "n", 0.13 * UM, 10 * MA, 7.5, 0.6, 4 * UM, "output follower, 10 mA for linearity into 50 ohm"),
+    Device("ms", "n", 0.13 * UM, 10 * MA, 8.8, 0.5, 4 * UM, "follower sink, mirrored from its replica", True),
+    Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy"),
+    Device("pb", "p", 1 * UM, 0.1 * MA, 12, 0.6, 6 * UM, "pMOS mirror from iref to the replicas"),
+    Copy("mt0", "mb", 0.0625 * MA, "trim leg of code 1"),
+    Copy("mt1", "mb", 0.125 * MA, "trim leg of code 2"),
+    Copy("mt2", "mb", 0.25 * MA, "trim leg of code 4, the nominal pair current"),
 ]
 
 # The CDS path cancels the gm3 of m1 only while every device below sits on
@@ -67,6 +71,9 @@ GM3_MATCHED = ("n1", "p1", "mn2", "mp2")
 GRID = 10e-9
 FINGER_MIN = 30
 RATIO_DENOMINATOR = 100
+
+# bench current that each one-finger replica in kardis_bias carries
+IREF = 0.1 * MA
 
 
 class SizingError(RuntimeError):
@@ -212,6 +219,14 @@ def ratio(copy, device):
     return exact
 
 
+def mirror_fingers(device):
+    fingers = device.current / IREF
+    if not math.isclose(fingers, round(fingers), rel_tol=1e-9) or round(fingers) < 1:
+        raise SizingError(f"{device.name}: {device.current / MA:g} mA is no whole multiple of the "
+                          f"{IREF / MA:g} mA that its one-finger replica carries")
+    return round(fingers)
+
+
 def size(design, tables):
     check_design(design)
     devices = {entry.name: entry for entry in design if isinstance(entry, Device)}
@@ -226,10 +241,16 @@ def size(design, tables):
         width = entry.current / point.id_per_w
 
         # round the finger count up so that every copy gets whole fingers
-        fingers = entry.fingers or max(1, math.ceil(width / entry.finger_max - 1e-9))
-        step = math.lcm(1, *[ratio(copy, entry).denominator for copy in copies if copy.of == entry.name])
-        fingers = step * math.ceil(fingers / step)
+        if entry.mirrored:
+            fingers = mirror_fingers(entry)
+        else:
+            fingers = max(1, math.ceil(width / entry.finger_max - 1e-9))
+            step = math.lcm(1, *[ratio(copy, entry).denominator for copy in copies if copy.of == entry.name])
+            fingers = step * math.ceil(fingers / step)
         finger_width = round(width / fingers / GRID)
+        if finger_width * GRID > entry.finger_max * (1 + 1e-9):
+            raise SizingError(f"{entry.name}: {fingers} fingers of {finger_width * GRID / UM:.2f} um are "
+                              f"wider than its largest finger of {entry.finger_max / UM:g} um")
         if finger_width < FINGER_MIN:
             raise SizingError(f"{entry.name}: {fingers} fingers of {finger_width * GRID / UM:.2f} um are "
                               "narrower than 0.3 um, lower the gm/ID or raise the current")

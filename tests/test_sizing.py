@@ -118,10 +118,20 @@ def test_bad_design_entries_fail(tmp_path):
         ([Device("m1", "n", 0.13 * UM, 5 * MA, 11, 0.5, 2.005 * UM, "")], "multiple of 10 nm"),
         ([Device("m1", "n", 0.13 * UM, 1e-3 * MA, 11, 0.5, 2 * UM, "")], "narrower than 0.3 um"),
         ([Copy("pl", "p1", 0.65 * MA, "")], "no Device"),
+        ([Device("m1", "n", 0.13 * UM, 5.05 * MA, 11, 0.5, 9 * UM, "", True)], "no whole multiple"),
+        ([Device("m1", "n", 0.13 * UM, 0.2 * MA, 11, 0.5, 2 * UM, "", True)], "wider than its largest finger"),
     ]
     for design, message in cases:
         with pytest.raises(sizing.SizingError, match=message):
             sizing.size(design, loaded)
+
+
+def test_mirrored_device_takes_its_current_over_iref(tmp_path):
+    corners = tables.read_corners(CORNERS)
+    loaded = sizing.load_tables(write_tables(tmp_path), corners)
+    (device,) = sizing.size([Device("m1", "n", 0.13 * UM, 5 * MA, 11, 0.5, 9 * UM, "", True)], loaded)
+    print(f"mirrored m1: {device.fingers} fingers of {device.finger_width * 10} nm")
+    assert device.fingers == 50
 
 
 # gm3 sign rule and the include file

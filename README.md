@@ -43,19 +43,19 @@ layout. The core is not drawn yet.
 
 | figure | bench | value | limit | status |
 |---|---|---|---|---|
-| S21, lowest from 6 to 9 GHz | sparam | 10.45 dB | at least 9 dB | met |
-| S11, highest from 6 to 9 GHz | sparam | -9.31 dB | at most -8 dB | met |
-| NF, highest from 6 to 9 GHz | noise | 5.44 dB | at most 5.0 dB | missed |
-| IIP3, CDS path at code 4 | iip3 | -2.27 dBm | at least -5 dBm | met |
-| IIP3, CDS path biased off | cds | -5.21 dBm | | printed |
-| IIP3 gain of the CDS path | cds | 2.95 dB | at least 6 dB | missed |
-| Rollett K, lowest from 1 to 20 GHz | sparam | 11.6 | above 1 | met |
+| S21, lowest from 6 to 9 GHz | sparam | 10.41 dB | at least 9 dB | met |
+| S11, highest from 6 to 9 GHz | sparam | -9.29 dB | at most -8 dB | met |
+| NF, highest from 6 to 9 GHz | noise | 5.45 dB | at most 5.0 dB | missed |
+| IIP3, CDS path at code 4 | iip3 | -2.23 dBm | at least -5 dBm | met |
+| IIP3, CDS path biased off | cds | -5.17 dBm | | printed |
+| IIP3 gain of the CDS path | cds | 2.94 dB | at least 6 dB | missed |
+| Rollett K, lowest from 1 to 20 GHz | sparam | 11.7 | above 1 | met |
 | abs(delta), highest from 1 to 20 GHz | sparam | 0.68 | below 1 | met |
-| supply power | power | 22.6 mW | at most 30 mW | met |
+| supply power | power | 22.5 mW | at most 30 mW | met |
 | phase margin of the stage-1 bias loop | loop | 91 deg | at least 60 deg | met |
 | start-up settling | startup | 0.033 us | at most 2 us | met |
-| gain of a -30 dBm tone at 7.5 GHz | function | 14.0 dB | at least 9 dB | met |
-| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 3.26 | 2.93 to 3.58 | met at tt, missed at ss_hot |
+| gain of a -30 dBm tone at 7.5 GHz | function | 13.9 dB | at least 9 dB | met |
+| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 3.25 | 2.93 to 3.58 | met at tt, missed at ss_hot |
 
 The missed rows, the benches not built yet and the parts still to come are
 listed in `signoff/pending`, which CI prints. `doc/attempts.rst` records the
