@@ -8,7 +8,9 @@
 .param l_l1=1.73n l_lg=1.03n l_ls=0.21n l_ld=1.69n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
-XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS kardis_core
+* FBO and FBI close the stage-1 bias loop outside the core, so the loop bench
+* can open it on the drawn core
+XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 FB FB VDD VSS kardis_core
 XL1 MID VG1 coil l={l_l1}
 XLG MID GATE coil l={l_lg}
 XLS SRC VSS coil l={l_ls}
