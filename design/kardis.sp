@@ -4,15 +4,16 @@
 
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
 * capacitance, and Ls sets the real part. Ld and Rd load the drain, and S21
-* peaks at 7.45 GHz with 10.5 dB at both band edges.
-.param l_l1=1.73n l_lg=1.03n l_ls=0.21n l_ld=1.69n
+* peaks at 7.45 GHz with 10.5 dB at both band edges. Lt is the stage-1 tank.
+.param l_l1=1.73n l_lg=1.03n l_ls=0.21n l_ld=1.69n l_lt=10n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 * FBO and FBI close the stage-1 bias loop outside the core, so the loop bench
 * can open it on the drawn core
-XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 FB FB VDD VSS kardis_core
+XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 FB FB TANK VDD VSS kardis_core
 XL1 MID VG1 coil l={l_l1}
 XLG MID GATE coil l={l_lg}
 XLS SRC VSS coil l={l_ls}
 XLD DRAIN VDD coil l={l_ld}
+XLT TANK VSS coil l={l_lt}
 .ends kardis

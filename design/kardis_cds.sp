@@ -1,6 +1,6 @@
 * KARDIS CDS path
 .include sizes.inc
-.subckt kardis_cds GATE X FBO FBI VBN1 VBN2 VBP2 VDD VSS
+.subckt kardis_cds GATE X FBO FBI TANK VBN1 VBN2 VBP2 VDD VSS
 * stage 1 input coupling, 0.6 pF each
 XCC1 GATE N1G cap_cmim w=20u l=20u
 XCC1P GATE FBI cap_cmim w=20u l=20u
@@ -12,9 +12,11 @@ XN1 S1 N1G VSS VSS sg13_lv_nmos w={w_n1} l={l_n1} ng={ng_n1}
 XP1 S1 FBI VDD VDD sg13_lv_pmos w={w_p1} l={l_p1} ng={ng_p1}
 * Rf, 26 kohm, puts the loop's dominant pole near 10 MHz with Cc1p
 XRF S1 FBO VSS rppd w=0.5u l=50u
-* stage 1 load, 400 ohm, AC-coupled so the bias is untouched
-XCL S1 LD cap_cmim w=20u l=20u
-XRL LD VSS VSS rppd w=2u l=2.85u
+* stage 1 load, AC-coupled so the bias is untouched. The tank coil off the
+* core resonates the stage-1 capacitance just under 7.5 GHz, so the stage
+* lags as little as M1's vgs while its gain doubles.
+XCL S1 TANK cap_cmim w=45u l=45u
+XRL TANK VSS VSS rppd w=2u l=5u
 * pair coupling, 0.34 pF each
 XCC2N S1 N2G cap_cmim w=15u l=15u
 XCC2P S1 P2G cap_cmim w=15u l=15u
