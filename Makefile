@@ -4,9 +4,10 @@ PYTHON ?= python3
 CORNER ?= tt
 TEMP ?= 27
 CONFIG := signoff/kardis.toml
-BENCHES := function sparam noise iip3 cds loop startup power paths
+BENCHES := function sparam noise iip3 cds loop startup power paths model
+MODEL := build/model/kardis.osdi
 
-.PHONY: all tables size bench paths test check layout sweep-iip3 blocker crossings datasheet
+.PHONY: all tables size model bench paths test check layout sweep-iip3 blocker crossings datasheet
 
 all: size
 
@@ -16,8 +17,15 @@ tables:
 size:
 	$(PYTHON) -m kardis.sizing
 
+# Verilog-A model, compiled for ngspice
+model: $(MODEL)
+
+$(MODEL): model/kardis.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # every bench at one corner, then fail if any missed its rows
-bench:
+bench: $(MODEL)
 	@status=0; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) --at temp=$(TEMP) || status=1; \
 	done; exit $$status
@@ -28,11 +36,11 @@ paths:
 		signoff sim $(CONFIG) paths --corner $$corner || status=1; \
 	done; exit $$status
 
-test:
+test: $(MODEL)
 	$(PYTHON) -m pytest tests -q
 
 # the whole sign-off of every configuration
-check: test
+check: test $(MODEL)
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done

@@ -1,0 +1,395 @@
+# Block runs, model fit and two-tones of one corner or sample
+
+import cmath
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from kardis import decks
+from kardis.iip3 import TONES, amplitude, intercept, iip3_two_levels, two_tone_powers
+from kardis.spectrum import tone_amplitudes
+from kardis.model import CENTRE, Cubic, FitError, Paths, fit, taylor
+from kardis.raw import read_raw
+
+WINDOW = (3e-9, 8e-9)
+LEVEL = -25.0
+ROOT = decks.ROOT
+
+# nets and devices that the block benches reach inside the top
+NETS = {
+    "gate": "xdut.gate", "src": "xdut.src", "drain": "xdut.drain", "fb": "xdut.fb",
+    "x": "xdut.xcore.x", "n1g": "xdut.xcore.xcds.n1g", "s1": "xdut.xcore.xcds.s1",
+    "n2g": "xdut.xcore.xcds.n2g", "p2g": "xdut.xcore.xcds.p2g",
+}
+INNER = {"kardis_cds": ("N1G", "S1", "N2G", "P2G"), "kardis_core": ("X",)}
+DEVICES = {
+    "m1": "n.xdut.xcore.xmain.xm1.nsg13_lv_nmos", "n1": "n.xdut.xcore.xcds.xn1.nsg13_lv_nmos",
+    "p1": "n.xdut.xcore.xcds.xp1.nsg13_lv_pmos", "mn2": "n.xdut.xcore.xcds.xmn2.nsg13_lv_nmos",
+    "mp2": "n.xdut.xcore.xcds.xmp2.nsg13_lv_pmos",
+}
+FREQUENCIES = "ac lin 7 7.2e9 7.8e9"
+POINTS = 81
+
+TOP = """VS src 0 dc 0 ac 0
+RS src rfin 50
+RL rfout 0 50
+XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def draws():
+    lines = [f"let dvt_{name} = @{device}[delvto]" for name, device in DEVICES.items()]
+    return "\n".join(lines), " ".join(f"dvt_{name}" for name in DEVICES)
+
+
+def saved(*names):
+    return " ".join(f"v({NETS[name]})" for name in names)
+
+
+def check_inner_nets(text):
+    """Fail unless the block benches can reach the inner nets that they drive."""
+    for cell, nets in INNER.items():
+        match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not match:
+            raise BenchError(f"no subcircuit {cell} in the circuit")
+        body = match.group(0).upper()
+        for net in nets:
+            if not re.search(rf"\s{net}(\s|$)", body, re.MULTILINE):
+                raise BenchError(f"{cell} has no net {net}: the block benches need its schematic")
+
+
+@dataclass
+class Run:
+    folder: Path
+
+    def deck(self, name, title, body):
+        text = decks.deck(title, body)
+        decks.run(text, self.folder, name)
+        try:
+            return read_raw(self.folder / f"{name}.raw")
+        except ValueError as error:
+            raise BenchError(str(error)) from None
+
+    # operating point and in-band AC of the whole circuit
+
+    def paths(self):
+        let, dvt = draws()
+        body = TOP.replace("dc 0 ac 0", "dc 0 ac 1") + f"""IX {NETS['x']} 0 dc 0 ac 0
+ID {NETS['x']} {NETS['src']} dc 0 ac 0
+.control
+set num_threads=1
+set appendwrite
+op
+{let}
+write paths.raw {saved(*NETS)} {dvt}
+{FREQUENCIES}
+write paths.raw {saved('gate', 'src', 'n1g', 'fb', 's1', 'n2g', 'p2g', 'drain')} v(rfout)
+alter vs ac=0
+alter ix ac=1
+{FREQUENCIES}
+write paths.raw v(rfout)
+alter ix ac=0
+alter id ac=1
+{FREQUENCIES}
+write paths.raw v(rfout)
+.endc"""
+        plots = self.deck("paths", "KARDIS operating point and in-band AC of both paths", body)
+        if len(plots) != 4:
+            raise BenchError(f"paths.raw holds {len(plots)} plots, not 4")
+        op, signal, sunk, channel = plots
+        self.op = {name: float(op[f"v({net})"][0]) for name, net in NETS.items()}
+        self.draw = {name: float(op[f"dvt_{name}"][0]) for name in DEVICES}
+
+        def at(plot, vector):
+            frequency = plot.scale
+            index = int(np.argmin(np.abs(frequency - CENTRE)))
+            if abs(frequency[index] - CENTRE) > 1:
+                raise BenchError(f"the AC sweep misses {CENTRE:g} Hz")
+            return complex(plot[vector][index])
+
+        def node(name):
+            return at(signal, f"v({NETS[name]})")
+
+        # the source of 1 V gives an available wave of 0.5 V
+        wave = 0.5
+        self.phasors = Paths(
+            gate=node("gate") / wave, vgs=(node("gate") - node("src")) / wave,
+            stage1_in=(node("n1g") + node("fb")) / 2 / wave, s1=node("s1") / wave,
+            pair_in=(node("n2g") + node("p2g")) / 2 / wave,
+            z_x=at(sunk, "v(rfout)"), z_d=at(channel, "v(rfout)"))
+        self.gain = at(signal, "v(rfout)") / wave
+
+        # linear transfer of the buffer from DRAIN to the port at each product
+        self.buffer = {}
+        for frequency in (7.2e9, 7.8e9):
+            index = int(np.argmin(np.abs(signal.scale - frequency)))
+            self.buffer[frequency] = complex(signal["v(rfout)"][index] / signal[f"v({NETS['drain']})"][index])
+        self.divider_ratio = abs(node("fb") / node("n1g"))
+        return self.phasors
+
+    def same_draw(self, plot, name):
+        for device, value in self.draw.items():
+            other = float(plot[f"dvt_{device}"][0])
+            if not math.isclose(other, value, rel_tol=1e-9, abs_tol=1e-15):
+                raise BenchError(f"{name}.sp drew {other:g} V of VT offset for {device}, the paths run {value:g} V")
+
+    def sweep(self, name, title, forced, held, measured, span):
+        """DC transfer: forced nets move together by the sweep, held nets stay at the operating point."""
+        let, dvt = draws()
+        lines = [TOP, "VSW sw 0 dc 0"]
+        for net in forced:
+            lines.append(f"B{net.upper()} {NETS[net]} 0 V = {self.op[net]:.12g} + v(sw)")
+        for net in held:
+            lines.append(f"VH{net.upper()} {NETS[net]} 0 dc {self.op[net]:.12g}")
+        step = 2 * span / (POINTS - 1)
+        lines.append(f""".control
+set num_threads=1
+set appendwrite
+op
+{let}
+write {name}.raw {dvt}
+dc vsw {-span:.6g} {span + step / 2:.6g} {step:.6g}
+write {name}.raw i(vh{measured})
+.endc""")
+        plots = self.deck(name, title, "\n".join(lines))
+        if len(plots) != 2:
+            raise BenchError(f"{name}.raw holds {len(plots)} plots, not 2")
+        self.same_draw(plots[0], name)
+        return plots[1].scale, plots[1][f"i(vh{measured})"]
+
+    def stage1_load(self):
+        let, dvt = draws()
+        body = TOP + f"""VHN1G {NETS['n1g']} 0 dc {self.op['n1g']:.12g}
+VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g}
+IS1 0 {NETS['s1']} dc 0 ac 1
+.control
+set num_threads=1
+set appendwrite
+op
+{let}
+write stage1_load.raw {saved('s1')} {dvt}
+{FREQUENCIES}
+write stage1_load.raw {saved('s1')}
+.endc"""
+        plots = self.deck("stage1_load", "KARDIS in-band load of stage 1, N1G and FBI held", body)
+        if len(plots) != 2:
+            raise BenchError(f"stage1_load.raw holds {len(plots)} plots, not 2")
+        self.same_draw(plots[0], "stage1_load")
+        self.s1_shift = float(plots[0][f"v({NETS['s1']})"][0]) - self.op["s1"]
+        index = int(np.argmin(np.abs(plots[1].scale - CENTRE)))
+        return complex(plots[1][f"v({NETS['s1']})"][index])
+
+    # all block runs and the fit
+
+    def fit(self):
+        phasors = self.paths()
+        peak = 2 * amplitude(LEVEL)
+
+        # sweep each input over twice its two-tone peak
+        def span(phasor):
+            return round(max(2 * peak * abs(phasor), 0.02), 3)
+
+        volts, current = self.sweep(
+            "main_dc", "KARDIS DC transfer of M1 with its cascode, GATE swept, SRC and DRAIN held",
+            ["gate"], ["src", "drain"], "src", span(phasors.vgs))
+        self.main = taylor(volts, current)
+        print(f"main path: kardis_main at its pins, {len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
+
+        volts, current = self.sweep(
+            "stage1_dc", "KARDIS DC transfer of CDS stage 1, N1G and FBI swept, S1 held",
+            ["n1g", "fb"], ["s1"], "s1", span(phasors.stage1_in))
+        self.stage1 = taylor(volts, -current)
+        print(f"stage 1: drives N1G and S1 inside kardis_cds, on the schematic of kardis_cds, "
+              f"{len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
+
+        volts, current = self.sweep(
+            "pair_dc", "KARDIS DC transfer of the CDS pair, N2G and P2G swept, X held",
+            ["n2g", "p2g"], ["x"], "x", span(phasors.pair_in))
+        self.pair = taylor(volts, -current)
+        print(f"pair: drives N2G and P2G inside kardis_cds and X inside kardis_core, on their schematics, "
+              f"{len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
+
+        self.load = self.stage1_load()
+        self.main_im3 = self.main_two_tone()
+        self.cds_first, self.cds_im3 = self.cds_two_tone()
+        self.result = fit(self.main, self.stage1, self.pair, self.load, phasors, self.main_im3, self.gain,
+                          self.cds_im3)
+        return self.result
+
+    # two-tones
+
+    def model_two_tone(self, nf_db=0.0):
+        parameters = " ".join(f"{key}={value:.9g}" for key, value in self.result.parameters(nf_db).items())
+        settings = decks.source_text("benches/twotone.inc")
+        body = f"""{settings}
+.param pin=-30
+.param vtone={{2*sqrt(2*50*1e-3*pow(10,pin/10))}}
+VS1 s1 0 dc 0 sin(0 {{vtone}} 7.4e9)
+VS2 src s1 dc 0 sin(0 {{vtone}} 7.6e9)
+RS src rfin 50
+RL rfout 0 50
+NLNA rfin rfout kardis_fit
+.model kardis_fit kardis {parameters}
+.control
+set num_threads=1
+set appendwrite
+foreach level -30 -25
+  alterparam pin=$level
+  reset
+  run
+  write model_twotone.raw v(rfout)
+end
+.endc"""
+        decks.run(decks.deck("KARDIS model two-tone at -30 and -25 dBm a tone", body, with_circuit=False),
+                  self.folder, "model_twotone")
+        plots = read_raw(self.folder / "model_twotone.raw")
+        if len(plots) != 2:
+            raise BenchError(f"model_twotone.raw holds {len(plots)} plots, not 2")
+        return iip3_two_levels(plots[0].trace("v(rfout)"), plots[1].trace("v(rfout)"), *WINDOW)
+
+    def main_two_tone(self):
+        """In-band cubic of the main path at DRAIN, the whole circuit with the pair cut off at code 0.
+
+        The model has no nonlinearity after the branches, so the cubic is read at DRAIN and
+        carried to the port by the buffer's linear transfer.
+        """
+        settings = decks.source_text("benches/twotone.inc")
+        drive = decks.source_text("benches/twotone_dut.inc")
+        body = f"""{settings}
+{drive}
+.control
+set num_threads=1
+alterparam pin={LEVEL:g}
+reset
+alter vt2 dc 0
+alter vt1 dc 0
+alter vt0 dc 0
+run
+write main_twotone.raw v(rfout) {saved('drain')}
+.endc"""
+        decks.run(decks.deck("KARDIS two-tone with the CDS pair cut off, -25 dBm a tone", body),
+                  self.folder, "main_twotone")
+        plots = read_raw(self.folder / "main_twotone.raw")
+        if len(plots) != 1:
+            raise BenchError(f"main_twotone.raw holds {len(plots)} plots, not 1")
+        fundamental, im3 = two_tone_powers(*plots[0].trace("v(rfout)"), *WINDOW)
+        port = intercept(LEVEL, fundamental, im3)
+        time, value = plots[0].trace(f"v({NETS['drain']})")
+        fundamental, im3 = two_tone_powers(time, value, *WINDOW)
+        print(f"main path alone: whole circuit at code 0, IIP3 {port:.3f} dBm at the port and "
+              f"{intercept(LEVEL, fundamental, im3):.3f} dBm at DRAIN", flush=True)
+
+        # Sine sources have the phase -90 degrees, and so has a cubic's product of them.
+        low, high = TONES
+        products = [2 * low - high, 2 * high - low]
+        bins = tone_amplitudes(time, value, *WINDOW, products)
+        wave = amplitude(LEVEL)
+        phasors = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** 3) * self.buffer[frequency]
+                   for level, frequency in zip(bins, products)]
+        return sum(phasors) / 2
+
+    def cds_two_tone(self):
+        """In-band cubic of the CDS path: two tones forced on GATE, SRC, X and DRAIN held.
+
+        Returns the fundamental and the cubic of the current that the pair sinks from X, per
+        volt at GATE, averaged over the two tones and the two products.
+        """
+        wave = amplitude(LEVEL) * abs(self.phasors.gate)
+        lines = [TOP, f"VG1 gate_tone 0 dc {self.op['gate']:.12g} sin(0 {wave:.6g} {TONES[0]:g})",
+                 f"VG2 {NETS['gate']} gate_tone dc 0 sin(0 {wave:.6g} {TONES[1]:g})"]
+        for net in ("src", "x", "drain"):
+            lines.append(f"VH{net.upper()} {NETS[net]} 0 dc {self.op[net]:.12g}")
+        settings = decks.source_text("benches/twotone.inc")
+        lines.append(f"""{settings}
+.control
+set num_threads=1
+run
+write cds_twotone.raw i(vhx) i(vhsrc)
+.endc""")
+        plots = self.deck("cds_twotone", "KARDIS two-tone of the CDS path, GATE driven, SRC, X and DRAIN held",
+                          "\n".join(lines))
+        if len(plots) != 1:
+            raise BenchError(f"cds_twotone.raw holds {len(plots)} plots, not 1")
+        time = plots[0].scale
+        sunk = -(plots[0]["i(vhx)"] + plots[0]["i(vhsrc)"])
+        low, high = TONES
+        frequencies = [low, high, 2 * low - high, 2 * high - low]
+        bins = tone_amplitudes(time, sunk, *WINDOW, frequencies)
+        phasors = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** power)
+                   for level, frequency, power in zip(bins, frequencies, (1, 1, 3, 3))]
+        print(f"CDS path: drives GATE and holds X inside kardis_core, on the schematics, {1000 * wave:.1f} mV a tone",
+              flush=True)
+        return (phasors[0] + phasors[1]) / 2, (phasors[2] + phasors[3]) / 2
+
+    def transistor_two_tone(self):
+        settings = decks.source_text("benches/twotone.inc")
+        drive = decks.source_text("benches/twotone_dut.inc")
+        body = f"""{settings}
+{drive}
+.control
+set num_threads=1
+alterparam pin={LEVEL:g}
+reset
+run
+write transistor_twotone.raw v(rfout) {saved('drain')}
+.endc"""
+        decks.run(decks.deck("KARDIS two-tone of the whole circuit at -25 dBm a tone", body),
+                  self.folder, "transistor_twotone")
+        plots = read_raw(self.folder / "transistor_twotone.raw")
+        if len(plots) != 1:
+            raise BenchError(f"transistor_twotone.raw holds {len(plots)} plots, not 1")
+        fundamental, im3 = two_tone_powers(*plots[0].trace(f"v({NETS['drain']})"), *WINDOW)
+        self.transistor_drain = intercept(LEVEL, fundamental, im3)
+        fundamental, im3 = two_tone_powers(*plots[0].trace("v(rfout)"), *WINDOW)
+        return intercept(LEVEL, fundamental, im3)
+
+
+def report(run):
+    fit_result = run.result
+    print(f"main a1 {run.main.c1:.5g} A/V, a2 {run.main.c2:.5g} A/V2, a3 {run.main.c3:.5g} A/V3 (DC, vgs)")
+    print(f"stage 1 {run.stage1.c1:.5g} A/V, {run.stage1.c2:.5g} A/V2, {run.stage1.c3:.5g} A/V3 (DC, S1 held)")
+    print(f"pair {run.pair.c1:.5g} A/V, {run.pair.c2:.5g} A/V2, {run.pair.c3:.5g} A/V3 (DC, X held)")
+    print(f"stage-1 load {abs(run.load):.1f} ohm at {math.degrees(np.angle(run.load)):.1f} deg, "
+          f"S1 {1000 * run.s1_shift:.2f} mV from its operating point with N1G and FBI held")
+    for name, branch in (("main", fit_result.main), ("cds", fit_result.cds)):
+        print(f"model {name} branch: a1 {branch.a1:.5g} A/V, a2 {branch.a2:.5g} A/V2, a3 {branch.a3:.5g} A/V3, "
+              f"pole {branch.pole_hz / 1e9:.2f} GHz")
+    print(f"model gin {fit_result.gin:.4f}, rt {fit_result.rt:.2f} ohm, output pole {fit_result.output_pole_hz / 1e9:.2f} GHz, "
+          f"degeneration share of the cubic {abs(fit_result.feedback):.3f}")
+    scale = fit_result.main_scale
+    print(f"main path: in-band cubic {abs(scale):.3f} times the DC one after degeneration, "
+          f"{math.degrees(cmath.phase(scale)):+.1f} deg, a1 {fit_result.main_first:.3f} times the DC one")
+    for name, first, third in (("main", fit_result.main_a1, fit_result.main_im3),
+                               ("cds", fit_result.cds_a1, fit_result.cds_im3)):
+        print(f"{name} branch at the output: a1 {abs(first):.4g} at {math.degrees(cmath.phase(first)):.1f} deg, "
+              f"cubic {abs(third):.4g} at {math.degrees(cmath.phase(third)):.1f} deg")
+    print(f"CDS path: in-band cubic {abs(fit_result.cds_scale):.3f} times the composed DC one, "
+          f"{math.degrees(cmath.phase(fit_result.cds_scale)):+.1f} deg; block two-tone a1 "
+          f"{abs(run.cds_first):.4g} A/V against {abs(fit_result.cds_a1 / (run.phasors.z_x * run.phasors.gate)):.4g} A/V from DC")
+    print(f"stage1_dc_gain = {fit_result.stage1_dc_gain:.4f}")
+    print(f"stage1_ac_gain = {fit_result.stage1_ac_gain:.4f}")
+    print(f"stage1_gain_error_pct = {100 * fit_result.stage1_error:.2f}")
+    print(f"stage1_lag_deg = {-fit_result.stage1_lag_deg:.2f}")
+    print(f"cancelled_ratio = {fit_result.cancelled_ratio:.4f}")
+    print(f"residual_ratio = {fit_result.residual_ratio:.4f}")
+    print(f"iip3_fit_dbm = {fit_result.iip3_dbm():.3f}")
+
+
+# Stage 1's DC gain into its in-band load must agree with its AC gain, with the lag and the
+# coupling divider divided out, or the DC transfer does not see the in-band stage.
+AGREEMENT = 0.10
+
+
+def check(run):
+    error = run.result.stage1_error
+    if not abs(error) <= AGREEMENT:
+        raise BenchError(
+            f"stage 1's DC abs(A1) of {run.result.stage1_dc_gain:.3f} is {100 * error:+.1f} % from its AC gain of "
+            f"{run.result.stage1_ac_gain:.3f} with the lag and divider divided out, beyond {100 * AGREEMENT:.0f} %")
