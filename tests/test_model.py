@@ -1,0 +1,182 @@
+# Model fit and Verilog-A model tests
+
+import cmath
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kardis import decks
+from kardis.fitbench import AGREEMENT, BenchError, check
+from kardis.iip3 import iip3_two_levels
+from kardis.model import Cubic, FitError, Paths, branch, fit, lag_pole, pole_response, taylor
+from kardis.raw import read_raw
+
+from helpers import CASES
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "kardis.osdi"
+
+
+def cubic_iip3_dbm(a1, a3):
+    return 10 * math.log10(4 / 3 * abs(a1 / a3) / 100 / 1e-3)
+
+
+# polynomial fit
+
+def sweep(function, span=0.5, points=81):
+    volts = np.linspace(-span, span, points)
+    return volts, function(volts)
+
+
+@pytest.mark.parametrize("c1, c2, c3", [(2e-3, 1e-3, -1.5e-3), (-5.0, 2.0, 4.0), (0.03, -0.05, 0.045)])
+def test_taylor_recovers_known_cubic(c1, c2, c3):
+    volts, values = sweep(lambda v: 0.3 + c1 * v + c2 * v ** 2 + c3 * v ** 3 + 0.2 * c3 * v ** 5)
+    found = taylor(volts, values)
+    print(f"known {c1:g} {c2:g} {c3:g}, found {found.c1:.6g} {found.c2:.6g} {found.c3:.6g}")
+    assert found.c1 == pytest.approx(c1, rel=1e-6)
+    assert found.c2 == pytest.approx(c2, rel=1e-6)
+    assert found.c3 == pytest.approx(c3, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, volts, values, message", [
+    ("NaN point", np.linspace(-1, 1, 41), np.where(np.arange(41) == 7, np.nan, 1.0), "NaN"),
+    ("too few points", np.linspace(-1, 1, 6), np.linspace(0, 1, 6), "cannot fit"),
+    ("falling sweep", np.linspace(1, -1, 41), np.linspace(0, 1, 41), "straddle|rise"),
+    ("one-sided sweep", np.linspace(0.1, 1, 41), np.linspace(0, 1, 41), "straddle"),
+    ("lengths differ", np.linspace(-1, 1, 41), np.linspace(0, 1, 40), "matching"),
+    ("text", ["a"] * 41, ["b"] * 41, "not numbers"),
+    ("flat", np.linspace(-1, 1, 41), np.ones(41), "flat"),
+    ("step", np.linspace(-1, 1, 41), np.where(np.linspace(-1, 1, 41) > 0.3, 1.0, 0.0), "leaves"),
+])
+def test_taylor_refuses_garbled_sweep(case, volts, values, message):
+    with pytest.raises(FitError, match=message) as refusal:
+        taylor(volts, values)
+    print(f"{case}: {refusal.value}")
+
+
+def test_compose_matches_swept_cascade():
+    stage = Cubic(-5.0, -1.8, 4.2)
+    pair = Cubic(2.1e-3, 1.0e-3, -1.6e-3)
+    composed = pair.compose(stage, 0.9)
+    volts, values = sweep(lambda u: sum(c * (0.9 * (stage.c1 * u + stage.c2 * u ** 2 + stage.c3 * u ** 3)) ** k
+                                        for k, c in ((1, pair.c1), (2, pair.c2), (3, pair.c3))), span=0.05)
+    found = taylor(volts, values)
+    print(f"composed {composed}, swept {found}")
+    for got, want in zip((found.c1, found.c2, found.c3), (composed.c1, composed.c2, composed.c3)):
+        assert got == pytest.approx(want, rel=1e-4)
+    assert composed.c3 > 0, "an inverting stage turns the pair's compressive cubic over"
+
+
+# branches and the whole fit
+
+def test_lag_pole():
+    assert lag_pole(-math.pi / 4, 7.5e9) == pytest.approx(7.5e9)
+    assert cmath.phase(pole_response(lag_pole(-0.3, 7.5e9), 7.5e9)) == pytest.approx(-0.3)
+    with pytest.raises(FitError, match="no first-order lag"):
+        lag_pole(0.2)
+
+
+def test_branch_keeps_phasors():
+    first, cubic = 0.03 * cmath.exp(-0.2j), -0.02 * cmath.exp(-0.5j)
+    model = branch(first, 0.0, cubic, 0.0)
+    response = pole_response(model.pole_hz)
+    assert 0.75 * model.a3 * abs(response) ** 2 * response == pytest.approx(cubic, rel=1e-9)
+    assert abs(model.a1 * response) == pytest.approx(abs(first), rel=1e-9)
+    assert model.a1 > 0 and model.a3 < 0
+
+
+def real_paths(**changes):
+    values = dict(gate=2.0, vgs=1.0, stage1_in=1.8, s1=-9.0, pair_in=-8.1, z_x=100.0, z_d=50.0)
+    values.update(changes)
+    return Paths(**{key: complex(value) for key, value in values.items()})
+
+
+def test_fit_of_known_circuit():
+    # M1 alone: the pair has no current, stage 1 has a gain of 5 into 200 ohm
+    main = Cubic(0.04, 0.0, -0.4)
+    stage1 = Cubic(0.025, 0.0, 0.0)
+    pair = Cubic(1e-9, 0.0, 0.0)
+    result = fit(main, stage1, pair, 200.0, real_paths())
+    a1 = 0.04 * 0.5 * 2 * 100
+    a3 = 0.75 * -0.4 * 0.5 ** 3 * 0.5 * 2 ** 3 * 100
+    print(f"IIP3 of the fit {result.iip3_dbm():.3f} dBm, by hand {10 * math.log10(abs(a1 / a3) / 100 / 1e-3):.3f} dBm")
+    assert result.iip3_dbm() == pytest.approx(10 * math.log10(abs(a1 / a3) / 100 / 1e-3), abs=0.01)
+    assert result.stage1_dc_gain == pytest.approx(5.0)
+    assert result.stage1_ac_gain == pytest.approx(5.0)
+
+
+def test_fit_cancels_with_opposite_cubic():
+    main = Cubic(0.04, 0.0, -0.4)
+    stage1 = Cubic(0.025, 0.0, 0.0)
+    pair = Cubic(2e-3, 0.0, -2e-4)
+    result = fit(main, stage1, pair, 200.0, real_paths())
+    print(f"cancelled ratio {result.cancelled_ratio:.3f}, residual {result.residual_ratio:.3f}")
+    assert result.cancelled_ratio == pytest.approx(0.75 * 2e-4 * 4.5 ** 3 * 0.9 ** 3 / 0.01875, rel=1e-6)
+    assert result.residual_ratio == pytest.approx(1 - result.cancelled_ratio, rel=1e-6)
+    swapped = fit(main, stage1, Cubic(2e-3, 0.0, 2e-4), 200.0, real_paths())
+    assert swapped.residual_ratio > 1, "a pair with the other sign adds to M1's cubic"
+
+
+def test_fit_refuses_missing_phasor():
+    with pytest.raises(FitError, match="z_d"):
+        fit(Cubic(0.04, 0, -0.4), Cubic(0.025, 0, 0), Cubic(1e-3, 0, 0), 200.0, real_paths(z_d=0))
+    with pytest.raises(FitError, match="load"):
+        fit(Cubic(0.04, 0, -0.4), Cubic(0.025, 0, 0), Cubic(1e-3, 0, 0), -200.0, real_paths())
+
+
+class Checked:
+    def __init__(self, error):
+        self.result = type("Result", (), {"stage1_error": error, "stage1_dc_gain": 5.0 * (1 + error),
+                                          "stage1_ac_gain": 5.0})()
+
+
+@pytest.mark.parametrize("error, passes", [(0.0, True), (0.099, True), (-0.099, True), (0.11, False),
+                                           (-0.11, False), (1.0, False), (math.nan, False)])
+def test_stage1_agreement(error, passes):
+    if passes:
+        check(Checked(error))
+    else:
+        with pytest.raises(BenchError, match="divided out"):
+            check(Checked(error))
+    assert AGREEMENT == 0.10
+
+
+def test_decks_need_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(decks.DeckError, match="SIGNOFF_HEADER"):
+        decks.circuit()
+
+
+# the Verilog-A model in ngspice
+
+@pytest.fixture(scope="module")
+def model_raw(tmp_path_factory):
+    assert MODEL.is_file(), f"{MODEL} is missing, so make model has not run"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    folder = tmp_path_factory.mktemp("model_cubic")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{MODEL}'\n")
+    result = subprocess.run(["ngspice", "-b", str(CASES / "model_cubic.sp")], cwd=folder, capture_output=True,
+                            text=True, timeout=300, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    print(f"ran model_cubic.sp in {folder}")
+    return folder / "model_cubic.raw"
+
+
+def test_model_two_tone(model_raw):
+    low, high = read_raw(model_raw)
+    iip3, slope = iip3_two_levels(low.trace("v(out)"), high.trace("v(out)"), 3e-9, 8e-9)
+    expected = cubic_iip3_dbm(2 * 0.04, 8 * -0.4)
+    print(f"model IIP3 {iip3:.3f} dBm, expected {expected:.3f} dBm, slope {slope:.3f}")
+    assert iip3 == pytest.approx(expected, abs=0.2)
+    assert slope == pytest.approx(3.0, abs=0.02)
+
+    # gain: gin 2 times a1 0.04 times rt 100 into the matched port
+    time, output = low.trace("v(out)")
+    _, source = low.trace("v(in)")
+    inside = time > 3e-9
+    assert np.ptp(output[inside]) / np.ptp(source[inside]) == pytest.approx(8.0, rel=0.05)
