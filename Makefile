@@ -7,7 +7,7 @@ CONFIG := signoff/kardis.toml
 BENCHES := function sparam noise iip3 cds loop startup power paths model
 MODEL := build/model/kardis.osdi
 
-.PHONY: all tables size model bench paths test check layout sweep-iip3 blocker crossings datasheet
+.PHONY: all tables size model bench paths mismatch-groups test check layout sweep-iip3 blocker crossings datasheet
 
 all: size
 
@@ -35,6 +35,10 @@ paths:
 	@status=0; for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim $(CONFIG) paths --corner $$corner || status=1; \
 	done; exit $$status
+
+# 30-seed mismatch run of each device group, recorded in doc/mismatch_groups.rst
+mismatch-groups: $(MODEL)
+	$(PYTHON) -m kardis.mismatch_groups
 
 test: $(MODEL)
 	$(PYTHON) -m pytest tests -q

@@ -7,8 +7,10 @@ from pathlib import Path
 from kardis.fitbench import Run, check, report
 
 start = time.time()
+if "KARDIS_MISMATCH_ONLY" in os.environ:
+    print(f"mismatch kept on {os.environ['KARDIS_MISMATCH_ONLY']} alone, every other kit device drawn without")
 try:
-    run = Run(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    run = Run(Path(os.environ.get("SIGNOFF_DIR", ".")), schematic_whole=True)
     run.fit()
     report(run)
     check(run)
@@ -21,6 +23,7 @@ print(f"sample seed {os.environ.get('SIGNOFF_SEED', 'none')}: the model's two-to
       "cancelled_ratio is the CDS branch's in-band a3 over the main branch's")
 print(f"iip3_dbm = {model:.3f}")
 print(f"im3_slope_model = {slope:.3f}")
+print(f"transistor two-tone: whole circuit at -25 dBm a tone, core from the {run.whole_source}")
 print(f"iip3_transistor_dbm = {transistor:.3f}")
 print(f"iip3_transistor_drain_dbm = {run.transistor_drain:.3f}")
 print(f"model_error_db = {abs(model - transistor):.3f}")

@@ -19,7 +19,7 @@ try:
 except Exception as error:
     sys.exit(f"model: {error}")
 
-print("transistor two-tone: whole circuit, schematic of every block, at -25 dBm a tone")
+print(f"transistor two-tone: whole circuit at -25 dBm a tone, core from the {run.whole_source}")
 print(f"iip3_transistor_dbm = {transistor:.3f}")
 print(f"iip3_transistor_drain_dbm = {run.transistor_drain:.3f}")
 print(f"iip3_error_db = {abs(model - transistor):.3f}")

@@ -42,11 +42,59 @@ def signoff_files():
 
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 
-def circuit(root=ROOT):
+def mismatch_only(cells, keep):
+    """Netlist with the kit's mismatch switched off (mm_ok=0) on every device but those kept.
+
+    keep names devices as CELL/INSTANCE, for example kardis_cds/XMN2.
+    """
+    wanted = {name.strip().lower() for name in keep if name.strip()}
+    cell = None
+    found = set()
+    lines = []
+    for line in cells.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif cell and words and words[0][0] in "xX" and any(word.lower() in KIT_DEVICES for word in words):
+            name = f"{cell}/{words[0].lower()}"
+            if name in wanted:
+                found.add(name)
+            else:
+                line = f"{line} mm_ok=0"
+        lines.append(line)
+    missing = wanted - found
+    if missing:
+        raise DeckError(f"no kit device {', '.join(sorted(missing))} in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def drop_subckt(text, name):
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    return pattern.sub("", text)
+
+
+def circuit(root=ROOT, schematic=False):
+    """Circuit text of a deck: the header, the netlist of the cells, and the levels above them.
+
+    schematic: build the core and the top from design/ even where the netlist holds a drawn
+    core, because the block benches drive nets inside the blocks.
+    """
     header, netlist = signoff_files()
     cells = netlist.read_text()
+    if schematic:
+        for level in LEVELS:
+            for name in SUBCKT.findall(source_text(level, root)):
+                cells = drop_subckt(cells, name)
+
+    # KARDIS_MISMATCH_ONLY keeps the mismatch of a few devices alone, for make mismatch-groups
+    keep = os.environ.get("KARDIS_MISMATCH_ONLY")
+    if keep is not None:
+        cells = mismatch_only(cells, keep.split(","))
     parts = [header.read_text(), cells]
 
     # take a level from design/ only where the netlist does not define it
@@ -59,10 +107,10 @@ def circuit(root=ROOT):
     return "\n".join(parts)
 
 
-def deck(title, body, root=ROOT, with_circuit=True):
+def deck(title, body, root=ROOT, with_circuit=True, schematic=False):
     text = [f"* {title}"]
     if with_circuit:
-        text.append(circuit(root))
+        text.append(circuit(root, schematic))
     text.append(body.strip("\n"))
     text.append(".end\n")
     return "\n".join(text)

@@ -68,9 +68,14 @@ def check_inner_nets(text):
 @dataclass
 class Run:
     folder: Path
+    # The mismatch bench keeps the whole circuit on the schematics too, so that its two-tone
+    # draws the same devices in the same order as the block runs.
+    schematic_whole: bool = False
 
-    def deck(self, name, title, body):
-        text = decks.deck(title, body)
+    def deck(self, name, title, body, schematic=True):
+        text = decks.deck(title, body, schematic=schematic)
+        if schematic:
+            check_inner_nets(text)
         decks.run(text, self.folder, name)
         try:
             return read_raw(self.folder / f"{name}.raw")
@@ -274,7 +279,7 @@ alter vt0 dc 0
 run
 write main_twotone.raw v(rfout) {saved('drain')}
 .endc"""
-        decks.run(decks.deck("KARDIS two-tone with the CDS pair cut off, -25 dBm a tone", body),
+        decks.run(decks.deck("KARDIS two-tone with the CDS pair cut off, -25 dBm a tone", body, schematic=True),
                   self.folder, "main_twotone")
         plots = read_raw(self.folder / "main_twotone.raw")
         if len(plots) != 1:
@@ -340,8 +345,11 @@ reset
 run
 write transistor_twotone.raw v(rfout) {saved('drain')}
 .endc"""
-        decks.run(decks.deck("KARDIS two-tone of the whole circuit at -25 dBm a tone", body),
-                  self.folder, "transistor_twotone")
+        text = decks.deck("KARDIS two-tone of the whole circuit at -25 dBm a tone", body, schematic=self.schematic_whole)
+        self.whole_source = "schematic" if self.schematic_whole or not re.search(
+            r"^\.subckt\s+kardis_core\b", decks.signoff_files()[1].read_text(), re.IGNORECASE | re.MULTILINE) \
+            else "netlist of kardis_core from signoff"
+        decks.run(text, self.folder, "transistor_twotone")
         plots = read_raw(self.folder / "transistor_twotone.raw")
         if len(plots) != 1:
             raise BenchError(f"transistor_twotone.raw holds {len(plots)} plots, not 1")
