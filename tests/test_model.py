@@ -180,3 +180,48 @@ def test_model_two_tone(model_raw):
     _, source = low.trace("v(in)")
     inside = time > 3e-9
     assert np.ptp(output[inside]) / np.ptp(source[inside]) == pytest.approx(8.0, rel=0.05)
+
+
+# mismatch switch and the reach of the block benches
+
+def test_mismatch_only_keeps_named_devices():
+    cells = (CASES / "mismatch_cells.spice").read_text()
+    kept = decks.mismatch_only(cells, ["pair_cell/XMN", "bias_cell/XC"])
+    lines = {line.split()[0]: line for line in kept.splitlines() if line and line[0] == "X"}
+    print("\n".join(lines.values()))
+    assert not lines["XMN"].endswith("mm_ok=0")
+    assert not lines["XC"].endswith("mm_ok=0")
+    for name in ("XMP", "XR", "XMR"):
+        assert lines[name].endswith("mm_ok=0")
+    assert not lines["XP"].endswith("mm_ok=0"), "the wire load has no mismatch to switch"
+
+
+def test_mismatch_only_refuses_unknown_device():
+    cells = (CASES / "mismatch_cells.spice").read_text()
+    with pytest.raises(decks.DeckError, match="pair_cell/xmq"):
+        decks.mismatch_only(cells, ["pair_cell/XMQ"])
+
+
+def test_inner_nets_need_schematic():
+    from kardis.fitbench import check_inner_nets
+    schematic = (".subckt kardis_cds GATE X\nXN1 S1 N1G VSS VSS sg13_lv_nmos\nXMN2 X N2G VSS VSS sg13_lv_nmos\n"
+                 "XMP2 X P2G VDD VDD sg13_lv_pmos\n.ends kardis_cds\n.subckt kardis_core RFIN\nXCDS GATE X kardis_cds\n.ends\n")
+    check_inner_nets(schematic)
+    with pytest.raises(BenchError, match="no subcircuit kardis_cds"):
+        check_inner_nets(".subckt kardis_core RFIN\nM1 a b c d nmos\n.ends\n")
+    with pytest.raises(BenchError, match="no net N2G"):
+        check_inner_nets(schematic.replace("N2G", "NET7"))
+
+
+def test_schematic_circuit_drops_drawn_core(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt kardis_cds A\nR1 A 0 1\n.ends\n.subckt kardis_core RFIN\n* drawn\n.ends kardis_core\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    drawn = decks.circuit()
+    assert "* drawn" in drawn and drawn.count(".subckt kardis_core") == 1
+    schematic = decks.circuit(schematic=True)
+    assert "* drawn" not in schematic and schematic.lower().count(".subckt kardis_core") == 1
+    assert ".subckt kardis_cds" in schematic

@@ -1,0 +1,224 @@
+Behavioural model
+=================
+
+The behavioural model of KARDIS is ``model/kardis.va``, a Verilog-A module
+that OpenVAF compiles into ``build/model/kardis.osdi`` (``make model``). It
+is continuous-time only, so that ngspice runs it as written, and
+signoff/kardis.toml loads it through the ``osdi`` key of ``[spice]``. The
+``model`` and ``mismatch`` benches fit its parameters from block runs of the
+same corner or sample and run it beside the transistors.
+
+Equations
+---------
+
+The model has an input port ``in`` and an output port ``out``, both matched
+to 50 ohm. A main branch and a CDS branch read the same gate voltage, each
+through its own pole and its own cubic, and their currents are summed at X.
+An output pole and a transimpedance carry the sum to the port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - equation
+   * - gate voltage
+     - v_g = gin (v_in + v_n), with v_n^2 = k T rin (10^(nf/10) - 1) per Hz
+   * - main branch
+     - tau_m dx_m/dt + x_m = v_g, i_m = a1m x_m + a2m x_m^2 + a3m x_m^3
+   * - CDS branch
+     - tau_c dx_c/dt + x_c = v_g, i_c = a1c x_c + a2c x_c^2 + a3c x_c^3
+   * - output pole
+     - tau_o dy/dt + y = rt (i_m + i_c)
+   * - output port
+     - v_out = y into rout
+
+Each tau is 1 / (2 pi f) of the pole frequency fpm, fpc or fpo.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - meaning
+   * - rin, rout
+     - ohm
+     - port resistances, 50 ohm
+   * - gin
+     - V/V
+     - gain from the available wave of the source to GATE
+   * - a1m, a2m, a3m
+     - A/V, A/V^2, A/V^3
+     - in-band terms of the main branch at X, per volt at GATE
+   * - fpm
+     - Hz
+     - pole of the main branch
+   * - a1c, a2c, a3c
+     - A/V, A/V^2, A/V^3
+     - in-band terms of the CDS branch at X, stage 1 composed with the pair
+   * - fpc
+     - Hz
+     - pole of the CDS branch, the stage-1 lag ahead of the pair
+   * - rt
+     - ohm
+     - transimpedance from X to the port
+   * - fpo
+     - Hz
+     - output pole
+   * - nf
+     - dB
+     - input-referred noise figure against 50 ohm (not fitted yet, 0 by default)
+
+Fit
+---
+
+The fit (``kardis/fitbench.py`` and ``kardis/model.py``) runs these decks
+in the run folder of the corner or sample. Every deck instantiates the whole
+top ``kardis`` in the same order, so a mismatch sample draws the same
+devices in every deck, and the fit fails if the VT offsets of M1, N1, P1, MN2
+and MP2 differ between decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - what it drives and holds
+     - what it gives
+   * - ``paths``
+     - operating point, AC at 7.2 to 7.8 GHz from the source, from a current
+       sunk at X and from a current across M1's channel
+     - operating point of every driven net, the in-band phasors of GATE,
+       vgs, N1G and FBI, S1, N2G and P2G, and the transfers from X to the port
+   * - ``main_dc``
+     - GATE swept, SRC and DRAIN held
+     - drain current of M1 with its cascode against vgs
+   * - ``stage1_dc``
+     - N1G and FBI swept together, S1 held, so the Rf loop stays at its
+       operating point
+     - current that stage 1 sinks from S1
+   * - ``stage1_load``
+     - N1G and FBI held, AC current into S1
+     - in-band impedance at S1 with its own load (XCL, XRL and the tank coil)
+       in place
+   * - ``pair_dc``
+     - N2G and P2G swept together, X held
+     - current that the pair sinks from X
+   * - ``main_twotone``
+     - whole circuit at code 0, -25 dBm a tone
+     - in-band cubic of the main path at DRAIN
+   * - ``cds_twotone``
+     - two tones forced on GATE at their in-band level, SRC, X and DRAIN held
+     - in-band cubic of the current that the pair sinks from X
+
+Each sweep spans twice the two-tone peak of its input at -25 dBm a tone, as
+the AC run gives it, in 81 points. A polynomial of degree 7 is fitted to it
+and its first three derivatives at the operating point are the DC terms.
+
+Stage 1 is turned into a voltage transfer by its in-band load, the real part
+of the admittance of ``stage1_load``. Its DC gain must agree within 10 % with
+the AC gain from N1G and FBI to S1 divided by the cosine of its lag, which
+removes the pole, and measured from the mean of N1G and FBI, which removes
+the coupling divider. The benches exit non-zero otherwise. The pair's cubic
+is composed with stage 1 through the magnitude of the pair coupling, and the
+divider, the stage-1 response and the coupling phase go ahead of the
+composed cubic as the CDS branch's pole.
+
+The DC terms are then scaled to their in-band values within the same run. The
+main branch's a1 is scaled so that the two branches add up to the circuit's
+AC gain. Its cubic is scaled, in magnitude and phase, by the cubic that
+``main_twotone`` reads at DRAIN, carried to the port by the buffer's linear
+transfer from the AC run. The CDS branch's cubic is scaled the same way by
+``cds_twotone``. Only the lag between the branches sets the cancellation,
+so the lead of the less lagging branch is removed from both, and each
+branch's pole is the lag that remains.
+
+The model has no nonlinearity after the two branches, so the follower's own
+IM3 is outside it. The ``model`` bench prints the transistors' IIP3 at DRAIN
+(``iip3_transistor_drain_dbm``) beside the one at the port to show how much
+the follower adds.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/kardis.toml model
+--corner C`` on the schematic, with the circuit of this commit. The model's
+IIP3 comes from its own two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone,
+and the transistors' from a two-tone of the whole circuit at -25 dBm a tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model IIP3 (dBm)
+     - transistor IIP3 at the port (dBm)
+     - transistor IIP3 at DRAIN (dBm)
+     - error (dB)
+     - CDS over main cubic
+   * - tt
+     - -4.78
+     - -4.50
+     - -5.85
+     - 0.28
+     - 9.77
+   * - ss_hot
+     - -5.09
+     - -5.18
+     - -6.56
+     - 0.09
+     - 2.30
+   * - ss_cold
+     - -6.98
+     - -6.79
+     - -8.04
+     - 0.20
+     - 1.99
+   * - ff_cold
+     - -2.01
+     - -2.85
+     - -4.29
+     - 0.84
+     - 3.17
+
+Mismatch
+--------
+
+The ``mismatch`` bench runs the same fit on each seeded sample at tt and
+prints the model's IIP3 (``iip3_dbm``), the CDS branch's in-band cubic over
+the main branch's (``cancelled_ratio``), the residual cubic over the main
+branch's (``residual_ratio``) and the distance to the transistors' two-tone
+of the same sample (``model_error_db``). The run below is ``signoff sim
+signoff/kardis.toml mismatch --corner tt --samples 30 -j 2`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - mean - 3 sigma
+     - range
+   * - IIP3 of the model (dBm)
+     - -4.52
+     - 0.86
+     - -7.11
+     - -5.94 to -2.57
+   * - IIP3 of the transistors (dBm)
+     - -4.41
+     - 0.74
+     - -6.62
+     - -6.00 to -2.96
+   * - cancelled ratio
+     - 10.7
+     - 5.6
+     -
+     - 2.6 to 23.5
+   * - model error (dB)
+     - 0.36
+     - 0.24
+     -
+     - 0.00 to 0.89
+
+A sample takes 17 to 26 s on one core (20 s on average), so 30 samples take
+about 5 minutes on two cores. ``make mismatch-groups`` repeats the run with
+the kit's mismatch kept on one group of devices at a time and writes
+``doc/mismatch_groups.rst``.

@@ -56,6 +56,13 @@ layout. The core is not drawn yet.
 | start-up settling | startup | 0.033 us | at most 2 us | met |
 | gain of a -30 dBm tone at 7.5 GHz | function | 13.9 dB | at least 9 dB | met |
 | abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 3.25 | 2.93 to 3.58 | met at tt, missed at ss_hot |
+| model IIP3 against the transistors' | model | 0.28 dB | at most 1.5 dB | met at every corner |
+| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | -7.11 dBm | at least -7 dBm | missed |
+| model against the transistors on each sample | mismatch | 0.89 dB, largest | at most 1.5 dB | met |
+
+The model and mismatch figures were taken with the stage-1 tank of the
+current circuit, whose IIP3 at tt is -4.50 dBm on the transistors. The
+figures of each corner and the mismatch statistics are in `doc/model.rst`.
 
 The missed rows, the benches not built yet and the parts still to come are
 listed in `signoff/pending`, which CI prints. `doc/attempts.rst` records the
@@ -64,7 +71,8 @@ attempts at the missed rows.
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Python
-3.11 and `signoff`, the project's sign-off command. Install the Python
+3.11, OpenVAF (`openvaf`, for the behavioural model) and `signoff`, the
+project's sign-off command. Install the Python
 packages once:
 
 ```
@@ -92,9 +100,11 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | target | what it does |
 |---|---|
 | `make tables` | sweeps sg13_lv nMOS and pMOS at the four corners into `build/tables/` |
+| `make model` | compiles `model/kardis.va` with OpenVAF into `build/model/kardis.osdi` |
 | `make size` | writes `design/sizes.inc` and checks the gm3 sign rule at every corner |
 | `make bench CORNER=tt TEMP=27` | runs every bench at one corner through `signoff sim` |
 | `make paths` | runs the AC block bench of both paths at the four corners |
+| `make mismatch-groups` | runs 30 mismatch seeds for each device group and writes `doc/mismatch_groups.rst` |
 | `make test` | runs the tests under `tests/` |
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
 | `make layout`, `make sweep-iip3`, `make blocker`, `make crossings`, `make datasheet` | not built yet, they say so and fail |
@@ -112,6 +122,12 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `startup` | supply and bench current ramped in 100 ns, no RF | `settle_us` |
 | `power` | idle transient | `power_mw` |
 | `paths` | AC of both paths at 7.5 GHz | `abs_a1`, `stage1_pole_ghz`, `lag_diff_deg`, `r_share` |
+| `model` | block runs, model fit, the model's two-tone and the whole circuit's at -25 dBm | `iip3_model_dbm`, `iip3_transistor_dbm`, `iip3_error_db` |
+| `mismatch` | the model bench on each seeded sample at tt | `iip3_dbm`, `cancelled_ratio`, `model_error_db` |
 
 The post scripts use the package `kardis/` (raw reader, FFT, IIP3, K and
-worst-case pick).
+worst-case pick). The `model` and `mismatch` benches are commands that build
+their own decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Their block
+runs drive nets inside `kardis_cds` and `kardis_core`, so they run on those
+blocks' schematics and say so. `doc/model.rst` describes the model and its
+fit.
