@@ -104,3 +104,16 @@ core's (-5.9 dBm at DRAIN, -4.5 dBm at the port), which is why the model,
 which has no nonlinearity after the branches, still lands within 0.3 dB of
 the port. The follower must be made more linear before the model's agreement
 means that the core alone is modelled.
+
+Noise source not at 290 K
+-------------------------
+
+ngspice 45 takes a resistor's ``temp`` as an offset from the circuit's
+temperature, as it does ``dtemp``. A 50 ohm source with ``temp=16.85`` reads
+317 K of noise at 27 C in a bare ``.noise`` run, and 290 K with
+``dtemp=-10.15``. The noise figure of the model bench therefore sets
+``dtemp`` from the corner's temperature, and reads 5.64 dB at 7.5 GHz at tt
+where ``temp=16.85`` gives 5.74 dB. The noise bench (``benches/noise.sp``)
+still uses ``temp=16.85``, so its source sits at 317 K at tt, 375 K at
+ss_hot and 250 K at ss_cold, and its figures must be taken again with the
+source at 290 K.

@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -222,16 +223,45 @@ write stage1_load.raw {saved('s1')}
               f"{len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
 
         self.load = self.stage1_load()
+        self.nf_db = self.noise_figure()
         self.main_im3 = self.main_two_tone()
         self.cds_first, self.cds_im3 = self.cds_two_tone()
         self.result = fit(self.main, self.stage1, self.pair, self.load, phasors, self.main_im3, self.gain,
                           self.cds_im3)
         return self.result
 
+    def noise_figure(self):
+        """Noise figure of the whole circuit at 7.5 GHz, the middle of three points, source at 290 K."""
+        # This ngspice takes a resistor's temp as an offset from the circuit's, as dtemp, so the
+        # source is brought to 290 K by an offset from the corner's temperature.
+        try:
+            offset = 16.85 - float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError):
+            raise BenchError("$SIGNOFF_TEMP is not a temperature, so the source cannot be held at 290 K") from None
+        body = TOP.replace("dc 0 ac 0", "dc 0 ac 1").replace("RS src rfin 50", f"RS src rfin 50 dtemp={offset:.4g}") \
+            .replace("RL rfout 0 50", "RL rfout 0 50 noisy=0") + f""".control
+set num_threads=1
+op
+noise v(rfout) VS lin 3 7.4e9 7.6e9
+setplot noise1
+let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*50))
+let nf_db = nf[1]
+echo "nf_db = $&nf_db"
+.endc"""
+        text = decks.deck("KARDIS noise figure at 7.5 GHz", body, schematic=True)
+        log = decks.run(text, self.folder, "noise")
+        match = re.search(r"^nf_db = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise BenchError("noise.sp printed no nf_db")
+        value = float(match.group(1))
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"noise.sp gives a noise figure of {value} dB")
+        return value
+
     # two-tones
 
-    def model_two_tone(self, nf_db=0.0):
-        parameters = " ".join(f"{key}={value:.9g}" for key, value in self.result.parameters(nf_db).items())
+    def model_two_tone(self):
+        parameters = " ".join(f"{key}={value:.9g}" for key, value in self.result.parameters(self.nf_db).items())
         settings = decks.source_text("benches/twotone.inc")
         body = f"""{settings}
 .param pin=-30
@@ -381,6 +411,7 @@ def report(run):
     print(f"CDS path: in-band cubic {abs(fit_result.cds_scale):.3f} times the composed DC one, "
           f"{math.degrees(cmath.phase(fit_result.cds_scale)):+.1f} deg; block two-tone a1 "
           f"{abs(run.cds_first):.4g} A/V against {abs(fit_result.cds_a1 / (run.phasors.z_x * run.phasors.gate)):.4g} A/V from DC")
+    print(f"nf_model_db = {run.nf_db:.3f}")
     print(f"stage1_dc_gain = {fit_result.stage1_dc_gain:.4f}")
     print(f"stage1_ac_gain = {fit_result.stage1_ac_gain:.4f}")
     print(f"stage1_gain_error_pct = {100 * fit_result.stage1_error:.2f}")

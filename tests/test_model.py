@@ -154,17 +154,30 @@ def test_decks_need_signoff(monkeypatch):
 
 # the Verilog-A model in ngspice
 
-@pytest.fixture(scope="module")
-def model_raw(tmp_path_factory):
+def run_model_deck(deck, folder):
     assert MODEL.is_file(), f"{MODEL} is missing, so make model has not run"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    folder = tmp_path_factory.mktemp("model_cubic")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{MODEL}'\n")
-    result = subprocess.run(["ngspice", "-b", str(CASES / "model_cubic.sp")], cwd=folder, capture_output=True,
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True,
                             text=True, timeout=300, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    print(f"ran model_cubic.sp in {folder}")
+    print(f"ran {deck} in {folder}")
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def model_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_cubic")
+    run_model_deck("model_cubic.sp", folder)
     return folder / "model_cubic.raw"
+
+
+def test_model_noise_figure(tmp_path):
+    output = run_model_deck("model_noise.sp", tmp_path)
+    figures = [line.split("=")[1] for line in output.splitlines() if line.startswith("nf_db =")]
+    assert len(figures) == 1, output[-2000:]
+    print(f"model noise figure {float(figures[0]):.3f} dB, set to 5 dB")
+    assert float(figures[0]) == pytest.approx(5.0, abs=0.05)
 
 
 def test_model_two_tone(model_raw):
