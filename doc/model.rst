@@ -66,7 +66,7 @@ Each tau is 1 / (2 pi f) of the pole frequency fpm, fpc or fpo.
      - output pole
    * - nf
      - dB
-     - input-referred noise figure against 50 ohm (not fitted yet, 0 by default)
+     - noise figure against a 50 ohm source at 290 K, set by the input-referred noise
 
 Fit
 ---
@@ -102,6 +102,9 @@ and MP2 differ between decks.
    * - ``pair_dc``
      - N2G and P2G swept together, X held
      - current that the pair sinks from X
+   * - ``noise``
+     - ``.noise`` at 7.4 to 7.6 GHz, source at 290 K
+     - noise figure at 7.5 GHz, the model's nf
    * - ``main_twotone``
      - whole circuit at code 0, -25 dBm a tone
      - in-band cubic of the main path at DRAIN

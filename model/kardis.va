@@ -40,8 +40,8 @@ module kardis(in, out);
         // matched input port
         I(in) <+ V(in) / rin;
 
-        // input-referred noise, vn^2 = k T Rs (F - 1) at the port
-        vn2 = `P_K * $temperature * rin * (pow(10.0, nf / 10.0) - 1.0);
+        // input-referred noise, vn^2 = k T0 Rs (F - 1) at the port, T0 = 290 K
+        vn2 = `P_K * 290.0 * rin * (pow(10.0, nf / 10.0) - 1.0);
 
         // GATE: v_g = gin (v_in + v_n)
         I(gate) <+ V(gate) - gin * V(in);
