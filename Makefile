@@ -5,30 +5,42 @@ CORNER ?= tt
 TEMP ?= 27
 CONFIG := signoff/kardis.toml
 BENCHES := function sparam noise iip3 cds loop startup power paths
+PACKAGES := build/packages.stamp
+TABLES := build/tables/done.stamp
 
-.PHONY: all tables size bench paths test check layout sweep-iip3 blocker crossings datasheet
+.PHONY: all packages tables size bench paths test check layout sweep-iip3 blocker crossings datasheet
 
 all: size
 
-tables:
-	$(PYTHON) -m kardis.tables
+# Python packages, once per change of requirements.txt
+packages: $(PACKAGES)
+$(PACKAGES): requirements.txt
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -r requirements.txt
+	@mkdir -p $(@D) && touch $@
 
-size:
+tables: $(TABLES)
+$(TABLES): $(PACKAGES) kardis/tables.py signoff/kardis.limits.toml
+	$(PYTHON) -m kardis.tables
+	@touch $@
+
+size: $(TABLES)
 	$(PYTHON) -m kardis.sizing
 
 # every bench at one corner, then fail if any missed its rows
-bench:
-	@status=0; for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) --at temp=$(TEMP) || status=1; \
+bench: size
+	@corner=$$($(PYTHON) -m kardis.corner $(CORNER) $(TEMP)) || exit 1; \
+	echo "make bench: corner $$corner at $(TEMP) C"; \
+	status=0; for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner --at temp=$(TEMP) || status=1; \
 	done; exit $$status
 
 # AC block bench of both paths at every corner
-paths:
+paths: size
 	@status=0; for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim $(CONFIG) paths --corner $$corner || status=1; \
 	done; exit $$status
 
-test:
+test: size
 	$(PYTHON) -m pytest tests -q
 
 # the whole sign-off of every configuration
