@@ -25,13 +25,12 @@ echo "lag_cds_deg = $&lag_cds_deg"
 echo "lag_diff_deg = $&lag_diff_deg"
 echo "pair_gate_ratio = $&pair_gate_ratio"
 
-* stage-1 pole, 3 dB under its gain at 1 GHz
+* stage-1 gain peak, where the tank resonates the stage-1 capacitance
 ac dec 100 1e9 1e11
 let a1_mag = abs(v(xdut.xcore.xcds.s1)/v(xdut.gate))
-let a1_ref = a1_mag[0]/sqrt(2)
-meas ac pole when a1_mag=a1_ref fall=1
-let stage1_pole_ghz = pole/1e9
-echo "stage1_pole_ghz = $&stage1_pole_ghz"
+meas ac tank_peak max_at a1_mag from=1e9 to=1e11
+let tank_peak_ghz = tank_peak/1e9
+echo "tank_peak_ghz = $&tank_peak_ghz"
 
 * share of a1 removed, from the drain with the pair cut off at code 0
 alter vt2 dc 0

@@ -23,7 +23,7 @@ XMRN VBN1 VBN1 VSS VSS sg13_lv_nmos w={w_n1/ng_n1} l={l_n1} ng=1
 XMPF VBF VPB VDD VDD sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
 XMRS VBF VBF VSS VSS sg13_lv_nmos w={w_ms/ng_ms} l={l_ms} ng=1
 
-* trim legs, copies of the reference for 62.5, 125 and 250 uA
+* trim legs, copies of the reference for 43.75, 87.5 and 175 uA
 XMT0 T0D IBIAS VSS VSS sg13_lv_nmos w={w_mt0} l={l_mt0} ng={ng_mt0}
 XMS0 VBP2 TRIM0 T0D VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMT1 T1D IBIAS VSS VSS sg13_lv_nmos w={w_mt1} l={l_mt1} ng={ng_mt1}

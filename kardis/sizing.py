@@ -46,19 +46,19 @@ class Copy:
 # scales the finger count by the current ratio, so the ratio is exact.
 
 DESIGN = [
-    Device("m1", "n", 0.13 * UM, 5 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
-    Device("m2", "n", 0.13 * UM, 5 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT"),
-    Device("n1", "n", 0.13 * UM, 1.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
-    Device("p1", "p", 0.13 * UM, 1.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
-    Device("mn2", "n", 0.13 * UM, 0.25 * MA, 5.3, 0.5, 4 * UM, "CDS pair nMOS in strong inversion"),
-    Device("mp2", "p", 0.13 * UM, 0.25 * MA, 4.3, 0.6, 4 * UM, "CDS pair pMOS in strong inversion"),
+    Device("m1", "n", 0.13 * UM, 6 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
+    Device("m2", "n", 0.13 * UM, 6 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT"),
+    Device("n1", "n", 0.13 * UM, 0.8 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
+    Device("p1", "p", 0.13 * UM, 0.8 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
+    Device("mn2", "n", 0.13 * UM, 0.175 * MA, 5.3, 0.5, 4 * UM, "CDS pair nMOS in strong inversion"),
+    Device("mp2", "p", 0.13 * UM, 0.175 * MA, 4.3, 0.6, 4 * UM, "CDS pair pMOS in strong inversion"),
     Device("mf", "n", 0.13 * UM, 10 * MA, 7.5, 0.6, 4 * UM, "output follower, 10 mA for linearity into 50 ohm"),
     Device("ms", "n", 0.13 * UM, 10 * MA, 8.8, 0.5, 4 * UM, "follower sink, mirrored from its replica", True),
     Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy"),
     Device("pb", "p", 1 * UM, 0.1 * MA, 12, 0.6, 6 * UM, "pMOS mirror from iref to the replicas"),
-    Copy("mt0", "mb", 0.0625 * MA, "trim leg of code 1"),
-    Copy("mt1", "mb", 0.125 * MA, "trim leg of code 2"),
-    Copy("mt2", "mb", 0.25 * MA, "trim leg of code 4, the nominal pair current"),
+    Copy("mt0", "mb", 0.04375 * MA, "trim leg of code 1"),
+    Copy("mt1", "mb", 0.0875 * MA, "trim leg of code 2"),
+    Copy("mt2", "mb", 0.175 * MA, "trim leg of code 4, the nominal pair current"),
 ]
 
 # The CDS path cancels the gm3 of m1 only while every device below sits on
