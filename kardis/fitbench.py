@@ -336,24 +336,29 @@ write main_twotone.raw v(rfout) {saved('drain')}
         Returns the fundamental and the cubic of the current that the pair sinks from X, per
         volt at GATE, averaged over the two tones and the two products.
         """
+        # the tones ride on GATE's operating point, so the coupled inputs of stage 1 keep their bias
         wave = amplitude(LEVEL) * abs(self.phasors.gate)
-        lines = [TOP, f"VG1 gate_tone 0 dc {self.op['gate']:.12g} sin(0 {wave:.6g} {TONES[0]:g})",
+        lines = [TOP, f"VG1 gate_tone 0 dc {self.op['gate']:.12g} sin({self.op['gate']:.12g} {wave:.6g} {TONES[0]:g})",
                  f"VG2 {NETS['gate']} gate_tone dc 0 sin(0 {wave:.6g} {TONES[1]:g})"]
         for net in ("src", "x", "drain"):
             lines.append(f"VH{net.upper()} {NETS[net]} 0 dc {self.op[net]:.12g}")
+        currents = [f"@{DEVICES['mn2']}[ids]", f"@{DEVICES['mp2']}[ids]"]
         settings = decks.source_text("benches/twotone.inc")
         lines.append(f"""{settings}
 .control
 set num_threads=1
+save {' '.join(currents)}
 run
-write cds_twotone.raw i(vhx) i(vhsrc)
+write cds_twotone.raw {' '.join(currents)}
 .endc""")
         plots = self.deck("cds_twotone", "KARDIS two-tone of the CDS path, GATE driven, SRC, X and DRAIN held",
                           "\n".join(lines))
         if len(plots) != 1:
             raise BenchError(f"cds_twotone.raw holds {len(plots)} plots, not 1")
+
+        # the nMOS sinks from X what the pMOS does not source
         time = plots[0].scale
-        sunk = -(plots[0]["i(vhx)"] + plots[0]["i(vhsrc)"])
+        sunk = plots[0][f"i({currents[0]})"] - plots[0][f"i({currents[1]})"]
         low, high = TONES
         frequencies = [low, high, 2 * low - high, 2 * high - low]
         bins = tone_amplitudes(time, sunk, *WINDOW, frequencies)
