@@ -73,37 +73,39 @@ current was read from the voltage across the coil's series resistor instead.
 CDS path over-cancels with the tank load
 ----------------------------------------
 
-With the stage-1 tank, the model bench fits a CDS branch whose in-band cubic
-is 9.8 times the main branch's at tt and 2 to 3.2 times at the other corners
-(``signoff sim signoff/kardis.toml model --corner tt``). The transistors
-agree: at DRAIN the IIP3 is +2.8 dBm with the pair cut off (code 0) and
--5.9 dBm at code 4, and the port reads -3.5 and -4.5 dBm. The tank raised
-abs(A1) to 5.3, and the pair's cubic grows with its cube, while the pair
-current was sized for a gain near 3.3. The pair's cubic must come down by
-about the same factor, through a smaller pair current or gate swing, before
-the cancellation can be tuned. The design is unchanged in this commit.
+With the first tank load (stage 1 at 1.5 mA, Lt of 10 nH), the model bench
+fitted a CDS branch whose in-band cubic was 9.8 times the main branch's at
+tt and 2 to 3.2 times at the other corners (``signoff sim
+signoff/kardis.toml model --corner tt``). The transistors agreed: at DRAIN
+the IIP3 was +2.8 dBm with the pair cut off (code 0) and -5.9 dBm at code 4.
+The tank had raised abs(A1) to 5.3, and the pair's cubic grows with its cube.
+The paths were then resized (stage 1 at 0.8 mA, the pair at 175 uA, Lt of
+21.5 nH), and the CDS branch's cubic is now 0.27 to 0.61 times the main
+branch's, with +2.55 dBm at DRAIN at tt.
 
 Main path's in-band cubic is not its DC cubic
 ---------------------------------------------
 
 The cubic of M1's DC transfer, reduced by the share that leaves the
-degeneration loop (0.85 at tt), has about the size of the in-band cubic that
-the code-0 two-tone reads at DRAIN, but a phase 150 degrees away. M1's
-second-order terms, fed back through Ls at 2f and f2 - f1, turn its cubic
-over in band. The gm3 sign rule of ``make size`` therefore does not decide
-on which side the CDS path cancels, and the model takes both branches'
-cubics from short two-tones of each run.
+degeneration loop, is not the in-band cubic that the code-0 two-tone reads at
+DRAIN. With the first tank load the two had about the same size but phases
+150 degrees apart, and in the resized circuit the in-band cubic is 10 times
+the DC one at +39 degrees (tt). M1's second-order terms, fed back through Ls
+at 2f and f2 - f1, and the cascode and drain load add to it in band. The
+gm3 sign rule of ``make size`` therefore does not decide on which side the
+CDS path cancels, and the model takes both branches' cubics from short
+two-tones of each run.
 
 Follower IM3 at the port
 ------------------------
 
-With the pair cut off, the IIP3 is +2.8 dBm at DRAIN and -3.5 dBm at the
-port at tt, so the follower's IM3 is far above the 15 dB margin under the
-core's that the model needs. At code 4 the follower's IM3 partly cancels the
-core's (-5.9 dBm at DRAIN, -4.5 dBm at the port), which is why the model,
-which has no nonlinearity after the branches, still lands within 0.3 dB of
-the port. The follower must be made more linear before the model's agreement
-means that the core alone is modelled.
+In the resized circuit at tt, the IIP3 is -2.0 dBm at DRAIN and -5.9 dBm at
+the port with the pair cut off, and +2.55 dBm at DRAIN and -3.66 dBm at the
+port at code 4. The follower's IM3 is therefore far above the 15 dB margin
+under the core's that the model needs, and it costs 6 dB of IIP3 at the port
+with the CDS path on. The model has no nonlinearity after the branches, so
+it misses the port by 2.1 to 6.5 dB until the follower is made more linear
+(a lower-gain drain, a larger follower current, or a cascoded sink).
 
 Noise source not at 290 K
 -------------------------

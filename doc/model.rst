@@ -143,9 +143,10 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/kardis.toml model
---corner C`` on the schematic, with the circuit of this commit. The model's
-IIP3 comes from its own two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone,
-and the transistors' from a two-tone of the whole circuit at -25 dBm a tone.
+--corner C`` on the schematic, with the circuit of this commit (stage 1 at
+0.8 mA, the pair at 175 uA, Lt of 21.5 nH). The model's IIP3 comes from its
+own two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, and the
+transistors' from a two-tone of the whole circuit at -25 dBm a tone.
 
 .. list-table::
    :header-rows: 1
@@ -157,29 +158,46 @@ and the transistors' from a two-tone of the whole circuit at -25 dBm a tone.
      - error (dB)
      - CDS over main cubic
    * - tt
-     - -4.78
-     - -4.50
-     - -5.85
-     - 0.28
-     - 9.77
+     - -0.35
+     - -3.66
+     - 2.55
+     - 3.31
+     - 0.37
    * - ss_hot
-     - -5.09
-     - -5.18
-     - -6.56
-     - 0.09
-     - 2.30
+     - 1.27
+     - -3.84
+     - 3.48
+     - 5.11
+     - 0.51
    * - ss_cold
-     - -6.98
-     - -6.79
-     - -8.04
-     - 0.20
-     - 1.99
+     - 1.81
+     - -4.71
+     - 5.01
+     - 6.52
+     - 0.61
    * - ff_cold
-     - -2.01
-     - -2.85
-     - -4.29
-     - 0.84
-     - 3.17
+     - -0.97
+     - -3.08
+     - 1.91
+     - 2.11
+     - 0.27
+
+The model misses the 1.5 dB of the specification at every corner. Two causes
+are known, and both are shown by the bench's own prints:
+
+- The follower's IM3 is outside the model, and it is now the larger part of
+  the IM3 at the port. At tt the transistors give +2.55 dBm at DRAIN and
+  -3.66 dBm at the port.
+- In the whole circuit the CDS path cancels about twice the cubic that its
+  block run gives. GATE carries the main path's own products (its IM3 lies
+  53 dB under the tones at code 0), and the CDS path mixes them with the
+  tones, while the block run drives GATE with clean tones. The model
+  therefore lands 2.2 to 3.2 dB under the transistors' IIP3 at DRAIN.
+
+With the earlier tank circuit (stage 1 at 1.5 mA and abs(A1) of 5.3, before
+the resize), the same bench gave errors of 0.28, 0.09, 0.20 and 0.84 dB at
+tt, ss_hot, ss_cold and ff_cold, because there the CDS path's cubic was
+several times the main path's and the follower's IM3 partly cancelled it.
 
 Mismatch
 --------
@@ -201,27 +219,42 @@ schematic.
      - mean - 3 sigma
      - range
    * - IIP3 of the model (dBm)
-     - -4.52
-     - 0.86
-     - -7.11
-     - -5.94 to -2.57
-   * - IIP3 of the transistors (dBm)
-     - -4.41
-     - 0.74
-     - -6.62
-     - -6.00 to -2.96
+     - -0.24
+     - 0.96
+     - -3.12
+     - -1.15 to 2.64
+   * - IIP3 of the transistors at the port (dBm)
+     - -3.73
+     - 0.55
+     - -5.37
+     - -4.47 to -1.74
+   * - IIP3 of the transistors at DRAIN (dBm)
+     - 2.79
+     - 1.84
+     - -2.72
+     - 0.85 to 8.80
    * - cancelled ratio
-     - 10.7
-     - 5.6
+     - 0.379
+     - 0.081
      -
-     - 2.6 to 23.5
-   * - model error (dB)
-     - 0.36
-     - 0.24
+     - 0.263 to 0.594
+   * - residual ratio
+     - 0.654
+     - 0.079
      -
-     - 0.00 to 0.89
+     - 0.448 to 0.766
+   * - model error at the port (dB)
+     - 3.49
+     - 0.55
+     -
+     - 2.85 to 4.84
 
-A sample takes 17 to 26 s on one core (20 s on average), so 30 samples take
-about 5 minutes on two cores. ``make mismatch-groups`` repeats the run with
+The model's figure meets the specification's -7 dBm, but the model is 2.9 to
+4.8 dB optimistic at the port on every sample, for the causes given under
+Results. The spread of the cancelled term (sigma 0.081) is 0.12 times the
+nominal residual, inside the 0.4 that the plan budgets.
+
+A sample takes 18 to 25 s on one core (20 s on average), so 30 samples take
+about 5.5 minutes on two cores (10.3 minutes of CPU). ``make mismatch-groups`` repeats the run with
 the kit's mismatch kept on one group of devices at a time and writes
 ``doc/mismatch_groups.rst``.
