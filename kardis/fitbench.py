@@ -12,12 +12,11 @@ import numpy as np
 from kardis import decks
 from kardis.iip3 import TONES, amplitude, intercept, iip3_two_levels, two_tone_powers
 from kardis.spectrum import tone_amplitudes
-from kardis.model import CENTRE, Cubic, FitError, Paths, fit, taylor
+from kardis.model import CENTRE, Paths, fit, taylor
 from kardis.raw import read_raw
 
 WINDOW = (3e-9, 8e-9)
 LEVEL = -25.0
-ROOT = decks.ROOT
 
 # nets and devices that the block benches reach inside the top
 NETS = {

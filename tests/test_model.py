@@ -122,6 +122,26 @@ def test_fit_cancels_with_opposite_cubic():
     assert swapped.residual_ratio > 1, "a pair with the other sign adds to M1's cubic"
 
 
+def test_fit_takes_in_band_scales():
+    main = Cubic(0.04, 0.0, -0.4)
+    stage1 = Cubic(0.025, 0.0, 0.0)
+    pair = Cubic(2e-3, 0.0, -2e-4)
+    plain = fit(main, stage1, pair, 200.0, real_paths())
+
+    # a main cubic twice the DC one and turned over, a CDS cubic of 0.3 per cubed volt at GATE
+    wanted = -2 * plain.main_im3
+    cds = 0.3 * cmath.exp(-0.4j)
+    gain = 1.1 * (plain.main_a1 + plain.cds_a1)
+    scaled = fit(main, stage1, pair, 200.0, real_paths(), wanted, gain, cds)
+    print(f"main scale {scaled.main_scale:.3f}, a1 scale {scaled.main_first:.3f}, CDS scale {scaled.cds_scale:.3f}")
+    assert scaled.main_im3 == pytest.approx(wanted, rel=1e-9)
+    assert scaled.main_scale == pytest.approx(-2.0, rel=1e-9)
+    assert scaled.cds_im3 == pytest.approx(cds * 2 * 100 * 2 ** 2, rel=1e-9)
+    assert abs(scaled.main_a1 + scaled.cds_a1) == pytest.approx(abs(gain), rel=1e-9)
+    with pytest.raises(FitError, match="main path"):
+        fit(main, stage1, pair, 200.0, real_paths(), 0.0)
+
+
 def test_fit_refuses_missing_phasor():
     with pytest.raises(FitError, match="z_d"):
         fit(Cubic(0.04, 0, -0.4), Cubic(0.025, 0, 0), Cubic(1e-3, 0, 0), 200.0, real_paths(z_d=0))
