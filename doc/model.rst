@@ -258,3 +258,19 @@ A sample takes 18 to 25 s on one core (20 s on average), so 30 samples take
 about 5.5 minutes on two cores (10.3 minutes of CPU). ``make mismatch-groups`` repeats the run with
 the kit's mismatch kept on one group of devices at a time and writes
 ``doc/mismatch_groups.rst``.
+
+Drawn core
+----------
+
+The block runs drive and hold nets inside ``kardis_cds`` and ``kardis_core``
+(N1G, S1, N2G, P2G and X), which an extracted core does not keep. Every deck
+of the fit therefore builds the core and the top from ``design/`` around the
+leaf blocks of ``$SIGNOFF_NETLIST``, drops any ``kardis_core`` that the
+netlist holds, and fails if those nets are missing. The whole circuit's
+two-tone of the ``model`` bench takes ``kardis_core`` from the netlist where
+the netlist holds it, so that it runs on the extracted core once
+``kardis_core`` is listed in the bench's ``cell`` with its layout key, and
+it says which it used. The ``mismatch`` bench keeps its whole-circuit
+two-tone on the schematics, because an extracted core draws its devices in
+another order and would give the transistors another sample than the block
+runs.
