@@ -69,3 +69,85 @@ A scratch bench read M1's current through the Ls coil as
 ``l.xdut.xls.lcoil#branch``. ngspice keeps that vector in the operating point
 but not in the transient plot unless it is saved, so the write failed. The
 current was read from the voltage across the coil's series resistor instead.
+
+Stage-1 budget at ss_hot
+------------------------
+
+The first circuit loaded stage 1 with a 400 ohm rppd resistor. At ss_hot its
+gain was 2.89 at 7.5 GHz with a lag of 38.7 degrees, so its pole sat near
+9.4 GHz and its gain-bandwidth near 35 GHz, while M1's gate-source voltage
+lagged GATE by only 14.5 degrees. The budget below was written from those
+figures (``signoff sim signoff/kardis.toml paths --corner ss_hot`` and
+``noise``, schematic) before any size was searched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - First circuit at ss_hot
+     - Needed at ss_hot
+   * - share r of M1's a1 that the path removes
+     - 0.15 (NF 5.90 dB)
+     - about 0.10 for NF under 5.0 dB
+   * - abs(A1) at 7.5 GHz for the same cancelled a3 (r falls as 1/abs(A1)^2)
+     - 2.89
+     - 3.5
+   * - stage-1 lag (within 8 degrees of M1's 14.5 degrees)
+     - 38.7 degrees
+     - 22.5 degrees or less, a pole of 18 GHz or more
+   * - gain-bandwidth of a one-pole stage
+     - 35 GHz
+     - about 70 GHz
+
+A resistor load cannot close a factor of 2 in gain-bandwidth, because the
+devices' own capacitance grows with their current. The load is therefore a
+tank: the 3 pF coupling capacitor XCL feeds the pin TANK, where the rppd
+XRL and a fifth off-core coil Lt (Q of 10) go to VSS. Lt resonates the
+stage-1 capacitance just under 7.5 GHz, so the stage's phase at 7.5 GHz is
+set by the resonance and not by a pole, and its gain is the tank's
+resistance times gm. The resonance is placed so that the stage lags as much
+as M1's gate-source voltage at every corner.
+
+Tank coil in series with the load capacitor
+-------------------------------------------
+
+The first tank put Lt behind the 0.6 pF capacitor that had coupled the
+resistor load. The two resonated in series near 6.5 GHz and shorted S1, so
+abs(A1) fell to 0.25. The coupling capacitor is now 3 pF, which puts that
+series resonance below 2 GHz.
+
+Stage-1 noise reaches the gate
+------------------------------
+
+The noise budget assumed that stage 1's noise reaches the output only
+through the pair, scaled by r squared. With the pair cut off at code 0 the
+first circuit still showed N1 and P1 as large as the source in the noise
+summary at 9 GHz, and the tank made it worse (NF 4.69 dB with the pair near
+zero, against 4.0 dB with the resistor load). The noise voltage at S1 is fed
+back into GATE through the gate-drain capacitance of N1 and P1 and the
+coupling capacitors XCC1 and XCC1P. At a fixed abs(A1) this injection scales
+with the stage-1 current, so stage 1 now runs at 0.5 mA with a larger tank
+resistance. The gate bias resistors XRB1, XRBN2 and XRBP2 were raised from
+5.2 to 26 kohm for the same reason, since their noise currents land on the
+gate nodes.
+
+N1 out of saturation at the slow corners
+----------------------------------------
+
+Stage 1 holds S1 one pMOS VSG under VDD, which put S1 at 0.33 V at ss_cold
+with N1's VDSAT at 0.24 V. The -25 dBm two-tone swings S1 by about 0.3 V,
+so N1 entered triode on every trough and the IM3 slope at DRAIN rose to 3.4
+to 3.7 at ss_cold and ss_hot. A wider P1 lifts S1 but loads GATE and cost
+0.9 dB of NF. The Rf loop now closes through a divider instead: XRDV from
+FBO to VSS makes S1 sit 1.35 times above P1's gate, at 0.43 V at ss_cold
+and 0.58 V at tt, which leaves N1 and P1 at least 0.18 V over VDSAT at every
+corner.
+
+Deep cancellation raises the IM3 slope
+--------------------------------------
+
+Near the pair current that cancels M1's in-band a3 exactly, the third-order
+IM3 at -30 dBm nearly vanishes and the fifth-order product sets the IM3 at
+-25 dBm. The fit then reads a slope of 4.2 to 5.1 and refuses the intercept,
+as it must. The pair is sized to leave a third-order residual at every
+corner, so the slope stays within 2.7 to 3.3.
