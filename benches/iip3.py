@@ -1,10 +1,11 @@
-# IIP3, IM3 slope and follower headroom from the two-tone runs
+# IIP3 at the port and at DRAIN, the buffer's IM3 margin and its headroom
 import os
 import re
 import sys
 
 import numpy as np
 
+from kardis.buffer import im3_margin_db
 from kardis.iip3 import iip3_two_levels
 from kardis.raw import read_raw
 
@@ -13,26 +14,51 @@ WINDOW = (3e-9, 8e-9)
 folder = os.environ.get("SIGNOFF_DIR", ".")
 
 
-def sink_vdsat():
+def logged(name):
     with open(os.path.join(folder, "run.log")) as log:
         for line in log:
-            match = re.match(r"\s*sink_vdsat_v\s*=\s*([-+0-9.eE]+)", line)
+            match = re.match(rf"\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", line)
             if match:
                 return float(match.group(1))
-    raise ValueError("run.log holds no sink_vdsat_v")
+    raise ValueError(f"run.log holds no {name}")
+
+
+def port(low, high):
+    iip3, slope = iip3_two_levels(low.trace("v(rfout)"), high.trace("v(rfout)"), *WINDOW)
+    return [("iip3_dbm", f"{iip3:.3f}"), ("im3_slope", f"{slope:.3f}")]
+
+
+def drain(low, high):
+    iip3, _ = iip3_two_levels(low.trace("v(xdut.drain)"), high.trace("v(xdut.drain)"), *WINDOW)
+    return [("iip3_drain_dbm", f"{iip3:.3f}")]
+
+
+def margin(low, high):
+    value = im3_margin_db(high.trace("v(xdut.drain)"), high.trace("v(drainb)"), high.trace("v(rfoutb)"), *WINDOW)
+    return [("buffer_im3_margin_db", f"{value:.2f}")]
+
+
+# follower source at the -25 dBm trough over the sink's VDSAT
+def headroom(low, high):
+    time, source = high.trace("v(xdut.xcore.xbuf.fs)")
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    value = np.min(source[inside]) - logged("sink_vdsat_v")
+    return [("buffer_headroom_mv", f"{1000 * value:.1f}")]
 
 
 try:
     low, high = read_raw(os.path.join(folder, "iip3.raw"))
-    iip3, slope = iip3_two_levels(low.trace("v(rfout)"), high.trace("v(rfout)"), *WINDOW)
-
-    # headroom of the follower source over the sink's VDSAT at the -25 dBm trough
-    time, source = high.trace("v(xdut.xcore.xbuf.fs)")
-    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    headroom = np.min(source[inside]) - sink_vdsat()
 except Exception as error:
     sys.exit(f"iip3: {error}")
 
-print(f"iip3_dbm = {iip3:.3f}")
-print(f"im3_slope = {slope:.3f}")
-print(f"buffer_headroom_mv = {1000 * headroom:.1f}")
+# Print every figure that can be measured, so that a refused port intercept
+# still leaves the buffer's figures, and fail if any is missing.
+failures = []
+for figures in (port, drain, margin, headroom):
+    try:
+        for name, value in figures(low, high):
+            print(f"{name} = {value}", flush=True)
+    except Exception as error:
+        failures.append(f"{figures.__name__}: {error}")
+if failures:
+    sys.exit("iip3: " + "; ".join(failures))
