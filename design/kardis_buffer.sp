@@ -7,7 +7,12 @@ XRFG FG VDD VSS rppd w=0.5u l=20u
 * follower at 10 mA
 XMF VDD FG FS VSS sg13_lv_nmos w={w_mf} l={l_mf} ng={ng_mf}
 * sink, mirrored 1:100 from its replica
-XMS FS VBF VSS VSS sg13_lv_nmos w={w_ms} l={l_ms} ng={ng_ms}
+XMS FS SG VSS VSS sg13_lv_nmos w={w_ms} l={l_ms} ng={ng_ms}
+* Hold the sink's gate with 5.4 pF at the device, behind 2 kohm from VBF,
+* because its 0.14 pF of overlap otherwise lifts VBF with the output and
+* the sink then draws signal current in phase with the follower.
+XRSG VBF SG VSS rppd w=0.5u l=4u
+XCSG SG VSS cap_cmim w=60u l=60u
 * output coupling, 5.4 pF
 XCOUT FS RFOUT cap_cmim w=60u l=60u
 * estimated wire load
