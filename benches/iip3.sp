@@ -16,12 +16,10 @@ VDB2 drainb drainm dc 0 sin(0 {drive2} 7.6e9)
 XBUFB drainb rfoutb vbfb vdd 0 kardis_buffer
 RLB rfoutb 0 50
 
-* The sink's VDSAT is read from a replica at the bench, one finger at iref
-* into a full sink at the follower's source voltage, because device names
-* inside the core change once it is extracted.
-IREFR vdd vbfr {iref}
-XRSR vbfr vbfr 0 0 sg13_lv_nmos w={w_ms/ng_ms} l={l_ms} ng=1
-XRSS vdsr vbfr 0 0 sg13_lv_nmos w={w_ms} l={l_ms} ng={ng_ms}
+* The sink's VDSAT is read from a full-size replica at the bench, gated from
+* the copy's VBF and held at the follower's source voltage, because device
+* names inside the core change once it is extracted.
+XRSS vdsr vbfb 0 0 sg13_lv_nmos w={w_ms} l={l_ms} ng={ng_ms}
 VRSD vdsr 0 dc 0.5
 
 .control

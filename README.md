@@ -105,7 +105,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 |---|---|---|
 | `sparam` | `.sp` from 1 to 20 GHz, Touchstone, scikit-rf | `s21_min_db`, `s11_max_db`, `k_min`, `delta_max` |
 | `noise` | `.noise` from 6 to 9 GHz, source resistor at 290 K | `nf_max_db` |
-| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns | `iip3_dbm`, `im3_slope`, `buffer_headroom_mv` |
+| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns, and a copy of the buffer driven at DRAIN's tone levels | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, `buffer_im3_margin_db`, `buffer_headroom_mv` |
 | `cds` | the iip3 run at the corner's code and at code 0 | `iip3_gain_db` |
 | `function` | -30 dBm at 7.5 GHz from the operating point, FFT over 4 ns | `gain_db` |
 | `loop` | stage-1 bias loop opened between FBO and FBI, double injection | `phase_margin_deg`, `dc_loop_gain` |
@@ -115,3 +115,14 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The post scripts use the package `kardis/` (raw reader, FFT, IIP3, K and
 worst-case pick).
+
+The iip3 bench judges the buffer against the core at the port. Beside the
+whole circuit it holds a copy of the buffer and of the bias block, whose
+DRAIN input is driven with two clean tones at the levels that DRAIN reaches
+at -25 dBm a tone (measured in the -30 dBm run and raised by 5 dB).
+`buffer_im3_margin_db` is how far the copy's IM3 at its 50 ohm load, scaled
+to DRAIN's exact levels, lies under the IM3 at DRAIN carried to RFOUT by the
+copy's gain. The architecture asks for at least 15 dB. `buffer_headroom_mv`
+is the follower source's lowest value at -25 dBm minus the VDSAT of a
+full-size sink replica at the bench, gated from the copy's VBF. The trough
+is read on the net FS, so the layout must label that net.
