@@ -69,3 +69,88 @@ A scratch bench read M1's current through the Ls coil as
 ``l.xdut.xls.lcoil#branch``. ngspice keeps that vector in the operating point
 but not in the transient plot unless it is saved, so the write failed. The
 current was read from the voltage across the coil's series resistor instead.
+
+The buffer figures below come from block runs of the buffer and the bias
+block alone, driven at DRAIN with two clean tones of 154 mV (the level the
+first buffer saw at -25 dBm a tone), unless the iip3 or sparam bench is
+named. IM3 is given in dB under the output tones.
+
+Sink gate rode on the output
+----------------------------
+
+The sink's 0.14 pF of gate overlap coupled the output onto VBF, whose only
+decoupling was 0.6 pF in the bias block, so VBF moved with about a fifth of
+the output swing and the sink drew signal current in phase with the
+follower. The buffer gave a gain of 0.53 into 50 ohm and IM3 of -48.1 dB.
+The sink's gate is now held by 5.4 pF at the device behind 2 kohm from VBF,
+which gave 0.58 and -50.5 dB and lowered the input capacitance from 151 to
+144 fF.
+
+Wide follower detuned DRAIN
+---------------------------
+
+A follower at gm/ID 9.5 (418 um) behind 3.75 pF of coupling raised the
+follower source by 64 mV and gave -50.8 dB, but the buffer's input
+capacitance rose from 151 to 265 fF. The drain tank then peaked low, and
+S21 from the sparam bench at tt ran from 16.3 dB at 6 GHz to 5.1 dB at 9 GHz.
+The follower was returned to 220 um and 1.35 pF of coupling. A wider
+follower needs Ld retuned for the added capacitance.
+
+Longer sink lost to its capacitance
+-----------------------------------
+
+Sinks of L 0.18 and 0.25 um at the same VDSAT gave -50.1 and -49.2 dB
+against -50.7 dB at 0.13 um, with a lower gain, because the added junction
+and overlap capacitance at the output outweighs the higher output
+resistance. An ideal current source in place of the sink gives -58.2 dB,
+and the sink's capacitance alone (an ideal source beside a sink held off)
+gives -54.9 dB, so the sink's channel and capacitance each cost 3 to 4 dB.
+
+Sink driven from the follower's drain
+-------------------------------------
+
+A resistor in the follower's drain, AC-coupled to the sink's gate, makes
+the sink push while the follower pulls. With 10 to 40 ohm IM3 rose to -47.0
+to -33.5 dB, because the sink's gate rises at the trough, where its VDS is
+lowest. With 2 to 7 ohm the best IM3 was 1 dB under the plain buffer's, and
+the trough headroom fell by 20 to 40 mV, so the resistor was left out.
+
+Auxiliary follower for derivative superposition
+-----------------------------------------------
+
+A second follower of 40 to 160 um beside the first, AC-coupled from DRAIN
+and biased 0.15 to 0.4 V under VDD so that its gm3 has the other sign, gave
+-48.4 to -48.9 dB against -48.8 dB at 158 mV a tone. The follower's feedback
+turns its second-order term into most of its third-order one, which the
+auxiliary device does not cancel.
+
+Follower bulk at its source
+---------------------------
+
+Tying the follower's bulk to its source raised the gain from 0.53 to 0.58
+but IM3 rose from -48.1 to -46.8 dB, since the body effect cancels part of
+the follower's own third-order term. It would also need an isolated well.
+
+Buffer cannot follow a +2 dBm core
+----------------------------------
+
+For its IM3 to lie 15 dB under that of a core with +2 dBm of IIP3 at DRAIN,
+the buffer must keep its own IM3 69 dB under the tones at about 155 mV a
+tone, an output intercept near +22 dBm from 12 mW. The buffer reaches 49 to
+51 dB. More follower current gives about 1.7 dB per 60 % at a fixed width
+(block runs at 10, 12, 14 and 16 mA), and width is bounded by DRAIN's tuning.
+The iip3 bench gives a margin of 8.5 to 9.7 dB against the present core
+(IIP3 near -5.7 dBm at DRAIN at tt), which a +2 dBm core would bring to
+about -6 dB. Closing the gap needs less swing at DRAIN for the same S21 (a
+flatter or lower drain load with more buffer gain) or a buffer of another
+kind.
+
+Trough headroom at ss_cold
+--------------------------
+
+With the follower's gate at VDD the follower source sits one VGS under
+1.14 V at ss_cold, about 0.37 V, and the -25 dBm trough takes 0.16 V more.
+A sink at gm/ID 10 (487 um) lowers its VDSAT by 20 mV against gm/ID 8.8,
+for 0.9 dB more IM3. The iip3 bench then gives 24 mV of headroom at ss_cold
+and 40 mV at ss_hot against 100 mV. A lower-overdrive follower would add
+about 60 mV, but detunes DRAIN as above.
