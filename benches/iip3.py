@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from kardis.buffer import im3_margin_db
-from kardis.iip3 import iip3_two_levels
+from kardis.iip3 import LEVELS, iip3_two_levels, intercept, two_tone_powers
 from kardis.raw import read_raw
 
 WINDOW = (3e-9, 8e-9)
@@ -28,9 +28,16 @@ def port(low, high):
     return [("iip3_dbm", f"{iip3:.3f}"), ("im3_slope", f"{slope:.3f}")]
 
 
+# Extrapolate DRAIN's intercept from -25 dBm and print its slope beside it,
+# because the core's cancelled IM3 often grows faster than 3 dB per dB, and
+# a refusal here would leave the port's row without a figure.
 def drain(low, high):
-    iip3, _ = iip3_two_levels(low.trace("v(xdut.drain)"), high.trace("v(xdut.drain)"), *WINDOW)
-    return [("iip3_drain_dbm", f"{iip3:.3f}")]
+    _, im3_low = two_tone_powers(*low.trace("v(xdut.drain)"), *WINDOW)
+    tones, im3_high = two_tone_powers(*high.trace("v(xdut.drain)"), *WINDOW)
+    side = int(np.argmax(im3_high))
+    slope = (im3_high[side] - im3_low[side]) / (LEVELS[1] - LEVELS[0])
+    iip3 = intercept(LEVELS[1], tones, im3_high)
+    return [("iip3_drain_dbm", f"{iip3:.3f}"), ("im3_drain_slope", f"{slope:.3f}")]
 
 
 def margin(low, high):
