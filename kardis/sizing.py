@@ -53,7 +53,7 @@ DESIGN = [
     Device("mn2", "n", 0.13 * UM, 0.175 * MA, 5.3, 0.5, 4 * UM, "CDS pair nMOS in strong inversion"),
     Device("mp2", "p", 0.13 * UM, 0.175 * MA, 4.3, 0.6, 4 * UM, "CDS pair pMOS in strong inversion"),
     Device("mf", "n", 0.13 * UM, 10 * MA, 7.5, 0.6, 4 * UM, "output follower, 10 mA for linearity into 50 ohm, no wider so that DRAIN keeps its tuning"),
-    Device("ms", "n", 0.13 * UM, 10 * MA, 8.8, 0.5, 4 * UM, "follower sink, mirrored from its replica", True),
+    Device("ms", "n", 0.13 * UM, 10 * MA, 10.0, 0.5, 5 * UM, "follower sink at low VDSAT for the trough, mirrored from its replica", True),
     Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy"),
     Device("pb", "p", 1 * UM, 0.1 * MA, 12, 0.6, 6 * UM, "pMOS mirror from iref to the replicas"),
     Copy("mt0", "mb", 0.04375 * MA, "trim leg of code 1"),
