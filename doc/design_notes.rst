@@ -131,26 +131,46 @@ Tying the follower's bulk to its source raised the gain from 0.53 to 0.58
 but IM3 rose from -48.1 to -46.8 dB, since the body effect cancels part of
 the follower's own third-order term. It would also need an isolated well.
 
+Buffer input adds IM3 at DRAIN
+------------------------------
+
+The follower's gate current carries the IM3 of its source, and it makes IM3
+of its own in DRAIN's impedance. On the resized paths at tt, the iip3 bench
+gives +2.55 dBm at DRAIN with the first buffer, +1.51 dBm with the sink's
+gate held locally and +0.94 dBm with the wider sink as well, while the same deck with a linear 151 fF load in place of
+the buffer gives +3.58 dBm. The port reads -3.65, -3.36 and -4.00 dBm. The buffer
+margin drives the buffer's copy from a voltage source, so it counts this
+share with the core, and the model's path fits will not hold it.
+
+Narrow sink lost the ss_hot slope
+---------------------------------
+
+With the sink at gm/ID 8.8 (338 um) and its gate held locally, the port on
+the resized paths read -3.36 dBm at tt against -4.00 dBm with the sink at
+gm/ID 10 (487 um). At ss_hot, though, the trough fell 5 mV under the sink's
+VDSAT and the port's IM3 grew 3.32 dB per dB, so the iip3 row had no figure
+there. The wider sink keeps 25 to 35 mV more headroom and an ss_hot slope
+of 3.28 (-4.44 dBm), so it was kept.
+
 Buffer cannot follow a +2 dBm core
 ----------------------------------
 
 For its IM3 to lie 15 dB under that of a core with +2 dBm of IIP3 at DRAIN,
-the buffer must keep its own IM3 69 dB under the tones at about 155 mV a
-tone, an output intercept near +22 dBm from 12 mW. The buffer reaches 49 to
-51 dB. More follower current gives about 1.7 dB per 60 % at a fixed width
-(block runs at 10, 12, 14 and 16 mA), and width is bounded by DRAIN's tuning.
-The iip3 bench gives a margin of 8.5 to 9.7 dB against the present core
-(IIP3 near -5.7 dBm at DRAIN at tt), which a +2 dBm core would bring to
-about -6 dB. Closing the gap needs less swing at DRAIN for the same S21 (a
-flatter or lower drain load with more buffer gain) or a buffer of another
-kind.
+the buffer must keep its own IM3 69 dB under the tones at DRAIN's level,
+about 0.2 V a tone on the resized paths, which is an output intercept near
++26 dBm from 12 mW. The buffer reaches 49 to 51 dB at 154 mV a tone. More
+follower current gives about 1.7 dB per 60 % at a fixed width (block runs
+at 10, 12, 14 and 16 mA), and the width is bounded by DRAIN's tuning. On the
+resized paths the iip3 bench gives a margin of -7.3 dB at tt, -11.0 dB at
+ss_hot, -14.6 dB at ss_cold and -4.6 dB at ff_cold. Closing the
+gap needs less swing at DRAIN for the same S21 (a lower drain load with more
+buffer gain) or a buffer of another kind.
 
 Trough headroom at ss_cold
 --------------------------
 
 With the follower's gate at VDD the follower source sits one VGS under
-1.14 V at ss_cold, about 0.37 V, and the -25 dBm trough takes 0.16 V more.
-A sink at gm/ID 10 (487 um) lowers its VDSAT by 20 mV against gm/ID 8.8,
-for 0.9 dB more IM3. The iip3 bench then gives 24 mV of headroom at ss_cold
-and 40 mV at ss_hot against 100 mV. A lower-overdrive follower would add
+1.14 V at ss_cold, about 0.37 V, and the -25 dBm trough takes 0.16 to 0.2 V
+more. The iip3 bench gives 80 mV at tt, 19 mV at ss_hot, 0 mV at ss_cold and
+146 mV at ff_cold. A lower-overdrive follower would add
 about 60 mV, but detunes DRAIN as above.

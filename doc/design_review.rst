@@ -80,8 +80,8 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - The follower gate is AC-coupled and held at VDD, and the trough must
        stay 100 mV above the sink's VDSAT at ss_cold.
      - ``benches/iip3.sp`` prints ``buffer_headroom_mv`` against a bench
-       replica of the sink. Measured 110 mV at tt, 40 mV at ss_hot and
-       24 mV at ss_cold, still open.
+       replica of the sink. Measured 80 mV at tt, 19 mV at ss_hot and
+       0 mV at ss_cold, still open.
    * - R9
      - A 5 ns window holds 37.5 periods of 7.5 GHz and reads the tone 3.9 dB
        low.

@@ -127,5 +127,6 @@ is the follower source's lowest value at -25 dBm minus the VDSAT of a
 full-size sink replica at the bench, gated from the copy's VBF. The trough
 is read on the net FS, so the layout must label that net. At ff_cold on the
 schematic (`signoff sim signoff/kardis.toml iip3 --corner ff_cold`) the
-margin of 9.55 dB agrees within 0.2 dB with the subtraction of the core's
-IM3, carried by the buffer's gain, from the port's IM3 in the whole circuit.
+margin of -4.58 dB agrees within 0.2 dB with the subtraction of the core's
+IM3, carried by the buffer's gain, from the port's IM3 in the whole circuit
+(-4.41 dB).
