@@ -5,7 +5,7 @@
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
 * capacitance, and Ls sets the real part. Ld and Rd load the drain, and S21
 * peaks at 7.45 GHz with 10.5 dB at both band edges. Lt is the stage-1 tank.
-.param l_l1=1.5n l_lg=1.11n l_ls=0.235n l_ld=2.08n l_lt=21.5n
+.param l_l1=1.72n l_lg=1.01n l_ls=0.213n l_ld=2.08n l_lt=15.9n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 * FBO and FBI close the stage-1 bias loop outside the core, so the loop bench

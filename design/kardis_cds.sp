@@ -4,25 +4,27 @@
 * stage 1 input coupling, 0.6 pF each
 XCC1 GATE N1G cap_cmim w=20u l=20u
 XCC1P GATE FBI cap_cmim w=20u l=20u
-* N1 gate bias from its replica, 5.2 kohm
-XRB1 VBN1 N1G VSS rppd w=0.5u l=10u
+* N1 gate bias from its replica, 26 kohm so its noise stays off GATE
+XRB1 VBN1 N1G VSS rppd w=0.5u l=50u
 * stage 1 nMOS, current mirrored from iref
 XN1 S1 N1G VSS VSS sg13_lv_nmos w={w_n1} l={l_n1} ng={ng_n1}
 * stage 1 pMOS, gate held by Rf
 XP1 S1 FBI VDD VDD sg13_lv_pmos w={w_p1} l={l_p1} ng={ng_p1}
 * Rf, 26 kohm, puts the loop's dominant pole near 10 MHz with Cc1p
 XRF S1 FBO VSS rppd w=0.5u l=50u
+* divider, 74 kohm, holds S1 1.35 times above P1's gate for N1's headroom
+XRDV FBO VSS VSS rppd w=0.5u l=142u
 * stage 1 load, AC-coupled so the bias is untouched. The tank coil off the
 * core resonates the stage-1 capacitance just under 7.5 GHz, so the stage
 * lags as little as M1's vgs while its gain doubles.
 XCL S1 TANK cap_cmim w=45u l=45u
-XRL TANK VSS VSS rppd w=2u l=5.93u
+XRL TANK VSS VSS rppd w=2u l=13u
 * pair coupling, 0.34 pF each
 XCC2N S1 N2G cap_cmim w=15u l=15u
 XCC2P S1 P2G cap_cmim w=15u l=15u
 * pair gate bias, decoupled on the mirror side
-XRBN2 VBN2 N2G VSS rppd w=0.5u l=10u
-XRBP2 VBP2 P2G VSS rppd w=0.5u l=10u
+XRBN2 VBN2 N2G VSS rppd w=0.5u l=50u
+XRBP2 VBP2 P2G VSS rppd w=0.5u l=50u
 * pair in strong inversion, on the same side of the gm3 zero as M1
 XMN2 X N2G VSS VSS sg13_lv_nmos w={w_mn2} l={l_mn2} ng={ng_mn2}
 XMP2 X P2G VDD VDD sg13_lv_pmos w={w_mp2} l={l_mp2} ng={ng_mp2}

@@ -6,7 +6,7 @@ XM1 X GATE SRC VSS sg13_lv_nmos w={w_m1} l={l_m1} ng={ng_m1}
 * cascode wide enough to leave M1 and the pair 100 mV over VDSAT
 XM2 DRAIN VCAS X VSS sg13_lv_nmos w={w_m2} l={l_m2} ng={ng_m2}
 * Rd, 310 ohm, in parallel with Ld
-XRD DRAIN VDD VSS rppd w=2u l=2.33u
+XRD DRAIN VDD VSS rppd w=2u l=2.17u
 * estimated wire loads
 XPG GATE VSS cparasitic c=20f
 XPX X VSS cparasitic c=10f

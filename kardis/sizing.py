@@ -46,12 +46,12 @@ class Copy:
 # scales the finger count by the current ratio, so the ratio is exact.
 
 DESIGN = [
-    Device("m1", "n", 0.13 * UM, 6 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
-    Device("m2", "n", 0.13 * UM, 6 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT"),
-    Device("n1", "n", 0.13 * UM, 0.8 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
-    Device("p1", "p", 0.13 * UM, 0.8 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
-    Device("mn2", "n", 0.13 * UM, 0.175 * MA, 5.3, 0.5, 4 * UM, "CDS pair nMOS in strong inversion"),
-    Device("mp2", "p", 0.13 * UM, 0.175 * MA, 4.3, 0.6, 4 * UM, "CDS pair pMOS in strong inversion"),
+    Device("m1", "n", 0.13 * UM, 7 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
+    Device("m2", "n", 0.13 * UM, 7 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT"),
+    Device("n1", "n", 0.13 * UM, 0.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
+    Device("p1", "p", 0.13 * UM, 0.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
+    Device("mn2", "n", 0.13 * UM, 0.175 * MA, 6.4, 0.5, 4 * UM, "CDS pair nMOS, on the same side of its gm3 zero as M1"),
+    Device("mp2", "p", 0.13 * UM, 0.175 * MA, 5.75, 0.6, 4 * UM, "CDS pair pMOS, on the same side of its gm3 zero as M1"),
     Device("mf", "n", 0.13 * UM, 10 * MA, 7.5, 0.6, 4 * UM, "output follower, 10 mA for linearity into 50 ohm, no wider so that DRAIN keeps its tuning"),
     Device("ms", "n", 0.13 * UM, 10 * MA, 10.0, 0.5, 5 * UM, "follower sink at low VDSAT for the trough, mirrored from its replica", True),
     Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy"),
