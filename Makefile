@@ -49,6 +49,10 @@ check: test
 		signoff run $$config || exit 1; \
 	done
 
-layout sweep-iip3 blocker crossings datasheet:
+# each block's shortest bench at the crossings that CI does not run
+crossings: size
+	$(PYTHON) -m kardis.crossings
+
+layout sweep-iip3 blocker datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1

@@ -37,6 +37,31 @@ cds_benefit (at least 6 dB)
    match lowers the main path's lag to 17 degrees, so the phase gap grew to
    19 degrees. This is the circuit now in ``design/``.
 
+8. Tank load on stage 1 (a 3 pF coupling capacitor to the pin TANK, rppd
+   and a 10 nH off-core coil to VSS), stage 1 at 1.5 mA: the lag gap fell
+   from 19 to 5 degrees at tt (paths bench), but the IIP3 at DRAIN fell as
+   the pair current rose (+3.4 dBm at code 0, +1.1 dBm with the pair at 0.2
+   of its first size), and NF was 4.69 dB with the pair nearly off. The
+   stage-1 noise reached GATE through N1's and P1's gate-drain capacitance.
+9. Stage 1 at 0.8 mA, M1 at 6 mA, the pair at 175 uA, coils and loads from a
+   search of 300 points: 2.26 dB at the port (-3.79 against -6.04 dBm) and
+   about 4.6 dB at DRAIN (+2.55 against -2.04 dBm), but the IM3 slope at
+   DRAIN reached 4.2 to 5.1 at ss_hot and ss_cold, because N1 left
+   saturation on the two-tone trough.
+10. A divider in the Rf loop (S1 1.35 times above P1's gate), gate bias
+    resistors of 26 kohm, M1 at 7 mA, stage 1 at 0.5 mA and the pair widened
+    to 2.72 and 4.76 um at 175 uA, coils from a search of 150 points with a
+    two-tone at tt: 3.58 dB at the port (-2.14 against -5.71 dBm). At DRAIN
+    the gain is 6.33 dB (+4.09 against -2.24 dBm), so the core meets the
+    row and the follower takes the rest: its own IM3 sits 14.5 dB above the
+    core's at tt (``buffer_im3_margin_db`` from the iip3 bench). This is the
+    circuit now in ``design/``.
+
+The follower's share is the open cause. A source follower into 50 ohm keeps
+its IM3 about 50 dB under the tones at the drain swing of -25 dBm a tone,
+where the row needs about 69 dB, and its gain of 0.58 leaves no room to
+lower the drain swing without losing S21.
+
 nf (at most 5.0 dB)
 -------------------
 
@@ -51,10 +76,14 @@ nf (at most 5.0 dB)
 4. The search of cds_benefit attempt 6 found points with NF of 4.4 to
    5.0 dB at ss_hot (M1 at 7 mA), but each of them left IIP3 at -3.8 dBm or
    lower at tt with a CDS gain under 1.8 dB.
-5. Circuit of cds_benefit attempt 7, now in ``design/``: 5.45 dB at tt and
-   5.90 dB at ss_hot, with r = 0.18 at tt.
+5. Circuit of cds_benefit attempt 7: 5.45 dB at tt and 5.90 dB at ss_hot,
+   with r = 0.18 at tt.
+6. Circuit of cds_benefit attempt 10, now in ``design/``: 4.29 dB at tt,
+   4.67 dB at ss_hot, 3.66 dB at ss_cold and 3.90 dB at ff_cold, with r of
+   0.15 to 0.18. The row is met on the schematic at every corner. Stage 1
+   at 0.5 mA injects less noise into GATE, and the larger gate bias
+   resistors keep their noise off it.
 
-The two rows pull against each other through r, and the follower's IM3
-limits what the path can show at the port. The next steps are a more linear
-buffer (its IM3 10 dB under the core's) and a faster stage 1 with more gain,
-which gives the same cancellation for a smaller r.
+The two rows pulled against each other through r. With the tank, stage 1
+reaches an abs(A1) of 4.5 at the main path's lag, so the same cancellation
+needs less of M1's a1.
