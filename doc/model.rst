@@ -109,7 +109,7 @@ and MP2 differ between decks.
      - whole circuit at code 0, -25 dBm a tone
      - in-band cubic of the main path at DRAIN
    * - ``cds_twotone``
-     - two tones forced on GATE at their in-band level, SRC, X and DRAIN held
+     - two tones forced on GATE at their in-band level, X held
      - in-band cubic of the current that the pair sinks from X
 
 Each sweep spans twice the two-tone peak of its input at -25 dBm a tone, as

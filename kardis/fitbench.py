@@ -330,7 +330,7 @@ write main_twotone.raw v(rfout) {saved('drain')}
         return sum(phasors) / 2
 
     def cds_two_tone(self):
-        """In-band cubic of the CDS path: two tones forced on GATE, SRC, X and DRAIN held.
+        """In-band cubic of the CDS path: two tones forced on GATE, X held.
 
         Returns the fundamental and the cubic of the current that the pair sinks from X, per
         volt at GATE, averaged over the two tones and the two products.
@@ -339,8 +339,9 @@ write main_twotone.raw v(rfout) {saved('drain')}
         wave = amplitude(LEVEL) * abs(self.phasors.gate)
         lines = [TOP, f"VG1 gate_tone 0 dc {self.op['gate']:.12g} sin({self.op['gate']:.12g} {wave:.6g} {TONES[0]:g})",
                  f"VG2 {NETS['gate']} gate_tone dc 0 sin(0 {wave:.6g} {TONES[1]:g})"]
-        for net in ("src", "x", "drain"):
-            lines.append(f"VH{net.upper()} {NETS[net]} 0 dc {self.op[net]:.12g}")
+        # Only X is held, as in the DC transfer of the pair. Holding SRC and DRAIN as well stalls
+        # the solver in its first steps on some samples.
+        lines.append(f"VHX {NETS['x']} 0 dc {self.op['x']:.12g}")
         currents = [f"@{DEVICES['mn2']}[ids]", f"@{DEVICES['mp2']}[ids]"]
         settings = decks.source_text("benches/twotone.inc")
         lines.append(f"""{settings}
@@ -350,7 +351,7 @@ save {' '.join(currents)}
 run
 write cds_twotone.raw {' '.join(currents)}
 .endc""")
-        plots = self.deck("cds_twotone", "KARDIS two-tone of the CDS path, GATE driven, SRC, X and DRAIN held",
+        plots = self.deck("cds_twotone", "KARDIS two-tone of the CDS path, GATE driven, X held",
                           "\n".join(lines))
         if len(plots) != 1:
             raise BenchError(f"cds_twotone.raw holds {len(plots)} plots, not 1")

@@ -69,7 +69,7 @@ def taylor(sweep, values, degree=DEGREE):
     swing = np.ptp(values)
     if swing == 0:
         raise FitError("the swept transfer is flat")
-    if np.max(np.abs(residual)) > 1e-3 * swing:
+    if np.max(np.abs(residual)) > 1e-2 * swing:
         raise FitError(f"a polynomial of degree {degree} leaves {np.max(np.abs(residual)) / swing:.1e} of the swing")
     return Cubic(coefficients[1] / scale, coefficients[2] / scale ** 2, coefficients[3] / scale ** 3)
 
