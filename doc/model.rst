@@ -143,10 +143,11 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/kardis.toml model
---corner C`` on the schematic, with the circuit of this commit (stage 1 at
-0.8 mA, the pair at 175 uA, Lt of 21.5 nH). The model's IIP3 comes from its
-own two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, and the
-transistors' from a two-tone of the whole circuit at -25 dBm a tone.
+--corner C`` on the schematic, with the circuit of this commit (M1 at 7 mA,
+stage 1 at 0.5 mA with the S1 divider, the held sink gate of the buffer).
+The model's IIP3 comes from its own two-tone at 7.4 and 7.6 GHz, -30 and
+-25 dBm a tone, and the transistors' from a two-tone of the whole circuit at
+-25 dBm a tone.
 
 .. list-table::
    :header-rows: 1
@@ -157,47 +158,59 @@ transistors' from a two-tone of the whole circuit at -25 dBm a tone.
      - transistor IIP3 at DRAIN (dBm)
      - error (dB)
      - CDS over main cubic
+     - stage-1 DC against AC gain
    * - tt
-     - -0.35
-     - -3.66
-     - 2.55
-     - 3.31
-     - 0.37
+     - -0.32
+     - -2.14
+     - 4.11
+     - 1.82
+     - 0.46
+     - -7.4 %
    * - ss_hot
-     - 1.27
-     - -3.84
-     - 3.48
-     - 5.11
-     - 0.51
+     - 1.12
+     - -2.38
+     - 5.16
+     - 3.50
+     - 0.64
+     - -8.3 %
    * - ss_cold
-     - 1.81
-     - -4.71
-     - 5.01
-     - 6.52
+     - -0.13
+     - -3.43
+     - 3.17
+     - 3.30
      - 0.61
+     - -7.7 %
    * - ff_cold
-     - -0.97
-     - -3.08
-     - 1.91
-     - 2.11
-     - 0.27
+     - 0.24
+     - -0.56
+     - 5.94
+     - 0.80
+     - 0.47
+     - -6.7 %
 
-The model misses the 1.5 dB of the specification at every corner. Two causes
-are known, and both are shown by the bench's own prints:
+The model meets the 1.5 dB of the specification at ff_cold only. Two causes
+are known, and the bench's own prints show both:
 
-- The follower's IM3 is outside the model, and it is now the larger part of
-  the IM3 at the port. At tt the transistors give +2.55 dBm at DRAIN and
-  -3.66 dBm at the port.
-- In the whole circuit the CDS path cancels about twice the cubic that its
-  block run gives. GATE carries the main path's own products (its IM3 lies
-  53 dB under the tones at code 0), and the CDS path mixes them with the
-  tones, while the block run drives GATE with clean tones. The model
-  therefore lands 2.2 to 3.2 dB under the transistors' IIP3 at DRAIN.
+- The follower's IM3 is outside the model, and it is the larger part of the
+  IM3 at the port. At tt the transistors give +4.11 dBm at DRAIN and
+  -2.14 dBm at the port.
+- The model lands 3.3 to 5.7 dB under the transistors' IIP3 at DRAIN, so the
+  core cancels more in the whole circuit than the fit predicts. On the
+  previous circuit (stage 1 at 0.8 mA), the code-4 and code-0 two-tones at
+  DRAIN showed the CDS path's cubic in the whole circuit to be about twice
+  that of its block run. GATE carries the main path's own products (its IM3
+  lay 53 dB under the tones at code 0), and the CDS path mixes them with the
+  tones, while the block run drives GATE with clean tones.
 
-With the earlier tank circuit (stage 1 at 1.5 mA and abs(A1) of 5.3, before
-the resize), the same bench gave errors of 0.28, 0.09, 0.20 and 0.84 dB at
-tt, ss_hot, ss_cold and ff_cold, because there the CDS path's cubic was
+Stage 1's DC gain stays within the 10 % of its AC gain, but 6.7 to 8.3 %
+under it since the S1 divider joined the Rf loop, so a mismatch sample can
+come near the bound.
+
+Two earlier circuits gave other errors on the same bench. With the first
+tank load (stage 1 at 1.5 mA), the errors were 0.28, 0.09, 0.20 and 0.84 dB
+at tt, ss_hot, ss_cold and ff_cold, because there the CDS path's cubic was
 several times the main path's and the follower's IM3 partly cancelled it.
+With stage 1 at 0.8 mA, they were 3.31, 5.11, 6.52 and 2.11 dB.
 
 Mismatch
 --------
