@@ -232,43 +232,49 @@ schematic.
      - mean - 3 sigma
      - range
    * - IIP3 of the model (dBm)
-     - -0.24
-     - 0.96
-     - -3.12
-     - -1.15 to 2.64
+     - -0.23
+     - 0.46
+     - -1.62
+     - -1.14 to 0.71
    * - IIP3 of the transistors at the port (dBm)
-     - -3.73
+     - -2.01
      - 0.55
-     - -5.37
-     - -4.47 to -1.74
+     - -3.66
+     - -3.35 to -0.94
    * - IIP3 of the transistors at DRAIN (dBm)
-     - 2.79
-     - 1.84
-     - -2.72
-     - 0.85 to 8.80
+     - 4.26
+     - 0.80
+     - 1.87
+     - 2.63 to 5.56
    * - cancelled ratio
-     - 0.379
-     - 0.081
+     - 0.485
+     - 0.057
      -
-     - 0.263 to 0.594
+     - 0.386 to 0.595
    * - residual ratio
-     - 0.654
-     - 0.079
+     - 0.585
+     - 0.047
      -
-     - 0.448 to 0.766
+     - 0.493 to 0.670
    * - model error at the port (dB)
-     - 3.49
-     - 0.55
+     - 1.78
+     - 0.21
      -
-     - 2.85 to 4.84
+     - 1.46 to 2.21
+   * - stage-1 DC against AC gain (%)
+     - -7.45
+     - 0.26
+     -
+     - -8.35 to -7.12
 
-The model's figure meets the specification's -7 dBm, but the model is 2.9 to
-4.8 dB optimistic at the port on every sample, for the causes given under
-Results. The spread of the cancelled term (sigma 0.081) is 0.12 times the
-nominal residual, inside the 0.4 that the plan budgets.
+The model's figure meets the specification's -7 dBm, and so do the
+transistors at the port, but the model is 1.5 to 2.2 dB optimistic at the
+port on every sample, for the causes given under Results. The spread of the
+cancelled term (sigma 0.057) is 0.10 times the nominal residual, inside the
+0.4 that the plan budgets.
 
-A sample takes 18 to 25 s on one core (20 s on average), so 30 samples take
-about 5.5 minutes on two cores (10.3 minutes of CPU). ``make mismatch-groups`` repeats the run with
+A sample takes 19 to 27 s on one core (22 s on average), so 30 samples take
+about 5.7 minutes on two cores (10.9 minutes of CPU). ``make mismatch-groups`` repeats the run with
 the kit's mismatch kept on one group of devices at a time and writes
 ``doc/mismatch_groups.rst``.
 

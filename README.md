@@ -57,8 +57,8 @@ layout. The core is not drawn yet.
 | gain of a -30 dBm tone at 7.5 GHz | function | 13.9 dB | at least 9 dB | met |
 | abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 3.25 | 2.93 to 3.58 | met at tt, missed at ss_hot |
 | model IIP3 against the transistors' | model | 1.82 dB | at most 1.5 dB | missed at tt, ss_hot and ss_cold |
-| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | -3.12 dBm | at least -7 dBm | met, from a model 2.9 to 4.8 dB optimistic |
-| model against the transistors on each sample | mismatch | 4.84 dB, largest | at most 1.5 dB | missed |
+| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | -1.62 dBm | at least -7 dBm | met, from a model 1.5 to 2.2 dB optimistic |
+| model against the transistors on each sample | mismatch | 2.21 dB, largest | at most 1.5 dB | missed |
 
 The model and mismatch figures were taken with the current circuit, whose
 IIP3 at tt is -2.14 dBm at the port and +4.11 dBm at DRAIN on the
