@@ -10,6 +10,4 @@ XMF VDD FG FS VSS sg13_lv_nmos w={w_mf} l={l_mf} ng={ng_mf}
 XMS FS VBF VSS VSS sg13_lv_nmos w={w_ms} l={l_ms} ng={ng_ms}
 * output coupling, 5.4 pF
 XCOUT FS RFOUT cap_cmim w=60u l=60u
-* estimated wire load
-XPO FS VSS cparasitic c=20f
 .ends kardis_buffer

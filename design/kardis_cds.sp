@@ -26,6 +26,4 @@ XRBP2 VBP2 P2G VSS rppd w=0.5u l=10u
 * pair in strong inversion, on the same side of the gm3 zero as M1
 XMN2 X N2G VSS VSS sg13_lv_nmos w={w_mn2} l={l_mn2} ng={ng_mn2}
 XMP2 X P2G VDD VDD sg13_lv_pmos w={w_mp2} l={l_mp2} ng={ng_mp2}
-* estimated wire load
-XPS1 S1 VSS cparasitic c=5f
 .ends kardis_cds

@@ -7,8 +7,4 @@ XM1 X GATE SRC VSS sg13_lv_nmos w={w_m1} l={l_m1} ng={ng_m1}
 XM2 DRAIN VCAS X VSS sg13_lv_nmos w={w_m2} l={l_m2} ng={ng_m2}
 * Rd, 310 ohm, in parallel with Ld
 XRD DRAIN VDD VSS rppd w=2u l=2.16u
-* estimated wire loads
-XPG GATE VSS cparasitic c=20f
-XPX X VSS cparasitic c=10f
-XPD DRAIN VSS cparasitic c=20f
 .ends kardis_main

@@ -5,6 +5,4 @@
 XC1 RFIN MID cap_cmim w=50u l=50u
 * VG1 decoupling, 2.4 pF, returns L1 to an AC ground
 XCG VG1 VSS cap_cmim w=40u l=40u
-* estimated wire load
-XPMID MID VSS cparasitic c=15f
 .ends kardis_match

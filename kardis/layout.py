@@ -278,7 +278,7 @@ def unique(boxes):
     return [seen[key] for key in sorted(seen)]
 
 
-def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=True, dummy=False):
+def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=True, dummy=False, first=None):
     """A row of fingers with one gate: roles name each strip 's' or its drain net."""
     fingers = len(roles) - 1
     pcell = kit.get("nmos" if kind == "n" else "pmos", w=wf * fingers, l=l, ng=fingers)
@@ -311,7 +311,7 @@ def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=T
     macro.pins["s"] = ("metal1", source)
 
     # drains on Metal2 tracks across the channel
-    nets = []
+    nets = [first] if first else []
     for role in roles:
         if role != "s" and role not in nets:
             nets.append(role)
@@ -596,14 +596,14 @@ def draw_main(core):
 
 
 
-def row(canvas, macros, x, top, gap=0.6, kind="n"):
+def row(canvas, macros, x, top, gap=0.6, kind="n", gaps=None):
     """Macros left to right, tops aligned so their ties line up, ties joined."""
     placed = []
-    for macro in macros:
+    for index, macro in enumerate(macros):
         box = macro.bbox()
         item = place(canvas, macro, at=(x, top - box.h))
         placed.append(item)
-        x = item.bbox.x1 + gap
+        x = item.bbox.x1 + (gaps or {}).get(index, gap)
     ties = [item["tie"] for item in placed if "tie" in item.pins]
     if len(ties) > 1:
         canvas.rect("metal1", Box(ties[0].x0 + 0.3, ties[0].cy - 0.3, ties[-1].x1 - 0.3, ties[0].cy + 0.3))
@@ -657,7 +657,17 @@ def draw_match(core, caps):
     # VSS from CG's bottom plate
     x, y = pad_m5(c, cg["bottom"], "right", 4.0)
     core.ports["vss_cg"] = ("metal5", Box(x - 1, y - 1, x + 1, y + 1))
+    core.match_top = cg["top"]
     return c1.bbox.union(cg.bbox)
+
+
+def tap_track(canvas, track, x, up="metal3"):
+    """A via from a Metal2 track no taller than the track, then a stack up."""
+    canvas.rect("via2", Box(x - 0.095, track.cy - 0.095, x + 0.095, track.cy + 0.095))
+    canvas.rect("metal3", Box(x - 0.2, track.cy - 0.2, x + 0.2, track.cy + 0.2))
+    if up != "metal3":
+        stack(canvas, x, track.cy, "metal3", up)
+    return x, track.cy
 
 
 def draw_cds(core):
@@ -681,12 +691,16 @@ def draw_cds(core):
     for plate in (cc1["top"], cc1p["top"]):
         x = min(plate.x0 + 3.0, gate.x1 - 3.0)
         c.rect("topmetal1", Box(x, gate.cy, x + 3.0, plate.y0 + 2.0))
-    core.ports["n1g_cap"] = ("metal5", cc1["bottom"])
-    core.ports["fbi_cap"] = ("metal5", cc1p["bottom"])
     caps = cc1.bbox.union(cc1p.bbox)
 
+    # a channel of vertical Metal3 lines between the left column and the CDS rows
+    west = max(caps.x1, 1.5 + core.devices["match.xc1"].um("w") + 1.2) + 0.8
+    lanes = {net: snap(west + 0.8 * index) for index, net in
+             enumerate(["vg1", "vbn1", "vbp2", "vbn2", "fbo", "fbi", "vcas"])}
+    core.lanes = lanes
+    x0 = snap(lanes["vcas"] + 2.0)
+
     # nMOS row: pair nMOS beside its replica, stage-1 nMOS beside its replica
-    x0 = max(caps.x1, 1.5 + core.devices["match.xc1"].um("w") + 1.2) + 6.0
     y_n = main.y1 + 6.0
     n_items = [core.dummy("cds.xmn2", "cds_mn2_dl", tie=True), core.mos("bias.xmrn2"), core.mos("cds.xmn2"),
                core.dummy("cds.xmn2", "cds_mn2_dr", tie=True),
@@ -694,8 +708,8 @@ def draw_cds(core):
                core.dummy("bias.xmrn", "bias_mrn_dl", tie=True), core.mos("bias.xmrn"),
                core.dummy("bias.xmrn", "bias_mrn_dr", tie=True)]
     top_n = y_n + max(m.bbox().h for m in n_items)
-    nrow = row(c, n_items, x0, top_n, gap=0.6, kind="n")
-    _, mrn2, mn2, _, n1, _, mrn, _ = nrow
+    nrow = row(c, n_items, x0, top_n, gap=0.6, kind="n", gaps={3: 2.0})
+    _, mrn2, mn2, dummy_n, n1, _, mrn, _ = nrow
 
     # pMOS row above: replica, pair pMOS, mirror, then stage-1 pMOS
     p_items = [core.dummy("cds.xmp2", "cds_mp2_dl", tie=True), core.mos("bias.xmrp2"), core.mos("cds.xmp2"),
@@ -710,82 +724,136 @@ def draw_cds(core):
         g, t = item["g"], item[net]
         c.vwire("metal2", g.cx, t.cy, g.cy, 0.3)
         stack(c, g.cx, g.cy, "metal1", "metal2")
-    core.ports["vbn2_replica"] = ("metal1", mrn2["g"])
-    core.ports["vbn1_replica"] = ("metal1", mrn["g"])
-    core.ports["vbp2_replica"] = ("metal1", mrp2["g"])
 
-    # MPM: gate on VBP2 beside the replica's, drain VBN2 down to MRN2
+    # MPM takes its gate from the VBP2 replica beside it
     a, b = mrp2["g"], mpm["g"]
     c.rect("metal1", Box(a.x0, a.y0, b.x1, a.y1))
-    d_mpm, d_mrn2 = mpm["vbn2"], mrn2["vbn2"]
-    route(c, "metal2", d_mpm.x1 - 0.2, d_mpm.cy, [("metal3", "y", d_mrn2.cy)], end="metal2")
-    c.rect("metal2", Box(d_mrn2.x1 - 0.3, d_mrn2.cy - 0.2, d_mpm.x1, d_mrn2.cy + 0.2))
 
-    # X: pair drains joined in Metal3, a port for the main path
+    # X: the pair drains joined in Metal2, then out past the dummy to a Metal3 drop
     xn, xp = mn2["x"], mp2["x"]
-    xx = snap(xn.cx)
-    route(c, "metal2", xx, xn.cy, [("metal3", "y", xp.cy)], end="metal2")
-    core.ports["x_pair"] = ("metal3", Box(xx - 0.2, xn.cy - 0.2, xx + 0.2, xn.cy + 0.2))
+    xx = snap(xn.x1 - 0.2)
+    c.vwire("metal2", xx, xn.cy, xp.cy, 0.3)
+    x_drop = snap(dummy_n.bbox.x1 + 1.0)
+    c.rect("metal2", Box(xn.x0, xn.cy - 0.145, x_drop + 0.2, xn.cy + 0.145))
+    core.x_drop = (x_drop, xn.cy)
+    tap_track(c, Box(x_drop - 0.2, xn.cy - 0.145, x_drop + 0.2, xn.cy + 0.145), x_drop)
 
     # S1: stage-1 drains joined in Metal3 past the end of P1
     sn, sp = n1["cds.s1"], p1["cds.s1"]
-    sx = snap(max(sn.x1, sp.x1) + 1.0)
+    sx = snap(max(sn.x1, sp.x1, mrn.bbox.x1 + 2.0) + 1.0)
     c.rect("metal2", Box(sn.x1 - 0.3, sn.y0, sx + 0.2, sn.y1))
     c.rect("metal2", Box(sp.x1 - 0.3, sp.y0, sx + 0.2, sp.y1))
     route(c, "metal2", sx, sn.cy, [("metal3", "y", sp.cy)], end="metal2")
 
     # loads and bias resistors above the pMOS row, RF laid flat
-    y_r = max(i.bbox.y1 for i in prow) + 3.0
+    rows_top = max(i.bbox.y1 for i in prow)
+    y_r = rows_top + 4.5
     rf = place(c, core.resistor("cds.xrf"), at=(x0, y_r), rotation=90)
     y_r2 = rf.bbox.y1 + 2.0
     r_items = []
-    x = x0
-    for path in ("cds.xrb1", "cds.xrbn2", "cds.xrbp2", "cds.xrl"):
-        item = place(c, core.resistor(path), at=(x, y_r2))
+    x = x0 + 1.0
+    for path in ("cds.xrb1", "cds.xrbn2", "cds.xrbp2"):
+        item = place(c, core.resistor(path), at=(x, y_r2), rotation=180)
         r_items.append(item)
         x = item.bbox.x1 + 3.0
-    rb1, rbn2, rbp2, rl = r_items
+    rl = place(c, core.resistor("cds.xrl"), at=(x + 4.0, y_r2))
+    rb1, rbn2, rbp2 = r_items
 
     # caps on S1: the stage-1 load and the pair couplings share a TopMetal1 bar
-    y_c = max(i.bbox.y1 for i in r_items) + 4.0
+    y_c = max(i.bbox.y1 for i in r_items + [rl]) + 6.0
     cl = place(c, core.cap("cds.xcl"), at=(x0, y_c))
     cc2n = place(c, core.cap("cds.xcc2n"), at=(cl.bbox.x1 + 3.0, y_c))
     cc2p = place(c, core.cap("cds.xcc2p"), at=(cc2n.bbox.x1 + 3.0, y_c))
-    bar = c.rect("topmetal1", Box(cl["top"].x0, cl["top"].y0, cc2p["top"].x1, cl["top"].y0 + 3.0))
+    c.rect("topmetal1", Box(cl["top"].x0, cl["top"].y0, cc2p["top"].x1, cl["top"].y0 + 3.0))
 
-    # S1 up to the cap bar, and to RF's first end
-    s1x = sx
-    route(c, "metal3", s1x, sp.cy, [("metal4", "y", y_r - 1.0)])
-    route(c, "metal4", s1x, y_r - 1.0, [("metal3", "x", rf["a"].cx)])
-    ra = rf["a"]
-    route(c, "metal3", ra.cx, y_r - 1.0, [("metal3", "y", ra.cy)], end="metal1")
-    drop = Box(cl["top"].x0 + 1.0, cl["top"].y0 + 0.5, cl["top"].x0 + 3.0, cl["top"].y0 + 2.5)
-    core.ports["s1_bar"] = ("topmetal1", drop)
-    core.labels.append(("metal3", s1x, sp.cy, "xcds.s1"))
+    # S1 on Metal4 over the rows to RF's first end, and up to the cap bar between CL and CC2N
+    y_s1 = rows_top + 1.2
+    route(c, "metal3", sx, sp.cy, [("metal3", "y", y_s1), ("metal4", "x", rf["a"].cx)])
+    route(c, "metal4", rf["a"].cx, y_s1, [("metal3", "y", rf["a"].cy)], end="metal1")
+    gap_x = snap(cl.bbox.x1 + 1.5)
+    route(c, "metal4", gap_x, y_s1, [("metal3", "y", cl["top"].y0 + 1.5)], end="topmetal1")
+    core.labels.append(("metal3", sx, (sn.cy + sp.cy) / 2, "xcds.s1"))
 
-    # the gates of N1 and the pair from their bias resistors
-    route(c, "metal1", rb1["b"].cx, rb1["b"].cy, [("metal4", "y", rb1["b"].cy + 2.0)])
-    core.ports["n1g_res"] = ("metal4", Box(rb1["b"].cx - 0.2, rb1["b"].cy + 1.8, rb1["b"].cx + 0.2,
-                                           rb1["b"].cy + 2.2))
-    core.ports["n1g_gate"] = ("metal1", n1["g"])
-    core.ports["n2g_gate"] = ("metal1", mn2["g"])
-    core.ports["p2g_gate"] = ("metal1", mp2["g"])
-    core.ports["fbi_gate"] = ("metal1", p1["g"])
-    core.ports["n2g_res"] = ("metal1", rbn2["b"])
-    core.ports["p2g_res"] = ("metal1", rbp2["b"])
-    core.ports["vbn2_res"] = ("metal1", rbn2["a"])
-    core.ports["vbp2_res"] = ("metal1", rbp2["a"])
-    core.ports["vbn1_res"] = ("metal1", rb1["a"])
-    core.ports["fbo_res"] = ("metal1", rf["b"])
-    core.ports["n2g_cap"] = ("metal5", cc2n["bottom"])
-    core.ports["p2g_cap"] = ("metal5", cc2p["bottom"])
-    core.ports["tank_cap"] = ("metal5", cl["bottom"])
-    core.ports["tank_res"] = ("metal1", rl["a"])
+    # gate lines under the resistors on Metal4, each dropping in Metal3 to its gate
+    y_g = [snap(y_r - 1.2 - 0.8 * index) for index in range(3)]
+    for resistor, target, y in ((rbn2, mn2["g"], y_g[0]), (rbp2, mp2["g"], y_g[1])):
+        end = resistor["b"]
+        gx = snap(target.cx)
+        route(c, "metal1", end.cx, end.cy, [("metal3", "y", y), ("metal4", "x", gx),
+                                             ("metal3", "y", target.cy)], end="metal1")
+    core.labels.append(("metal4", snap(mn2["g"].cx), y_g[0], "xcds.n2g"))
+
+    # N1G: RB1 down in Metal3 to a Metal4 line under the rows, from CC1's plate to N1's gate
+    y_n1g = snap(min(i.bbox.y0 for i in nrow) - 0.8)
+    end = rb1["b"]
+    route(c, "metal1", end.cx, end.cy, [("metal3", "y", y_n1g)], end="metal4")
+    plate = cc1["bottom"]
+    route(c, "metal5", plate.x1 - 0.3, y_n1g, [("metal4", "x", snap(n1["g"].cx)), ("metal3", "y", n1["g"].cy)],
+          end="metal1")
+
+    # CC2N and CC2P plates down to the gate lines of their resistors
+    for cap_item, resistor, y in ((cc2n, rbn2, y_g[0] + 3.6), (cc2p, rbp2, y_g[0] + 4.4)):
+        plate = cap_item["bottom"]
+        px = snap(plate.x0 + 1.5)
+        c.rect("metal5", Box(px - 1.0, y - 0.5, px + 1.0, plate.y0 + 0.5))
+        route(c, "metal5", px, y, [("metal4", "x", snap(resistor["b"].cx + 0.8)),
+                                   ("metal4", "y", resistor["b"].cy)], end="metal1")
+        c.rect("metal1", Box(resistor["b"].cx - 0.2, resistor["b"].y0, resistor["b"].cx + 1.0, resistor["b"].y1))
+
+    # FBI: P1's gate on Metal4 west to CC1P's plate, over the FBI lane
+    y_fbi = snap(p1["g"].cy)
+    route(c, "metal1", snap(p1["g"].cx), y_fbi, [("metal4", "x", cc1p["bottom"].x1 - 0.3)], end="metal5")
+    route(c, "metal4", lanes["fbi"], y_fbi, [("metal3", "y", 0.0)])
+    c.pin("metal3", Box(lanes["fbi"] - 0.2, 0, lanes["fbi"] + 0.2, 1.0), "FBI")
+
+    # FBO: RF's far end west to its lane and down to the bottom edge
+    end = rf["b"]
+    route(c, "metal1", end.cx, end.cy, [("metal4", "x", lanes["fbo"]), ("metal3", "y", 0.0)])
+    c.pin("metal3", Box(lanes["fbo"] - 0.2, 0, lanes["fbo"] + 0.2, 1.0), "FBO")
+
+    # TANK: CL's plate down a wide Metal5 strap to a pin on the bottom edge, RL beside it
+    plate = cl["bottom"]
+    tx0 = snap(max(sx + 3.0, plate.x0 + 25.0))
+    tank = c.rect("metal5", Box(tx0, 0, tx0 + 5.0, plate.y0 + 1.0))
+    c.stack(Box(tank.x0, 0, tank.x1, 1.64), "metal5", "topmetal1")
+    c.pin("topmetal1", Box(tank.x0, 0, tank.x1, 1.64), "TANK")
+    core.straps["tank"] = ("metal5", plate.y0 - 0.0, tank.w)
+    end = rl["a"]
+    route(c, "metal1", end.cx, end.cy, [("metal4", "x", tank.cx)], end="metal5")
+
+    # bias lines: Metal4 from the lanes to the resistor tops and replicas
+    y_b = {"vbn1": snap(rb1["a"].cy + 1.0), "vbn2": snap(rb1["a"].cy + 1.8), "vbp2": snap(rb1["a"].cy + 2.6)}
+    for net, resistor in (("vbn1", rb1), ("vbn2", rbn2), ("vbp2", rbp2)):
+        end = resistor["a"]
+        c.rect("metal1", Box(end.cx - 0.15, end.cy, end.cx + 0.15, y_b[net]))
+        reach = end.cx
+        if net == "vbn1":
+            reach = max(reach, snap(mrn["vbn1"].x1 - 0.2))
+        if net == "vbn2":
+            reach = max(reach, snap(mpm["vbn2"].x1 - 0.2))
+        c.hwire("metal4", lanes[net], reach, y_b[net], 0.4)
+        stack(c, end.cx, y_b[net], "metal1", "metal4")
+        stack(c, lanes[net], y_b[net], "metal3", "metal4")
+    # replicas: VBN1 and MPM's drain up in Metal3, the VBN2 replica west to its lane in Metal2
+    x, y = tap_track(c, mrn["vbn1"], snap(mrn["vbn1"].x1 - 0.2))
+    route(c, "metal3", x, y, [("metal3", "y", y_b["vbn1"])], end="metal4")
+    x, y = tap_track(c, mpm["vbn2"], snap(mpm["vbn2"].x1 - 0.2))
+    route(c, "metal3", x, y, [("metal3", "y", y_b["vbn2"])], end="metal4")
+    t = mrn2["vbn2"]
+    c.rect("metal2", Box(lanes["vbn2"] - 0.2, t.y0, t.x1, t.y1))
+    tap_track(c, Box(lanes["vbn2"] - 0.2, t.y0, lanes["vbn2"] + 0.2, t.y1), lanes["vbn2"])
+    core.lane_bottom = {"vbn2": t.cy, "vbn1": y_b["vbn1"], "vbp2": y_b["vbp2"]}
+    t = mrp2["vbp2"]
+    c.rect("metal2", Box(lanes["vbp2"] - 0.2, t.y0, t.x1, t.y1))
+    tap_track(c, Box(lanes["vbp2"] - 0.2, t.y0, lanes["vbp2"] + 0.2, t.y1), lanes["vbp2"])
+    core.lane_bottom["vbp2"] = t.cy
+
     core.ports["vss_rl"] = ("metal1", rl["b"])
-    core.ports["vss_cds"] = ("metal1", nrow[0]["tie"])
+    core.ports["vss_cds"] = ("metal1", n1["tie"])
     core.ports["vdd_cds"] = ("metal1", prow[0]["tie"])
+    core.ports["vdd_cds_p1"] = ("metal1", p1["tie"])
     core.cds_box = Box(x0, y_n, max(cc2p.bbox.x1, max(i.bbox.x1 for i in nrow + prow)), cl.bbox.y1)
-    return caps, bar
+    return caps, None
 
 
 def draw_buffer(core):
@@ -805,7 +873,7 @@ def draw_buffer(core):
     ms = ms
     sink_end = right.bbox.x1
     follower = mos(core.kit, "buf_xmf", "n", snap(core.devices["buf.xmf"].um("w") / core.devices["buf.xmf"].ng),
-                   core.devices["buf.xmf"].um("l"), roles(core.devices["buf.xmf"].ng, "vdd", "fs"), tie=False,
+                   core.devices["buf.xmf"].um("l"), roles(core.devices["buf.xmf"].ng, "vdd"), tie=False,
                    source_height=0.8)
     mf = place(c, follower, at=(x0, ms.bbox.y1 + 3.0))
     core.drawn.add("buf.xmf")
@@ -850,6 +918,7 @@ def draw_buffer(core):
     core.ports["drain_cap"] = ("topmetal1", cin["top"])
     core.ports["vdd_mf"] = ("metal2", mf["vdd"])
     core.ports["vbf_replica"] = ("metal1", g)
+    core.ports["vbf_gate"] = ("metal1", ms["g"])
     core.ports["vss_buf"] = ("metal1", ms["tie"])
     core.buffer_box = ms.bbox.union(cin.bbox).union(cout.bbox).union(rfg.bbox)
 
@@ -872,12 +941,23 @@ def mirror_array(core, name, kind, paths, gate_net):
     for net in order:
         strips += [net, "s"]
     strips += ["s"]
-    return mos(core.kit, name, kind, widths.pop(), lengths.pop(), strips, source_height=0.6)
+    return mos(core.kit, name, kind, widths.pop(), lengths.pop(), strips, source_height=0.6, first=gate_net)
+
+
+def plate_tab(canvas, plate, x, down, layer):
+    """A tab below a plate, on the plate's own layer, ending in a stack."""
+    y = snap(plate.y0 - down)
+    if layer == "topmetal1":
+        canvas.rect("topmetal1", Box(x - 0.95, y - 0.95, x + 0.95, plate.y0 + 2.0))
+    else:
+        canvas.rect("metal5", Box(x - 0.5, y - 0.5, x + 0.5, plate.y0 + 0.5))
+    return x, y
 
 
 def draw_bias(core):
     """Mirrors, switches, resistors and decoupling in a band along the top."""
     c = core.canvas
+    lanes = core.lanes
     y0 = max(core.cds_box.y1, core.buffer_box.y1, core.match_box.y1) + 5.0
     x0 = 2.0
 
@@ -889,14 +969,21 @@ def draw_bias(core):
                           ["bias.xmpb", "bias.xmpg", "bias.xmpn", "bias.xmpf"], "bias.vpb")
     pm = place(c, parray, at=(x0, nm.bbox.y1 + 4.0))
 
-    # diodes of both mirrors
+    # diodes of both mirrors, their tracks nearest the gate
     for item, net in ((nm, "ibias"), (pm, "bias.vpb")):
         g, t = item["g"], item[net]
         x = snap(g.x0 + 0.6)
         c.rect("metal2", Box(x - 0.15, t.y0, x + 0.15, g.cy))
         stack(c, x, g.cy, "metal1", "metal2")
 
-    # trim switches on the tail of each leg
+    # IBIAS in from the left edge; VPB from the nMOS track up to the pMOS gates
+    g = nm["g"]
+    c.rect("metal1", Box(0, g.y0, g.x0 + 0.5, g.y1))
+    c.pin("metal1", Box(0, g.y0, 1.0, g.y1), "IBIAS")
+    x, y = tap_track(c, nm["bias.vpb"], snap(pm["g"].x0 + 0.6 + 0.9))
+    route(c, "metal3", x, y, [("metal3", "y", pm["g"].cy)], end="metal1")
+
+    # trim switches on the tail of each leg, drains joined in Metal2
     switches = []
     x = nm.bbox.x1 + 4.0
     for path in ("bias.xms0", "bias.xms1", "bias.xms2"):
@@ -905,22 +992,237 @@ def draw_bias(core):
         x = item.bbox.x1 + 2.0
     strip = tap(core.kit, "bias_switch_tap", "p", snap(switches[-1].bbox.x1 - switches[0].bbox.x0))
     st = place(c, strip, at=(switches[0].bbox.x0, switches[0].bbox.y1 + 0.6))
+    c.rect("metal1", Box(nm["tie"].x1 - 1.0, st["m1"].y0, st["m1"].x0 + 0.5, nm["tie"].y1))
+    first, last = switches[0]["vbp2"], switches[-1]["vbp2"]
+    c.rect("metal2", Box(first.x0, first.cy - 0.2, last.x1 + 1.5, first.cy + 0.2))
+    vbp2_x = snap(last.x1 + 1.2)
 
-    # resistors laid flat above the mirrors
-    y = pm.bbox.y1 + 3.0
-    rs = {}
-    for path in ("bias.xrup", "bias.xrdn", "bias.xrc"):
-        rs[path] = place(c, core.resistor(path), at=(x0, y), rotation=90)
-        y = rs[path].bbox.y1 + 2.0
+    # tails: each leg's track out past the mirror, up and over to its switch's source
+    x_out = snap(nm.bbox.x1 + 0.6)
+    for index, (path, net) in enumerate((("bias.xms2", "bias.t2d"), ("bias.xms1", "bias.t1d"),
+                                          ("bias.xms0", "bias.t0d"))):
+        track = nm[net]
+        xt = snap(x_out + 0.8 * index)
+        c.rect("metal2", Box(track.x1 - 0.5, track.y0, xt + 0.2, track.y1))
+        xs, ys = tap_track(c, Box(xt - 0.2, track.y0, xt + 0.2, track.y1), xt)
+        y_over = snap(st["m1"].y1 + 2.4 - 0.8 * index)
+        switch = switches[2 - index]
+        source = switch["s"]
+        route(c, "metal3", xs, ys, [("metal3", "y", y_over), ("metal4", "x", snap(source.x0 + 0.25)),
+                                     ("metal3", "y", source.cy)], end="metal1")
 
-    # decoupling caps in a row on top
+    # bias lines on Metal4 above the pMOS mirror
+    y_line = {net: snap(pm.bbox.y1 + 0.8 + 0.8 * index) for index, net in
+              enumerate(["vbn1", "vbp2", "vbn2", "vcas"])}
+    core.lane_top = dict(y_line)
+
+    # lanes tap the pMOS mirror's outputs
+    for net in ("vg1", "vbn1"):
+        tap_track(c, pm[net], lanes[net])
+    core.lane_top["vg1"] = pm["vg1"].cy
+
+    # resistors laid flat above the lines
+    y = snap(y_line["vcas"] + 1.5)
+    rup = place(c, core.resistor("bias.xrup"), at=(x0, y), rotation=90)
+    rdn = place(c, core.resistor("bias.xrdn"), at=(x0 + 2.0, rup.bbox.y1 + 2.0), rotation=90)
+    rc = place(c, core.resistor("bias.xrc"), at=(rup.bbox.x1 + 6.0, y), rotation=90)
+
+    # resistor ends onto the lines
+    for end, net in ((rup["a"], "vbp2"), (rdn["a"], "vbn2"), (rc["a"], "vcas")):
+        route(c, "metal1", end.cx, end.cy, [("metal3", "y", y_line[net])], end="metal4")
+    c.hwire("metal4", lanes["vbp2"], vbp2_x, y_line["vbp2"], 0.4)
+    route(c, "metal2", vbp2_x, first.cy, [("metal3", "y", y_line["vbp2"])], end="metal4")
+    for net in ("vbn2", "vcas"):
+        c.hwire("metal4", lanes[net], max(rdn["a"].cx, rc["a"].cx), y_line[net], 0.4)
+
+    # decoupling caps in a row on top, top plates down to the lines
     caps = {}
     x = x0
+    y_caps = snap(rdn.bbox.y1 + 7.0)
     for path in ("bias.xcvc", "bias.xcn1", "bias.xcn2", "bias.xcp2", "bias.xcf"):
-        caps[path] = place(c, core.cap(path), at=(x, y + 2.0))
+        caps[path] = place(c, core.cap(path), at=(x, y_caps))
         x = caps[path].bbox.x1 + 3.0
-    core.bias = dict(nm=nm, pm=pm, switches=switches, tap=st, rs=rs, caps=caps)
+    for path, net in (("bias.xcvc", "vcas"), ("bias.xcn1", "vbn1"), ("bias.xcn2", "vbn2"), ("bias.xcp2", "vbp2")):
+        top = caps[path]["top"]
+        tx, ty = plate_tab(c, top, snap(top.x0 + 8.0), 3.6, "topmetal1")
+        stack(c, tx, ty, "metal3", "topmetal1")
+        route(c, "metal3", tx, ty, [("metal3", "y", y_line[net])], end="metal4")
+        c.hwire("metal4", min(tx, lanes[net]), max(tx, lanes[net]), y_line[net], 0.4)
+    top = caps["bias.xcf"]["top"]
+    cf_x, cf_y = plate_tab(c, top, snap(top.x0 + 8.0), 3.6, "topmetal1")
+    stack(c, cf_x, cf_y, "metal3", "topmetal1")
+
+    # VBF from the pMOS mirror's output past its east end, with the CF cap
+    x, y = tap_track(c, pm["vbf"], snap(pm["vbf"].x1 - 2.0))
+    y_vbf = snap(y_line["vcas"] + 0.8)
+    route(c, "metal3", x, y, [("metal3", "y", y_vbf), ("metal4", "x", cf_x), ("metal3", "y", cf_y)])
+    core.vbf_start = (x, y)
+
+    # the trim gates down and east to pins on the right edge
+    y_top = caps["bias.xcf"].bbox.y1
+    core.trims = []
+    for index, (path, item) in enumerate(zip(("bias.xms0", "bias.xms1", "bias.xms2"), switches)):
+        gate = item["g"]
+        gx = snap(gate.x1 - 0.2)
+        y = snap(nm.bbox.y0 - 3.6 - 0.8 * index)
+        route(c, "metal1", gx, gate.cy, [("metal3", "y", y)], end="metal4")
+        core.trims.append((core.devices[path].nets["g"].upper(), gx, y))
+
+    core.bias = dict(nm=nm, pm=pm, switches=switches, tap=st, rup=rup, rdn=rdn, rc=rc, caps=caps,
+                     y_top=y_top, y_caps=y_caps)
     core.bias_box = nm.bbox.union(pm.bbox).union(caps["bias.xcf"].bbox).union(switches[-1].bbox)
+
+
+def connect(core):
+    """Nets between the blocks: the lanes, X, VG1, VCAS, VBF, DRAIN and the buffer's gate."""
+    c = core.canvas
+    lanes = core.lanes
+
+    # lanes from the bias band down to the CDS rows
+    for net in ("vbn1", "vbn2", "vbp2"):
+        c.vwire("metal3", lanes[net], core.lane_top[net], core.lane_bottom[net], 0.4)
+
+    # VG1: lane down past the main path, west to the replica, and to CG's plate
+    y_vg1 = snap(core.main_box.y1 + 1.6)
+    c.vwire("metal3", lanes["vg1"], core.lane_top["vg1"], y_vg1, 0.4)
+    stack(c, lanes["vg1"], y_vg1, "metal3", "metal4")
+    replica = core.ports["vg1_replica"][1]
+    route(c, "metal4", lanes["vg1"], y_vg1, [("metal4", "x", replica.cx), ("metal3", "y", replica.cy)],
+          end="metal2")
+    plate = core.ports["vg1_cap"][1]
+    cg = core.match_top
+    x = snap(core.match_box.x1 + 1.5)
+    y = snap(cg.y0 + 20.0)
+    c.rect("topmetal1", Box(cg.x1 - 2.0, y - 1.5, x + 0.95, y + 1.5))
+    stack(c, x, y, "metal4", "topmetal1")
+    c.hwire("metal4", x, lanes["vg1"], y, 0.4)
+    stack(c, lanes["vg1"], y, "metal3", "metal4")
+
+    # X: from the gap of the main path up and over to the pair's drop
+    xport = core.ports["x"][1]
+    xd, yd = core.x_drop
+    y_x = snap(y_vg1 + 0.8)
+    route(c, "metal2", xport.cx, xport.y0 - 0.3, [("metal3", "y", y_x), ("metal4", "x", xd), ("metal3", "y", yd)])
+    core.labels.append(("metal4", (xport.cx + xd) / 2, y_x, "x"))
+
+    # VCAS: lane down to the cascode's gate bar
+    gate = core.ports["vcas"][1]
+    y_vcas = snap(gate.cy + 1.2)
+    c.vwire("metal3", lanes["vcas"], core.lane_top["vcas"], y_vcas, 0.4)
+    route(c, "metal3", lanes["vcas"], y_vcas, [("metal4", "x", snap(gate.x1 - 0.4)), ("metal4", "y", gate.cy)],
+          end="metal1")
+    for net in ("vbn1", "vbp2", "vbn2", "vcas"):
+        stack(c, lanes[net], core.lane_top[net], "metal3", "metal4")
+
+    # VBF: down the gap east of the CDS block to the sink's gate
+    x, y = core.vbf_start
+    xb = snap(core.cds_box.x1 + 3.0)
+    y_b = snap(core.bias["nm"].bbox.y0 - 2.0)
+    gate = core.ports["vbf_gate"][1]
+    route(c, "metal3", x, y, [("metal3", "y", y_b), ("metal4", "x", xb), ("metal3", "y", gate.cy),
+                               ("metal2", "x", snap(gate.x0 + 0.3))], end="metal1")
+
+    # DRAIN: the TopMetal1 strap up past Rd and over to CIN's top plate
+    drain, plate = core.ports["drain"][1], core.ports["drain_cap"][1]
+    y = snap(core.ports["vdd_rd"][1].cy + 4.3)
+    c.rect("topmetal1", Box(drain.x0, drain.y1 - 1.0, drain.x1, y + 1.5))
+    c.rect("topmetal1", Box(drain.x0, y - 1.5, plate.x0 + 3.0, y + 1.5))
+    c.rect("topmetal1", Box(plate.x0 + 0.5, y - 1.5, plate.x0 + 3.0, plate.y0 + 2.0))
+
+    # FG: CIN's bottom plate to the follower's gate and to RFG
+    plate, gate, res = core.ports["fg_cap"][1], core.ports["fg_gate"][1], core.ports["fg_res"][1]
+    fx, fy = pad_m5(c, plate, "left", 2.5)
+    route(c, "metal5", fx, fy, [("metal3", "y", gate.cy), ("metal2", "x", snap(gate.x0 + 0.3))], end="metal1")
+    route(c, "metal1", res.cx, res.cy, [("metal3", "y", fy), ("metal4", "x", fx)], end="metal5")
+    core.labels.append(("metal3", fx, (fy + gate.cy) / 2, "xbuf.fg"))
+
+
+def power(core):
+    """VSS and VDD on TopMetal2, dropped onto each block's ties and supply ends."""
+    c = core.canvas
+    bias = core.bias
+
+    def drop(box, x=None, y=None, low="metal1"):
+        x = snap(box.cx if x is None else x)
+        y = snap(box.cy if y is None else y)
+        c.stack(Box(x - 0.3, y - 0.3, x + 0.3, y + 0.3), low, "topmetal2")
+        return x, y
+
+    # VSS spine in the lane gap, from the bottom edge to the caps' band
+    spine = snap(core.lanes["vcas"] + 1.1 if False else core.lanes["fbo"] - 0.4)
+    band_y = snap(bias["y_caps"] - 3.2)
+    c.rect("topmetal2", Box(spine - 1.0, 0, spine + 1.0, band_y + 1.0))
+    c.pin("topmetal2", Box(spine - 1.0, 0, spine + 1.0, 2.0), "VSS")
+    ring = core.ports["vss_main"][1]
+    c.rect("topmetal2", Box(ring.x0, ring.cy - 1.0, spine, ring.cy + 1.0))
+    for x in (ring.x0 + 1.0, ring.x1 - 13.0):
+        drop(ring, x=x)
+
+    # VSS along the bottom to the sink's tap, and onto the CDS rows and RL
+    tie = core.ports["vss_buf"][1]
+    c.rect("topmetal2", Box(spine, ring.cy - 1.0, tie.x0 + 4.0, ring.cy + 1.0))
+    c.rect("topmetal2", Box(tie.x0 + 2.0, ring.cy - 1.0, tie.x0 + 4.0, tie.cy + 1.0))
+    drop(tie, x=tie.x0 + 3.0)
+    tie = core.ports["vss_cds"][1]
+    c.rect("topmetal2", Box(spine, tie.cy - 1.0, tie.cx + 1.0, tie.cy + 1.0))
+    drop(tie)
+    end = core.ports["vss_rl"][1]
+    c.rect("topmetal2", Box(spine, end.cy - 1.0, end.cx + 1.0, end.cy + 1.0))
+    drop(end)
+    tab = core.ports["vss_cg"][1]
+    drop(tab, x=spine, low="metal5")
+
+    # VSS across the nMOS mirror's tie and the caps' band
+    tie = bias["nm"]["tie"]
+    c.rect("topmetal2", Box(tie.x0, tie.cy - 1.0, min(tie.x1, core.cds_box.x1 - 3.0), tie.cy + 1.0))
+    for x in (tie.x0 + 8.0, tie.x0 + 30.0, tie.cx + 20.0, min(tie.x1, core.cds_box.x1 - 3.0) - 8.0):
+        drop(tie, x=x)
+    c.rect("topmetal2", Box(bias["caps"]["bias.xcvc"].bbox.x0, band_y - 1.0, bias["caps"]["bias.xcf"].bbox.x1,
+                            band_y + 1.0))
+    for path in ("bias.xcvc", "bias.xcn1", "bias.xcn2", "bias.xcf"):
+        plate = bias["caps"][path]["bottom"]
+        x, y = plate_tab(c, plate, snap(plate.x0 + 14.0), plate.y0 - band_y, "metal5")
+        drop(Box(x, y, x, y), low="metal5")
+    end = bias["rdn"]["b"]
+    route(c, "metal1", end.cx, end.cy, [("metal3", "y", band_y)])
+    drop(Box(end.cx, band_y, end.cx, band_y), low="metal3")
+
+    # VDD spine east of the CDS block, from Rd to the top edge
+    vdd = snap(core.cds_box.x1 + 1.2)
+    rd = core.ports["vdd_rd"][1]
+    top = bias["y_top"]
+    c.rect("topmetal2", Box(vdd - 1.0, rd.cy - 1.0, vdd + 1.0, top))
+    c.pin("topmetal2", Box(vdd - 1.0, top - 2.0, vdd + 1.0, top), "VDD")
+    c.rect("topmetal2", Box(rd.cx - 1.0, rd.cy - 1.0, vdd, rd.cy + 1.0))
+    drop(rd)
+
+    # VDD onto the CDS pMOS row, the follower's drain and RFG
+    tie = core.ports["vdd_cds"][1]
+    p_tie = core.ports["vdd_cds_p1"][1]
+    c.rect("topmetal2", Box(p_tie.cx - 1.0, p_tie.cy - 1.0, vdd, p_tie.cy + 1.0))
+    drop(p_tie)
+    track = core.ports["vdd_mf"][1]
+    c.rect("topmetal2", Box(vdd, track.cy - 1.0, track.x1 - 2.0, track.cy + 1.0))
+    for x in (track.cx, track.x1 - 3.0):
+        drop(track, x=x, low="metal2")
+    end = core.ports["vdd_rfg"][1]
+    c.rect("topmetal2", Box(vdd, end.cy - 1.0, end.cx + 1.0, end.cy + 1.0))
+    drop(end)
+
+    # VDD onto the pMOS mirror's tie, RC, RUP and CP2's bottom plate
+    tie = bias["pm"]["tie"]
+    c.rect("topmetal2", Box(tie.x1 - 40.0, tie.cy - 1.0, vdd, tie.cy + 1.0))
+    for x in (tie.x1 - 38.0, tie.x1 - 20.0, tie.x1 - 3.0):
+        drop(tie, x=x)
+    end = bias["rc"]["b"]
+    route(c, "metal1", end.cx, end.cy, [("metal3", "y", tie.cy)], end="metal1")
+    c.rect("metal1", Box(tie.x1 - 1.0, tie.y0, end.cx + 0.2, tie.y1))
+    end = bias["rup"]["b"]
+    route(c, "metal1", end.cx, end.cy, [("metal3", "x", tie.x0 + 0.6), ("metal3", "y", tie.cy)], end="metal1")
+    plate = bias["caps"]["bias.xcp2"]["bottom"]
+    x, y = plate_tab(c, plate, snap(plate.x0 + 14.0), 3.0, "metal5")
+    stack(c, x, y, "metal3", "metal5")
+    route(c, "metal3", x, y, [("metal3", "y", tie.cy)], end="metal1")
 
 
 def write(core):
@@ -938,6 +1240,12 @@ def main():
     core.match_box = draw_match(core, caps)
     draw_buffer(core)
     draw_bias(core)
+    connect(core)
+    power(core)
+    edge = core.canvas.cell.bounding_box()[1][0]
+    for net, x, y in core.trims:
+        core.canvas.hwire("metal4", x, edge, y, 0.4)
+        core.canvas.pin("metal4", Box(edge - 1.0, y - 0.2, edge, y + 0.2), net)
     for layer, x, y, text in core.labels:
         core.canvas.label(layer, x, y, text)
     write(core)
