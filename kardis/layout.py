@@ -700,24 +700,32 @@ def draw_cds(core):
     core.lanes = lanes
     x0 = snap(lanes["vcas"] + 2.0)
 
-    # nMOS row: pair nMOS beside its replica, stage-1 nMOS beside its replica
+    # pMOS row: replica, pair pMOS, mirror, then stage-1 pMOS at the east end
     y_n = main.y1 + 6.0
-    n_items = [core.dummy("cds.xmn2", "cds_mn2_dl", tie=True), core.mos("bias.xmrn2"), core.mos("cds.xmn2"),
-               core.dummy("cds.xmn2", "cds_mn2_dr", tie=True),
-               core.mos("cds.xn1", source_height=0.6),
-               core.dummy("bias.xmrn", "bias_mrn_dl", tie=True), core.mos("bias.xmrn"),
-               core.dummy("bias.xmrn", "bias_mrn_dr", tie=True)]
-    top_n = y_n + max(m.bbox().h for m in n_items)
-    nrow = row(c, n_items, x0, top_n, gap=0.6, kind="n", gaps={3: 2.0})
-    _, mrn2, mn2, dummy_n, n1, _, mrn, _ = nrow
-
-    # pMOS row above: replica, pair pMOS, mirror, then stage-1 pMOS
+    n_height = max(core.mos(p).bbox().h for p in ("bias.xmrn2", "cds.xmn2", "bias.xmrn", "cds.xn1"))
+    top_n = y_n + n_height
     p_items = [core.dummy("cds.xmp2", "cds_mp2_dl", tie=True), core.mos("bias.xmrp2"), core.mos("cds.xmp2"),
                core.mos("bias.xmpm"), core.dummy("cds.xmp2", "cds_mp2_dr", tie=True),
                core.mos("cds.xp1", source_height=0.6)]
     top_p = top_n + 4.0 + max(m.bbox().h for m in p_items)
-    prow = row(c, p_items, x0, top_p, gap=0.6, kind="p")
-    _, mrp2, mp2, mpm, _, p1 = prow
+    prow = row(c, p_items, x0, top_p, gap=0.6, kind="p", gaps={4: 4.0})
+    _, mrp2, mp2, mpm, p_dummy, p1 = prow
+
+    # nMOS row: the pair's nMOS and its replica under their pMOS twins, then stage 1
+    placed = []
+    twins = [(core.dummy("cds.xmn2", "cds_mn2_dl", tie=True), prow[0]), (core.mos("bias.xmrn2"), mrp2),
+             (core.mos("cds.xmn2"), mp2), (core.dummy("cds.xmn2", "cds_mn2_dr", tie=True), mpm)]
+    for macro, twin in twins:
+        box = macro.bbox()
+        gx = macro.pins["g"][1].cx
+        placed.append(place(c, macro, at=(snap(twin["g"].cx - gx + box.x0), top_n - box.h)))
+    rest = [core.dummy("bias.xmrn", "bias_mrn_dl", tie=True), core.mos("bias.xmrn"),
+            core.dummy("bias.xmrn", "bias_mrn_dr", tie=True), core.mos("cds.xn1", source_height=0.6)]
+    placed += row(c, rest, snap(p_dummy.bbox.x1 + 2.0), top_n, gap=0.6, kind="n", gaps={2: 1.5})
+    nrow = placed
+    ties = [item["tie"] for item in nrow]
+    c.rect("metal1", Box(ties[0].x0 + 0.3, ties[0].cy - 0.3, ties[-1].x1 - 0.3, ties[0].cy + 0.3))
+    _, mrn2, mn2, dummy_n, _, mrn, _, n1 = nrow
 
     # diodes: drain track to gate bar
     for item, net in ((mrn2, "vbn2"), (mrn, "vbn1"), (mrp2, "vbp2")):
@@ -725,13 +733,16 @@ def draw_cds(core):
         c.vwire("metal2", g.cx, t.cy, g.cy, 0.3)
         stack(c, g.cx, g.cy, "metal1", "metal2")
 
-    # MPM takes its gate from the VBP2 replica beside it
-    a, b = mrp2["g"], mpm["g"]
-    c.rect("metal1", Box(a.x0, a.y0, b.x1, a.y1))
+    # gate bars of MP2 and MPM stretched west, so their stacks clear the drain strips
+    stubs = {}
+    for item in (mp2, mpm):
+        g = item["g"]
+        c.rect("metal1", Box(g.x0 - 1.3, g.y0, g.x1, g.y1))
+        stubs[item] = Box(g.x0 - 1.3, g.y0, g.x0 - 0.7, g.y1)
 
     # X: the pair drains joined in Metal2, then out past the dummy to a Metal3 drop
     xn, xp = mn2["x"], mp2["x"]
-    xx = snap(xn.x1 - 0.2)
+    xx = snap(min(xn.x1, xp.x1) - 0.2)
     c.vwire("metal2", xx, xn.cy, xp.cy, 0.3)
     x_drop = snap(dummy_n.bbox.x1 + 1.0)
     c.rect("metal2", Box(xn.x0, xn.cy - 0.145, x_drop + 0.2, xn.cy + 0.145))
@@ -750,13 +761,14 @@ def draw_cds(core):
     y_r = rows_top + 4.5
     rf = place(c, core.resistor("cds.xrf"), at=(x0, y_r), rotation=90)
     y_r2 = rf.bbox.y1 + 2.0
+    # the bias resistors sit east of the rows, so their drops to the gates pass no other lines
     r_items = []
-    x = x0 + 1.0
+    x = snap(sx + 2.0)
     for path in ("cds.xrb1", "cds.xrbn2", "cds.xrbp2"):
         item = place(c, core.resistor(path), at=(x, y_r2), rotation=180)
         r_items.append(item)
-        x = item.bbox.x1 + 3.0
-    rl = place(c, core.resistor("cds.xrl"), at=(x + 4.0, y_r2))
+        x = item.bbox.x1 + 1.0
+    rl = place(c, core.resistor("cds.xrl"), at=(x + 1.0, y_r2))
     rb1, rbn2, rbp2 = r_items
 
     # caps on S1: the stage-1 load and the pair couplings share a TopMetal1 bar
@@ -768,36 +780,38 @@ def draw_cds(core):
 
     # S1 on Metal4 over the rows to RF's first end, and up to the cap bar between CL and CC2N
     y_s1 = rows_top + 1.2
-    route(c, "metal3", sx, sp.cy, [("metal3", "y", y_s1), ("metal4", "x", rf["a"].cx)])
+    gap_x = snap(cc2n.bbox.x1 + 1.5)
+    route(c, "metal3", sx, sp.cy, [("metal3", "y", y_s1), ("metal4", "x", max(rf["a"].cx, gap_x))])
     route(c, "metal4", rf["a"].cx, y_s1, [("metal3", "y", rf["a"].cy)], end="metal1")
-    gap_x = snap(cl.bbox.x1 + 1.5)
     route(c, "metal4", gap_x, y_s1, [("metal3", "y", cl["top"].y0 + 1.5)], end="topmetal1")
     core.labels.append(("metal3", sx, (sn.cy + sp.cy) / 2, "xcds.s1"))
 
     # gate lines under the resistors on Metal4, each dropping in Metal3 to its gate
-    y_g = [snap(y_r - 1.2 - 0.8 * index) for index in range(3)]
-    for resistor, target, y in ((rbn2, mn2["g"], y_g[0]), (rbp2, mp2["g"], y_g[1])):
-        end = resistor["b"]
-        gx = snap(target.cx)
-        route(c, "metal1", end.cx, end.cy, [("metal3", "y", y), ("metal4", "x", gx),
-                                             ("metal3", "y", target.cy)], end="metal1")
-    core.labels.append(("metal4", snap(mn2["g"].cx), y_g[0], "xcds.n2g"))
+    y_p2g = snap(y_r - 1.2)
+    end, target = rbp2["b"], stubs[mp2]
+    route(c, "metal1", end.cx, end.cy, [("metal3", "y", y_p2g), ("metal4", "x", snap(target.cx)),
+                                         ("metal3", "y", target.cy)], end="metal1")
+    y_n1g = snap(min(i.bbox.y0 for i in nrow) - 0.8)
+    end, target = rbn2["b"], mn2["g"]
+    route(c, "metal1", end.cx, end.cy, [("metal3", "y", y_n1g - 0.8), ("metal4", "x", snap(target.cx)),
+                                         ("metal3", "y", target.cy)], end="metal1")
+    core.labels.append(("metal4", snap((end.cx + target.cx) / 2), y_n1g - 0.8, "xcds.n2g"))
 
     # N1G: RB1 down in Metal3 to a Metal4 line under the rows, from CC1's plate to N1's gate
-    y_n1g = snap(min(i.bbox.y0 for i in nrow) - 0.8)
     end = rb1["b"]
     route(c, "metal1", end.cx, end.cy, [("metal3", "y", y_n1g)], end="metal4")
     plate = cc1["bottom"]
     route(c, "metal5", plate.x1 - 0.3, y_n1g, [("metal4", "x", snap(n1["g"].cx)), ("metal3", "y", n1["g"].cy)],
           end="metal1")
+    c.hwire("metal4", snap(n1["g"].cx), end.cx, y_n1g, 0.4)
 
     # CC2N and CC2P plates down to the gate lines of their resistors
-    for cap_item, resistor, y in ((cc2n, rbn2, y_g[0] + 3.6), (cc2p, rbp2, y_g[0] + 4.4)):
+    for cap_item, resistor, y in ((cc2n, rbn2, y_c - 1.4), (cc2p, rbp2, y_c - 2.2)):
         plate = cap_item["bottom"]
         px = snap(plate.x0 + 1.5)
         c.rect("metal5", Box(px - 1.0, y - 0.5, px + 1.0, plate.y0 + 0.5))
         route(c, "metal5", px, y, [("metal4", "x", snap(resistor["b"].cx + 0.8)),
-                                   ("metal4", "y", resistor["b"].cy)], end="metal1")
+                                   ("metal3", "y", resistor["b"].cy)], end="metal1")
         c.rect("metal1", Box(resistor["b"].cx - 0.2, resistor["b"].y0, resistor["b"].cx + 1.0, resistor["b"].y1))
 
     # FBI: P1's gate on Metal4 west to CC1P's plate, over the FBI lane
@@ -813,7 +827,7 @@ def draw_cds(core):
 
     # TANK: CL's plate down a wide Metal5 strap to a pin on the bottom edge, RL beside it
     plate = cl["bottom"]
-    tx0 = snap(max(sx + 3.0, plate.x0 + 25.0))
+    tx0 = snap(min(rl.bbox.x1 + 3.0, plate.x1 - 5.5))
     tank = c.rect("metal5", Box(tx0, 0, tx0 + 5.0, plate.y0 + 1.0))
     c.stack(Box(tank.x0, 0, tank.x1, 1.64), "metal5", "topmetal1")
     c.pin("topmetal1", Box(tank.x0, 0, tank.x1, 1.64), "TANK")
@@ -831,6 +845,8 @@ def draw_cds(core):
             reach = max(reach, snap(mrn["vbn1"].x1 - 0.2))
         if net == "vbn2":
             reach = max(reach, snap(mpm["vbn2"].x1 - 0.2))
+        if net == "vbp2":
+            reach = max(reach, snap(mrp2["vbp2"].x1 - 0.2), snap(stubs[mpm].cx))
         c.hwire("metal4", lanes[net], reach, y_b[net], 0.4)
         stack(c, end.cx, y_b[net], "metal1", "metal4")
         stack(c, lanes[net], y_b[net], "metal3", "metal4")
@@ -843,10 +859,10 @@ def draw_cds(core):
     c.rect("metal2", Box(lanes["vbn2"] - 0.2, t.y0, t.x1, t.y1))
     tap_track(c, Box(lanes["vbn2"] - 0.2, t.y0, lanes["vbn2"] + 0.2, t.y1), lanes["vbn2"])
     core.lane_bottom = {"vbn2": t.cy, "vbn1": y_b["vbn1"], "vbp2": y_b["vbp2"]}
-    t = mrp2["vbp2"]
-    c.rect("metal2", Box(lanes["vbp2"] - 0.2, t.y0, t.x1, t.y1))
-    tap_track(c, Box(lanes["vbp2"] - 0.2, t.y0, lanes["vbp2"] + 0.2, t.y1), lanes["vbp2"])
-    core.lane_bottom["vbp2"] = t.cy
+    x, y = tap_track(c, mrp2["vbp2"], snap(mrp2["vbp2"].x1 - 0.2))
+    route(c, "metal3", x, y, [("metal3", "y", y_b["vbp2"])], end="metal4")
+    stub = stubs[mpm]
+    route(c, "metal1", snap(stub.cx), stub.cy, [("metal3", "y", y_b["vbp2"])], end="metal4")
 
     core.ports["vss_rl"] = ("metal1", rl["b"])
     core.ports["vss_cds"] = ("metal1", n1["tie"])
@@ -937,10 +953,9 @@ def mirror_array(core, name, kind, paths, gate_net):
     if len(widths) > 1 or len(lengths) > 1:
         raise RuntimeError(f"{name}: mirrored devices differ in finger width or length")
     order = interleave({d.nets["d"]: d.ng // 2 for d in devices})
-    strips = ["s", "s"]
+    strips = ["s"]
     for net in order:
         strips += [net, "s"]
-    strips += ["s"]
     return mos(core.kit, name, kind, widths.pop(), lengths.pop(), strips, source_height=0.6, first=gate_net)
 
 
@@ -964,10 +979,14 @@ def draw_bias(core):
     # nMOS mirror from iref with the trim legs, then the pMOS mirror above
     narray = mirror_array(core, "bias_nmirror", "n",
                           ["bias.xmb0", "bias.xmbp", "bias.xmt0", "bias.xmt1", "bias.xmt2"], "ibias")
-    nm = place(c, narray, at=(x0, y0))
+    top = y0 + narray.bbox().h
+    _, nm, _ = row(c, [core.dummy("bias.xmb0", "bias_nmirror_dl", tie=True), narray,
+                       core.dummy("bias.xmb0", "bias_nmirror_dr", tie=True)], x0, top, gap=0.6)
     parray = mirror_array(core, "bias_pmirror", "p",
                           ["bias.xmpb", "bias.xmpg", "bias.xmpn", "bias.xmpf"], "bias.vpb")
-    pm = place(c, parray, at=(x0, nm.bbox.y1 + 4.0))
+    top = nm.bbox.y1 + 4.0 + parray.bbox().h
+    _, pm, _ = row(c, [core.dummy("bias.xmpb", "bias_pmirror_dl", tie=True), parray,
+                       core.dummy("bias.xmpb", "bias_pmirror_dr", tie=True)], x0, top, gap=0.6, kind="p")
 
     # diodes of both mirrors, their tracks nearest the gate
     for item, net in ((nm, "ibias"), (pm, "bias.vpb")):
@@ -978,8 +997,8 @@ def draw_bias(core):
 
     # IBIAS in from the left edge; VPB from the nMOS track up to the pMOS gates
     g = nm["g"]
-    c.rect("metal1", Box(0, g.y0, g.x0 + 0.5, g.y1))
-    c.pin("metal1", Box(0, g.y0, 1.0, g.y1), "IBIAS")
+    route(c, "metal1", snap(g.x0 + 1.6), g.cy, [("metal3", "x", 0.2)])
+    c.pin("metal3", Box(0, g.cy - 0.2, 1.0, g.cy + 0.2), "IBIAS")
     x, y = tap_track(c, nm["bias.vpb"], snap(pm["g"].x0 + 0.6 + 0.9))
     route(c, "metal3", x, y, [("metal3", "y", pm["g"].cy)], end="metal1")
 
@@ -1170,6 +1189,7 @@ def power(core):
     c.rect("topmetal2", Box(spine, end.cy - 1.0, end.cx + 1.0, end.cy + 1.0))
     drop(end)
     tab = core.ports["vss_cg"][1]
+    c.rect("metal5", Box(tab.x0, tab.y0, spine + 0.5, tab.y1))
     drop(tab, x=spine, low="metal5")
 
     # VSS across the nMOS mirror's tie and the caps' band
