@@ -569,6 +569,7 @@ def draw_main(core):
     c.stack(Box(s1.x0, 0, s1.x1, 1.64), "metal5", "topmetal1")
     c.pin("topmetal1", Box(s1.x0, 0, s1.x1, 1.64), "SRC")
     core.straps["src"] = ("metal5", s1.cy, s1.w)
+    core.src_x1 = s1.x1
 
     # VCAS from the cascode's gate bar
     core.ports["vcas"] = ("metal1", m2["g"])
@@ -701,7 +702,7 @@ def draw_cds(core):
     x0 = snap(lanes["vcas"] + 2.0)
 
     # pMOS row: replica, pair pMOS, mirror, then stage-1 pMOS at the east end
-    y_n = main.y1 + 6.0
+    y_n = main.y1 + 7.0
     n_height = max(core.mos(p).bbox().h for p in ("bias.xmrn2", "cds.xmn2", "bias.xmrn", "cds.xn1"))
     top_n = y_n + n_height
     p_items = [core.dummy("cds.xmp2", "cds_mp2_dl", tie=True), core.mos("bias.xmrp2"), core.mos("cds.xmp2"),
@@ -817,13 +818,17 @@ def draw_cds(core):
     # FBI: P1's gate on Metal4 west to CC1P's plate, over the FBI lane
     y_fbi = snap(p1["g"].cy)
     route(c, "metal1", snap(p1["g"].cx), y_fbi, [("metal4", "x", cc1p["bottom"].x1 - 0.3)], end="metal5")
-    route(c, "metal4", lanes["fbi"], y_fbi, [("metal3", "y", 0.0)])
-    c.pin("metal3", Box(lanes["fbi"] - 0.2, 0, lanes["fbi"] + 0.2, 1.0), "FBI")
+    # FBO and FBI pins side by side on the bottom edge, east of the main path
+    fbo_x, fbi_x = snap(main.x1 + 1.5), snap(main.x1 + 2.3)
+    route(c, "metal4", lanes["fbi"], y_fbi, [("metal3", "y", main.y1 + 3.2), ("metal4", "x", fbi_x),
+                                             ("metal3", "y", 0.0)])
+    c.pin("metal3", Box(fbi_x - 0.2, 0, fbi_x + 0.2, 1.0), "FBI")
 
     # FBO: RF's far end west to its lane and down to the bottom edge
     end = rf["b"]
-    route(c, "metal1", end.cx, end.cy, [("metal4", "x", lanes["fbo"]), ("metal3", "y", 0.0)])
-    c.pin("metal3", Box(lanes["fbo"] - 0.2, 0, lanes["fbo"] + 0.2, 1.0), "FBO")
+    route(c, "metal1", end.cx, end.cy, [("metal4", "x", lanes["fbo"]), ("metal3", "y", main.y1 + 0.8),
+                                         ("metal4", "x", fbo_x), ("metal3", "y", 0.0)])
+    c.pin("metal3", Box(fbo_x - 0.2, 0, fbo_x + 0.2, 1.0), "FBO")
 
     # TANK: CL's plate down a wide Metal5 strap to a pin on the bottom edge, RL beside it
     plate = cl["bottom"]
@@ -1126,9 +1131,9 @@ def connect(core):
 
     # VCAS: lane down to the cascode's gate bar
     gate = core.ports["vcas"][1]
-    y_vcas = snap(gate.cy + 1.2)
+    y_vcas = snap(core.main_box.y1 + 4.0)
     c.vwire("metal3", lanes["vcas"], core.lane_top["vcas"], y_vcas, 0.4)
-    route(c, "metal3", lanes["vcas"], y_vcas, [("metal4", "x", snap(gate.x1 - 0.4)), ("metal4", "y", gate.cy)],
+    route(c, "metal3", lanes["vcas"], y_vcas, [("metal4", "x", snap(gate.x1 - 0.4)), ("metal3", "y", gate.cy)],
           end="metal1")
     for net in ("vbn1", "vbp2", "vbn2", "vcas"):
         stack(c, lanes[net], core.lane_top[net], "metal3", "metal4")
@@ -1174,7 +1179,7 @@ def power(core):
     c.pin("topmetal2", Box(spine - 1.0, 0, spine + 1.0, 2.0), "VSS")
     ring = core.ports["vss_main"][1]
     c.rect("topmetal2", Box(ring.x0, ring.cy - 1.0, spine, ring.cy + 1.0))
-    for x in (ring.x0 + 1.0, ring.x1 - 13.0):
+    for x in (ring.x0 + 1.0, min(core.src_x1 + 4.0, ring.x1 - 2.0)):
         drop(ring, x=x)
 
     # VSS along the bottom to the sink's tap, and onto the CDS rows and RL
