@@ -8,7 +8,9 @@ BENCHES := function sparam noise iip3 cds loop startup power paths
 PACKAGES := build/packages.stamp
 TABLES := build/tables/done.stamp
 
-.PHONY: all packages tables size bench paths test check layout sweep-iip3 blocker crossings datasheet
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: all packages tables size bench paths test check layout picture sweep-iip3 blocker crossings datasheet
 
 all: size
 
@@ -49,6 +51,14 @@ check: test
 		signoff run $$config || exit 1; \
 	done
 
-layout sweep-iip3 blocker crossings datasheet:
+# the core's GDS and design/straps.inc, from the netlists (needs the klayout module)
+layout:
+	$(PYTHON_EXE) kardis/layout.py
+
+# the committed picture of the core
+picture: layout
+	klayout -zz -r kardis/picture.py -rd gds=build/layout/kardis_core.gds -rd png=doc/kardis_core.png -rd width=900
+
+sweep-iip3 blocker crossings datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1

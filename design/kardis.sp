@@ -1,6 +1,7 @@
 * KARDIS with coils
 .include coil.sp
 .include kardis_core.sp
+.include straps.inc
 
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
 * capacitance, and Ls sets the real part. Ld and Rd load the drain, and S21
@@ -12,8 +13,13 @@
 * can open it on the drawn core
 XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 FB FB TANK VDD VSS kardis_core
 XL1 MID VG1 coil l={l_l1}
-XLG MID GATE coil l={l_lg}
-XLS SRC VSS coil l={l_ls}
-XLD DRAIN VDD coil l={l_ld}
-XLT TANK VSS coil l={l_lt}
+* the core's straps in series with Lg, Ls, Ld and Lt, from make layout
+XLG MID GATE_COIL coil l={l_lg}
+XSG GATE_COIL GATE strap l={l_strap_gate} r={r_strap_gate}
+XSS SRC SRC_COIL strap l={l_strap_src} r={r_strap_src}
+XLS SRC_COIL VSS coil l={l_ls}
+XSD DRAIN DRAIN_COIL strap l={l_strap_drain} r={r_strap_drain}
+XLD DRAIN_COIL VDD coil l={l_ld}
+XST TANK TANK_COIL strap l={l_strap_tank} r={r_strap_tank}
+XLT TANK_COIL VSS coil l={l_lt}
 .ends kardis

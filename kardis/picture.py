@@ -18,10 +18,11 @@ if os.path.exists(properties):
 view.max_hier()
 if box:
     x0, y0, x1, y1 = (float(v) for v in box.split(","))
-    view.zoom_box(pya.DBox(x0, y0, x1, y1))
+    bbox = pya.DBox(x0, y0, x1, y1)
 else:
-    view.zoom_fit()
-bbox = view.box()
+    bbox = view.active_cellview().layout().top_cell().dbbox()
 height = max(1, int(width * bbox.height() / bbox.width()))
+view.resize(width, height)
+view.zoom_box(bbox)
 view.save_image(png, width, height)
 print(f"wrote {png} ({width} x {height})")
