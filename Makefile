@@ -46,7 +46,7 @@ test: size
 	$(PYTHON) -m pytest tests -q
 
 # the whole sign-off of every configuration
-check: test
+check: test layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done

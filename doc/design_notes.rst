@@ -69,3 +69,33 @@ A scratch bench read M1's current through the Ls coil as
 ``l.xdut.xls.lcoil#branch``. ngspice keeps that vector in the operating point
 but not in the transient plot unless it is saved, so the write failed. The
 current was read from the voltage across the coil's series resistor instead.
+
+Well notch at the tap of a pMOS row
+-----------------------------------
+
+The first pMOS rows had their NWell drawn just around the fingers and the
+ntap1 strip. DRC reported NBL.b (buried layer notch under 1.5 um) at both
+ends of the tap, because the deck derives a buried layer from the well shrunk
+by 1 um and joins it with the tap's own nBuLay, which then formed a T. The
+well now overhangs the tap's buried layer by 1.1 um on three sides, so the two
+merge into one box.
+
+Dummy fingers on a shared gate were compared
+--------------------------------------------
+
+The mirror rows first ended in dummy fingers of the same PCell, with drain
+and source on the rail but the gate on the mirror's gate bar. LVS drops a
+shorted dummy only when its gate is tied off too, so it found an extra nMOS
+on IBIAS and an extra pMOS on VPB. Each mirror row now has two dummies of
+its own finger size at its ends, with the gate strapped to the source.
+
+Shorts between the CDS rows
+---------------------------
+
+The first routing of the CDS block shorted X, VBN1, VBN2, VBP2, N2G and P2G
+into one net. The replica and pair tracks of equal finger width sit at the
+same height, so a Metal2 extension of one crossed the next, and a Metal1 bar
+joining two gates ran over a third. The pair's nMOS now sits under its pMOS
+twin with X joined at one drain strip, the replicas reach their bias lines in
+Metal3, the gate stacks sit on stubs clear of the drain strips, and the bias
+resistors sit east of the rows so their Metal3 drops pass no other line.

@@ -1,0 +1,65 @@
+# Netlist reader and strap model tests
+
+import math
+from pathlib import Path
+
+import pytest
+
+from kardis import netlist
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_netlist_flattens_and_evaluates():
+    print("reading a two-level netlist")
+    devices = {d.path: d for d in netlist.read("top", CASES / "netlist_two_levels.sp")}
+    assert sorted(devices) == ["l1.xm1", "l1.xr1", "l2.xm1", "l2.xr1", "xc1", "xm9"]
+    first = devices["l1.xm1"]
+    assert first.nets == {"d": "mid", "g": "a", "s": "vss", "b": "vss"}
+    assert first.um("w") == pytest.approx(2.0)
+    assert devices["l2.xm1"].nets["g"] == "mid"
+    assert devices["xc1"].nets == {"top": "a", "bottom": "b"}
+    pmos = devices["xm9"]
+    assert pmos.um("w") == pytest.approx(8.0)
+    assert pmos.ng == 4
+    assert pmos.nets["s"] == "vss"
+
+
+def test_netlist_refuses_what_it_cannot_draw(tmp_path):
+    print("checking a missing file, an unknown device and an unknown parameter")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read("top", tmp_path / "missing.sp")
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\n.subckt top A B\nXQ1 A B 0 npn13G2\n.ends top\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read("top", deck)
+    deck.write_text("* bad\n.subckt top A B\nXR1 A B 0 rppd w={w_x} l=1u\n.ends top\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read("top", deck)
+
+
+def test_strap_model_known_bar():
+    from kardis import layout
+    print("a 1 mm TopMetal1 bar, 10 um wide")
+    table = layout.conductors(CASES / "straps_conductors.itf")
+    assert table["TopMetal1"] == (0.018, 2.0)
+    inductance, resistance = layout.strap_model("topmetal1", 1000.0, 10.0, table)
+    # Rosa: 2e-7 * 1e-3 * (ln(2000 / 12) + 0.5 + 0.2235 * 12 / 1000)
+    expected = 2e-10 * (math.log(2000 / 12) + 0.5 + 0.2235 * 12 / 1000)
+    assert inductance == pytest.approx(expected, rel=1e-3)
+    assert inductance == pytest.approx(1.124e-9, rel=0.01)
+    assert resistance == pytest.approx(1.8, rel=1e-6)
+    longer, _ = layout.strap_model("topmetal1", 2000.0, 10.0, table)
+    assert 2.0 < longer / inductance < 2.4
+
+
+def test_strap_model_needs_its_layer_data(tmp_path):
+    from kardis import layout
+    print("a missing layer file and an empty strap")
+    with pytest.raises(RuntimeError):
+        layout.conductors(tmp_path / "missing.itf")
+    table = layout.conductors(CASES / "straps_conductors.itf")
+    with pytest.raises(ValueError):
+        layout.strap_model("metal5", 0.0, 5.0, table)
+    with pytest.raises(KeyError):
+        layout.strap_model("topmetal2", 10.0, 5.0, table)

@@ -61,6 +61,46 @@ The missed rows, the benches not built yet and the parts still to come are
 listed in `signoff/pending`, which CI prints. `doc/attempts.rst` records the
 attempts at the missed rows.
 
+## Layout
+
+`make layout` draws the core, `kardis_core`, into
+`build/layout/kardis_core.gds` with `kardis/layout.py`. The script reads
+`design/kardis_core.sp` and its five blocks, flattens them and evaluates
+`design/sizes.inc`, so every width, length and finger count comes from the
+netlist. Each device is a static copy of an IHP KLayout PCell, and the
+placement and wiring are written by hand, one function a block, with
+gdstk. The coils stay off the core as lumped models on its pins.
+
+![KARDIS core](doc/kardis_core.png)
+
+The picture is made by `make picture` from the drawn layout. M1 sits at the
+lower left corner inside a ptap guard ring, with its VG1 replica and two
+dummies beside it and the cascode to its right. The CDS rows sit above the
+main path with the pair's nMOS under its pMOS twin, the input caps and the
+match climb the left edge, the buffer fills the lower right, and the bias
+mirrors run along the top. The iref mirror and the trim legs share one
+interleaved row, as do the four pMOS mirror legs, each row with a dummy at
+both ends. Metal3 lanes between the match and the CDS rows carry the bias
+nets down from the top, and VDD and VSS run on TopMetal2.
+
+| pin | edge | layer |
+|---|---|---|
+| RFIN, MID, VG1, GATE | left | TopMetal1 |
+| IBIAS | left | Metal3 |
+| SRC, DRAIN, TANK | bottom | TopMetal1 |
+| FBO, FBI | bottom, side by side | Metal3 |
+| VSS | bottom | TopMetal2 |
+| RFOUT | right | TopMetal1 |
+| TRIM2, TRIM1, TRIM0 | right | Metal4 |
+| VDD | top | TopMetal2 |
+
+The extraction is capacitance only, so `make layout` also writes
+`design/straps.inc`, the series L and R of the RF straps from M1 to GATE and
+SRC, from the cascode to DRAIN and from stage 1 to TANK. `design/kardis.sp`
+puts them in series with Lg, Ls, Ld and Lt. `signoff/kardis_core.toml` checks
+the core alone (DRC, LVS and its idle current at the four corners), and
+every row of `signoff/kardis.toml` runs on the extracted core.
+
 ## Set-up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Python
@@ -97,7 +137,9 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make paths` | runs the AC block bench of both paths at the four corners |
 | `make test` | runs the tests under `tests/` |
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
-| `make layout`, `make sweep-iip3`, `make blocker`, `make crossings`, `make datasheet` | not built yet, they say so and fail |
+| `make layout` | draws the core into `build/layout/kardis_core.gds` and writes `design/straps.inc` |
+| `make picture` | redraws `doc/kardis_core.png` from the layout |
+| `make sweep-iip3`, `make blocker`, `make crossings`, `make datasheet` | not built yet, they say so and fail |
 
 ## Benches
 
