@@ -1,24 +1,24 @@
 * KARDIS AC block bench of the main and CDS paths
 .include ../design/kardis.sp
 .include supply.inc
-VS src 0 dc 0 ac 1
-RS src rfin 50
+VS sig 0 dc 0 ac 1
+RS sig rfin 50
 RL rfout 0 50
-XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis
+.include core_dut.inc
 .control
 set num_threads=1
 op
 
 * 7.5 GHz is point 18 of this sweep
 ac lin 37 6e9 9e9
-let a1 = v(xdut.xcore.xcds.s1)/v(xdut.gate)
-let vgs1 = (v(xdut.gate)-v(xdut.src))/v(xdut.gate)
+let a1 = v(xcore.xcds.s1)/v(gate)
+let vgs1 = (v(gate)-v(src))/v(gate)
 let abs_a1 = abs(a1[18])
 let lag_main_deg = -ph(vgs1[18])*180/pi
 let lag_cds_deg = 180 - ph(a1[18])*180/pi
 let lag_diff_deg = lag_cds_deg - lag_main_deg
-let pair_gate_ratio = abs(v(xdut.xcore.xcds.n2g)[18]/v(xdut.xcore.xcds.s1)[18])
-let drain_on = abs(v(xdut.drain)[18])
+let pair_gate_ratio = abs(v(xcore.xcds.n2g)[18]/v(xcore.xcds.s1)[18])
+let drain_on = abs(v(drain)[18])
 echo "abs_a1 = $&abs_a1"
 echo "lag_main_deg = $&lag_main_deg"
 echo "lag_cds_deg = $&lag_cds_deg"
@@ -27,7 +27,7 @@ echo "pair_gate_ratio = $&pair_gate_ratio"
 
 * stage-1 pole, 3 dB under its gain at 1 GHz
 ac dec 100 1e9 1e11
-let a1_mag = abs(v(xdut.xcore.xcds.s1)/v(xdut.gate))
+let a1_mag = abs(v(xcore.xcds.s1)/v(gate))
 let a1_ref = a1_mag[0]/sqrt(2)
 meas ac pole when a1_mag=a1_ref fall=1
 let stage1_pole_ghz = pole/1e9
@@ -39,7 +39,7 @@ alter vt1 dc 0
 alter vt0 dc 0
 op
 ac lin 37 6e9 9e9
-let drain_off = abs(v(xdut.drain)[18])
+let drain_off = abs(v(drain)[18])
 let r_share = 1 - ac1.drain_on/drain_off
 echo "r_share = $&r_share"
 .endc

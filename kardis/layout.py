@@ -315,8 +315,10 @@ def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=T
     for role in roles:
         if role != "s" and role not in nets:
             nets.append(role)
+    # A drain track crosses every source strip, so it is kept narrow to hold down
+    # the drain-source overlap capacitance.
     if len(nets) == 1:
-        height = max(0.29, min(top - 0.3, 1.2))
+        height = max(0.29, min(top - 0.3, 0.6))
         tracks = {nets[0]: top / 2 - height / 2}
     else:
         height, pitch = 0.29, 0.51
@@ -610,8 +612,7 @@ def row(canvas, macros, x, top, gap=0.6, kind="n", gaps=None):
         canvas.rect("metal1", Box(ties[0].x0 + 0.3, ties[0].cy - 0.3, ties[-1].x1 - 0.3, ties[0].cy + 0.3))
     if kind == "p":
         well = placed[0].bbox.union(placed[-1].bbox)
-        canvas.rect("nwell", Box(well.x0, well.y0 + 1.1 if False else min(i.bbox.y0 for i in placed) + 0.0,
-                                 well.x1, well.y1))
+        canvas.rect("nwell", Box(well.x0, min(i.bbox.y0 for i in placed), well.x1, well.y1))
     return placed
 
 
@@ -891,7 +892,6 @@ def draw_buffer(core):
              core.dummy("bias.xmrs", "bias_mrs_dr", tie=True)]
     top = 4.0 + max(m.bbox().h for m in items)
     ms, _, mrs, right = row(c, items, x0, top, gap=0.6)
-    ms = ms
     sink_end = right.bbox.x1
     follower = mos(core.kit, "buf_xmf", "n", snap(core.devices["buf.xmf"].um("w") / core.devices["buf.xmf"].ng),
                    core.devices["buf.xmf"].um("l"), roles(core.devices["buf.xmf"].ng, "vdd"), tie=False,
@@ -914,7 +914,7 @@ def draw_buffer(core):
     # caps above: CIN from DRAIN, COUT to RFOUT
     cin = place(c, core.cap("buf.xcin"), at=(x0, mf.bbox.y1 + 4.0))
     cout = place(c, core.cap("buf.xcout"), at=(max(cin.bbox.x1, mf.bbox.x1, sink_end) + 4.0, 1.5))
-    rfg = place(c, core.resistor("buf.xrfg"), at=(cin.bbox.x1 + 2.0 if False else x0 + 0.0, cin.bbox.y1 + 3.0))
+    rfg = place(c, core.resistor("buf.xrfg"), at=(x0, cin.bbox.y1 + 3.0))
 
     # FS to COUT's top plate through a stack beside the follower
     sx, sy = snap(mf.bbox.x1 + 1.5), fs_mf.cy
@@ -1173,7 +1173,7 @@ def power(core):
         return x, y
 
     # VSS spine in the lane gap, from the bottom edge to the caps' band
-    spine = snap(core.lanes["vcas"] + 1.1 if False else core.lanes["fbo"] - 0.4)
+    spine = snap(core.lanes["fbo"] - 0.4)
     band_y = snap(bias["y_caps"] - 3.2)
     c.rect("topmetal2", Box(spine - 1.0, 0, spine + 1.0, band_y + 1.0))
     c.pin("topmetal2", Box(spine - 1.0, 0, spine + 1.0, 2.0), "VSS")
