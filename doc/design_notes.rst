@@ -99,3 +99,14 @@ joining two gates ran over a third. The pair's nMOS now sits under its pMOS
 twin with X joined at one drain strip, the replicas reach their bias lines in
 Metal3, the gate stacks sit on stubs clear of the drain strips, and the bias
 resistors sit east of the rows so their Metal3 drops pass no other line.
+
+Inner probes lost on the extracted core
+---------------------------------------
+
+Once the core ran extracted, the paths bench gave no stage-1 gain: ngspice
+found no vector ``xdut.xcore.xcds.s1``. The extracted core is flat, so its
+inner nets are named ``xcds_s1``, and signoff renames a probe only where the
+deck itself holds the instance of the extracted cell, not inside the top
+subcircuit that the deck includes. The paths bench now instances the core and
+its coils from ``benches/core_dut.inc`` and probes ``v(xcore.xcds.s1)``, which
+holds for the schematic and the extraction alike.
