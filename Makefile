@@ -59,6 +59,10 @@ layout:
 picture: layout
 	klayout -zz -r kardis/picture.py -rd gds=build/layout/kardis_core.gds -rd png=doc/kardis_core.png -rd width=900
 
-sweep-iip3 blocker crossings datasheet:
+# each block's shortest bench at the crossings that CI does not run
+crossings: size
+	$(PYTHON) -m kardis.crossings
+
+sweep-iip3 blocker datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1

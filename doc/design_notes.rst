@@ -70,6 +70,192 @@ A scratch bench read M1's current through the Ls coil as
 but not in the transient plot unless it is saved, so the write failed. The
 current was read from the voltage across the coil's series resistor instead.
 
+Stage-1 budget at ss_hot
+------------------------
+
+The first circuit loaded stage 1 with a 400 ohm rppd resistor. At ss_hot its
+gain was 2.89 at 7.5 GHz with a lag of 38.7 degrees, so its pole sat near
+9.4 GHz and its gain-bandwidth near 35 GHz, while M1's gate-source voltage
+lagged GATE by only 14.5 degrees. The budget below was written from those
+figures (``signoff sim signoff/kardis.toml paths --corner ss_hot`` and
+``noise``, schematic) before any size was searched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - First circuit at ss_hot
+     - Needed at ss_hot
+   * - share r of M1's a1 that the path removes
+     - 0.15 (NF 5.90 dB)
+     - about 0.10 for NF under 5.0 dB
+   * - abs(A1) at 7.5 GHz for the same cancelled a3 (r falls as 1/abs(A1)^2)
+     - 2.89
+     - 3.5
+   * - stage-1 lag (within 8 degrees of M1's 14.5 degrees)
+     - 38.7 degrees
+     - 22.5 degrees or less, a pole of 18 GHz or more
+   * - gain-bandwidth of a one-pole stage
+     - 35 GHz
+     - about 70 GHz
+
+A resistor load cannot close a factor of 2 in gain-bandwidth, because the
+devices' own capacitance grows with their current. The load is therefore a
+tank: the 3 pF coupling capacitor XCL feeds the pin TANK, where the rppd
+XRL and a fifth off-core coil Lt (Q of 10) go to VSS. Lt resonates the
+stage-1 capacitance just under 7.5 GHz, so the stage's phase at 7.5 GHz is
+set by the resonance and not by a pole, and its gain is the tank's
+resistance times gm. The resonance is placed so that the stage lags as much
+as M1's gate-source voltage at every corner.
+
+Tank coil in series with the load capacitor
+-------------------------------------------
+
+The first tank put Lt behind the 0.6 pF capacitor that had coupled the
+resistor load. The two resonated in series near 6.5 GHz and shorted S1, so
+abs(A1) fell to 0.25. The coupling capacitor is now 3 pF, which puts that
+series resonance below 2 GHz.
+
+Stage-1 noise reaches the gate
+------------------------------
+
+The noise budget assumed that stage 1's noise reaches the output only
+through the pair, scaled by r squared. With the pair cut off at code 0 the
+first circuit still showed N1 and P1 as large as the source in the noise
+summary at 9 GHz, and the tank made it worse (NF 4.69 dB with the pair near
+zero, against 4.0 dB with the resistor load). The noise voltage at S1 is fed
+back into GATE through the gate-drain capacitance of N1 and P1 and the
+coupling capacitors XCC1 and XCC1P. At a fixed abs(A1) this injection scales
+with the stage-1 current, so stage 1 now runs at 0.5 mA with a larger tank
+resistance. The gate bias resistors XRB1, XRBN2 and XRBP2 were raised from
+5.2 to 26 kohm for the same reason, since their noise currents land on the
+gate nodes.
+
+N1 out of saturation at the slow corners
+----------------------------------------
+
+Stage 1 holds S1 one pMOS VSG under VDD, which put S1 at 0.33 V at ss_cold
+with N1's VDSAT at 0.24 V. The -25 dBm two-tone swings S1 by about 0.3 V,
+so N1 entered triode on every trough and the IM3 slope at DRAIN rose to 3.4
+to 3.7 at ss_cold and ss_hot. A wider P1 lifts S1 but loads GATE and cost
+0.9 dB of NF. The Rf loop now closes through a divider instead: XRDV from
+FBO to VSS makes S1 sit 1.35 times above P1's gate, at 0.43 V at ss_cold
+and 0.58 V at tt, which leaves N1 and P1 at least 0.18 V over VDSAT at every
+corner.
+
+Deep cancellation raises the IM3 slope
+--------------------------------------
+
+Near the pair current that cancels M1's in-band a3 exactly, the third-order
+IM3 at -30 dBm nearly vanishes and the fifth-order product sets the IM3 at
+-25 dBm. The fit then reads a slope of 4.2 to 5.1 and refuses the intercept,
+as it must. The pair is sized to leave a third-order residual at every
+corner, so the slope stays within 2.7 to 3.3.
+The buffer figures below come from block runs of the buffer and the bias
+block alone, driven at DRAIN with two clean tones of 154 mV (the level the
+first buffer saw at -25 dBm a tone), unless the iip3 or sparam bench is
+named. IM3 is given in dB under the output tones.
+
+Sink gate rode on the output
+----------------------------
+
+The sink's 0.14 pF of gate overlap coupled the output onto VBF, whose only
+decoupling was 0.6 pF in the bias block, so VBF moved with about a fifth of
+the output swing and the sink drew signal current in phase with the
+follower. The buffer gave a gain of 0.53 into 50 ohm and IM3 of -48.1 dB.
+The sink's gate is now held by 5.4 pF at the device behind 2 kohm from VBF,
+which gave 0.58 and -50.5 dB and lowered the input capacitance from 151 to
+144 fF.
+
+Wide follower detuned DRAIN
+---------------------------
+
+A follower at gm/ID 9.5 (418 um) behind 3.75 pF of coupling raised the
+follower source by 64 mV and gave -50.8 dB, but the buffer's input
+capacitance rose from 151 to 265 fF. The drain tank then peaked low, and
+S21 from the sparam bench at tt ran from 16.3 dB at 6 GHz to 5.1 dB at 9 GHz.
+The follower was returned to 220 um and 1.35 pF of coupling. A wider
+follower needs Ld retuned for the added capacitance.
+
+Longer sink lost to its capacitance
+-----------------------------------
+
+Sinks of L 0.18 and 0.25 um at the same VDSAT gave -50.1 and -49.2 dB
+against -50.7 dB at 0.13 um, with a lower gain, because the added junction
+and overlap capacitance at the output outweighs the higher output
+resistance. An ideal current source in place of the sink gives -58.2 dB,
+and the sink's capacitance alone (an ideal source beside a sink held off)
+gives -54.9 dB, so the sink's channel and capacitance each cost 3 to 4 dB.
+
+Sink driven from the follower's drain
+-------------------------------------
+
+A resistor in the follower's drain, AC-coupled to the sink's gate, makes
+the sink push while the follower pulls. With 10 to 40 ohm IM3 rose to -47.0
+to -33.5 dB, because the sink's gate rises at the trough, where its VDS is
+lowest. With 2 to 7 ohm the best IM3 was 1 dB under the plain buffer's, and
+the trough headroom fell by 20 to 40 mV, so the resistor was left out.
+
+Auxiliary follower for derivative superposition
+-----------------------------------------------
+
+A second follower of 40 to 160 um beside the first, AC-coupled from DRAIN
+and biased 0.15 to 0.4 V under VDD so that its gm3 has the other sign, gave
+-48.4 to -48.9 dB against -48.8 dB at 158 mV a tone. The follower's feedback
+turns its second-order term into most of its third-order one, which the
+auxiliary device does not cancel.
+
+Follower bulk at its source
+---------------------------
+
+Tying the follower's bulk to its source raised the gain from 0.53 to 0.58
+but IM3 rose from -48.1 to -46.8 dB, since the body effect cancels part of
+the follower's own third-order term. It would also need an isolated well.
+
+Buffer input adds IM3 at DRAIN
+------------------------------
+
+The follower's gate current carries the IM3 of its source, and it makes IM3
+of its own in DRAIN's impedance. On the resized paths at tt, the iip3 bench
+gives +2.55 dBm at DRAIN with the first buffer, +1.51 dBm with the sink's
+gate held locally and +0.94 dBm with the wider sink as well, while the same deck with a linear 151 fF load in place of
+the buffer gives +3.58 dBm. The port reads -3.65, -3.36 and -4.00 dBm. The buffer
+margin drives the buffer's copy from a voltage source, so it counts this
+share with the core, and the model's path fits will not hold it.
+
+Narrow sink lost the ss_hot slope
+---------------------------------
+
+With the sink at gm/ID 8.8 (338 um) and its gate held locally, the port on
+the resized paths read -3.36 dBm at tt against -4.00 dBm with the sink at
+gm/ID 10 (487 um). At ss_hot, though, the trough fell 5 mV under the sink's
+VDSAT and the port's IM3 grew 3.32 dB per dB, so the iip3 row had no figure
+there. The wider sink keeps 25 to 35 mV more headroom and an ss_hot slope
+of 3.28 (-4.44 dBm), so it was kept.
+
+Buffer cannot follow a +2 dBm core
+----------------------------------
+
+For its IM3 to lie 15 dB under that of a core with +2 dBm of IIP3 at DRAIN,
+the buffer must keep its own IM3 69 dB under the tones at DRAIN's level,
+about 0.2 V a tone on the resized paths, which is an output intercept near
++26 dBm from 12 mW. The buffer reaches 49 to 51 dB at 154 mV a tone. More
+follower current gives about 1.7 dB per 60 % at a fixed width (block runs
+at 10, 12, 14 and 16 mA), and the width is bounded by DRAIN's tuning. On the
+resized paths the iip3 bench gives a margin of -7.3 dB at tt, -11.0 dB at
+ss_hot, -14.6 dB at ss_cold and -4.6 dB at ff_cold. Closing the
+gap needs less swing at DRAIN for the same S21 (a lower drain load with more
+buffer gain) or a buffer of another kind.
+
+Trough headroom at ss_cold
+--------------------------
+
+With the follower's gate at VDD the follower source sits one VGS under
+1.14 V at ss_cold, about 0.37 V, and the -25 dBm trough takes 0.16 to 0.2 V
+more. The iip3 bench gives 80 mV at tt, 19 mV at ss_hot, 0 mV at ss_cold and
+146 mV at ff_cold. A lower-overdrive follower would add
+about 60 mV, but detunes DRAIN as above.
+
 Well notch at the tap of a pMOS row
 -----------------------------------
 

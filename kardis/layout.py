@@ -764,8 +764,9 @@ def draw_cds(core):
     rf = place(c, core.resistor("cds.xrf"), at=(x0, y_r), rotation=90)
     y_r2 = rf.bbox.y1 + 2.0
     # the bias resistors sit east of the rows, so their drops to the gates pass no other lines
+    tank_x = snap(sx + 1.5)
     r_items = []
-    x = snap(sx + 2.0)
+    x = snap(tank_x + 7.0)
     for path in ("cds.xrb1", "cds.xrbn2", "cds.xrbp2"):
         item = place(c, core.resistor(path), at=(x, y_r2), rotation=180)
         r_items.append(item)
@@ -822,18 +823,18 @@ def draw_cds(core):
     # FBO and FBI pins side by side on the bottom edge, east of the main path
     fbo_x, fbi_x = snap(main.x1 + 1.5), snap(main.x1 + 2.3)
     route(c, "metal4", lanes["fbi"], y_fbi, [("metal3", "y", main.y1 + 3.2), ("metal4", "x", fbi_x),
-                                             ("metal3", "y", 0.0)])
+                                             ("metal3", "y", 0.2)])
     c.pin("metal3", Box(fbi_x - 0.2, 0, fbi_x + 0.2, 1.0), "FBI")
 
     # FBO: RF's far end west to its lane and down to the bottom edge
     end = rf["b"]
     route(c, "metal1", end.cx, end.cy, [("metal4", "x", lanes["fbo"]), ("metal3", "y", main.y1 + 0.8),
-                                         ("metal4", "x", fbo_x), ("metal3", "y", 0.0)])
+                                         ("metal4", "x", fbo_x), ("metal3", "y", 0.2)])
     c.pin("metal3", Box(fbo_x - 0.2, 0, fbo_x + 0.2, 1.0), "FBO")
 
     # TANK: CL's plate down a wide Metal5 strap to a pin on the bottom edge, RL beside it
     plate = cl["bottom"]
-    tx0 = snap(min(rl.bbox.x1 + 3.0, plate.x1 - 5.5))
+    tx0 = snap(min(tank_x, plate.x1 - 5.5))
     tank = c.rect("metal5", Box(tx0, 0, tx0 + 5.0, plate.y0 + 1.0))
     c.stack(Box(tank.x0, 0, tank.x1, 1.64), "metal5", "topmetal1")
     c.pin("topmetal1", Box(tank.x0, 0, tank.x1, 1.64), "TANK")
@@ -870,11 +871,22 @@ def draw_cds(core):
     stub = stubs[mpm]
     route(c, "metal1", snap(stub.cx), stub.cy, [("metal3", "y", y_b["vbp2"])], end="metal4")
 
+    # the Rf divider laid flat over the caps, its FBO end on the FBO lane
+    core.device("cds.xrdv", a="fbo", b="vss")
+    rdv = place(c, core.resistor("cds.xrdv"), at=(x0 + 2.0, cl.bbox.y1 + 2.0), rotation=270)
+    near, far = sorted((rdv["a"], rdv["b"]), key=lambda b: b.cx)
+    if near is not rdv["a"]:
+        raise RuntimeError("cds.xrdv: its FBO end is not the west one")
+    end = rf["b"]
+    c.vwire("metal3", lanes["fbo"], end.cy, near.cy, 0.4)
+    route(c, "metal1", near.cx, near.cy, [("metal4", "x", lanes["fbo"])], end="metal3")
+    core.ports["vss_rdv"] = ("metal1", far)
+
     core.ports["vss_rl"] = ("metal1", rl["b"])
     core.ports["vss_cds"] = ("metal1", n1["tie"])
     core.ports["vdd_cds"] = ("metal1", prow[0]["tie"])
     core.ports["vdd_cds_p1"] = ("metal1", p1["tie"])
-    core.cds_box = Box(x0, y_n, max(cc2p.bbox.x1, max(i.bbox.x1 for i in nrow + prow)), cl.bbox.y1)
+    core.cds_box = Box(x0, y_n, max(cc2p.bbox.x1, max(i.bbox.x1 for i in nrow + prow)), rdv.bbox.y1)
     return caps, None
 
 
@@ -882,7 +894,9 @@ def draw_buffer(core):
     """Follower and sink right of the main path, coupling caps above, RFOUT on the right edge."""
     c = core.canvas
     core.device("buf.xmf", d="vdd", g="buf.fg", s="buf.fs")
-    core.device("buf.xms", d="buf.fs", g="vbf", s="vss")
+    core.device("buf.xms", d="buf.fs", g="buf.sg", s="vss")
+    core.device("buf.xrsg", a="vbf", b="buf.sg")
+    core.device("buf.xcsg", top="buf.sg", bottom="vss")
     core.device("bias.xmrs", d="vbf", g="vbf", s="vss")
     x0 = core.cds_box.x1 + 6.0
 
@@ -892,7 +906,8 @@ def draw_buffer(core):
              core.dummy("bias.xmrs", "bias_mrs_dr", tie=True)]
     top = 4.0 + max(m.bbox().h for m in items)
     ms, _, mrs, right = row(c, items, x0, top, gap=0.6)
-    sink_end = right.bbox.x1
+    rsg = place(c, core.resistor("buf.xrsg"), at=(right.bbox.x1 + 1.5, top + 1.0))
+    sink_end = rsg.bbox.x1
     follower = mos(core.kit, "buf_xmf", "n", snap(core.devices["buf.xmf"].um("w") / core.devices["buf.xmf"].ng),
                    core.devices["buf.xmf"].um("l"), roles(core.devices["buf.xmf"].ng, "vdd"), tie=False,
                    source_height=0.8)
@@ -905,15 +920,37 @@ def draw_buffer(core):
     route(c, "metal2", fx, fs_sink.cy, [("metal3", "y", fs_mf.cy)], end="metal1")
     core.labels.append(("metal3", fx, (fs_sink.cy + fs_mf.cy) / 2, "xbuf.fs"))
 
-    # replica diode
+    # replica diode, and VBF under the row from the gap west of the block to it and to RSG
     g, t = mrs["g"], mrs["vbf"]
     c.vwire("metal2", g.cx, t.cy, g.cy, 0.3)
     stack(c, g.cx, g.cy, "metal1", "metal2")
-    route(c, "metal1", ms["g"].x1 - 0.2, ms["g"].cy, [("metal2", "x", g.cx), ("metal2", "y", g.cy)])
+    y_vbf = snap(min(i.bbox.y0 for i in (ms, mrs)) - 1.2)
+    core.vbf_entry = (snap(x0 - 3.0), y_vbf)
+    end = rsg["a"]
+    c.hwire("metal4", x0 - 3.0, end.cx, y_vbf, 0.4)
+    route(c, "metal4", g.cx, y_vbf, [("metal3", "y", g.cy)], end="metal1")
+    route(c, "metal4", end.cx, y_vbf, [("metal3", "y", end.cy)], end="metal1")
 
     # caps above: CIN from DRAIN, COUT to RFOUT
     cin = place(c, core.cap("buf.xcin"), at=(x0, mf.bbox.y1 + 4.0))
     cout = place(c, core.cap("buf.xcout"), at=(max(cin.bbox.x1, mf.bbox.x1, sink_end) + 4.0, 1.5))
+    csg = place(c, core.cap("buf.xcsg"), at=(cout.bbox.x0, cout.bbox.y1 + 4.0))
+
+    # SG: RSG's far end down to the sink's gate and up to CSG's top plate, in Metal3 beside RSG
+    end = rsg["b"]
+    x_sg = snap(end.cx + 0.8)
+    c.rect("metal1", Box(end.x0, end.y0, x_sg + 0.2, end.y1))
+    stack(c, x_sg, end.cy, "metal1", "metal3")
+    gate = ms["g"]
+    y_csg = snap(csg.bbox.y0 + 3.0)
+    c.vwire("metal3", x_sg, gate.cy, y_csg, 0.4)
+    route(c, "metal3", x_sg, gate.cy, [("metal4", "x", snap(gate.x1 - 0.5))], end="metal1")
+    stack(c, x_sg, y_csg, "metal3", "topmetal1")
+    c.rect("topmetal1", Box(x_sg - 0.95, y_csg - 0.95, csg["top"].x0 + 2.0, y_csg + 0.95))
+    core.labels.append(("metal3", x_sg, (gate.cy + end.cy) / 2, "xbuf.sg"))
+    plate = csg["bottom"]
+    tab = c.rect("metal5", Box(plate.x1 - 0.5, plate.y0 + 1.0, plate.x1 + 3.5, plate.y0 + 3.0))
+    core.ports["vss_csg"] = ("metal5", Box(plate.x1 + 1.5, tab.y0, plate.x1 + 3.5, tab.y1))
     rfg = place(c, core.resistor("buf.xrfg"), at=(x0, cin.bbox.y1 + 3.0))
 
     # FS to COUT's top plate through a stack beside the follower
@@ -925,7 +962,7 @@ def draw_buffer(core):
 
     # RFOUT from COUT's bottom plate to the right edge
     bottom = cout["bottom"]
-    tab = c.rect("metal5", Box(bottom.x1 - 0.5, bottom.cy - 3.0, bottom.x1 + 3.0, bottom.cy + 3.0))
+    tab = c.rect("metal5", Box(bottom.x1 - 0.5, bottom.cy - 3.0, bottom.x1 + 4.0, bottom.cy + 3.0))
     pin = Box(tab.x1 - 2.0, tab.y0, tab.x1, tab.y1)
     c.stack(pin, "metal5", "topmetal1")
     c.pin("topmetal1", pin, "RFOUT")
@@ -939,9 +976,8 @@ def draw_buffer(core):
     core.ports["drain_cap"] = ("topmetal1", cin["top"])
     core.ports["vdd_mf"] = ("metal2", mf["vdd"])
     core.ports["vbf_replica"] = ("metal1", g)
-    core.ports["vbf_gate"] = ("metal1", ms["g"])
     core.ports["vss_buf"] = ("metal1", ms["tie"])
-    core.buffer_box = ms.bbox.union(cin.bbox).union(cout.bbox).union(rfg.bbox)
+    core.buffer_box = ms.bbox.union(cin.bbox).union(cout.bbox).union(rfg.bbox).union(csg.bbox)
 
 
 def mirror_array(core, name, kind, paths, gate_net):
@@ -950,17 +986,22 @@ def mirror_array(core, name, kind, paths, gate_net):
     for device in devices:
         if device.nets["g"] != gate_net:
             print(f"warning: {device.path} gate is {device.nets['g']}, drawn on {gate_net}")
-        if device.ng % 2:
-            raise RuntimeError(f"{device.path}: an odd finger count ({device.ng}) cannot share a mirror row")
         core.drawn.add(device.path)
     widths = {snap(d.um("w") / d.ng) for d in devices}
     lengths = {d.um("l") for d in devices}
     if len(widths) > 1 or len(lengths) > 1:
         raise RuntimeError(f"{name}: mirrored devices differ in finger width or length")
-    order = interleave({d.nets["d"]: d.ng // 2 for d in devices})
-    strips = ["s"]
+    # Fingers pair up on shared drain strips. A device with an odd count puts its
+    # last finger at one end of the row, on a drain strip of its own.
+    odd = [d.nets["d"] for d in devices if d.ng % 2]
+    if len(odd) > 2:
+        raise RuntimeError(f"{name}: {len(odd)} devices with odd finger counts, a row has two ends")
+    order = interleave({d.nets["d"]: d.ng // 2 for d in devices if d.ng // 2})
+    strips = [odd[0], "s"] if odd else ["s"]
     for net in order:
         strips += [net, "s"]
+    if len(odd) > 1:
+        strips += [odd[1]]
     return mos(core.kit, name, kind, widths.pop(), lengths.pop(), strips, source_height=0.6, first=gate_net)
 
 
@@ -978,7 +1019,7 @@ def draw_bias(core):
     """Mirrors, switches, resistors and decoupling in a band along the top."""
     c = core.canvas
     lanes = core.lanes
-    y0 = max(core.cds_box.y1, core.buffer_box.y1, core.match_box.y1) + 5.0
+    y0 = max(core.cds_box.y1, core.buffer_box.y1, core.match_box.y1) + 8.0
     x0 = 2.0
 
     # nMOS mirror from iref with the trim legs, then the pMOS mirror above
@@ -1142,9 +1183,8 @@ def connect(core):
     x, y = core.vbf_start
     xb = snap(core.cds_box.x1 + 3.0)
     y_b = snap(core.bias["nm"].bbox.y0 - 2.0)
-    gate = core.ports["vbf_gate"][1]
-    route(c, "metal3", x, y, [("metal3", "y", y_b), ("metal4", "x", xb), ("metal3", "y", gate.cy),
-                               ("metal2", "x", snap(gate.x0 + 0.3))], end="metal1")
+    ex, ey = core.vbf_entry
+    route(c, "metal3", x, y, [("metal3", "y", y_b), ("metal4", "x", ex), ("metal3", "y", ey)], end="metal4")
 
     # DRAIN: the TopMetal1 strap up past Rd and over to CIN's top plate
     drain, plate = core.ports["drain"][1], core.ports["drain_cap"][1]
@@ -1184,7 +1224,13 @@ def power(core):
 
     # VSS along the bottom to the sink's tap, and onto the CDS rows and RL
     tie = core.ports["vss_buf"][1]
-    c.rect("topmetal2", Box(spine, ring.cy - 1.0, tie.x0 + 4.0, ring.cy + 1.0))
+    tab = core.ports["vss_csg"][1]
+    far = core.ports["vss_rdv"][1]
+    c.rect("topmetal2", Box(spine, ring.cy - 1.0, tab.x1, ring.cy + 1.0))
+    c.rect("topmetal2", Box(tab.x0, ring.cy - 1.0, tab.x1, far.cy + 1.0))
+    drop(tab, low="metal5")
+    c.rect("topmetal2", Box(far.cx - 1.0, far.cy - 1.0, tab.x1, far.cy + 1.0))
+    drop(far)
     c.rect("topmetal2", Box(tie.x0 + 2.0, ring.cy - 1.0, tie.x0 + 4.0, tie.cy + 1.0))
     drop(tie, x=tie.x0 + 3.0)
     tie = core.ports["vss_cds"][1]
@@ -1298,6 +1344,21 @@ def write_straps(core, path=STRAPS):
     path.write_text("\n".join(lines) + "\n")
 
 
+def check_pins(core):
+    """Every pin box must touch the core's outline."""
+    (x0, y0), (x1, y1) = core.canvas.cell.bounding_box()
+    labels = {(round(l.origin[0], 3), round(l.origin[1], 3)): l.text for l in core.canvas.cell.labels}
+    inside = []
+    for polygon in core.canvas.cell.polygons:
+        if polygon.datatype != 2:
+            continue
+        (a, b), (c, d) = polygon.bounding_box()
+        if min(abs(a - x0), abs(c - x1), abs(b - y0), abs(d - y1)) > 1e-3:
+            inside.append(labels.get((round((a + c) / 2, 3), round((b + d) / 2, 3)), "?"))
+    if inside:
+        raise RuntimeError("pins off the core's edge: " + " ".join(sorted(inside)))
+
+
 def write(core):
     BUILD.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("kardis", unit=1e-6, precision=1e-9)
@@ -1317,10 +1378,11 @@ def main():
     power(core)
     edge = core.canvas.cell.bounding_box()[1][0]
     for net, x, y in core.trims:
-        core.canvas.hwire("metal4", x, edge, y, 0.4)
+        core.canvas.hwire("metal4", x, edge - 0.2, y, 0.4)
         core.canvas.pin("metal4", Box(edge - 1.0, y - 0.2, edge, y + 0.2), net)
     for layer, x, y, text in core.labels:
         core.canvas.label(layer, x, y, text)
+    check_pins(core)
     write(core)
     write_straps(core)
     left = sorted(set(core.devices) - core.drawn)
