@@ -296,3 +296,12 @@ deck itself holds the instance of the extracted cell, not inside the top
 subcircuit that the deck includes. The paths bench now instances the core and
 its coils from ``benches/core_dut.inc`` and probes ``v(xcore.xcds.s1)``, which
 holds for the schematic and the extraction alike.
+
+Odd trim leg in the interleaved mirror
+--------------------------------------
+
+After the trim legs were rescaled, MT0 came out at 7 fingers, and
+``make layout`` stopped because the iref mirror row pairs its fingers on
+shared drain strips. A device with an odd count now puts its last finger at
+one end of the row on a drain strip of its own, which serves up to two such
+devices a row.
