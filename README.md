@@ -38,23 +38,22 @@ the gm/ID, fT and gm3 tables of `make tables`.
 ## Results at typical
 
 Every figure below comes from `signoff run -j 2 signoff/kardis.toml` at tt
-(tt, 1.20 V, 27 C) on the extracted core, after `make layout`. The schematic
-column repeats the earlier run on the schematic with estimated wire loads.
+(tt, 1.20 V, 27 C) on the extracted core, after `make layout`.
 
-| figure | bench | extracted | schematic | limit | status |
-|---|---|---|---|---|---|
-| S21, lowest from 6 to 9 GHz | sparam | 7.22 dB | 10.41 dB | at least 9 dB | missed |
-| S11, highest from 6 to 9 GHz | sparam | -8.74 dB | -9.29 dB | at most -8 dB | met |
-| NF, highest from 6 to 9 GHz | noise | 5.53 dB | 5.45 dB | at most 5.0 dB | missed |
-| IIP3, CDS path at code 4 | iip3 | not measured | -2.23 dBm | at least -5 dBm | the bench needs a change for the extracted core |
-| IIP3 gain of the CDS path | cds | 1.85 dB | 2.94 dB | at least 6 dB | missed |
-| Rollett K, lowest from 1 to 20 GHz | sparam | 12.2 | 11.7 | above 1 | met |
-| abs(delta), highest from 1 to 20 GHz | sparam | 0.69 | 0.68 | below 1 | met |
-| supply power | power | 22.5 mW | 22.5 mW | at most 30 mW | met |
-| phase margin of the stage-1 bias loop | loop | 76 deg | 91 deg | at least 60 deg | met |
-| start-up settling | startup | 0.033 us | 0.033 us | at most 2 us | met |
-| gain of a -30 dBm tone at 7.5 GHz | function | 11.9 dB | 13.9 dB | at least 9 dB | met |
-| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 3.21 | 3.25 | 2.93 to 3.58 | met at tt, missed at ss_hot |
+| figure | bench | value | limit | status |
+|---|---|---|---|---|
+| S21, lowest from 6 to 9 GHz | sparam | 8.57 dB | at least 9 dB | missed |
+| S11, highest from 6 to 9 GHz | sparam | -11.22 dB | at most -8 dB | met |
+| NF, highest from 6 to 9 GHz | noise | 3.20 dB | at most 5.0 dB | met |
+| IIP3, CDS path at code 4 | iip3 | not measured | at least -5 dBm | the bench does not run on the extracted core yet |
+| IIP3 gain of the CDS path | cds | 0.29 dB | at least 6 dB | missed |
+| Rollett K, lowest from 1 to 20 GHz | sparam | 6.37 | above 1 | met |
+| abs(delta), highest from 1 to 20 GHz | sparam | 0.67 | below 1 | met |
+| supply power | power | 23.6 mW | at most 30 mW | met |
+| phase margin of the stage-1 bias loop | loop | 72 deg | at least 60 deg | met |
+| start-up settling | startup | 0.075 us | at most 2 us | met |
+| gain of a -30 dBm tone at 7.5 GHz | function | 13.0 dB | at least 9 dB | met |
+| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 1.60 | 4.09 to 4.99 | missed |
 
 The missed rows, the benches not built yet and the parts still to come are
 listed in `signoff/pending`, which CI prints. `doc/attempts.rst` records the
