@@ -9,7 +9,9 @@ PACKAGES := build/packages.stamp
 TABLES := build/tables/done.stamp
 MODEL := build/model/kardis.osdi
 
-.PHONY: all packages tables size model bench paths mismatch-groups test check layout sweep-iip3 blocker crossings datasheet
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: all packages tables size model bench paths mismatch-groups test check layout picture sweep-iip3 blocker crossings datasheet
 
 all: size
 
@@ -56,15 +58,23 @@ test: size $(MODEL)
 	$(PYTHON) -m pytest tests -q
 
 # the whole sign-off of every configuration
-check: test $(MODEL)
+check: test layout $(MODEL)
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
+
+# the core's GDS and design/straps.inc, from the netlists (needs the klayout module)
+layout:
+	$(PYTHON_EXE) kardis/layout.py
+
+# the committed picture of the core
+picture: layout
+	klayout -zz -r kardis/picture.py -rd gds=build/layout/kardis_core.gds -rd png=doc/kardis_core.png -rd width=900
 
 # each block's shortest bench at the crossings that CI does not run
 crossings: size
 	$(PYTHON) -m kardis.crossings
 
-layout sweep-iip3 blocker datasheet:
+sweep-iip3 blocker datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1

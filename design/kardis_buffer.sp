@@ -15,6 +15,4 @@ XRSG VBF SG VSS rppd w=0.5u l=4u
 XCSG SG VSS cap_cmim w=60u l=60u
 * output coupling, 5.4 pF
 XCOUT FS RFOUT cap_cmim w=60u l=60u
-* estimated wire load
-XPO FS VSS cparasitic c=20f
 .ends kardis_buffer

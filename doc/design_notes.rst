@@ -303,3 +303,53 @@ With the follower's gate at VDD the follower source sits one VGS under
 more. The iip3 bench gives 80 mV at tt, 19 mV at ss_hot, 0 mV at ss_cold and
 146 mV at ff_cold. A lower-overdrive follower would add
 about 60 mV, but detunes DRAIN as above.
+
+Well notch at the tap of a pMOS row
+-----------------------------------
+
+The first pMOS rows had their NWell drawn just around the fingers and the
+ntap1 strip. DRC reported NBL.b (buried layer notch under 1.5 um) at both
+ends of the tap, because the deck derives a buried layer from the well shrunk
+by 1 um and joins it with the tap's own nBuLay, which then formed a T. The
+well now overhangs the tap's buried layer by 1.1 um on three sides, so the two
+merge into one box.
+
+Dummy fingers on a shared gate were compared
+--------------------------------------------
+
+The mirror rows first ended in dummy fingers of the same PCell, with drain
+and source on the rail but the gate on the mirror's gate bar. LVS drops a
+shorted dummy only when its gate is tied off too, so it found an extra nMOS
+on IBIAS and an extra pMOS on VPB. Each mirror row now has two dummies of
+its own finger size at its ends, with the gate strapped to the source.
+
+Shorts between the CDS rows
+---------------------------
+
+The first routing of the CDS block shorted X, VBN1, VBN2, VBP2, N2G and P2G
+into one net. The replica and pair tracks of equal finger width sit at the
+same height, so a Metal2 extension of one crossed the next, and a Metal1 bar
+joining two gates ran over a third. The pair's nMOS now sits under its pMOS
+twin with X joined at one drain strip, the replicas reach their bias lines in
+Metal3, the gate stacks sit on stubs clear of the drain strips, and the bias
+resistors sit east of the rows so their Metal3 drops pass no other line.
+
+Inner probes lost on the extracted core
+---------------------------------------
+
+Once the core ran extracted, the paths bench gave no stage-1 gain: ngspice
+found no vector ``xdut.xcore.xcds.s1``. The extracted core is flat, so its
+inner nets are named ``xcds_s1``, and signoff renames a probe only where the
+deck itself holds the instance of the extracted cell, not inside the top
+subcircuit that the deck includes. The paths bench now instances the core and
+its coils from ``benches/core_dut.inc`` and probes ``v(xcore.xcds.s1)``, which
+holds for the schematic and the extraction alike.
+
+Odd trim leg in the interleaved mirror
+--------------------------------------
+
+After the trim legs were rescaled, MT0 came out at 7 fingers, and
+``make layout`` stopped because the iref mirror row pairs its fingers on
+shared drain strips. A device with an odd count now puts its last finger at
+one end of the row on a drain strip of its own, which serves up to two such
+devices a row.

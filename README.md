@@ -37,38 +37,72 @@ the gm/ID, fT and gm3 tables of `make tables`.
 
 ## Results at typical
 
-Every figure below comes from `signoff run signoff/kardis.toml` at tt (tt,
-1.20 V, 27 C) on the schematic, with estimated wire loads and no extracted
-layout. The core is not drawn yet.
+Every figure below comes from `signoff run -j 2 signoff/kardis.toml` at tt
+(tt, 1.20 V, 27 C) on the extracted core, after `make layout`.
 
 | figure | bench | value | limit | status |
 |---|---|---|---|---|
-| S21, lowest from 6 to 9 GHz | sparam | 10.41 dB | at least 9 dB | met |
-| S11, highest from 6 to 9 GHz | sparam | -9.29 dB | at most -8 dB | met |
-| NF, highest from 6 to 9 GHz | noise | 5.45 dB | at most 5.0 dB | missed |
-| IIP3, CDS path at code 4 | iip3 | -2.23 dBm | at least -5 dBm | met |
-| IIP3, CDS path biased off | cds | -5.17 dBm | | printed |
-| IIP3 gain of the CDS path | cds | 2.94 dB | at least 6 dB | missed |
-| Rollett K, lowest from 1 to 20 GHz | sparam | 11.7 | above 1 | met |
-| abs(delta), highest from 1 to 20 GHz | sparam | 0.68 | below 1 | met |
-| supply power | power | 22.5 mW | at most 30 mW | met |
-| phase margin of the stage-1 bias loop | loop | 91 deg | at least 60 deg | met |
-| start-up settling | startup | 0.033 us | at most 2 us | met |
-| gain of a -30 dBm tone at 7.5 GHz | function | 13.9 dB | at least 9 dB | met |
-| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 3.25 | 2.93 to 3.58 | met at tt, missed at ss_hot |
+| S21, lowest from 6 to 9 GHz | sparam | 8.57 dB | at least 9 dB | missed |
+| S11, highest from 6 to 9 GHz | sparam | -11.22 dB | at most -8 dB | met |
+| NF, highest from 6 to 9 GHz | noise | 3.20 dB | at most 5.0 dB | met |
+| IIP3, CDS path at code 4 | iip3 | not measured | at least -5 dBm | the bench does not run on the extracted core yet |
+| IIP3 gain of the CDS path | cds | 0.29 dB | at least 6 dB | missed |
+| Rollett K, lowest from 1 to 20 GHz | sparam | 6.37 | above 1 | met |
+| abs(delta), highest from 1 to 20 GHz | sparam | 0.67 | below 1 | met |
+| supply power | power | 23.6 mW | at most 30 mW | met |
+| phase margin of the stage-1 bias loop | loop | 72 deg | at least 60 deg | met |
+| start-up settling | startup | 0.075 us | at most 2 us | met |
+| gain of a -30 dBm tone at 7.5 GHz | function | 13.0 dB | at least 9 dB | met |
+| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 1.60 | 4.09 to 4.99 | missed |
 | model IIP3 against the transistors' | model | 1.82 dB | at most 1.5 dB | missed at tt, ss_hot and ss_cold |
 | IIP3 of the model under mismatch, mean - 3 sigma | mismatch | -1.62 dBm | at least -7 dBm | met, from a model 1.5 to 2.2 dB optimistic |
 | model against the transistors on each sample | mismatch | 2.21 dB, largest | at most 1.5 dB | missed |
 
-The model and mismatch figures were taken with the current circuit, whose
-IIP3 at tt is -2.14 dBm at the port and +4.11 dBm at DRAIN on the
-transistors. The figures of each corner, the mismatch
-statistics and the known causes of the model's error are in
-`doc/model.rst`. The other rows of this table are from the first cut.
+The model and mismatch rows were taken on the schematic of the current circuit.
 
 The missed rows, the benches not built yet and the parts still to come are
 listed in `signoff/pending`, which CI prints. `doc/attempts.rst` records the
 attempts at the missed rows.
+
+## Layout
+
+`make layout` draws the core, `kardis_core`, into
+`build/layout/kardis_core.gds` with `kardis/layout.py`. The script reads
+`design/kardis_core.sp` and its five blocks, flattens them and evaluates
+`design/sizes.inc`, so every width, length and finger count comes from the
+netlist. Each device is a static copy of an IHP KLayout PCell, and the
+placement and wiring are written by hand, one function a block, with
+gdstk. The coils stay off the core as lumped models on its pins.
+
+![KARDIS core](doc/kardis_core.png)
+
+The picture is made by `make picture` from the drawn layout. M1 sits at the
+lower left corner inside a ptap guard ring, with its VG1 replica and two
+dummies beside it and the cascode to its right. The CDS rows sit above the
+main path with the pair's nMOS under its pMOS twin, the input caps and the
+match climb the left edge, the buffer fills the lower right, and the bias
+mirrors run along the top. The iref mirror and the trim legs share one
+interleaved row, as do the four pMOS mirror legs, each row with a dummy at
+both ends. Metal3 lanes between the match and the CDS rows carry the bias
+nets down from the top, and VDD and VSS run on TopMetal2.
+
+| pin | edge | layer |
+|---|---|---|
+| RFIN, MID, VG1, GATE | left | TopMetal1 |
+| IBIAS | left | Metal3 |
+| SRC, DRAIN, TANK | bottom | TopMetal1 |
+| FBO, FBI | bottom, side by side | Metal3 |
+| VSS | bottom | TopMetal2 |
+| RFOUT | right | TopMetal1 |
+| TRIM2, TRIM1, TRIM0 | right | Metal4 |
+| VDD | top | TopMetal2 |
+
+The extraction is capacitance only, so `make layout` also writes
+`design/straps.inc`, the series L and R of the RF straps from M1 to GATE and
+SRC, from the cascode to DRAIN and from stage 1 to TANK. `design/kardis.sp`
+puts them in series with Lg, Ls, Ld and Lt. `signoff/kardis_core.toml` checks
+the core alone (DRC, LVS and its idle current at the four corners), and
+every row of `signoff/kardis.toml` runs on the extracted core.
 
 ## Set-up
 
@@ -109,7 +143,9 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make mismatch-groups` | runs 30 mismatch seeds for each device group and writes `doc/mismatch_groups.rst` |
 | `make test` | runs the tests under `tests/` |
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
-| `make layout`, `make sweep-iip3`, `make blocker`, `make crossings`, `make datasheet` | not built yet, they say so and fail |
+| `make layout` | draws the core into `build/layout/kardis_core.gds` and writes `design/straps.inc` |
+| `make picture` | redraws `doc/kardis_core.png` from the layout |
+| `make sweep-iip3`, `make blocker`, `make crossings`, `make datasheet` | not built yet, they say so and fail |
 
 ## Benches
 
@@ -123,9 +159,10 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `loop` | stage-1 bias loop opened between FBO and FBI, double injection | `phase_margin_deg`, `dc_loop_gain` |
 | `startup` | supply and bench current ramped in 100 ns, no RF | `settle_us` |
 | `power` | idle transient | `power_mw` |
-| `paths` | AC of both paths at 7.5 GHz | `abs_a1`, `stage1_pole_ghz`, `lag_diff_deg`, `r_share` |
+| `paths` | AC of both paths at 7.5 GHz, the core instanced in the deck | `abs_a1`, `stage1_pole_ghz`, `lag_diff_deg`, `r_share` |
 | `model` | block runs, model fit, the model's two-tone and the whole circuit's at -25 dBm | `iip3_model_dbm`, `iip3_transistor_dbm`, `iip3_error_db` |
 | `mismatch` | the model bench on each seeded sample at tt | `iip3_dbm`, `cancelled_ratio`, `model_error_db` |
+| `idle` | idle transient of the core with its coils (`signoff/kardis_core.toml`) | `idd_ma` |
 
 The post scripts use the package `kardis/` (raw reader, FFT, IIP3, K and
 worst-case pick). The `model` and `mismatch` benches are commands that build
