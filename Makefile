@@ -8,6 +8,7 @@ BENCHES := function sparam noise iip3 cds loop startup power paths model
 PACKAGES := build/packages.stamp
 TABLES := build/tables/done.stamp
 MODEL := build/model/kardis.osdi
+LAYOUT_PACKAGES := build/layout-packages.stamp
 
 PYTHON_EXE ?= $(PYTHON)
 
@@ -19,6 +20,11 @@ all: size
 packages: $(PACKAGES)
 $(PACKAGES): requirements.txt
 	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
+# gdstk for the Python that has the klayout module, which draws the core
+$(LAYOUT_PACKAGES): requirements.txt
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON_EXE) -m pip install --quiet "$$(grep '^gdstk' requirements.txt)"
 	@mkdir -p $(@D) && touch $@
 
 tables: $(TABLES)
@@ -36,8 +42,8 @@ $(MODEL): model/kardis.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# every bench at one corner, then fail if any missed its rows
-bench: size $(MODEL)
+# every bench at one corner on the extracted core, then fail if any missed its rows
+bench: size $(MODEL) layout
 	@corner=$$($(PYTHON) -m kardis.corner $(CORNER) $(TEMP)) || exit 1; \
 	echo "make bench: corner $$corner at $(TEMP) C"; \
 	status=0; for bench in $(BENCHES); do \
@@ -45,7 +51,7 @@ bench: size $(MODEL)
 	done; exit $$status
 
 # AC block bench of both paths at every corner
-paths: size
+paths: size layout
 	@status=0; for corner in tt ss_hot ss_cold ff_cold; do \
 		signoff sim $(CONFIG) paths --corner $$corner || status=1; \
 	done; exit $$status
@@ -64,7 +70,7 @@ check: test layout $(MODEL)
 	done
 
 # the core's GDS and design/straps.inc, from the netlists (needs the klayout module)
-layout:
+layout: size $(LAYOUT_PACKAGES)
 	$(PYTHON_EXE) kardis/layout.py
 
 # the committed picture of the core
@@ -72,7 +78,7 @@ picture: layout
 	klayout -zz -r kardis/picture.py -rd gds=build/layout/kardis_core.gds -rd png=doc/kardis_core.png -rd width=900
 
 # each block's shortest bench at the crossings that CI does not run
-crossings: size
+crossings: size layout
 	$(PYTHON) -m kardis.crossings
 
 sweep-iip3 blocker datasheet:

@@ -1,7 +1,7 @@
 * KARDIS IIP3 with the CDS path at the corner's code and biased off
 .include ../design/kardis.sp
 .include supply.inc
-.include twotone_dut.inc
+.include twotone_core.inc
 .control
 set num_threads=1
 set appendwrite

@@ -32,8 +32,8 @@ def port(low, high):
 # because the core's cancelled IM3 often grows faster than 3 dB per dB, and
 # a refusal here would leave the port's row without a figure.
 def drain(low, high):
-    _, im3_low = two_tone_powers(*low.trace("v(xdut.drain)"), *WINDOW)
-    tones, im3_high = two_tone_powers(*high.trace("v(xdut.drain)"), *WINDOW)
+    _, im3_low = two_tone_powers(*low.trace("v(drain)"), *WINDOW)
+    tones, im3_high = two_tone_powers(*high.trace("v(drain)"), *WINDOW)
     side = int(np.argmax(im3_high))
     slope = (im3_high[side] - im3_low[side]) / (LEVELS[1] - LEVELS[0])
     iip3 = intercept(LEVELS[1], tones, im3_high)
@@ -41,13 +41,13 @@ def drain(low, high):
 
 
 def margin(low, high):
-    value = im3_margin_db(high.trace("v(xdut.drain)"), high.trace("v(drainb)"), high.trace("v(rfoutb)"), *WINDOW)
+    value = im3_margin_db(high.trace("v(drain)"), high.trace("v(drainb)"), high.trace("v(rfoutb)"), *WINDOW)
     return [("buffer_im3_margin_db", f"{value:.2f}")]
 
 
 # follower source at the -25 dBm trough over the sink's VDSAT
 def headroom(low, high):
-    time, source = high.trace("v(xdut.xcore.xbuf.fs)")
+    time, source = high.trace("v(follower_source)")
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
     value = np.min(source[inside]) - logged("sink_vdsat_v")
     return [("buffer_headroom_mv", f"{1000 * value:.1f}")]

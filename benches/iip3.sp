@@ -1,7 +1,7 @@
 * KARDIS two-tone IIP3 at -30 and -25 dBm a tone
 .include ../design/kardis.sp
 .include supply.inc
-.include twotone_dut.inc
+.include twotone_core.inc
 
 * The buffer's own IM3 is read from a copy of the buffer and its bias, driven
 * by two clean tones at DRAIN's levels, which the -30 dBm run measures and
@@ -26,9 +26,12 @@ VRSD vdsr 0 dc 0.5
 set num_threads=1
 set appendwrite
 
+* The follower's source is written under a name of its own, since the net's
+* name inside the extracted core differs from the schematic's.
+
 * sink VDSAT at the follower's source level
 op
-let source = v(xdut.xcore.xbuf.fs)
+let source = v(xcore.xbuf.fs)
 alter vrsd dc = $&source
 op
 let vdsat = @n.xrss.nsg13_lv_nmos[vdss]
@@ -37,12 +40,13 @@ echo "sink_vdsat_v = $&vdsat"
 alterparam pin=-30
 reset
 run
-write iip3.raw v(rfout) v(xdut.drain) v(xdut.xcore.xbuf.fs)
+let follower_source = v(xcore.xbuf.fs)
+write iip3.raw v(rfout) v(drain) follower_source
 
 * DRAIN's tone levels over the window, by DFT on an even grid
-linearize v(xdut.drain)
+linearize v(drain)
 let inside = (time ge 3e-9) * (time lt 8e-9)
-let ac = inside * (v(xdut.drain) - mean(v(xdut.drain)))
+let ac = inside * (v(drain) - mean(v(drain)))
 let c1 = mean(ac * cos(2 * pi * 7.4e9 * time))
 let s1 = mean(ac * sin(2 * pi * 7.4e9 * time))
 let c2 = mean(ac * cos(2 * pi * 7.6e9 * time))
@@ -58,6 +62,7 @@ alterparam drive1 = $&level1
 alterparam drive2 = $&level2
 reset
 run
-write iip3.raw v(rfout) v(xdut.drain) v(xdut.xcore.xbuf.fs) v(drainb) v(rfoutb)
+let follower_source = v(xcore.xbuf.fs)
+write iip3.raw v(rfout) v(drain) follower_source v(drainb) v(rfoutb)
 .endc
 .end

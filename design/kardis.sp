@@ -6,7 +6,7 @@
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
 * capacitance, and Ls sets the real part. Ld and Rd load the drain, and S21
 * peaks at 7.45 GHz with 10.5 dB at both band edges. Lt is the stage-1 tank.
-.param l_l1=1.72n l_lg=1.01n l_ls=0.213n l_ld=2.08n l_lt=15.9n
+.param l_l1=1.17n l_lg=0.74n l_ls=0.146n l_ld=1.648n l_lt=4.2n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 * FBO and FBI close the stage-1 bias loop outside the core, so the loop bench

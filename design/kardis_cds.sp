@@ -18,7 +18,7 @@ XRDV FBO VSS VSS rppd w=0.5u l=142u
 * core resonates the stage-1 capacitance just under 7.5 GHz, so the stage
 * lags as little as M1's vgs while its gain doubles.
 XCL S1 TANK cap_cmim w=45u l=45u
-XRL TANK VSS VSS rppd w=2u l=13u
+XRL TANK VSS VSS rppd w=2u l=50u
 * pair coupling, 0.34 pF each
 XCC2N S1 N2G cap_cmim w=15u l=15u
 XCC2P S1 P2G cap_cmim w=15u l=15u

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # The top and the core are included by the decks, because the configuration lists only the leaf
 # blocks as cells and $SIGNOFF_NETLIST holds those alone.
-LEVELS = ("design/coil.sp", "design/kardis_core.sp", "design/kardis.sp")
+LEVELS = ("design/coil.sp", "design/straps.inc", "design/kardis_core.sp", "design/kardis.sp")
 SUPPLY = "benches/supply.inc"
 
 ERRORS = re.compile(r"^\s*(error|fatal)|timestep too small|singular matrix|no such vector|"
@@ -78,15 +78,74 @@ def drop_subckt(text, name):
     return pattern.sub("", text)
 
 
+# the nets that the core's pins join inside kardis, as design/kardis.sp instances it
+CORE_PINS = {"rfin": "rfin", "rfout": "rfout", "ibias": "ibias", "trim2": "trim2", "trim1": "trim1",
+             "trim0": "trim0", "vdd": "vdd", "vss": "0", "fbo": "{dut}.fb", "fbi": "{dut}.fb",
+             "mid": "{dut}.mid", "vg1": "{dut}.vg1", "gate": "{dut}.gate", "src": "{dut}.src",
+             "drain": "{dut}.drain", "tank": "{dut}.tank"}
+BLOCKS = ("xmatch", "xmain", "xcds", "xbias", "xbuf")
+
+
+def extracted_node(name, dut):
+    """The schematic's node of a net of the extracted core, or ground where it has none.
+
+    Magic names a block's inner net BLOCK_NET after the label BLOCK.NET, and a net of the core
+    itself by its own name; an unlabelled net (net_...) has no schematic twin.
+    """
+    lowered = name.lower()
+    if lowered in CORE_PINS:
+        return CORE_PINS[lowered].format(dut=dut)
+    if lowered.startswith("net_") or lowered in ("0", "gnd"):
+        return "0"
+    block, _, rest = lowered.partition("_")
+    if block in BLOCKS and rest:
+        return f"{dut}.xcore.{block}.{rest}"
+    return f"{dut}.xcore.{lowered}"
+
+
+def extracted_loads(cells, dut="xdut"):
+    """The extracted core's wiring capacitors, laid on the schematic's nets.
+
+    The block benches run on the schematics, whose RF nets would otherwise miss the wiring that
+    the drawn core adds (the stage-1 tank is tuned for it). Each capacitor of the extraction
+    joins the same two nets of the schematic; one to a net that the schematic lacks goes to
+    ground, and one whose both ends fall on the same node is left out.
+    """
+    match = re.search(r"^\.subckt\s+kardis_core\b.*?^\.ends", cells, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        return ""
+    lines = ["* wiring of the extracted kardis_core, on the schematic's nets"]
+    total = 0.0
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise DeckError(f"extracted capacitor without a plain value: {line.strip()}") from None
+        a, b = extracted_node(words[1], dut), extracted_node(words[2], dut)
+        if a == b:
+            continue
+        lines.append(f"Cwire{len(lines)} {a} {b} {value:g}")
+        total += value
+    if len(lines) == 1:
+        raise DeckError("the extracted kardis_core holds no wiring capacitor")
+    return "\n".join(lines) + "\n"
+
+
 def circuit(root=ROOT, schematic=False):
     """Circuit text of a deck: the header, the netlist of the cells, and the levels above them.
 
     schematic: build the core and the top from design/ even where the netlist holds a drawn
-    core, because the block benches drive nets inside the blocks.
+    core, because the block benches drive nets inside the blocks. The drawn core's wiring
+    capacitors are then laid on the schematic's nets.
     """
     header, netlist = signoff_files()
     cells = netlist.read_text()
+    loads = ""
     if schematic:
+        loads = extracted_loads(cells)
         for level in LEVELS:
             for name in SUBCKT.findall(source_text(level, root)):
                 cells = drop_subckt(cells, name)
@@ -104,6 +163,7 @@ def circuit(root=ROOT, schematic=False):
         if not defined & {name.lower() for name in SUBCKT.findall(text)}:
             parts.append(text)
     parts.append(source_text(SUPPLY, root))
+    parts.append(loads)
     return "\n".join(parts)
 
 

@@ -250,7 +250,8 @@ def test_schematic_circuit_drops_drawn_core(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text(".subckt kardis_cds A\nR1 A 0 1\n.ends\n.subckt kardis_core RFIN\n* drawn\n.ends kardis_core\n")
+    netlist.write_text(".subckt kardis_cds A\nR1 A 0 1\n.ends\n.subckt kardis_core RFIN GATE FBO\n* drawn\n"
+                       "Cw0 xcds_s1 GATE 1e-15\nCw1 net_3_4 x 2e-15\nCw2 FBO FBO 3e-15\n.ends kardis_core\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     drawn = decks.circuit()
@@ -258,3 +259,28 @@ def test_schematic_circuit_drops_drawn_core(tmp_path, monkeypatch):
     schematic = decks.circuit(schematic=True)
     assert "* drawn" not in schematic and schematic.lower().count(".subckt kardis_core") == 1
     assert ".subckt kardis_cds" in schematic
+    # the drawn core's wiring lands on the schematic's nets, unlabelled nets on ground
+    assert "xdut.xcore.xcds.s1 xdut.gate 1e-15" in schematic
+    assert " 0 xdut.xcore.x 2e-15" in schematic
+    assert "3e-15" not in schematic
+
+
+def test_extracted_node_names():
+    assert decks.extracted_node("xcds_s1", "xdut") == "xdut.xcore.xcds.s1"
+    assert decks.extracted_node("xbuf_fs", "xdut") == "xdut.xcore.xbuf.fs"
+    assert decks.extracted_node("vbn2", "xdut") == "xdut.xcore.vbn2"
+    assert decks.extracted_node("FBI", "xdut") == "xdut.fb"
+    assert decks.extracted_node("VSS", "xdut") == "0"
+    assert decks.extracted_node("RFOUT", "xdut") == "rfout"
+    assert decks.extracted_node("net_62_91_150_18", "xdut") == "0"
+
+
+def test_drawn_core_without_wiring_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt kardis_core RFIN\n* drawn\n.ends kardis_core\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(decks.DeckError, match="no wiring capacitor"):
+        decks.circuit(schematic=True)
