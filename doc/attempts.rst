@@ -2,9 +2,11 @@ Attempts at missed rows
 =======================
 
 Each attempt at a row that is still missed is recorded with what was changed
-and the figure it gave. Figures are at tt on the schematic, from the cds,
-noise and iip3 benches (``signoff sim signoff/kardis.toml BENCH --corner
-tt``) or from the same decks run with the listed values.
+and the figure it gave. Figures are at tt, from the cds, noise, iip3 and
+paths benches (``signoff sim signoff/kardis.toml BENCH --corner tt``) or
+from the same decks run with the listed values. Attempts 1 to 10 of
+cds_benefit and 1 to 6 of nf ran on the schematic; later ones on the
+extracted core, as each says.
 
 cds_benefit (at least 6 dB)
 ---------------------------
@@ -57,6 +59,17 @@ cds_benefit (at least 6 dB)
     core's at tt (``buffer_im3_margin_db`` from the iip3 bench). This is the
     circuit now in ``design/``.
 
+11. Extracted core (``make layout``), tank retuned for its wiring (Lt of
+    4.2 nH, XRL of 6.5 kohm) and the match searched again for S21 and NF at
+    ss_hot: 2.08 dB at tt (-2.84 against -4.92 dBm), 2.08 dB at ss_hot,
+    1.95 dB at ss_cold and 2.38 dB at ff_cold (``signoff sim
+    signoff/kardis.toml cds --corner tt,ss_hot,ss_cold,ff_cold``). The
+    IIP3 at DRAIN is +1.77 dBm at tt, 4.6 dB above the port's, and the
+    follower's IM3 lies 11.8 dB above the core's. Trading Ls for S21 on the
+    drawn core cost the CDS path its margin: with the schematic's coils the
+    same core reads +1.86 against -1.62 dBm (3.5 dB) but S21 of 7.7 dB.
+    This is the circuit now in ``design/``.
+
 The follower's share is the open cause. A source follower into 50 ohm keeps
 its IM3 about 50 dB under the tones at the drain swing of -25 dBm a tone,
 where the row needs about 69 dB, and its gain of 0.58 leaves no room to
@@ -84,6 +97,56 @@ nf (at most 5.0 dB)
    at 0.5 mA injects less noise into GATE, and the larger gate bias
    resistors keep their noise off it.
 
+7. Extracted core, circuit of cds_benefit attempt 11: 4.49 dB at tt,
+   4.94 dB at ss_hot, 3.88 dB at ss_cold and 3.98 dB at ff_cold, with r of
+   0.12 to 0.15 (``signoff sim signoff/kardis.toml noise paths --corner
+   tt,ss_hot,ss_cold,ff_cold``). The row is met on the drawn core at every
+   corner, by 0.06 dB at ss_hot.
+
 The two rows pulled against each other through r. With the tank, stage 1
 reaches an abs(A1) of 4.5 at the main path's lag, so the same cancellation
 needs less of M1's a1.
+
+stage1_gain (4.09 to 4.99, within 10 % of the typical value)
+------------------------------------------------------------
+
+1. rppd load of 400 ohm, schematic: 3.25 at tt, 2.89 at ss_hot (11 % low),
+   since the resistor keeps its value while gm falls with temperature at a
+   fixed iref.
+2. AC-coupled triode nMOS load biased from VBN1, schematic: the gain tracked
+   gm, but the load made stage 1 expansive and the row was dropped for the
+   rppd load (design notes).
+3. Tank load (3 pF to TANK, rppd and Lt of 15.9 nH), schematic: 4.54 at tt,
+   4.12 at ss_hot and 4.87 at ff_cold, all inside the row as recentred on
+   4.54; at the crossings 3.74 at ss_hot_bcs and 5.34 at ff_cold_wcs.
+4. Extracted core with the tank retuned (Lt of 4.2 nH, XRL of 6.5 kohm):
+   4.62 at tt, 4.13 at ss_hot, 4.69 at ss_cold and 5.05 at ff_cold, 1 %
+   over the top at ff_cold. The spread from ss_hot to ff_cold is 22 %,
+   the whole width of the row, so no centring meets both ends; a shorter
+   XRL (30 um) narrows it to 21.7 % at a lower gain.
+
+The budget: abs(A1) is gm times the tank's resistance, and gm at a fixed
+iref moves by 22 % from ss_hot to ff_cold while the rppd and the coil do
+not follow it. A load whose conductance tracks gm (a diode-connected
+device) would hold the ratio, but it adds its own capacitance to a node
+whose wiring already sets the tank.
+
+s21 at the crossing ss_hot_bcs (at least 9 dB)
+----------------------------------------------
+
+``make crossings`` on the extracted core reads 8.58 dB at ss_hot_bcs (slow
+devices at 85 C and 1.14 V with best-case passives), against 9.15 dB at
+ss_hot. S21 peaks near 6.5 GHz and its minimum is at 9 GHz.
+
+1. Rd lengthened from 2.17 to 2.5 and 2.8 um: 8.76 and 8.89 dB at
+   ss_hot_bcs, with K at ss_cold falling from 4.0 to 3.2.
+2. Search of 160 points of L1, Lg, Ls and Ld within 15 % and Rd of 2.17 to
+   3.2 um on the extracted sparam and noise decks, kept where S11 stayed
+   under -8.7 dB and the NF at ss_hot under 4.97 dB: one point passed,
+   8.94 dB at ss_hot_bcs and 9.41 dB at ss_hot, with NF of 4.95 dB.
+3. The circuit of cds_benefit attempt 11 stays, since the search's point
+   trades 0.36 dB here for 0.01 dB of NF margin at ss_hot.
+
+The budget: at 9 GHz the drain load and the input match both roll off, and
+the NF at ss_hot, which binds within 0.06 dB, leaves no Ls or Lg to widen
+the match with.

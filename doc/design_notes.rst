@@ -353,3 +353,82 @@ After the trim legs were rescaled, MT0 came out at 7 fingers, and
 shared drain strips. A device with an odd count now puts its last finger at
 one end of the row on a drain strip of its own, which serves up to two such
 devices a row.
+
+Wiring detuned the stage-1 tank
+-------------------------------
+
+On the extracted core the stage-1 gain fell from 4.54 to 1.60 at tt and the
+IIP3 gain of the CDS path from 3.6 to 0.3 dB. The 15.9 nH coil Lt had
+resonated about 28 fF at S1 on the schematic, while the drawn core adds
+30 fF of wiring at S1, 41 fF at TANK (30 fF of it the bottom plate of the
+45 um CL to the substrate) and 20 and 17 fF at the pair's gates behind their
+coupling capacitors, so the tank peaked at 4.0 GHz
+(``signoff sim signoff/kardis.toml paths --corner tt``, extracted core). A
+smaller CL, tried first, moved the TANK strap onto VDD in the layout. The
+fix keeps the drawn core and retunes the tank for the capacitance it has:
+Lt of 4.2 nH, and XRL lengthened from 13 to 50 um (1.7 to 6.5 kohm), since
+the coil's own parallel resistance falls with its inductance at a Q of 10.
+abs(A1) is then 4.62 at tt with the lag 6.4 degrees behind the main path's,
+and r is 0.13.
+
+Wiring cost the match 3 dB of S21
+---------------------------------
+
+With the schematic's coils the extracted core's S21 peaked at 18 dB near
+6 GHz and fell to 8.6 dB at 9 GHz (7.7 dB once the tank was retuned), since
+the drawn X, DRAIN and GATE carry 58, 47 and 37 fF. L1, Lg, Ls and Ld were
+searched again on the extracted sparam and noise decks at ss_hot, the
+corner that binds S21 and NF, and then checked at the four corners with a
+two-tone at tt and ss_hot. L1 of 1.17 nH, Lg of 0.74 nH, Ls of 0.146 nH
+and Ld of 1.648 nH give S21 of 9.15 dB and NF of 4.94 dB at ss_hot, the
+two thinnest margins of the circuit.
+
+Two-tone source joined to M1's source
+-------------------------------------
+
+Once the two-tone benches instanced the core and its coils in the deck (so
+that signoff could rename the follower's source net inside the extracted
+core), the IIP3 read -12.9 dBm at tt, and changing Ls moved it by less than
+0.01 dB. The generator's own nodes were named ``s1`` and ``src``, and the
+core's instance line in ``benches/core_dut.inc`` names M1's source net
+``src``, so the generator drove M1's source. The generator's nodes are now
+``gen_mid`` and ``gen`` in ``benches/twotone_core.inc``, and the IIP3 reads
+-2.85 dBm at tt. ``benches/twotone_dut.inc``, which instances the top and
+feeds the model bench's decks, keeps its names.
+
+Block benches on the schematic missed the wiring
+------------------------------------------------
+
+The model bench drives nets inside the blocks, so its block runs use the
+schematics, where the tank retuned for the drawn core's wiring sat far above
+the band: the fit read a stage-1 lead of 66 degrees and a cancelled ratio
+of 0.009, and the model missed the transistors by 4.7 dB at tt. Each
+capacitor of the extracted core is now laid on the same two nets of the
+schematic in these decks (``kardis/decks.py``, ``extracted_loads``), and an
+unlabelled net of the extraction goes to ground. The fit then reads a
+cancelled ratio of 0.15 and a stage-1 lag of 31 degrees.
+
+The main path feeds stage 1's output in band
+-------------------------------------------
+
+With the wiring laid on, the model bench stops at its own check: the DC
+gain of stage 1 into its in-band load is 4.89 at tt, its AC gain with the
+lag and the coupling divider divided out 5.90, 17 % apart against the 10 %
+allowed. An AC run of the model bench's stage-1 deck with N1G and FBI
+driven and S1 held gives 7.15 mS at 7.5 GHz and 6.33 mS at 1 kHz. With a
+zero-volt source in each branch at S1, N1 and P1 carry 3.52 and 2.88 mS in
+band, within 0.7 % of their DC values (a lone N1 at the same bias agrees to
+0.2 %), while 0.62 mS flows in through CL and 0.18 mS through the nMOS
+pair's coupling capacitor. GATE follows the driven inputs, the main path
+amplifies it, and DRAIN reaches TANK through 1.4 fF where the DRAIN strap
+crosses the TANK strap, and N2G most likely moves with X through the pair's
+gate-drain capacitance (not separated by a run); the tank's high impedance turns these small currents into a
+tenth of stage 1's output. Leaving out the DRAIN-TANK capacitor alone brings
+the check to 12.1 %; the schematic of the earlier circuit, with the smaller
+stage-1 gain and no wiring, read 7.5 %. The tank's Q is not the cause:
+with XRL of 13 um and Lt of 4.4 nH (abs(A1) 3.63) the check reads 16.6 %.
+The check does what it is for, since a model built from the DC transfers
+cannot hold a path from the main path's output into stage 1, so the model
+and mismatch benches give no figure and their rows are open. Routing the
+TANK strap clear of DRAIN would take 5 points of the 17; the pair's share
+needs a model branch of its own.

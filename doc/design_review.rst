@@ -4,8 +4,9 @@ Design review
 The plan of KARDIS was reviewed before any design work by reading and hand
 calculation. The table keeps each finding with its failing case, its severity,
 the fix that went into the plan and the test or run in this repository that
-covers it. Figures quoted as measured come from ``signoff run
-signoff/kardis.toml`` or ``make bench`` on the schematic.
+covers it. Figures quoted as measured come from ``signoff sim
+signoff/kardis.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold`` on the
+extracted core (after ``make layout``) unless a row names the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,9 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
        so stage 1 gets a matching pole near 17 to 22 GHz.
      - ``benches/paths.sp`` prints ``lag_main_deg``, ``lag_cds_deg`` and
        ``lag_diff_deg`` (``make paths`` at every corner), and the cds row.
-       Measured 19 degrees at tt and 24 degrees at ss_hot, so the rule is
-       still open in ``signoff/pending``.
+       With the tank on the drawn core: 6.4, 11.7, 9.3 and 1.5 degrees at
+       tt, ss_hot, ss_cold and ff_cold, so the rule is open at the slow
+       corners (``cds-phase`` in ``signoff/pending``).
    * - R2
      - A 0.4 mA stage 1 loaded by ro and Rf has its pole near 1.3 GHz, and
        the path must then remove 28 to 41 % of a1.
@@ -40,16 +42,16 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - serious
      - r is held at 0.15 or below and both budgets carry it.
      - The sparam and noise rows at ss_hot and ``r_share`` from
-       ``benches/paths.sp``. Measured r is 0.15 to 0.21, and the nf row is
-       open.
+       ``benches/paths.sp``. Measured r is 0.12 to 0.15, and the nf row is
+       met at every corner (4.94 dB at ss_hot).
    * - R4
      - A self-biased stage 1 loses its current at ss_cold and over-cancels
        at ff_cold.
      - serious
      - The stage-1 nMOS is mirrored from iref and the pMOS is held by the Rf
        loop, so abs(A1) stays within 10 % at code 4.
-     - The iip3 row at ss_cold and ff_cold, and the row stage1_gain
-       (``abs_a1`` 2.89 to 3.55 against 3.26 at tt, still open).
+     - The iip3 row at ss_cold and ff_cold (-4.54 and -1.60 dBm), and the
+       row stage1_gain (``abs_a1`` 4.13 to 5.05, 1 % over at ff_cold, open).
    * - R5
      - With the pair on the wrong side of its gm3 zero, IM3 doubles and the
        cds row reads about -4 dB.
@@ -64,7 +66,9 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - The DC-transfer benches sweep stage 1 and the pair at their own
        inputs and compose them, and the model scales each branch to its
        in-band value.
-     - Not yet. It comes with the mismatch and model benches.
+     - ``benches/model.py`` and ``benches/mismatch.py`` (``kardis/fitbench.py``),
+       and ``tests/test_model.py``. On the drawn core their stage-1 check
+       stops them (finding N9 below).
    * - R7
      - Near a deep null the per-sample IIP3 is skewed, and 1/8-size replicas
        move the CDS term 15 % per 5 mV.
@@ -72,7 +76,10 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - The spread of the cancelled term is budgeted under 0.4 times the
        nominal residual, and VBN2 and VBP2 come from full-size replicas.
      - Full-size replicas are in ``design/kardis_bias.sp``. The
-       iip3_mismatch row comes with the mismatch bench.
+       iip3_mismatch row runs in the mismatch bench, which stops at its
+       stage-1 check on the drawn core (N9); on the schematic of the earlier
+       circuit it gave -3.12 dBm, with the cancelled ratio's spread 0.12
+       times the residual (``doc/model.rst``).
    * - R8
      - The follower source sits near 0.25 V at ss_cold and the two-tone
        trough pushes the sink into triode.
@@ -80,8 +87,8 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - The follower gate is AC-coupled and held at VDD, and the trough must
        stay 100 mV above the sink's VDSAT at ss_cold.
      - ``benches/iip3.sp`` prints ``buffer_headroom_mv`` against a bench
-       replica of the sink. Measured 80 mV at tt, 19 mV at ss_hot and
-       0 mV at ss_cold, still open.
+       replica of the sink. Measured 117, 55, 36 and 182 mV at tt, ss_hot,
+       ss_cold and ff_cold, open at the slow corners.
    * - R9
      - A 5 ns window holds 37.5 periods of 7.5 GHz and reads the tone 3.9 dB
        low.
@@ -129,12 +136,17 @@ signoff/kardis.toml`` or ``make bench`` on the schematic.
      - minor
      - The drawn core gets its layout key and parasitics in
        ``signoff/kardis.toml`` and its own configuration of kind analog.
-     - Not yet. It comes with the layout.
+     - ``signoff/kardis_core.toml`` (``signoff run``: DRC, LVS and the
+       core's idle current at four corners, with the layout fault
+       ``vbn2_replica_via``), and the layout key with ``parasitics = "c"``
+       in ``signoff/kardis.toml``, so ``signoff run signoff/kardis.toml``
+       runs every row on the extracted core.
    * - R16
      - The model bench repeated the transistor two-tone at two levels.
      - minor
      - The model bench runs the transistor two-tone at -25 dBm alone.
-     - Not yet. It comes with the model.
+     - ``kardis/fitbench.py`` (``transistor_two_tone``, one level) run by
+       ``signoff sim signoff/kardis.toml model``.
 
 Second review of the plan
 -------------------------
@@ -163,3 +175,135 @@ Second review of the plan
        ``benches/paths.sp`` within 10 % of 3.26): 2.89 at ss_hot, so the
        drift shows and the row is listed in ``signoff/pending``. The rule for
        the mismatch bench is written into its pending row.
+
+Review after the first cut
+--------------------------
+
+The findings of the review of the first cut (S1 to S5) and those met while
+closing the corners and drawing the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Stage 1 had about 41 GHz of gain-bandwidth where NF at ss_hot and the
+       lag rule asked for about 77 GHz, so a size search had no solution.
+     - serious
+     - A written budget at ss_hot, then a tank (3 pF to TANK, rppd and an
+       off-core coil Lt) in place of the resistor load, so the stage's phase
+       at 7.5 GHz is set by a resonance.
+     - "Stage-1 budget at ss_hot" in ``doc/design_notes.rst``; ``paths``
+       (abs(A1) 4.62 at tt, lag 6.4 degrees behind the main path's, r 0.13).
+   * - S2
+     - The DC transfer cannot see stage 1's in-band gain; the model has no
+       follower nonlinearity; a scale taken once per corner cannot exist.
+     - serious
+     - The DC bench holds the load in place and the Rf loop at its
+       operating point, the check compares with the AC gain, the scale is
+       computed in each run, and the iip3 bench prints the IIP3 at DRAIN
+       and the buffer's margin.
+     - ``benches/model.py``, ``benches/mismatch.py`` and the iip3 bench
+       (``iip3_drain_dbm``, ``buffer_im3_margin_db``: -11.8 to -17.6 dB
+       against 15 dB, open as ``buffer-margin``).
+   * - S3
+     - Replicas and matched devices drawn as one instance each get one dL
+       and dW draw whatever their area.
+     - serious
+     - Open. The matched devices are still single multi-finger instances;
+       the layout draws them interdigitated with dummies. On the schematic
+       of the earlier circuit the 30-seed mismatch run put the cancelled
+       term's spread at 0.10 times the nominal residual, inside the 0.4
+       budgeted, so they were not split before layout.
+     - ``doc/model.rst`` (mismatch statistics, schematic, earlier circuit);
+       ``matched-units`` in ``signoff/pending``. ``make mismatch-groups``
+       is built and was not run on the current circuit.
+   * - S4
+     - A flat drawn core hid the FBO-FBI loop and ignored a circuit fault
+       patched into a schematic.
+     - serious
+     - FBO and FBI are adjacent core pins joined in ``design/kardis.sp``;
+       the layout script reads every size from the netlist, and the circuit
+       fault has ``build = "make layout"``.
+     - The loop bench on the extracted core (phase margin 68 to 73
+       degrees) and the fault ``m1_replica_full_size`` in ``signoff run
+       signoff/kardis.toml``.
+   * - S5
+     - Straps from M1 to the coil pins add inductance and resistance that a
+       capacitance-only extraction never sees.
+     - serious
+     - M1 sits at the core's edge; ``make layout`` prints each strap's L and
+       R and writes ``design/straps.inc``, which ``design/kardis.sp`` puts
+       in series with Lg, Ls, Ld and Lt.
+     - ``tests/test_layout.py`` (strap model) and ``.ci/run``, which fails
+       when ``design/straps.inc`` differs from the one that ``make layout``
+       writes.
+   * - N1
+     - The CDS path's stage 1 adds its noise at GATE (21 % of the output
+       noise at 9 GHz in the first cut).
+     - serious
+     - Stage 1 at 0.5 mA and gate bias resistors of 26 kohm; r held to
+       0.12 to 0.15.
+     - The nf row: 4.49, 4.94, 3.88 and 3.98 dB at tt, ss_hot, ss_cold and
+       ff_cold.
+   * - N2
+     - The CDS path lagged the main path by 19 degrees, which alone held
+       the cancellation to 0.33.
+     - serious
+     - The stage-1 tank.
+     - ``paths`` (``lag_diff_deg``), open at ss_hot and ss_cold as
+       ``cds-phase``.
+   * - N3
+     - The follower's own IM3 is about the core's, so the port cannot show
+       what the core cancels.
+     - serious
+     - Printed in every iip3 run beside the port's figure; the follower
+       cannot reach the 15 dB margin at -25 dBm a tone (design notes).
+     - The iip3 bench; ``buffer-margin`` and ``kardis:spec:cds_benefit`` in
+       ``signoff/pending``.
+   * - N4
+     - S11 kept 0.5 dB of margin at ff_cold before any wiring.
+     - minor
+     - The match was searched again on the extracted core.
+     - The s11 row: -10.6, -9.3, -9.8 and -9.7 dB.
+   * - N5
+     - ``make bench CORNER=ss TEMP=-40``, as the specification writes it,
+       stopped with "there is no corner ss".
+     - minor
+     - ``kardis/corner.py`` takes a process name and picks the locked
+       corner of that process; an unknown name stops with a message.
+     - ``tests/test_corner.py`` (the name nokit among them).
+   * - N6
+     - A fresh machine needed a pip call and ``make tables size`` before
+       ``make bench``.
+     - minor
+     - ``make bench`` and ``make check`` build what they need: packages,
+       tables, sizes, the model and the layout.
+     - ``.ci/run`` on a clean clone.
+   * - N7
+     - The drawn core's wiring (71 fF at S1 and TANK) moved the stage-1 tank
+       from 7.2 to 4.0 GHz.
+     - serious
+     - The tank retuned on the extracted core (Lt 4.2 nH, XRL 6.5 kohm).
+     - ``paths`` at every corner (``tank_peak_ghz``, ``abs_a1``).
+   * - N8
+     - The two-tone generator's node ``src`` joined M1's source once the
+       core was instanced in the deck, and the IIP3 read -12.9 dBm.
+     - serious
+     - The generator's nodes are named apart from the core's.
+     - ``benches/twotone_core.inc``; an Ls sweep that moves the IIP3.
+   * - N9
+     - The main path feeds S1 in band (DRAIN reaches TANK through 1.4 fF
+       where the straps cross, X reaches the pair's gates), so the DC
+       transfer misses stage 1's in-band gain by 17 %.
+     - serious
+     - Open. The model and mismatch benches stop at their stage-1 check
+       rather than judge a circuit that the DC transfers do not hold.
+       Routing TANK clear of DRAIN takes the check from 17 to 12 %.
+     - The check in ``kardis/fitbench.py`` (``tests/test_model.py``) and
+       the model, mismatch and agreement rows in ``signoff/pending``.

@@ -65,6 +65,22 @@ def check_inner_nets(text):
                 raise BenchError(f"{cell} has no net {net}: the block benches need its schematic")
 
 
+def whole_two_tone(name, pair_off=False):
+    """Deck body of the whole circuit's two-tone at LEVEL a tone, the pair cut off at code 0 if asked."""
+    settings = decks.source_text("benches/twotone.inc")
+    drive = decks.source_text("benches/twotone_dut.inc")
+    code_zero = "alter vt2 dc 0\nalter vt1 dc 0\nalter vt0 dc 0\n" if pair_off else ""
+    return f"""{settings}
+{drive}
+.control
+set num_threads=1
+alterparam pin={LEVEL:g}
+reset
+{code_zero}run
+write {name}.raw v(rfout) {saved('drain')}
+.endc"""
+
+
 @dataclass
 class Run:
     folder: Path
@@ -294,20 +310,7 @@ end
         The model has no nonlinearity after the branches, so the cubic is read at DRAIN and
         carried to the port by the buffer's linear transfer.
         """
-        settings = decks.source_text("benches/twotone.inc")
-        drive = decks.source_text("benches/twotone_dut.inc")
-        body = f"""{settings}
-{drive}
-.control
-set num_threads=1
-alterparam pin={LEVEL:g}
-reset
-alter vt2 dc 0
-alter vt1 dc 0
-alter vt0 dc 0
-run
-write main_twotone.raw v(rfout) {saved('drain')}
-.endc"""
+        body = whole_two_tone("main_twotone", pair_off=True)
         decks.run(decks.deck("KARDIS two-tone with the CDS pair cut off, -25 dBm a tone", body, schematic=True),
                   self.folder, "main_twotone")
         plots = read_raw(self.folder / "main_twotone.raw")
@@ -369,17 +372,7 @@ write cds_twotone.raw {' '.join(currents)}
         return (phasors[0] + phasors[1]) / 2, (phasors[2] + phasors[3]) / 2
 
     def transistor_two_tone(self):
-        settings = decks.source_text("benches/twotone.inc")
-        drive = decks.source_text("benches/twotone_dut.inc")
-        body = f"""{settings}
-{drive}
-.control
-set num_threads=1
-alterparam pin={LEVEL:g}
-reset
-run
-write transistor_twotone.raw v(rfout) {saved('drain')}
-.endc"""
+        body = whole_two_tone("transistor_twotone")
         text = decks.deck("KARDIS two-tone of the whole circuit at -25 dBm a tone", body, schematic=self.schematic_whole)
         self.whole_source = "schematic" if self.schematic_whole or not re.search(
             r"^\.subckt\s+kardis_core\b", decks.signoff_files()[1].read_text(), re.IGNORECASE | re.MULTILINE) \

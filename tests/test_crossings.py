@@ -38,5 +38,18 @@ def test_silent_or_garbled_run_fails():
         parse("power", "fs", "power fs: idd=-0.02\n", 0)
     with pytest.raises(CrossingError, match="no missed row"):
         parse("power", "fs", MET, 1)
-    with pytest.raises(CrossingError, match="printed a row at tt"):
+    # a run over several corners: each corner reads its own rows, and one without any fails
+    with pytest.raises(CrossingError, match="judged no row"):
         parse("power", "fs", MET.replace("at fs", "at tt"), 0)
+
+
+def test_rows_of_other_corners_are_left_to_them():
+    text = MET + MET.replace("at fs", "at sf").replace("power fs:", "power sf:")
+    (fs,) = parse("power", "fs", text, 0)
+    (sf,) = parse("power", "sf", text, 0)
+    assert fs.corner == "fs" and sf.corner == "sf"
+
+
+def test_row_on_the_configured_netlists_is_read():
+    (result,) = parse("sparam", "sf", "row s21, missed: 8.57 dB (at least 9) at sf\n", 1)
+    assert (result.verdict, result.value, result.source) == ("missed", "8.57 dB", "extracted core")
