@@ -143,8 +143,11 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/kardis.toml model
---corner C`` on the schematic, with the circuit of this commit (M1 at 7 mA,
-stage 1 at 0.5 mA with the S1 divider, the held sink gate of the buffer).
+--corner C`` on the schematic of the circuit before the layout (M1 at 7 mA,
+stage 1 at 0.5 mA with the S1 divider, the held sink gate of the buffer,
+the 15.9 nH tank and the schematic's coils). On the drawn core, with the
+tank and the match retuned for its wiring, both benches stop at their
+stage-1 check and give no figure; see "On the drawn core" below.
 The model's IIP3 comes from its own two-tone at 7.4 and 7.6 GHz, -30 and
 -25 dBm a tone, and the transistors' from a two-tone of the whole circuit at
 -25 dBm a tone.
@@ -221,7 +224,7 @@ the main branch's (``cancelled_ratio``), the residual cubic over the main
 branch's (``residual_ratio``) and the distance to the transistors' two-tone
 of the same sample (``model_error_db``). The run below is ``signoff sim
 signoff/kardis.toml mismatch --corner tt --samples 30 -j 2`` on the
-schematic.
+schematic of the circuit before the layout.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +296,25 @@ it says which it used. The ``mismatch`` bench keeps its whole-circuit
 two-tone on the schematics, because an extracted core draws its devices in
 another order and would give the transistors another sample than the block
 runs.
+
+On the drawn core
+-----------------
+
+The benches list ``kardis_core`` beside the five blocks, so
+``$SIGNOFF_NETLIST`` holds the extracted core and the block schematics
+together (each block has a ``[[cell]]`` entry with no layout in
+``signoff/kardis.toml``). The block runs take the core and the top from
+``design/`` and lay each wiring capacitor of the extracted core on the same
+two nets of the schematic (``extracted_loads`` in ``kardis/decks.py``); an
+unlabelled net of the extraction goes to ground. Without them the tank,
+tuned for the drawn core's wiring, sat far above the band in the block runs
+and the model missed the transistors by 4.7 dB at tt.
+
+With them the stage-1 check stops both benches: at tt the DC gain of stage 1
+into its in-band load is 4.89 and the AC gain 5.90 (-17.2 %), and each
+mismatch sample reads the same (``signoff sim signoff/kardis.toml model
+--corner tt`` and ``mismatch --corner tt --samples 2``). The in-band
+currents that reach S1 from the main path, through CL from TANK and through
+the nMOS pair's coupling capacitor, are outside any DC transfer; the design
+notes give the run that separates them. The rows model_agreement,
+iip3_mismatch and model_agreement_mismatch are therefore open.
