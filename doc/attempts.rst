@@ -150,3 +150,35 @@ ss_hot. S21 peaks near 6.5 GHz and its minimum is at 9 GHz.
 The budget: at 9 GHz the drain load and the input match both roll off, and
 the NF at ss_hot, which binds within 0.06 dB, leaves no Ls or Lg to widen
 the match with.
+
+model_agreement and model_agreement_mismatch (at most 1.5 dB)
+-------------------------------------------------------------
+
+1. Schematic of the circuit before the layout: 1.82 dB at tt, 3.50 at
+   ss_hot, 3.30 at ss_cold and 0.80 at ff_cold; under mismatch -3.12 dBm
+   mean - 3 sigma (met) with the model 1.46 to 2.21 dB from the transistors
+   (``doc/model.rst``). The follower's IM3 is outside the model.
+2. Drawn core, block runs on the bare schematics: the check passed (8.0 %),
+   but the tank tuned for the drawn wiring sat far above the band in the
+   block runs, the fit read a cancelled ratio of 0.009 and the model missed
+   the transistors by 4.71 dB at tt (-7.55 against -2.84 dBm).
+3. Drawn core, the extracted core's wiring laid on the block runs'
+   schematics: cancelled ratio 0.15, but the stage-1 check stops the bench at
+   -17.2 %; with the DRAIN-TANK wiring capacitor left out of the block runs
+   it reads -12.1 %, and with a lower-Q tank (XRL of 13 um, Lt of 4.4 nH)
+   -16.6 %.
+
+4. Drawn core, the check made against stage 1 driven at its own inputs with
+   GATE held and the load's phase divided out (-0.4 to -1.2 %): the model
+   bench meets the row at every corner, 0.75, 1.03, 1.37 and 0.37 dB at tt,
+   ss_hot, ss_cold and ff_cold against the extracted core. The mismatch
+   bench gives -2.77 dBm mean - 3 sigma for iip3_mismatch (met), and a model
+   error of 2.04 to 2.66 dB on its 30 samples, whose whole circuit runs on
+   the schematics.
+
+The budget of the mismatch row: the model follows the extracted core within
+0.75 dB at tt, but the schematic whole circuit that the mismatch bench
+needs for equal draws reads 1.6 dB under the extracted core with mismatch
+off (-4.44 against -2.84 dBm), since the drawn core splits the multi-finger
+devices into single-finger instances. Unit instances in the schematic
+(``matched-units``) would close that gap.

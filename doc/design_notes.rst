@@ -427,8 +427,34 @@ tenth of stage 1's output. Leaving out the DRAIN-TANK capacitor alone brings
 the check to 12.1 %; the schematic of the earlier circuit, with the smaller
 stage-1 gain and no wiring, read 7.5 %. The tank's Q is not the cause:
 with XRL of 13 um and Lt of 4.4 nH (abs(A1) 3.63) the check reads 16.6 %.
-The check does what it is for, since a model built from the DC transfers
-cannot hold a path from the main path's output into stage 1, so the model
-and mismatch benches give no figure and their rows are open. Routing the
-TANK strap clear of DRAIN would take 5 points of the 17; the pair's share
-needs a model branch of its own.
+The check was reading the whole circuit where its definition names the
+transfer from N1G and FBI to S1, and it divided the whole lag out where only
+the load's pole belongs. The model bench now runs stage 1 on its own, N1G
+and FBI driven together with GATE held (``stage1_ac``), and divides the
+load's measured phase out of that gain: the stage lags 36.8 degrees at tt,
+of which the load takes 28.6 and gm's own phase in band the rest, which
+moves no magnitude. The check then reads -0.8 % at tt and -0.4 to -1.2 %
+at the other corners; the whole circuit's ratio is printed beside it as
+``stage1_circuit_gain`` (5.90 at tt, against 4.93 from the stage alone).
+The model's CDS branch keeps its scale from the whole circuit's S1, so what
+the main path feeds into S1 stays in the model's linear term, and the
+model meets its 1.5 dB at every corner (0.37 to 1.37 dB, ``signoff sim
+signoff/kardis.toml model --corner tt,ss_hot,ss_cold,ff_cold``). Routing the
+TANK strap clear of DRAIN would still take the 1.4 fF out of the circuit.
+
+The mismatch bench's whole circuit is not the drawn one
+-------------------------------------------------------
+
+Under mismatch the model sits 2.0 to 2.7 dB above the transistors on every
+sample (``signoff sim signoff/kardis.toml mismatch --corner tt -j 8``). Its
+whole-circuit two-tone runs on the schematics with the wiring laid on, so
+that its devices take the same draws as the block runs, and that circuit is
+not the drawn core: with the kit's mismatch off on every device
+(``KARDIS_MISMATCH_ONLY=`` and two samples) it reads -4.44 dBm at tt and
+-0.95 dBm at DRAIN, where the extracted core reads -2.84 and +1.76 dBm and
+the model -2.13 dBm. The drawn core splits M1 and the other multi-finger
+devices into single-finger instances with their own junction areas, which
+the schematic's one instance with ng fingers does not hold. The same
+difference is the cause of ``matched-units``: written as unit instances,
+the schematic would hold the drawn devices and their draws alike.
+

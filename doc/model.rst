@@ -145,9 +145,9 @@ Results
 The figures below come from ``signoff sim signoff/kardis.toml model
 --corner C`` on the schematic of the circuit before the layout (M1 at 7 mA,
 stage 1 at 0.5 mA with the S1 divider, the held sink gate of the buffer,
-the 15.9 nH tank and the schematic's coils). On the drawn core, with the
-tank and the match retuned for its wiring, both benches stop at their
-stage-1 check and give no figure; see "On the drawn core" below.
+the 15.9 nH tank and the schematic's coils). The figures of the drawn core,
+with the tank and the match retuned for its wiring, are under "On the drawn
+core" below.
 The model's IIP3 comes from its own two-tone at 7.4 and 7.6 GHz, -30 and
 -25 dBm a tone, and the transistors' from a two-tone of the whole circuit at
 -25 dBm a tone.
@@ -310,11 +310,55 @@ unlabelled net of the extraction goes to ground. Without them the tank,
 tuned for the drawn core's wiring, sat far above the band in the block runs
 and the model missed the transistors by 4.7 dB at tt.
 
-With them the stage-1 check stops both benches: at tt the DC gain of stage 1
-into its in-band load is 4.89 and the AC gain 5.90 (-17.2 %), and each
-mismatch sample reads the same (``signoff sim signoff/kardis.toml model
---corner tt`` and ``mismatch --corner tt --samples 2``). The in-band
-currents that reach S1 from the main path, through CL from TANK and through
-the nMOS pair's coupling capacitor, are outside any DC transfer; the design
-notes give the run that separates them. The rows model_agreement,
-iip3_mismatch and model_agreement_mismatch are therefore open.
+With them, and with the stage-1 check made against the stage driven at its
+own inputs (GATE held) and the load's phase divided out, the model bench
+gives at the four corners (``signoff sim signoff/kardis.toml model --corner
+tt,ss_hot,ss_cold,ff_cold -j 4``, extracted core for the transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model IIP3 (dBm)
+     - transistor IIP3 at the port (dBm)
+     - transistor IIP3 at DRAIN (dBm)
+     - error (dB)
+     - stage-1 check (%)
+     - S1 over the stage-1 inputs in the whole circuit
+   * - tt
+     - -2.09
+     - -2.84
+     - 1.76
+     - 0.75
+     - -0.79
+     - 5.90 (stage alone 4.93)
+   * - ss_hot
+     - -2.23
+     - -3.25
+     - 1.56
+     - 1.03
+     - -1.24
+     - 5.29 (4.35)
+   * - ss_cold
+     - -3.16
+     - -4.54
+     - 0.28
+     - 1.37
+     - -0.91
+     - 6.02 (4.97)
+   * - ff_cold
+     - -1.23
+     - -1.59
+     - 2.80
+     - 0.37
+     - -0.43
+     - 6.49 (5.49)
+
+The mismatch bench at tt (``signoff sim signoff/kardis.toml mismatch
+--corner tt -j 8``, 30 seeds, 90 s on 8 cores) gives a mean minus 3 sigma of
+-2.77 dBm for the model's IIP3 (-2.60 to -1.55 dBm), a cancelled ratio of
+0.128 to 0.197 (sigma 0.020, 0.02 times the residual of 0.93), and a model
+error of 2.04 to 2.66 dB against the transistors, whose whole circuit there
+runs on the schematics (-5.27 to -3.67 dBm at the port): with the kit's
+mismatch off that circuit reads -4.44 dBm where the extracted core reads
+-2.84 dBm (design notes).

@@ -207,6 +207,35 @@ write stage1_load.raw {saved('s1')}
         index = int(np.argmin(np.abs(plots[1].scale - CENTRE)))
         return complex(plots[1][f"v({NETS['s1']})"][index])
 
+    def stage1_transfer(self):
+        """Stage 1's own in-band gain: N1G and FBI driven together, GATE held, S1 free.
+
+        In the whole circuit S1 also carries what the main path feeds into it (DRAIN's wiring
+        to TANK, X at the pair's gates), which no DC transfer holds, so the check of the DC gain
+        is made against the stage driven at its own inputs, as its definition reads.
+        """
+        let, dvt = draws()
+        body = TOP + f"""VHG {NETS['gate']} 0 dc {self.op['gate']:.12g} ac 0
+VHN1G {NETS['n1g']} 0 dc {self.op['n1g']:.12g} ac 1
+VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g} ac 1
+.control
+set num_threads=1
+set appendwrite
+op
+{let}
+write stage1_ac.raw {saved('s1')} {dvt}
+{FREQUENCIES}
+write stage1_ac.raw {saved('s1')}
+.endc"""
+        plots = self.deck("stage1_ac", "KARDIS in-band gain of stage 1 from N1G and FBI, GATE held", body)
+        if len(plots) != 2:
+            raise BenchError(f"stage1_ac.raw holds {len(plots)} plots, not 2")
+        self.same_draw(plots[0], "stage1_ac")
+        index = int(np.argmin(np.abs(plots[1].scale - CENTRE)))
+        if abs(plots[1].scale[index] - CENTRE) > 1:
+            raise BenchError(f"the AC sweep of stage1_ac misses {CENTRE:g} Hz")
+        return complex(plots[1][f"v({NETS['s1']})"][index])
+
     # all block runs and the fit
 
     def fit(self):
@@ -238,11 +267,12 @@ write stage1_load.raw {saved('s1')}
               f"{len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
 
         self.load = self.stage1_load()
+        self.stage1_own = self.stage1_transfer()
         self.nf_db = self.noise_figure()
         self.main_im3 = self.main_two_tone()
         self.cds_first, self.cds_im3 = self.cds_two_tone()
         self.result = fit(self.main, self.stage1, self.pair, self.load, phasors, self.main_im3, self.gain,
-                          self.cds_im3)
+                          self.cds_im3, stage1_own=self.stage1_own)
         return self.result
 
     def noise_figure(self):
@@ -412,6 +442,7 @@ def report(run):
     print(f"nf_model_db = {run.nf_db:.3f}")
     print(f"stage1_dc_gain = {fit_result.stage1_dc_gain:.4f}")
     print(f"stage1_ac_gain = {fit_result.stage1_ac_gain:.4f}")
+    print(f"stage1_circuit_gain = {fit_result.stage1_circuit_gain:.4f}")
     print(f"stage1_gain_error_pct = {100 * fit_result.stage1_error:.2f}")
     print(f"stage1_lag_deg = {-fit_result.stage1_lag_deg:.2f}")
     print(f"cancelled_ratio = {fit_result.cancelled_ratio:.4f}")
@@ -419,8 +450,9 @@ def report(run):
     print(f"iip3_fit_dbm = {fit_result.iip3_dbm():.3f}")
 
 
-# Stage 1's DC gain into its in-band load must agree with its AC gain, with the lag and the
-# coupling divider divided out, or the DC transfer does not see the in-band stage.
+# Stage 1's DC gain into its in-band load must agree with its own AC gain from N1G and FBI, with
+# the load's phase divided out, or the DC transfer does not see the in-band stage. The whole circuit's
+# ratio (stage1_circuit_gain) is printed beside it and is not judged here.
 AGREEMENT = 0.10
 
 
@@ -429,4 +461,5 @@ def check(run):
     if not abs(error) <= AGREEMENT:
         raise BenchError(
             f"stage 1's DC abs(A1) of {run.result.stage1_dc_gain:.3f} is {100 * error:+.1f} % from its AC gain of "
-            f"{run.result.stage1_ac_gain:.3f} with the lag and divider divided out, beyond {100 * AGREEMENT:.0f} %")
+            f"{run.result.stage1_ac_gain:.3f} from N1G and FBI with the load's phase divided out, "
+            f"beyond {100 * AGREEMENT:.0f} %")

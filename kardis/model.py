@@ -121,6 +121,9 @@ class Fit:
     main_scale: complex
     main_first: float
     cds_scale: complex
+    # S1 over the stage-1 inputs in the whole circuit, lag divided out, which also holds what
+    # the main path feeds into S1; printed beside the stage's own gain
+    stage1_circuit_gain: float = math.nan
 
     @property
     def cancelled_ratio(self):
@@ -179,7 +182,8 @@ def principal(phase):
     return phase
 
 
-def fit(main, stage1, pair, stage1_load, paths, main_im3=None, gain_ac=None, cds_im3=None, frequency=CENTRE):
+def fit(main, stage1, pair, stage1_load, paths, main_im3=None, gain_ac=None, cds_im3=None, frequency=CENTRE,
+        stage1_own=None):
     """Model parameters from the DC transfers and the in-band phasors of one run.
 
     main: drain current of M1 against its vgs, drain held. stage1: current that stage 1 sinks
@@ -190,6 +194,10 @@ def fit(main, stage1, pair, stage1_load, paths, main_im3=None, gain_ac=None, cds
     gain_ac: in-band gain of the whole circuit, which scales the main branch's a1 so that the
     branches add up to it; without it the branch keeps its DC a1. cds_im3: in-band cubic of the
     current that the pair sinks from X, per cubed volt at GATE, which scales the CDS branch.
+    stage1_own: S1 per volt driven at N1G and FBI together with GATE held, the stage's own in-band
+    gain, which the DC gain is checked against with the load's phase divided out; without it the
+    whole circuit's S1 over the stage-1 inputs stands in, with its whole lag divided out, and
+    that ratio also holds what the main path feeds into S1.
     """
     for name in ("gate", "vgs", "stage1_in", "s1", "pair_in", "z_x", "z_d"):
         value = getattr(paths, name)
@@ -202,8 +210,21 @@ def fit(main, stage1, pair, stage1_load, paths, main_im3=None, gain_ac=None, cds
     load = 1 / (1 / stage1_load).real
     stage = Cubic(-stage1.c1 * load, -stage1.c2 * load, -stage1.c3 * load)
     a1_ac = paths.s1 / paths.stage1_in
-    lag = cmath.phase(-a1_ac)
-    ac_gain = abs(a1_ac) / math.cos(lag) if abs(lag) < math.pi / 2 else math.inf
+
+    def unlagged(transfer):
+        lag = cmath.phase(-transfer)
+        return (abs(transfer) / math.cos(lag) if abs(lag) < math.pi / 2 else math.inf), lag
+
+    circuit_gain, lag = unlagged(a1_ac)
+    ac_gain = circuit_gain
+    if stage1_own is not None:
+        # The DC gain into the in-band load is gm times the load's resistance, so the stage's
+        # own gain is taken back through the load's measured phase alone; the rest of its lag
+        # (gm's own phase in band) moves no magnitude.
+        if not (cmath.isfinite(stage1_own) and abs(stage1_own) > 0):
+            raise FitError(f"stage 1's own in-band gain is {stage1_own}")
+        lag = cmath.phase(-stage1_own)
+        ac_gain = abs(stage1_own) / math.cos(cmath.phase(stage1_load))
 
     # the divider, the stage-1 pole and the pair coupling go ahead of the composed cubic
     pair_coupling = paths.pair_in / paths.s1
@@ -251,4 +272,5 @@ def fit(main, stage1, pair, stage1_load, paths, main_im3=None, gain_ac=None, cds
         main_im3=gain * abs(paths.gate) ** 2 * main_cubic, cds_im3=gain * abs(paths.gate) ** 2 * cds_cubic,
         main_a1=gain * main_first, cds_a1=gain * cds_first,
         stage1_dc_gain=abs(stage.c1), stage1_ac_gain=ac_gain, stage1_lag_deg=math.degrees(lag),
-        feedback=feedback, main_scale=scale, main_first=first, cds_scale=cds_scale)
+        feedback=feedback, main_scale=scale, main_first=first, cds_scale=cds_scale,
+        stage1_circuit_gain=circuit_gain)

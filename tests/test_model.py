@@ -108,6 +108,27 @@ def test_fit_of_known_circuit():
     assert result.iip3_dbm() == pytest.approx(10 * math.log10(abs(a1 / a3) / 100 / 1e-3), abs=0.01)
     assert result.stage1_dc_gain == pytest.approx(5.0)
     assert result.stage1_ac_gain == pytest.approx(5.0)
+    assert result.stage1_circuit_gain == pytest.approx(5.0)
+
+
+def test_stage1_check_reads_the_stage_driven_alone():
+    # the whole circuit's S1 holds 20 % more than the stage makes, fed from the main path;
+    # the check is made against the stage's own transfer, and the circuit's is kept beside it
+    main = Cubic(0.04, 0.0, -0.4)
+    stage1 = Cubic(0.025, 0.0, 0.0)
+    pair = Cubic(1e-9, 0.0, 0.0)
+    paths = real_paths()
+    fed = real_paths(s1=paths.s1 * 1.2)
+    result = fit(main, stage1, pair, 200.0, fed, stage1_own=complex(-5.0))
+    # a capacitive load: the own gain is taken back through the load's phase, not its own lag
+    loaded = fit(main, stage1, pair, 200.0 * cmath.exp(-0.5j), fed, stage1_own=-5.0 * cmath.exp(-0.7j))
+    assert loaded.stage1_ac_gain == pytest.approx(5.0 / math.cos(0.5))
+    assert result.stage1_ac_gain == pytest.approx(5.0)
+    assert result.stage1_circuit_gain == pytest.approx(6.0)
+    assert result.stage1_error == pytest.approx(0.0)
+    assert fit(main, stage1, pair, 200.0, fed).stage1_error == pytest.approx(5.0 / 6.0 - 1)
+    with pytest.raises(FitError):
+        fit(main, stage1, pair, 200.0, fed, stage1_own=complex(0.0))
 
 
 def test_fit_cancels_with_opposite_cubic():

@@ -39,7 +39,9 @@ the gm/ID, fT and gm3 tables of `make tables`.
 
 Every figure below is from the extracted core, after `make layout`, run by
 `signoff sim signoff/kardis.toml sparam noise iip3 cds function power loop
-startup paths --corner tt,ss_hot,ss_cold,ff_cold -j 8`. The worst corner is
+startup paths model --corner tt,ss_hot,ss_cold,ff_cold -j 8`, and the
+mismatch rows from `signoff sim signoff/kardis.toml mismatch --corner tt
+-j 8` (30 seeds). The worst corner is
 the corner with the least margin. `signoff run signoff/kardis.toml`, which
 CI runs, judges the same rows at the same corners.
 
@@ -58,17 +60,16 @@ CI runs, judges the same rows at the same corners.
 | start-up settling | startup | 0.075 us | 0.104 us (ss_cold) | at most 2 us | met |
 | gain of a -30 dBm tone at 7.5 GHz | function | 13.9 dB | 13.4 dB (ss_hot) | at least 9 dB | met |
 | abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 4.62 | 5.05 (ff_cold) | 4.09 to 4.99 | missed at ff_cold |
-| model IIP3 against the transistors' | model | no figure | | at most 1.5 dB | the stage-1 check stops the bench |
-| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | no figure | | at least -7 dBm | the stage-1 check stops the bench |
+| model IIP3 against the transistors' | model | 0.75 dB | 1.37 dB (ss_cold) | at most 1.5 dB | met |
+| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | -2.77 dBm | | at least -7 dBm | met |
+| model against the transistors on each mismatch sample | mismatch | 2.66 dB, largest | | at most 1.5 dB | missed |
 
 The power is 23.7 mW at tt against a design budget of 15 mW: the follower
-and its sink take 12 mW of it, M1 8.4 mW. The model and mismatch benches
-stop at their own check that the DC transfer of stage 1 matches its
-in-band gain: on the drawn core the main path feeds S1 in band (DRAIN
-reaches TANK through 1.4 fF of wiring, X reaches the pair's gates), which no
-DC transfer holds, and the check fails at 17 % against 10 %
-(`doc/design_notes.rst`). On the schematic of the earlier circuit the
-mismatch bench gave -3.12 dBm (`doc/model.rst`).
+and its sink take 12 mW of it, M1 8.4 mW. The model and mismatch benches fit the model from block runs on the
+schematics, with the drawn core's wiring laid on, and compare it with the
+transistors: the model bench with the extracted core, the mismatch bench
+with the schematic of each seeded sample, which sits 1.6 dB under the
+extracted core at nominal (`doc/design_notes.rst`).
 
 `make crossings` runs the short benches at the corners CI does not run and
 writes `doc/crossings.rst`. The missed rows, the items not built yet and the
