@@ -185,27 +185,36 @@ write {name}.raw i(vh{measured})
         self.same_draw(plots[0], name)
         return plots[1].scale, plots[1][f"i(vh{measured})"]
 
-    def stage1_load(self):
+    def s1_at_centre(self, name, title, sources):
+        """S1's operating point and its in-band phasor, with these sources added to the top."""
         let, dvt = draws()
-        body = TOP + f"""VHN1G {NETS['n1g']} 0 dc {self.op['n1g']:.12g}
-VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g}
-IS1 0 {NETS['s1']} dc 0 ac 1
-.control
+        body = TOP + sources + f""".control
 set num_threads=1
 set appendwrite
 op
 {let}
-write stage1_load.raw {saved('s1')} {dvt}
+write {name}.raw {saved('s1')} {dvt}
 {FREQUENCIES}
-write stage1_load.raw {saved('s1')}
+write {name}.raw {saved('s1')}
 .endc"""
-        plots = self.deck("stage1_load", "KARDIS in-band load of stage 1, N1G and FBI held", body)
+        plots = self.deck(name, title, body)
         if len(plots) != 2:
-            raise BenchError(f"stage1_load.raw holds {len(plots)} plots, not 2")
-        self.same_draw(plots[0], "stage1_load")
-        self.s1_shift = float(plots[0][f"v({NETS['s1']})"][0]) - self.op["s1"]
+            raise BenchError(f"{name}.raw holds {len(plots)} plots, not 2")
+        self.same_draw(plots[0], name)
         index = int(np.argmin(np.abs(plots[1].scale - CENTRE)))
-        return complex(plots[1][f"v({NETS['s1']})"][index])
+        if abs(plots[1].scale[index] - CENTRE) > 1:
+            raise BenchError(f"the AC sweep of {name} misses {CENTRE:g} Hz")
+        return float(plots[0][f"v({NETS['s1']})"][0]), complex(plots[1][f"v({NETS['s1']})"][index])
+
+    def stage1_load(self):
+        held, load = self.s1_at_centre(
+            "stage1_load", "KARDIS in-band load of stage 1, N1G and FBI held",
+            f"""VHN1G {NETS['n1g']} 0 dc {self.op['n1g']:.12g}
+VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g}
+IS1 0 {NETS['s1']} dc 0 ac 1
+""")
+        self.s1_shift = held - self.op["s1"]
+        return load
 
     def stage1_transfer(self):
         """Stage 1's own in-band gain: N1G and FBI driven together, GATE held, S1 free.
@@ -214,27 +223,12 @@ write stage1_load.raw {saved('s1')}
         to TANK, X at the pair's gates), which no DC transfer holds, so the check of the DC gain
         is made against the stage driven at its own inputs, as its definition reads.
         """
-        let, dvt = draws()
-        body = TOP + f"""VHG {NETS['gate']} 0 dc {self.op['gate']:.12g} ac 0
+        return self.s1_at_centre(
+            "stage1_ac", "KARDIS in-band gain of stage 1 from N1G and FBI, GATE held",
+            f"""VHG {NETS['gate']} 0 dc {self.op['gate']:.12g} ac 0
 VHN1G {NETS['n1g']} 0 dc {self.op['n1g']:.12g} ac 1
 VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g} ac 1
-.control
-set num_threads=1
-set appendwrite
-op
-{let}
-write stage1_ac.raw {saved('s1')} {dvt}
-{FREQUENCIES}
-write stage1_ac.raw {saved('s1')}
-.endc"""
-        plots = self.deck("stage1_ac", "KARDIS in-band gain of stage 1 from N1G and FBI, GATE held", body)
-        if len(plots) != 2:
-            raise BenchError(f"stage1_ac.raw holds {len(plots)} plots, not 2")
-        self.same_draw(plots[0], "stage1_ac")
-        index = int(np.argmin(np.abs(plots[1].scale - CENTRE)))
-        if abs(plots[1].scale[index] - CENTRE) > 1:
-            raise BenchError(f"the AC sweep of stage1_ac misses {CENTRE:g} Hz")
-        return complex(plots[1][f"v({NETS['s1']})"][index])
+""")[1]
 
     # all block runs and the fit
 
