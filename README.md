@@ -89,7 +89,9 @@ gdstk. The coils stay off the core as lumped models on its pins.
 
 ![KARDIS core](doc/kardis_core.png)
 
-The picture is made by `make picture` from the drawn layout. M1 sits at the
+The picture is made by `make picture` from the drawn layout. The core
+measures 279.6 by 215.1 um (60150 um2, the figure `kardis_core.area_um2` of
+`signoff run signoff/kardis_core.toml`). M1 sits at the
 lower left corner inside a ptap guard ring, with its VG1 replica and two
 dummies beside it and the cascode to its right. The CDS rows sit above the
 main path with the pair's nMOS under its pMOS twin, the input caps and the
