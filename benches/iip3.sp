@@ -26,9 +26,6 @@ VRSD vdsr 0 dc 0.5
 set num_threads=1
 set appendwrite
 
-* The follower's source is written under a name of its own, since the net's
-* name inside the extracted core differs from the schematic's.
-
 * sink VDSAT at the follower's source level
 op
 let source = v(xcore.xbuf.fs)
@@ -40,6 +37,8 @@ echo "sink_vdsat_v = $&vdsat"
 alterparam pin=-30
 reset
 run
+* the follower's source is written under a name of its own, since signoff
+* renames the net inside the extracted core
 let follower_source = v(xcore.xbuf.fs)
 write iip3.raw v(rfout) v(drain) follower_source
 

@@ -392,16 +392,15 @@ core), the IIP3 read -12.9 dBm at tt, and changing Ls moved it by less than
 0.01 dB. The generator's own nodes were named ``s1`` and ``src``, and the
 core's instance line in ``benches/core_dut.inc`` names M1's source net
 ``src``, so the generator drove M1's source. The generator's nodes are now
-``gen_mid`` and ``gen`` in ``benches/twotone_core.inc``, and the IIP3 reads
--2.85 dBm at tt. ``benches/twotone_dut.inc``, which instances the top and
-feeds the model bench's decks, keeps its names.
+``gen_mid`` and ``gen`` in ``benches/twotone_source.inc``, which every
+two-tone deck shares, and the IIP3 reads -2.85 dBm at tt.
 
 Block benches on the schematic missed the wiring
 ------------------------------------------------
 
 The model bench drives nets inside the blocks, so its block runs use the
 schematics, where the tank retuned for the drawn core's wiring sat far above
-the band: the fit read a stage-1 lead of 66 degrees and a cancelled ratio
+the band: the fit read stage 1 66 degrees ahead of GATE and a cancelled ratio
 of 0.009, and the model missed the transistors by 4.7 dB at tt. Each
 capacitor of the extracted core is now laid on the same two nets of the
 schematic in these decks (``kardis/decks.py``, ``extracted_loads``), and an

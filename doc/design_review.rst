@@ -295,7 +295,8 @@ closing the corners and drawing the core.
        core was instanced in the deck, and the IIP3 read -12.9 dBm.
      - serious
      - The generator's nodes are named apart from the core's.
-     - ``benches/twotone_core.inc``; an Ls sweep that moves the IIP3.
+     - ``benches/twotone_source.inc``, shared by every two-tone deck, and
+       the iip3 row (-2.85 dBm at tt on the extracted core).
    * - N9
      - The main path feeds S1 in band (DRAIN reaches TANK through 1.4 fF
        where the straps cross, X reaches the pair's gates), so the whole

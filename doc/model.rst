@@ -131,7 +131,7 @@ AC gain. Its cubic is scaled, in magnitude and phase, by the cubic that
 ``main_twotone`` reads at DRAIN, carried to the port by the buffer's linear
 transfer from the AC run. The CDS branch's cubic is scaled the same way by
 ``cds_twotone``. Only the lag between the branches sets the cancellation,
-so the lead of the less lagging branch is removed from both, and each
+so the phase advance of the less lagging branch is removed from both, and each
 branch's pole is the lag that remains.
 
 The model has no nonlinearity after the two branches, so the follower's own

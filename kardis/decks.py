@@ -2,8 +2,9 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
+
+from kardis.ngspice import NgspiceError, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -115,7 +116,6 @@ def extracted_loads(cells, dut="xdut"):
     if not match:
         return ""
     lines = ["* wiring of the extracted kardis_core, on the schematic's nets"]
-    total = 0.0
     for line in match.group(0).splitlines():
         words = line.split()
         if len(words) < 4 or not words[0].lower().startswith("c"):
@@ -128,7 +128,6 @@ def extracted_loads(cells, dut="xdut"):
         if a == b:
             continue
         lines.append(f"Cwire{len(lines)} {a} {b} {value:g}")
-        total += value
     if len(lines) == 1:
         raise DeckError("the extracted kardis_core holds no wiring capacitor")
     return "\n".join(lines) + "\n"
@@ -186,16 +185,9 @@ def run(text, folder, name, timeout=1800):
     (folder / f"{name}.raw").unlink(missing_ok=True)
     print(f"running {name}.sp", flush=True)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise DeckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DeckError(f"{name}.sp ran past {timeout} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise DeckError(f"{name}.sp: ngspice exited with {result.returncode}, see {log}")
+        output = run_batch(path.name, folder, timeout, log.name)
+    except NgspiceError as error:
+        raise DeckError(str(error)) from None
     error = ERRORS.search(output)
     if error:
         line = output[output.rfind("\n", 0, error.start()) + 1:output.find("\n", error.end())]

@@ -33,6 +33,9 @@ DEVICES = {
 FREQUENCIES = "ac lin 7 7.2e9 7.8e9"
 POINTS = 81
 
+# the top in the two-tone decks, fed by benches/twotone_source.inc
+TWO_TONE_DUT = "XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis\n"
+
 TOP = """VS src 0 dc 0 ac 0
 RS src rfin 50
 RL rfout 0 50
@@ -68,7 +71,7 @@ def check_inner_nets(text):
 def whole_two_tone(name, pair_off=False):
     """Deck body of the whole circuit's two-tone at LEVEL a tone, the pair cut off at code 0 if asked."""
     settings = decks.source_text("benches/twotone.inc")
-    drive = decks.source_text("benches/twotone_dut.inc")
+    drive = decks.source_text("benches/twotone_source.inc") + TWO_TONE_DUT
     code_zero = "alter vt2 dc 0\nalter vt1 dc 0\nalter vt0 dc 0\n" if pair_off else ""
     return f"""{settings}
 {drive}
@@ -240,25 +243,22 @@ VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g} ac 1
         def span(phasor):
             return round(max(2 * peak * abs(phasor), 0.02), 3)
 
-        volts, current = self.sweep(
-            "main_dc", "KARDIS DC transfer of M1 with its cascode, GATE swept, SRC and DRAIN held",
-            ["gate"], ["src", "drain"], "src", span(phasors.vgs))
-        self.main = taylor(volts, current)
-        print(f"main path: kardis_main at its pins, {len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
-
-        volts, current = self.sweep(
-            "stage1_dc", "KARDIS DC transfer of CDS stage 1, N1G and FBI swept, S1 held",
-            ["n1g", "fb"], ["s1"], "s1", span(phasors.stage1_in))
-        self.stage1 = taylor(volts, -current)
-        print(f"stage 1: drives N1G and S1 inside kardis_cds, on the schematic of kardis_cds, "
-              f"{len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
-
-        volts, current = self.sweep(
-            "pair_dc", "KARDIS DC transfer of the CDS pair, N2G and P2G swept, X held",
-            ["n2g", "p2g"], ["x"], "x", span(phasors.pair_in))
-        self.pair = taylor(volts, -current)
-        print(f"pair: drives N2G and P2G inside kardis_cds and X inside kardis_core, on their schematics, "
-              f"{len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
+        # each DC transfer: its run, the nets forced and held, the net whose current is read, the
+        # sign that makes it the current the block sinks, and where it runs
+        transfers = [
+            ("main", "main_dc", "KARDIS DC transfer of M1 with its cascode, GATE swept, SRC and DRAIN held",
+             ["gate"], ["src", "drain"], "src", phasors.vgs, 1, "main path: kardis_main at its pins"),
+            ("stage1", "stage1_dc", "KARDIS DC transfer of CDS stage 1, N1G and FBI swept, S1 held",
+             ["n1g", "fb"], ["s1"], "s1", phasors.stage1_in, -1,
+             "stage 1: drives N1G and S1 inside kardis_cds, on the schematic of kardis_cds"),
+            ("pair", "pair_dc", "KARDIS DC transfer of the CDS pair, N2G and P2G swept, X held",
+             ["n2g", "p2g"], ["x"], "x", phasors.pair_in, -1,
+             "pair: drives N2G and P2G inside kardis_cds and X inside kardis_core, on their schematics"),
+        ]
+        for attribute, name, title, forced, held, measured, phasor, sign, where in transfers:
+            volts, current = self.sweep(name, title, forced, held, measured, span(phasor))
+            setattr(self, attribute, taylor(volts, sign * current))
+            print(f"{where}, {len(volts)} points over +-{volts[-1]:.3f} V", flush=True)
 
         self.load = self.stage1_load()
         self.stage1_own = self.stage1_transfer()
@@ -302,13 +302,9 @@ echo "nf_db = $&nf_db"
     def model_two_tone(self):
         parameters = " ".join(f"{key}={value:.9g}" for key, value in self.result.parameters(self.nf_db).items())
         settings = decks.source_text("benches/twotone.inc")
+        drive = decks.source_text("benches/twotone_source.inc")
         body = f"""{settings}
-.param pin=-30
-.param vtone={{2*sqrt(2*50*1e-3*pow(10,pin/10))}}
-VS1 s1 0 dc 0 sin(0 {{vtone}} 7.4e9)
-VS2 src s1 dc 0 sin(0 {{vtone}} 7.6e9)
-RS src rfin 50
-RL rfout 0 50
+{drive}
 NLNA rfin rfout kardis_fit
 .model kardis_fit kardis {parameters}
 .control

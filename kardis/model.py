@@ -8,7 +8,7 @@ import numpy as np
 
 CENTRE = 7.5e9
 DEGREE = 7
-# A branch that leads GATE is given this pole, which leaves it no lag in band.
+# A branch ahead of GATE in phase is given this pole, which leaves it no lag in band.
 FAR_POLE = 1e13
 
 
@@ -255,8 +255,8 @@ def fit(main, stage1, pair, stage1_load, paths, main_im3=None, gain_ac=None, cds
         raise FitError(f"the in-band cubic of the CDS path scales its DC cubic by {cds_scale}")
     cds_cubic = cds_cubic * cds_scale
 
-    # Only the lag between the branches sets the cancellation, so the lead of the less lagging
-    # one is taken off both.
+    # Only the lag between the branches sets the cancellation, so the phase advance of the less
+    # lagging one is taken off both.
     common = max(principal(cmath.phase(main_cubic)), principal(cmath.phase(cds_cubic)))
     main_branch = branch(main_first, main.c2 * abs(vgs) ** 2, main_cubic, common)
     cds_branch = branch(cds_first, cds_poly.c2 * abs(cds_filter) ** 2, cds_cubic, common)

@@ -5,7 +5,6 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -16,6 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import savgol_filter
 
+from kardis.ngspice import NgspiceError, run_batch
 from kardis.raw import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -262,16 +262,9 @@ def sweep(device, corner, folder, lengths=LENGTHS, vds_values=VDS_VALUES):
 
     # run ngspice in its own folder
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.cir"], cwd=run, capture_output=True,
-                                text=True, timeout=RUN_LIMIT)
-    except FileNotFoundError:
-        raise TableError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TableError(f"{run}: ngspice ran longer than {RUN_LIMIT} s") from None
-    log = result.stdout + result.stderr
-    (run / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise TableError(f"{run}: ngspice exited with {result.returncode}, see ngspice.log")
+        log = run_batch("sweep.cir", run, RUN_LIMIT, "ngspice.log")
+    except NgspiceError as error:
+        raise TableError(str(error)) from None
     errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
               or "unknown model" in line.lower()]
     if errors:
