@@ -1,5 +1,6 @@
 * KARDIS CDS path
 .include sizes.inc
+.include units_cds.inc
 .subckt kardis_cds GATE X FBO FBI TANK VBN1 VBN2 VBP2 VDD VSS
 * stage 1 input coupling, 0.6 pF each
 XCC1 GATE N1G cap_cmim w=20u l=20u
@@ -7,9 +8,9 @@ XCC1P GATE FBI cap_cmim w=20u l=20u
 * N1 gate bias from its replica, 26 kohm so its noise stays off GATE
 XRB1 VBN1 N1G VSS rppd w=0.5u l=50u
 * stage 1 nMOS, current mirrored from iref
-XN1 S1 N1G VSS VSS sg13_lv_nmos w={w_n1} l={l_n1} ng={ng_n1}
+XN1 S1 N1G VSS VSS cds_n1
 * stage 1 pMOS, gate held by Rf
-XP1 S1 FBI VDD VDD sg13_lv_pmos w={w_p1} l={l_p1} ng={ng_p1}
+XP1 S1 FBI VDD VDD cds_p1
 * Rf, 26 kohm, puts the loop's dominant pole near 10 MHz with Cc1p
 XRF S1 FBO VSS rppd w=0.5u l=50u
 * divider, 74 kohm, holds S1 1.35 times above P1's gate for N1's headroom
@@ -26,6 +27,6 @@ XCC2P S1 P2G cap_cmim w=15u l=15u
 XRBN2 VBN2 N2G VSS rppd w=0.5u l=50u
 XRBP2 VBP2 P2G VSS rppd w=0.5u l=50u
 * pair in strong inversion, on the same side of the gm3 zero as M1
-XMN2 X N2G VSS VSS sg13_lv_nmos w={w_mn2} l={l_mn2} ng={ng_mn2}
-XMP2 X P2G VDD VDD sg13_lv_pmos w={w_mp2} l={l_mp2} ng={ng_mp2}
+XMN2 X N2G VSS VSS cds_mn2
+XMP2 X P2G VDD VDD cds_mp2
 .ends kardis_cds

@@ -1,10 +1,11 @@
 * KARDIS main path
 .include sizes.inc
+.include units_main.inc
 .subckt kardis_main GATE SRC X DRAIN VCAS VDD VSS
 * M1 just above its gm3 zero at 5 mA, so the CDS path sees a compressive a3
-XM1 X GATE SRC VSS sg13_lv_nmos w={w_m1} l={l_m1} ng={ng_m1}
+XM1 X GATE SRC VSS main_m1
 * cascode wide enough to leave M1 and the pair 100 mV over VDSAT
-XM2 DRAIN VCAS X VSS sg13_lv_nmos w={w_m2} l={l_m2} ng={ng_m2}
+XM2 DRAIN VCAS X VSS main_m2
 * Rd, 310 ohm, in parallel with Ld
 XRD DRAIN VDD VSS rppd w=2u l=2.17u
 .ends kardis_main

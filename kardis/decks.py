@@ -52,26 +52,39 @@ def mismatch_only(cells, keep):
     keep names devices as CELL/INSTANCE, for example kardis_cds/XMN2.
     """
     wanted = {name.strip().lower() for name in keep if name.strip()}
-    cell = None
-    found = set()
+    instances = [(cell, line.split()) for cell, line in cell_lines(cells)]
+    defined = {cell for cell, _ in instances if cell}
+
+    # a kept instance of an array of units keeps the mismatch of its units
+    found = {f"{cell}/{words[0].lower()}" for cell, words in instances
+             if cell and words and f"{cell}/{words[0].lower()}" in wanted}
+    arrays = {words[-1].lower() for cell, words in instances
+              if cell and words and f"{cell}/{words[0].lower()}" in wanted and words[-1].lower() in defined}
     lines = []
-    for line in cells.splitlines():
+    for cell, line in cell_lines(cells):
         words = line.split()
-        if words and words[0].lower() == ".subckt":
-            cell = words[1].lower()
-        elif words and words[0].lower() == ".ends":
-            cell = None
-        elif cell and words and words[0][0] in "xX" and any(word.lower() in KIT_DEVICES for word in words):
-            name = f"{cell}/{words[0].lower()}"
-            if name in wanted:
-                found.add(name)
-            else:
+        if cell and words and words[0][0] in "xX" and any(word.lower() in KIT_DEVICES for word in words):
+            if cell not in arrays and f"{cell}/{words[0].lower()}" not in wanted:
                 line = f"{line} mm_ok=0"
         lines.append(line)
     missing = wanted - found
     if missing:
         raise DeckError(f"no kit device {', '.join(sorted(missing))} in the netlist")
     return "\n".join(lines) + "\n"
+
+
+def cell_lines(text):
+    """Each line of a netlist with the subcircuit that holds it, or None outside one."""
+    cell = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower()
+            yield None, line
+            continue
+        if words and words[0].lower() == ".ends":
+            cell = None
+        yield cell, line
 
 
 def drop_subckt(text, name):

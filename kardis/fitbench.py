@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kardis import decks
+from kardis import decks, netlist
 from kardis.iip3 import TONES, amplitude, intercept, iip3_two_levels, two_tone_powers
 from kardis.spectrum import tone_amplitudes
 from kardis.model import CENTRE, Paths, fit, taylor
@@ -25,10 +25,11 @@ NETS = {
     "n2g": "xdut.xcore.xcds.n2g", "p2g": "xdut.xcore.xcds.p2g",
 }
 INNER = {"kardis_cds": ("N1G", "S1", "N2G", "P2G"), "kardis_core": ("X",)}
+# first unit of each array, whose VT offset shows that two runs drew alike
 DEVICES = {
-    "m1": "n.xdut.xcore.xmain.xm1.nsg13_lv_nmos", "n1": "n.xdut.xcore.xcds.xn1.nsg13_lv_nmos",
-    "p1": "n.xdut.xcore.xcds.xp1.nsg13_lv_pmos", "mn2": "n.xdut.xcore.xcds.xmn2.nsg13_lv_nmos",
-    "mp2": "n.xdut.xcore.xcds.xmp2.nsg13_lv_pmos",
+    "m1": "n.xdut.xcore.xmain.xm1.xu1.nsg13_lv_nmos", "n1": "n.xdut.xcore.xcds.xn1.xu1.nsg13_lv_nmos",
+    "p1": "n.xdut.xcore.xcds.xp1.xu1.nsg13_lv_pmos", "mn2": "n.xdut.xcore.xcds.xmn2.xu1.nsg13_lv_nmos",
+    "mp2": "n.xdut.xcore.xcds.xmp2.xu1.nsg13_lv_pmos",
 }
 FREQUENCIES = "ac lin 7 7.2e9 7.8e9"
 POINTS = 81
@@ -45,6 +46,16 @@ XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis
 
 class BenchError(RuntimeError):
     pass
+
+
+def units(path):
+    """Kit instances of the units of a core array, such as cds.xmp2, inside the bench's top."""
+    devices = {device.path: device for device in netlist.read()}
+    if path not in devices:
+        raise BenchError(f"no device {path} in the core's schematic")
+    device = devices[path]
+    block, name = path.split(".")
+    return [f"n.xdut.xcore.x{block}.{name}.xu{index}.n{device.kind}" for index in range(1, device.ng + 1)]
 
 
 def draws():
@@ -365,7 +376,8 @@ end
         # Only X is held, as in the DC transfer of the pair. Holding SRC and DRAIN as well stalls
         # the solver in its first steps on some samples.
         lines.append(f"VHX {NETS['x']} 0 dc {self.op['x']:.12g}")
-        currents = [f"@{DEVICES['mn2']}[ids]", f"@{DEVICES['mp2']}[ids]"]
+        nmos, pmos = (units(path) for path in ("cds.xmn2", "cds.xmp2"))
+        currents = [f"@{device}[ids]" for device in nmos + pmos]
         settings = decks.source_text("benches/twotone.inc")
         lines.append(f"""{settings}
 .control
@@ -381,7 +393,8 @@ write cds_twotone.raw {' '.join(currents)}
 
         # the nMOS sinks from X what the pMOS does not source
         time = plots[0].scale
-        sunk = plots[0][f"i({currents[0]})"] - plots[0][f"i({currents[1]})"]
+        sunk = (sum(plots[0][f"i({current})"] for current in currents[:len(nmos)])
+                - sum(plots[0][f"i({current})"] for current in currents[len(nmos):]))
         low, high = TONES
         frequencies = [low, high, 2 * low - high, 2 * high - low]
         bins = tone_amplitudes(time, sunk, *WINDOW, frequencies)

@@ -176,6 +176,31 @@ def read(top="kardis_core", path=DESIGN / "kardis_core.sp"):
     return devices
 
 
+def unit_array(subckt, scope):
+    """Kind and parameters of one multi-finger device, if the subcircuit is an array of units.
+
+    An array holds one-finger transistors alike, each across the ports in order and each of
+    m units, which the drawn core holds as one row of fingers.
+    """
+    kinds, sizes = set(), set()
+    count = 0
+    for line in subckt.lines:
+        words, params = split_params(line.split())
+        kind = words[-1].lower()
+        if kind not in ("sg13_lv_nmos", "sg13_lv_pmos") or [w.lower() for w in words[1:-1]] != subckt.ports:
+            return None
+        values = {key: evaluate(value, scope) for key, value in params.items()}
+        if round(values.get("ng", 1)) != 1:
+            return None
+        kinds.add(kind)
+        sizes.add((values["w"], values["l"]))
+        count += round(values.get("m", 1))
+    if len(kinds) != 1 or len(sizes) != 1:
+        return None
+    (width, length), = sizes
+    return kinds.pop(), {"w": width * count, "l": length, "ng": float(count)}
+
+
 def expand(subckts, subckt, prefix, netmap, scope, devices):
     def net(name):
         name = name.lower()
@@ -198,6 +223,11 @@ def expand(subckts, subckt, prefix, netmap, scope, devices):
                 raise NetlistError(f"{name}: {len(nodes)} nodes for {kind} with {len(child.ports)} ports")
             if params:
                 raise NetlistError(f"{name}: parameters on a block instance are not drawn")
+            array = unit_array(child, scope)
+            if array:
+                kind, values = array
+                devices.append(Device(prefix + name, kind, dict(zip(NODES[kind], map(net, nodes))), values))
+                continue
             block = name[1:]
             expand(subckts, child, f"{prefix}{block}.", dict(zip(child.ports, map(net, nodes))),
                    scope, devices)

@@ -25,6 +25,18 @@ def test_netlist_flattens_and_evaluates():
     assert pmos.nets["s"] == "vss"
 
 
+def test_netlist_merges_an_array_of_units():
+    print("reading an array of three one-finger units as one device")
+    devices = {d.path: d for d in netlist.read("top", CASES / "netlist_units.sp")}
+    assert sorted(devices) == ["xm1", "xm2"]
+    array = devices["xm1"]
+    assert array.kind == "sg13_lv_nmos" and array.ng == 3
+    assert array.um("w") == pytest.approx(6.0)
+    assert array.nets == {"d": "out", "g": "in", "s": "vss", "b": "vss"}
+    mixed = {d.path: d for d in netlist.read("mixed_top", CASES / "netlist_units.sp")}
+    assert sorted(mixed) == ["m2.xu1", "m2.xu2"], "units of two widths stay separate devices"
+
+
 def test_netlist_refuses_what_it_cannot_draw(tmp_path):
     print("checking a missing file, an unknown device and an unknown parameter")
     with pytest.raises(netlist.NetlistError):

@@ -250,6 +250,20 @@ def test_mismatch_only_keeps_named_devices():
     assert not lines["XP"].endswith("mm_ok=0"), "the wire load has no mismatch to switch"
 
 
+def test_mismatch_only_keeps_a_named_array():
+    cells = (CASES / "mismatch_cells.spice").read_text()
+    kept = decks.mismatch_only(cells, ["pair_cell/XMA"])
+    units = {}
+    cell = None
+    for line in kept.splitlines():
+        if line.startswith(".subckt"):
+            cell = line.split()[1]
+        elif line.startswith("XU"):
+            units.setdefault(cell, []).append(line)
+    assert all(not line.endswith("mm_ok=0") for line in units["pair_unit_a"])
+    assert all(line.endswith("mm_ok=0") for line in units["pair_unit_b"]), "another array keeps no draw"
+
+
 def test_mismatch_only_refuses_unknown_device():
     cells = (CASES / "mismatch_cells.spice").read_text()
     with pytest.raises(decks.DeckError, match="pair_cell/xmq"):
