@@ -81,6 +81,14 @@ picture: layout
 crossings: size layout
 	$(PYTHON) -m kardis.crossings
 
-sweep-iip3 blocker datasheet:
+# the model's IIP3 from 6 to 9 GHz at the locked corners, doc/sweep_iip3.csv and .png
+sweep-iip3: size layout $(MODEL)
+	$(PYTHON) -m kardis.sweep
+
+# the model at tt under a blocker at 6 and 9 GHz, doc/blocker.csv and .png
+blocker: size layout $(MODEL)
+	$(PYTHON) -m kardis.blocker
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1

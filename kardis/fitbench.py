@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from kardis import decks
-from kardis.iip3 import TONES, amplitude, intercept, iip3_two_levels, two_tone_powers
+from kardis.iip3 import LEVELS, TONES, amplitude, intercept, iip3_two_levels, two_tone_powers
 from kardis.spectrum import tone_amplitudes
 from kardis.model import CENTRE, Paths, fit, taylor
 from kardis.raw import read_raw
@@ -45,6 +45,28 @@ XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis
 
 class BenchError(RuntimeError):
     pass
+
+
+def lasting(settings, stop):
+    """Transient settings that run on to stop seconds, for a window that ends there."""
+    pattern = re.compile(r"^(\.tran\s+\S+\s+)\S+", re.IGNORECASE | re.MULTILINE)
+    if len(pattern.findall(settings)) != 1:
+        raise BenchError("the two-tone settings hold no single .tran line")
+    return pattern.sub(lambda match: f"{match.group(1)}{stop * 1e9:.6g}n", settings)
+
+
+def retuned(drive, tones):
+    """Two-tone drive with its sine sources moved to these tones."""
+    pattern = re.compile(r"(sin\(0 \{vtone\} )[-+0-9.eE]+\)")
+    if len(pattern.findall(drive)) != 2:
+        raise BenchError("the two-tone drive holds no pair of sine sources at {vtone}")
+    if tuple(tones) == TONES:
+        return drive
+
+    # the comments name the usual tones, so they go with them
+    frequencies = iter(tones)
+    drive = "\n".join(line for line in drive.splitlines() if not line.startswith("*")) + "\n"
+    return pattern.sub(lambda match: f"{match.group(1)}{next(frequencies) / 1e9:.6g}e9)", drive)
 
 
 def draws():
@@ -299,30 +321,34 @@ echo "nf_db = $&nf_db"
 
     # two-tones
 
-    def model_two_tone(self):
+    def model_card(self):
         parameters = " ".join(f"{key}={value:.9g}" for key, value in self.result.parameters(self.nf_db).items())
-        settings = decks.source_text("benches/twotone.inc")
-        drive = decks.source_text("benches/twotone_source.inc")
+        return f"NLNA rfin rfout kardis_fit\n.model kardis_fit kardis {parameters}\n"
+
+    def model_two_tone(self, tones=TONES, levels=LEVELS, window=WINDOW, name="model_twotone"):
+        settings = lasting(decks.source_text("benches/twotone.inc"), window[1])
+        drive = retuned(decks.source_text("benches/twotone_source.inc"), tones)
+        low, high = levels
         body = f"""{settings}
 {drive}
-NLNA rfin rfout kardis_fit
-.model kardis_fit kardis {parameters}
-.control
+{self.model_card()}.control
 set num_threads=1
 set appendwrite
-foreach level -30 -25
+foreach level {low:g} {high:g}
   alterparam pin=$level
   reset
   run
-  write model_twotone.raw v(rfout)
+  write {name}.raw v(rfout)
 end
 .endc"""
-        decks.run(decks.deck("KARDIS model two-tone at -30 and -25 dBm a tone", body, with_circuit=False),
-                  self.folder, "model_twotone")
-        plots = read_raw(self.folder / "model_twotone.raw")
+        title = f"KARDIS model two-tone at {low:g} and {high:g} dBm a tone"
+        if tuple(tones) != TONES:
+            title += f", tones at {tones[0] / 1e9:g} and {tones[1] / 1e9:g} GHz"
+        decks.run(decks.deck(title, body, with_circuit=False), self.folder, name)
+        plots = read_raw(self.folder / f"{name}.raw")
         if len(plots) != 2:
-            raise BenchError(f"model_twotone.raw holds {len(plots)} plots, not 2")
-        return iip3_two_levels(plots[0].trace("v(rfout)"), plots[1].trace("v(rfout)"), *WINDOW)
+            raise BenchError(f"{name}.raw holds {len(plots)} plots, not 2")
+        return iip3_two_levels(plots[0].trace("v(rfout)"), plots[1].trace("v(rfout)"), *window, low, high, *tones)
 
     def main_two_tone(self):
         """In-band cubic of the main path at DRAIN, the whole circuit with the pair cut off at code 0.

@@ -1,0 +1,245 @@
+# Model IIP3 across the band
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from kardis.iip3 import LEVELS, SLOPE_LIMITS
+from kardis.spectrum import SpectrumError, tone_bin
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "sweeps" / "kardis_sweeps.toml"
+LIMITS = ROOT / "signoff" / "kardis.limits.toml"
+TABLE = ROOT / "doc" / "sweep_iip3.csv"
+PICTURE = ROOT / "doc" / "sweep_iip3.png"
+BENCH = "sweep_iip3"
+
+# centre frequencies in MHz, each with its tones OFFSET either side
+CENTRES = tuple(range(6000, 9001, 250))
+OFFSET = 100
+WINDOW = (3e-9, 23e-9)
+
+# at most two ngspice runs at once on this machine
+JOBS = 2
+
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|-?inf)")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    centre: int
+    iip3_dbm: float
+    slope: float
+
+
+# frequency grid
+
+def tones(centre):
+    return ((centre - OFFSET) * 1e6, (centre + OFFSET) * 1e6)
+
+
+def products(centre):
+    low, high = tones(centre)
+    return (2 * low - high, 2 * high - low)
+
+
+def check_grid(centres=CENTRES, window=WINDOW):
+    """Fail unless every tone and IM3 product of every centre lands on a bin of the window."""
+    if not centres:
+        raise SweepError("the sweep has no centre frequency")
+    for centre in centres:
+        for frequency in tones(centre) + products(centre):
+            try:
+                tone_bin(frequency, *window)
+            except SpectrumError as error:
+                raise SweepError(f"centre {centre / 1000:.2f} GHz: {error}") from None
+
+
+def figure_names(centre):
+    return f"iip3_{centre}mhz_dbm", f"im3_slope_{centre}mhz"
+
+
+# signoff runs and their printed figures
+
+def simulate(config, bench, corner, out):
+    command = ["signoff", "sim", str(Path(config).relative_to(ROOT)), bench, "--corner", corner, "--out", out]
+    try:
+        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SweepError("signoff is not on PATH") from None
+    return run.stdout + run.stderr, run.returncode
+
+
+def figures(bench, corner, text, returncode=0):
+    """The figures that signoff printed for one bench at one corner, as name and value."""
+    prefix = f"{bench} {corner}: "
+    lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
+    if returncode != 0:
+        raise SweepError(f"{bench} at {corner} exited with {returncode}:\n{text[-1500:]}")
+    if not lines:
+        raise SweepError(f"{bench} at {corner} printed no figures:\n{text[-1500:]}")
+    values = {}
+    for line in lines:
+        for part in line.split(", "):
+            match = FIGURE.fullmatch(part.strip())
+            try:
+                value = float(match[2])
+            except (TypeError, ValueError):
+                raise SweepError(f"{bench} at {corner}: cannot read '{part.strip()[:120]}'") from None
+            if not math.isfinite(value):
+                raise SweepError(f"{bench} at {corner}: {match[1]} is {value}")
+            values[match[1]] = value
+    return values
+
+
+def sweep_points(corner, values, centres=CENTRES):
+    points = []
+    for centre in centres:
+        iip3_name, slope_name = figure_names(centre)
+        missing = [name for name in (iip3_name, slope_name) if name not in values]
+        if missing:
+            raise SweepError(f"{BENCH} at {corner} printed no {' or '.join(missing)}")
+        slope = values[slope_name]
+        low, high = SLOPE_LIMITS
+        if not low <= slope <= high:
+            raise SweepError(f"{BENCH} at {corner}, {centre / 1000:.2f} GHz: IM3 slope {slope:g} is outside {low} to {high}")
+        points.append(Point(corner, centre, values[iip3_name], slope))
+    return points
+
+
+def iip3_limit(limits=LIMITS):
+    with Path(limits).open("rb") as handle:
+        rows = [row for row in tomllib.load(handle).get("spec", []) if row.get("name") == "iip3"]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise SweepError(f"{limits} holds no single iip3 row with a min")
+    return float(rows[0]["min"])
+
+
+def locked_corners(limits=LIMITS):
+    with Path(limits).open("rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not corners:
+        raise SweepError(f"{limits} names no corner")
+    return corners
+
+
+def commit(root=ROOT):
+    try:
+        run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SweepError("git is not on PATH, so the results cannot name their commit") from None
+    if run.returncode != 0 or not run.stdout.strip():
+        raise SweepError(f"git rev-parse failed: {run.stderr.strip()}")
+
+    # warn where the commit does not hold the code that runs
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                              "kardis", "benches", "model", "design", "sweeps", "signoff"],
+                             cwd=root, capture_output=True, text=True).stdout.strip()
+    if changed:
+        print(f"warning: uncommitted changes that commit {run.stdout.strip()} does not hold:\n{changed}", flush=True)
+    return run.stdout.strip()
+
+
+# results
+
+def header(revision):
+    low, high = LEVELS
+    return (f"# generated by make sweep-iip3 (kardis/sweep.py) at commit {revision}: the model's two-tone IIP3, "
+            f"parameters fitted at each corner, tones at f -/+ {OFFSET / 1000:g} GHz, {low:g} and {high:g} dBm a tone, "
+            f"{(WINDOW[1] - WINDOW[0]) * 1e9:g} ns window")
+
+
+def write_table(path, points, revision, limit):
+    with Path(path).open("w", newline="") as handle:
+        handle.write(header(revision) + "\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "frequency_ghz", "iip3_dbm", "meets_limit"])
+        for point in points:
+            writer.writerow([point.corner, f"{point.centre / 1000:.2f}", f"{point.iip3_dbm:.3f}",
+                             "yes" if point.iip3_dbm >= limit else "no"])
+
+
+def draw(path, points, revision, limit):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(8, 5), dpi=100)
+    for corner in dict.fromkeys(point.corner for point in points):
+        mine = [point for point in points if point.corner == corner]
+        axes.plot([point.centre / 1000 for point in mine], [point.iip3_dbm for point in mine], marker="o",
+                  markersize=4, label=corner)
+    axes.axhline(limit, color="black", linestyle="--", linewidth=1, label=f"limit {limit:g} dBm")
+    axes.set_xlabel("centre frequency (GHz), tones 0.1 GHz either side")
+    axes.set_ylabel("IIP3 of the model (dBm)")
+    axes.set_title(f"Model IIP3 across the band, parameters fitted at each corner\n"
+                   f"make sweep-iip3 at commit {revision}", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kardis.sweep",
+                                     description="Sweep the model's IIP3 from 6 to 9 GHz at the locked corners.")
+    parser.add_argument("--config", default=CONFIG, type=Path)
+    parser.add_argument("--jobs", default=JOBS, type=int, choices=(1, 2), help="signoff sim runs at once")
+    parser.add_argument("--table", default=TABLE, type=Path)
+    parser.add_argument("--picture", default=PICTURE, type=Path)
+    options = parser.parse_args(argv)
+
+    start = time.time()
+    try:
+        check_grid()
+        print(f"sweep: {len(CENTRES)} centres from {CENTRES[0] / 1000:.2f} to {CENTRES[-1] / 1000:.2f} GHz, "
+              f"tones and IM3 products on bins of the {(WINDOW[1] - WINDOW[0]) * 1e9:g} ns window", flush=True)
+        limit = iip3_limit()
+        corners = locked_corners()
+        revision = commit()
+
+        # one signoff sim a corner, each in its own run folder
+        def run_corner(corner):
+            print(f"sweep: {corner} started", flush=True)
+            began = time.time()
+            text, returncode = simulate(options.config, BENCH, corner, f"build/signoff/{BENCH}.{corner}")
+            print(f"sweep: {corner} finished in {time.time() - began:.0f} s", flush=True)
+            return corner, text, returncode
+
+        points = []
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            for corner, text, returncode in pool.map(run_corner, corners):
+                found = sweep_points(corner, figures(BENCH, corner, text, returncode))
+                for point in found:
+                    verdict = "meets" if point.iip3_dbm >= limit else "misses"
+                    print(f"sweep:   {corner} {point.centre / 1000:.2f} GHz: {point.iip3_dbm:.3f} dBm, "
+                          f"slope {point.slope:.3f}, {verdict} {limit:g} dBm", flush=True)
+                points += found
+    except (SweepError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+
+    write_table(options.table, points, revision, limit)
+    draw(options.picture, points, revision, limit)
+    missed = sum(point.iip3_dbm < limit for point in points)
+    print(f"sweep: wrote {options.table} and {options.picture}, {len(points) - missed} points meet "
+          f"{limit:g} dBm and {missed} miss it, in {time.time() - start:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+# Band sweep tests
+
+import csv
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kardis import decks
+from kardis.fitbench import BenchError, Run, lasting, retuned
+from kardis.spectrum import tone_bin
+from kardis.sweep import (CENTRES, WINDOW, Point, SweepError, check_grid, draw, figure_names, figures, header,
+                          iip3_limit, locked_corners, products, sweep_points, tones, write_table)
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "kardis.osdi"
+
+
+def printed(corner="tt", skip=(), **changed):
+    parts = ["nf_model_db=4.265", "iip3_fit_dbm=-2.326"]
+    for centre in CENTRES:
+        iip3_name, slope_name = figure_names(centre)
+        if centre not in skip:
+            parts += [f"{iip3_name}={changed.get(iip3_name, -2 - centre / 1e5):.5g}",
+                      f"{slope_name}={changed.get(slope_name, 3.0002):.5g}"]
+    return f"sweep_iip3 {corner}: {', '.join(parts)}\nNot a sign-off. Schematic of kardis_main; runs in build/signoff/x\n"
+
+
+# frequency grid and window
+
+def test_grid_covers_the_band_in_quarter_steps():
+    assert len(CENTRES) == 13 and CENTRES[0] == 6000 and CENTRES[-1] == 9000
+    assert all(high - low == 250 for low, high in zip(CENTRES, CENTRES[1:]))
+    assert tones(7500) == (7.4e9, 7.6e9)
+    assert products(6000) == (5.7e9, 6.3e9)
+    print(f"{len(CENTRES)} centres, tones at {tones(CENTRES[0])} to {tones(CENTRES[-1])} Hz")
+
+
+def test_every_tone_and_product_lands_on_a_bin():
+    assert WINDOW[1] - WINDOW[0] == pytest.approx(20e-9)
+    check_grid()
+    for centre in CENTRES:
+        bins = [tone_bin(frequency, *WINDOW) for frequency in tones(centre) + products(centre)]
+        assert bins == [round(frequency * 20e-9) for frequency in tones(centre) + products(centre)]
+    print(f"bins at 6 GHz {[tone_bin(f, *WINDOW) for f in tones(6000) + products(6000)]}")
+
+
+@pytest.mark.parametrize("window", [(3e-9, 8e-9), (3e-9, 23.01e-9), (3e-9, 13e-9 + 1e-12)])
+def test_window_of_partial_periods_is_refused(window):
+    with pytest.raises(SweepError, match="whole periods"):
+        check_grid(window=window)
+    print(f"window {window} refused")
+
+
+def test_empty_grid_is_refused():
+    with pytest.raises(SweepError, match="no centre"):
+        check_grid(centres=())
+
+
+# printed figures
+
+def test_printed_figures_are_read():
+    values = figures("sweep_iip3", "tt", printed())
+    points = sweep_points("tt", values)
+    assert len(points) == 13
+    assert points[0] == Point("tt", 6000, pytest.approx(-2.06), pytest.approx(3.0002))
+    print(f"read {len(values)} figures, first point {points[0]}")
+
+
+def test_each_corner_reads_its_own_line():
+    text = printed("tt") + printed("ss_hot", iip3_6000mhz_dbm=-5.5)
+    assert sweep_points("ss_hot", figures("sweep_iip3", "ss_hot", text))[0].iip3_dbm == -5.5
+    assert sweep_points("tt", figures("sweep_iip3", "tt", text))[0].iip3_dbm == pytest.approx(-2.06)
+
+
+def test_missing_centre_fails():
+    values = figures("sweep_iip3", "tt", printed(skip=(8250,)))
+    with pytest.raises(SweepError, match="iip3_8250mhz_dbm"):
+        sweep_points("tt", values)
+
+
+@pytest.mark.parametrize("case, text, code, message", [
+    ("failed bench", "sweep_iip3 tt: the command of bench sweep_iip3 exited with 1: sweep_iip3: no IIP3\n", 1, "exited with 1"),
+    ("failed run with figures", printed(), 1, "exited with 1"),
+    ("message instead of figures", "sweep_iip3 tt: the command of bench sweep_iip3 timed out\n", 0, "cannot read"),
+    ("garbled value", printed().replace("iip3_6000mhz_dbm=-2.06", "iip3_6000mhz_dbm=-2.0.6"), 0, "cannot read"),
+    ("nan", printed().replace("iip3_6000mhz_dbm=-2.06", "iip3_6000mhz_dbm=nan"), 0, "is nan"),
+    ("silent", "Not a sign-off.\n", 0, "no figures"),
+    ("other corner", printed("ss_cold"), 0, "no figures"),
+])
+def test_unreadable_output_fails(case, text, code, message):
+    with pytest.raises(SweepError, match=message):
+        figures("sweep_iip3", "tt", text, code)
+    print(f"{case}: refused")
+
+
+def test_slope_outside_limits_fails():
+    values = figures("sweep_iip3", "tt", printed(im3_slope_7000mhz=2.4))
+    with pytest.raises(SweepError, match="7.00 GHz: IM3 slope 2.4"):
+        sweep_points("tt", values)
+
+
+def test_limit_and_corners_come_from_the_locked_file():
+    assert iip3_limit() == -5.0
+    assert locked_corners() == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def test_limit_row_without_min_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "iip3"\nfigure = "iip3.iip3_dbm"\nmax = 3\n')
+    with pytest.raises(SweepError, match="no single iip3 row"):
+        iip3_limit(limits)
+
+
+# results
+
+def test_table_keeps_every_point(tmp_path):
+    points = [Point("tt", 6000, -3.12, 3.0), Point("tt", 6250, -5.0, 3.0), Point("ss_cold", 9000, -5.0004, 2.99)]
+    path = tmp_path / "sweep.csv"
+    write_table(path, points, "abc1234", -5.0)
+    lines = path.read_text().splitlines()
+    assert lines[0] == ("# generated by make sweep-iip3 (kardis/sweep.py) at commit abc1234: the model's two-tone "
+                        "IIP3, parameters fitted at each corner, tones at f -/+ 0.1 GHz, -30 and -25 dBm a tone, "
+                        "20 ns window")
+    assert lines[0] == header("abc1234")
+    rows = list(csv.reader(lines[1:]))
+    assert rows == [["corner", "frequency_ghz", "iip3_dbm", "meets_limit"], ["tt", "6.00", "-3.120", "yes"],
+                    ["tt", "6.25", "-5.000", "yes"], ["ss_cold", "9.00", "-5.000", "no"]]
+    print("\n".join(lines))
+
+
+def test_picture_is_small(tmp_path):
+    from matplotlib import image
+    points = [Point(corner, centre, -2 - centre / 1e4, 3.0) for corner in ("tt", "ss_cold") for centre in CENTRES]
+    path = tmp_path / "sweep.png"
+    draw(path, points, "abc1234", -5.0)
+    height, width = image.imread(path).shape[:2]
+    print(f"picture {width} x {height} px")
+    assert (width, height) == (800, 500)
+
+
+# deck of the model two-tone at other tones and windows
+
+def test_usual_two_tone_deck_is_unchanged():
+    settings = decks.source_text("benches/twotone.inc")
+    drive = decks.source_text("benches/twotone_source.inc")
+    assert lasting(settings, 8e-9) == settings
+    assert retuned(drive, (7.4e9, 7.6e9)) == drive
+
+
+def test_two_tone_deck_moves_its_tones_and_stop():
+    settings = lasting(decks.source_text("benches/twotone.inc"), WINDOW[1])
+    drive = retuned(decks.source_text("benches/twotone_source.inc"), tones(6250))
+    assert ".tran 0.5p 23n 0 0.5p" in settings
+    assert "sin(0 {vtone} 6.15e9)" in drive and "sin(0 {vtone} 6.35e9)" in drive
+    assert "7.4" not in drive and "7.6" not in drive
+    with pytest.raises(BenchError, match="pair of sine"):
+        retuned("VS1 a 0 sin(0 {vtone} 7.4e9)\n", tones(6000))
+    with pytest.raises(BenchError, match=".tran"):
+        lasting("* no transient\n", 23e-9)
+
+
+class KnownModel(Run):
+    """The model with a known cubic, as tests/cases/model_cubic.sp sets it."""
+
+    def model_card(self):
+        return "NLNA rfin rfout known\n.model known kardis gin=2 a1m=0.04 a3m=-0.4 rt=100\n"
+
+
+@pytest.fixture
+def model_folder(tmp_path, monkeypatch):
+    assert MODEL.is_file(), f"{MODEL} is missing, so make model has not run"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{MODEL}'\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    return tmp_path
+
+
+@pytest.mark.parametrize("centre", [6000, 9000])
+def test_model_two_tone_off_centre(model_folder, centre):
+    iip3, slope = KnownModel(model_folder).model_two_tone(tones(centre), window=WINDOW, name=f"known_{centre}")
+    expected = 10 * math.log10(4 / 3 * abs(2 * 0.04 / (8 * -0.4)) / 100 / 1e-3)
+    print(f"known cubic at {centre / 1000:.2f} GHz: IIP3 {iip3:.3f} dBm, expected {expected:.3f}, slope {slope:.3f}")
+    assert iip3 == pytest.approx(expected, abs=0.2)
+    assert slope == pytest.approx(3.0, abs=0.02)
+    deck = (model_folder / f"known_{centre}.sp").read_text()
+    assert f"{(centre - 100) / 1000:g}e9)" in deck and f"{(centre + 100) / 1000:g}e9)" in deck
