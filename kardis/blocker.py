@@ -11,7 +11,7 @@ from kardis import decks
 from kardis.fitbench import lasting
 from kardis.iip3 import dbm
 from kardis.spectrum import SpectrumError, tone_amplitudes, tone_bin
-from kardis.sweep import CONFIG, ROOT, SweepError, commit, figures, simulate
+from kardis.sweep import CONFIG, ROOT, SweepError, commit, run_bench
 
 TABLE = ROOT / "doc" / "blocker.csv"
 PICTURE = ROOT / "doc" / "blocker.png"
@@ -198,9 +198,11 @@ def main(argv=None):
         print(f"blocker: wanted tone and blockers on bins of the {(WINDOW[1] - WINDOW[0]) * 1e9:g} ns window", flush=True)
         revision = commit()
         print(f"blocker: signoff sim {BENCH} at {CORNER} started", flush=True)
-        text, returncode = simulate(options.config, BENCH, CORNER, f"build/signoff/{BENCH}.{CORNER}")
-        print(f"blocker: finished in {time.time() - start:.0f} s", flush=True)
-        alone, points = points_of(figures(BENCH, CORNER, text, returncode))
+        try:
+            values = run_bench(options.config, BENCH, CORNER)
+        finally:
+            print(f"blocker: finished in {time.time() - start:.0f} s", flush=True)
+        alone, points = points_of(values)
     except (BlockerError, SweepError, OSError) as error:
         print(f"blocker: {error}", file=sys.stderr)
         return 1

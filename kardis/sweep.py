@@ -30,7 +30,8 @@ WINDOW = (3e-9, 23e-9)
 # at most two ngspice runs at once on this machine
 JOBS = 2
 
-FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|-?inf)")
+SHOWN = re.compile(r"(\w+)=(\S+?)(?: and \d+ more)?")
+PRINTED = re.compile(r"(\w+) = (\S+)")
 
 
 class SweepError(RuntimeError):
@@ -83,8 +84,12 @@ def simulate(config, bench, corner, out):
     return run.stdout + run.stderr, run.returncode
 
 
-def figures(bench, corner, text, returncode=0):
-    """The figures that signoff printed for one bench at one corner, as name and value."""
+def summary(bench, corner, text, returncode=0):
+    """The figures that signoff's summary line shows for one bench at one corner.
+
+    signoff cuts a long line short with 'and N more', so the figures themselves are read from
+    the bench's own log, and the summary only has to agree with it.
+    """
     prefix = f"{bench} {corner}: "
     lines = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
     if returncode != 0:
@@ -94,15 +99,54 @@ def figures(bench, corner, text, returncode=0):
     values = {}
     for line in lines:
         for part in line.split(", "):
-            match = FIGURE.fullmatch(part.strip())
+            match = SHOWN.fullmatch(part.strip())
             try:
                 value = float(match[2])
             except (TypeError, ValueError):
                 raise SweepError(f"{bench} at {corner}: cannot read '{part.strip()[:120]}'") from None
-            if not math.isfinite(value):
-                raise SweepError(f"{bench} at {corner}: {match[1]} is {value}")
             values[match[1]] = value
     return values
+
+
+def logged(text, where="the bench's log"):
+    """The figures that a bench printed as 'name = number', one a line."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.fullmatch(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SweepError(f"{where}: cannot read '{line.strip()[:120]}'") from None
+        if not math.isfinite(value):
+            raise SweepError(f"{where}: {match[1]} is {value}")
+        if match[1] in values:
+            raise SweepError(f"{where}: {match[1]} is printed twice")
+        values[match[1]] = value
+    return values
+
+
+def figures(bench, corner, text, returncode, log):
+    """The figures of one bench at one corner, from its log, checked against signoff's summary."""
+    shown = summary(bench, corner, text, returncode)
+    try:
+        values = logged(Path(log).read_text(), str(log))
+    except OSError as error:
+        raise SweepError(f"{bench} at {corner}: {log} cannot be read ({error.strerror})") from None
+    for name, value in shown.items():
+        if name not in values:
+            raise SweepError(f"{bench} at {corner}: {name} is in signoff's summary and not in {log}")
+        if not math.isclose(value, values[name], rel_tol=1e-4, abs_tol=1e-9):
+            raise SweepError(f"{bench} at {corner}: {name} is {value:g} in signoff's summary and {values[name]:g} in {log}")
+    return values
+
+
+def run_bench(config, bench, corner):
+    """One signoff sim of a bench at a corner in its own run folder, and its figures."""
+    out = f"build/signoff/{bench}.{corner}"
+    text, returncode = simulate(config, bench, corner, out)
+    return figures(bench, corner, text, returncode, ROOT / out / "spec" / bench / corner / "command.log")
 
 
 def sweep_points(corner, values, centres=CENTRES):
@@ -216,14 +260,15 @@ def main(argv=None):
         def run_corner(corner):
             print(f"sweep: {corner} started", flush=True)
             began = time.time()
-            text, returncode = simulate(options.config, BENCH, corner, f"build/signoff/{BENCH}.{corner}")
-            print(f"sweep: {corner} finished in {time.time() - began:.0f} s", flush=True)
-            return corner, text, returncode
+            try:
+                return corner, run_bench(options.config, BENCH, corner)
+            finally:
+                print(f"sweep: {corner} finished in {time.time() - began:.0f} s", flush=True)
 
         points = []
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            for corner, text, returncode in pool.map(run_corner, corners):
-                found = sweep_points(corner, figures(BENCH, corner, text, returncode))
+            for corner, values in pool.map(run_corner, corners):
+                found = sweep_points(corner, values)
                 for point in found:
                     verdict = "meets" if point.iip3_dbm >= limit else "misses"
                     print(f"sweep:   {corner} {point.centre / 1000:.2f} GHz: {point.iip3_dbm:.3f} dBm, "

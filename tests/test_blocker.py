@@ -43,9 +43,11 @@ def test_figure_names():
     assert figure_name(9000, 0) == "gain_9000mhz_p0dbm_db"
 
 
-def test_printed_figures_are_read():
-    line = "blocker tt: " + ", ".join(f"{name}={value:.5g}" for name, value in values().items())
-    alone, points = points_of(figures("blocker", "tt", line + "\n"))
+def test_printed_figures_are_read(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("".join(f"{name} = {value:.3f}\n" for name, value in values().items()))
+    line = "blocker tt: " + ", ".join(f"{name}={value:.5g}" for name, value in list(values().items())[:8]) + " and 55 more"
+    alone, points = points_of(figures("blocker", "tt", line + "\n", 0, log))
     assert alone == pytest.approx(13.9)
     assert len(points) == 2 * len(LEVELS)
     assert points[0] == Point(6000, -40, pytest.approx(13.896), 0.0)

@@ -12,20 +12,34 @@ from kardis import decks
 from kardis.fitbench import BenchError, Run, lasting, retuned
 from kardis.spectrum import tone_bin
 from kardis.sweep import (CENTRES, WINDOW, Point, SweepError, check_grid, draw, figure_names, figures, header,
-                          iip3_limit, locked_corners, products, sweep_points, tones, write_table)
+                          iip3_limit, locked_corners, products, summary, sweep_points, tones, write_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "kardis.osdi"
 
 
-def printed(corner="tt", skip=(), **changed):
-    parts = ["nf_model_db=4.265", "iip3_fit_dbm=-2.326"]
+def bench_log(skip=(), **changed):
+    lines = ["running paths.sp", "main path: kardis_main at its pins, 81 points over +-0.095 V",
+             "nf_model_db = 4.265", "iip3_fit_dbm = -2.326"]
     for centre in CENTRES:
         iip3_name, slope_name = figure_names(centre)
         if centre not in skip:
-            parts += [f"{iip3_name}={changed.get(iip3_name, -2 - centre / 1e5):.5g}",
-                      f"{slope_name}={changed.get(slope_name, 3.0002):.5g}"]
-    return f"sweep_iip3 {corner}: {', '.join(parts)}\nNot a sign-off. Schematic of kardis_main; runs in build/signoff/x\n"
+            lines += [f"{iip3_name} = {changed.get(iip3_name, -2 - centre / 1e5):.3f}",
+                      f"{slope_name} = {changed.get(slope_name, 3.0002):.3f}"]
+    return "\n".join(lines) + "\n"
+
+
+def shown(log, corner="tt", count=10):
+    """signoff's summary line of a bench log, cut short after count figures."""
+    parts = [line.replace(" = ", "=") for line in log.splitlines() if " = " in line]
+    line = ", ".join(parts[:count]) + (f" and {len(parts) - count} more" if len(parts) > count else "")
+    return f"sweep_iip3 {corner}: {line}\nNot a sign-off. Schematic of kardis_main; runs in build/signoff/x\n"
+
+
+def read(tmp_path, log, text=None, code=0):
+    path = tmp_path / "command.log"
+    path.write_text(log)
+    return figures("sweep_iip3", "tt", shown(log) if text is None else text, code, path)
 
 
 # frequency grid and window
@@ -61,43 +75,71 @@ def test_empty_grid_is_refused():
 
 # printed figures
 
-def test_printed_figures_are_read():
-    values = figures("sweep_iip3", "tt", printed())
+def test_printed_figures_are_read(tmp_path):
+    values = read(tmp_path, bench_log())
     points = sweep_points("tt", values)
     assert len(points) == 13
-    assert points[0] == Point("tt", 6000, pytest.approx(-2.06), pytest.approx(3.0002))
+    assert points[0] == Point("tt", 6000, pytest.approx(-2.06), pytest.approx(3.0))
     print(f"read {len(values)} figures, first point {points[0]}")
 
 
+def test_summary_cut_short_is_read():
+    values = summary("sweep_iip3", "tt", shown(bench_log(), count=4))
+    assert list(values) == ["nf_model_db", "iip3_fit_dbm", "iip3_6000mhz_dbm", "im3_slope_6000mhz"]
+    assert values["im3_slope_6000mhz"] == 3.0
+
+
 def test_each_corner_reads_its_own_line():
-    text = printed("tt") + printed("ss_hot", iip3_6000mhz_dbm=-5.5)
-    assert sweep_points("ss_hot", figures("sweep_iip3", "ss_hot", text))[0].iip3_dbm == -5.5
-    assert sweep_points("tt", figures("sweep_iip3", "tt", text))[0].iip3_dbm == pytest.approx(-2.06)
+    text = shown(bench_log(), "tt") + shown(bench_log(iip3_6000mhz_dbm=-5.5), "ss_hot")
+    assert summary("sweep_iip3", "ss_hot", text)["iip3_6000mhz_dbm"] == -5.5
+    assert summary("sweep_iip3", "tt", text)["iip3_6000mhz_dbm"] == pytest.approx(-2.06)
 
 
-def test_missing_centre_fails():
-    values = figures("sweep_iip3", "tt", printed(skip=(8250,)))
+def test_missing_centre_fails(tmp_path):
+    values = read(tmp_path, bench_log(skip=(8250,)))
     with pytest.raises(SweepError, match="iip3_8250mhz_dbm"):
         sweep_points("tt", values)
 
 
 @pytest.mark.parametrize("case, text, code, message", [
     ("failed bench", "sweep_iip3 tt: the command of bench sweep_iip3 exited with 1: sweep_iip3: no IIP3\n", 1, "exited with 1"),
-    ("failed run with figures", printed(), 1, "exited with 1"),
+    ("failed run with figures", shown(bench_log()), 1, "exited with 1"),
     ("message instead of figures", "sweep_iip3 tt: the command of bench sweep_iip3 timed out\n", 0, "cannot read"),
-    ("garbled value", printed().replace("iip3_6000mhz_dbm=-2.06", "iip3_6000mhz_dbm=-2.0.6"), 0, "cannot read"),
-    ("nan", printed().replace("iip3_6000mhz_dbm=-2.06", "iip3_6000mhz_dbm=nan"), 0, "is nan"),
+    ("garbled value", shown(bench_log()).replace("=-2.060", "=-2.0.6"), 0, "cannot read"),
     ("silent", "Not a sign-off.\n", 0, "no figures"),
-    ("other corner", printed("ss_cold"), 0, "no figures"),
+    ("other corner", shown(bench_log(), "ss_cold"), 0, "no figures"),
 ])
-def test_unreadable_output_fails(case, text, code, message):
+def test_unreadable_summary_fails(case, text, code, message):
     with pytest.raises(SweepError, match=message):
-        figures("sweep_iip3", "tt", text, code)
+        summary("sweep_iip3", "tt", text, code)
     print(f"{case}: refused")
 
 
-def test_slope_outside_limits_fails():
-    values = figures("sweep_iip3", "tt", printed(im3_slope_7000mhz=2.4))
+@pytest.mark.parametrize("case, log, message", [
+    ("garbled value", bench_log().replace("= -2.060", "= -2.0.6"), "cannot read"),
+    ("nan", bench_log().replace("= -2.060", "= nan"), "is nan"),
+    ("printed twice", bench_log() + "iip3_9000mhz_dbm = -2.000\n", "twice"),
+])
+def test_unreadable_log_fails(tmp_path, case, log, message):
+    with pytest.raises(SweepError, match=message):
+        read(tmp_path, log, text=shown(bench_log()))
+    print(f"{case}: refused")
+
+
+def test_log_must_agree_with_the_summary(tmp_path):
+    with pytest.raises(SweepError, match="-2.06 in signoff's summary and -2.5"):
+        read(tmp_path, bench_log(iip3_6000mhz_dbm=-2.5), text=shown(bench_log()))
+    with pytest.raises(SweepError, match="not in"):
+        read(tmp_path, bench_log(skip=(6000,)), text=shown(bench_log()))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SweepError, match="cannot be read"):
+        figures("sweep_iip3", "tt", shown(bench_log()), 0, tmp_path / "command.log")
+
+
+def test_slope_outside_limits_fails(tmp_path):
+    values = read(tmp_path, bench_log(im3_slope_7000mhz=2.4))
     with pytest.raises(SweepError, match="7.00 GHz: IM3 slope 2.4"):
         sweep_points("tt", values)
 

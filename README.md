@@ -155,7 +155,9 @@ that everything that failed is on the pending list.
 | `make layout` | draws the core into `build/layout/kardis_core.gds` and writes `design/straps.inc` |
 | `make picture` | redraws `doc/kardis_core.png` from the layout |
 | `make crossings` | runs each block's shortest bench at the crossings outside CI and writes `doc/crossings.rst` |
-| `make sweep-iip3`, `make blocker`, `make datasheet` | not built yet, they say so and fail |
+| `make sweep-iip3` | fits the model at the four corners, runs its IIP3 from 6 to 9 GHz and writes `doc/sweep_iip3.csv` and `.png` |
+| `make blocker` | fits the model at tt, runs it under a blocker at 6 and 9 GHz and writes `doc/blocker.csv` and `.png` |
+| `make datasheet` | not built yet, it says so and fails |
 
 ## Benches
 
