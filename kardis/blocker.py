@@ -135,10 +135,12 @@ def desense_level(levels, desense, limit=DESENSE_DB):
     return None
 
 
+def reached(level, levels=LEVELS):
+    return f"not reached by {levels[-1]} dBm" if level is None else f"at {level:.1f} dBm"
+
+
 def describe(blocker, level, levels=LEVELS):
-    if level is None:
-        return f"not reached by {levels[-1]} dBm ({blocker / 1000:.1f} GHz)"
-    return f"at {level:.1f} dBm ({blocker / 1000:.1f} GHz)"
+    return f"{reached(level, levels)} ({blocker / 1000:.1f} GHz)"
 
 
 def header(revision, levels_found):
@@ -169,7 +171,7 @@ def draw(path, points, revision, levels_found):
     for blocker, level in levels_found.items():
         mine = [point for point in points if point.blocker == blocker]
         line, = axes.plot([point.level for point in mine], [point.gain_db for point in mine], marker="o",
-                          markersize=3, label=f"blocker at {blocker / 1000:.1f} GHz, 1 dB {describe(blocker, level)}")
+                          markersize=3, label=f"blocker at {blocker / 1000:.1f} GHz, 1 dB desensitisation {reached(level)}")
         axes.axhline(mine[0].gain_db - DESENSE_DB, color=line.get_color(), linestyle=":", linewidth=1)
         if level is not None:
             axes.axvline(level, color=line.get_color(), linestyle="--", linewidth=1)
