@@ -362,3 +362,110 @@ error of 2.04 to 2.66 dB against the transistors, whose whole circuit there
 runs on the schematics (-5.27 to -3.67 dBm at the port): with the kit's
 mismatch off that circuit reads -4.44 dBm where the extracted core reads
 -2.84 dBm (design notes).
+
+Band sweep and blocker
+----------------------
+
+Two runs take the model beyond its single two-tone at 7.5 GHz. Both fit the
+model from the block runs of their corner, exactly as the ``model`` bench
+does, and then drive only the model. Their benches, ``sweep_iip3`` and
+``blocker``, are in ``sweeps/kardis_sweeps.toml``, which includes
+``signoff/kardis.toml`` so that CI does not run them. Each corner is one
+``signoff sim`` in its own folder, ``build/signoff/sweep_iip3.CORNER`` or
+``build/signoff/blocker.tt``, and the scripts read the figures from the
+bench's own log there.
+
+``make sweep-iip3`` runs the model's two-tone at 13 centre frequencies from
+6 to 9 GHz in 0.25 GHz steps at the four locked corners, two corners at a
+time. The tones sit 0.1 GHz either side of the centre at -30 and -25 dBm a
+tone, and the IM3 slope between the two levels must lie within 2.7 to 3.3
+as in the ``model`` bench. Every point is read over a 20 ns window (3 to
+23 ns). The tones and IM3 products of every step fall on multiples of
+50 MHz, so the window holds whole periods of each, and the script refuses a
+grid or window that does not. It writes ``doc/sweep_iip3.csv``, every point
+with its verdict against the -5 dBm of the ``iip3`` row, and
+``doc/sweep_iip3.png``. It took 63 s.
+
+The model's IIP3 from ``make sweep-iip3``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 6.00 GHz (dBm)
+     - 7.50 GHz (dBm)
+     - 9.00 GHz (dBm)
+     - pole of the CDS branch
+   * - tt
+     - -1.95
+     - -2.09
+     - -2.15
+     - 4.68 GHz
+   * - ss_hot
+     - -2.00
+     - -2.23
+     - -2.33
+     - 5.19 GHz
+   * - ss_cold
+     - -3.05
+     - -3.16
+     - -3.21
+     - 3.54 GHz
+   * - ff_cold
+     - -1.09
+     - -1.23
+     - -1.28
+     - 4.40 GHz
+
+The IIP3 falls steadily with frequency at every corner, and all 52 points
+meet -5 dBm. The lowest is -3.21 dBm at ss_cold and 9 GHz. The 7.50 GHz
+points equal ``iip3_model_dbm`` of the ``model`` bench at each corner.
+
+Note that the sweep shows the model and not the transistors. The model is
+fitted at 7.5 GHz, and the CDS branch's pole is its only finite one, since
+the fit leaves the main branch and the output without lag. Nothing in it
+rolls the gain off at the band edges, and its IIP3 moves by only 0.16 to
+0.33 dB from 6 to 9 GHz. The extracted core's S21, its match and the lag between
+its paths all change across the band, and the model does not follow them.
+
+``make blocker`` fits the model at tt and drives it with a wanted tone at
+7.5 GHz and -60 dBm and a blocker at 6.0 GHz, then at 9.0 GHz, from -40 to
+-10 dBm in 1 dB steps. The gain of the wanted tone is read from its own bin
+over the same 20 ns window, which holds 150 periods of 7.5 GHz, 120 of
+6.0 GHz and 180 of 9.0 GHz. The desensitisation is the gain under the
+-40 dBm blocker minus the gain at each level. The run fails unless the
+-40 dBm blocker leaves the gain within 0.05 dB of the wanted tone alone.
+The level at which the gain has fallen by 1 dB is interpolated linearly
+between the two steps around it, and a blocker that never takes 1 dB off
+the gain in the range is recorded as not reaching it. The results are in
+``doc/blocker.csv`` and ``doc/blocker.png``. The run took 57 s.
+
+The model under a blocker, from ``make blocker``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - blocker
+     - gain at -40 dBm
+     - desensitisation at -20 dBm
+     - desensitisation at -10 dBm
+     - 1 dB desensitisation
+   * - 6.0 GHz
+     - 15.66 dB
+     - 0.27 dB
+     - 3.22 dB
+     - -14.6 dBm
+   * - 9.0 GHz
+     - 15.66 dB
+     - 0.28 dB
+     - 3.39 dB
+     - -14.7 dBm
+
+Both 1 dB levels lie within 0.2 dB of the -14.7 dBm that a pure cubic with
+the model's IIP3 at tt (-2.09 dBm) gives, so the blocker's frequency
+changes little in the model, for the cause given under the sweep. The gain
+of the wanted tone alone is 15.66 dB, 0.60 dB above the circuit's AC gain
+at 7.5 GHz in the same fit (15.06 dB, printed in the bench's log). Each
+branch's pole is set by the lag of its cubic, and its first-order term
+takes the phase that this pole gives, so the two first-order terms do not
+add up exactly as the circuit's do.
