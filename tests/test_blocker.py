@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from kardis import decks
-from kardis.blocker import (ALONE, BLOCKERS, LEVELS, WINDOW, BlockerError, Point, check_window, deck_body,
+from kardis.blocker import (ALONE, BLOCKERS, LEVELS, BlockerError, Point, check_window, deck_body,
                             desense_level, draw, figure_name, gain_db, header, points_of, write_table)
 from kardis.raw import read_raw
 from kardis.sweep import figures
