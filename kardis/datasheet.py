@@ -921,7 +921,7 @@ def write_html(sheet, work, html):
     result = subprocess.run(command + ["--halt=warning", str(source), str(html)], capture_output=True, text=True)
     if result.returncode != 0:
         raise SheetError(f"{name} stopped on {source}: {(result.stderr or result.stdout).strip()[-600:]}")
-    say(f"wrote {html} with {name}")
+    say(f"wrote {shown(html)} with {name}")
 
 
 def main(argv=None):
