@@ -16,5 +16,7 @@ let nf_max = vecmax(nf)
 echo "nf_max_db = $&nf_max"
 let nf_mid = nf[15]
 echo "nf_mid_db = $&nf_mid"
+* keep the curve for the datasheet
+write noise.raw nf
 .endc
 .end
