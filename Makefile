@@ -12,7 +12,7 @@ LAYOUT_PACKAGES := build/layout-packages.stamp
 
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all packages tables size model bench paths mismatch-groups test check layout picture sweep-iip3 blocker crossings datasheet
+.PHONY: all packages tables size model bench paths mismatch-groups test check layout picture sweep-iip3 blocker crossings modes datasheet
 
 all: size
 
@@ -80,6 +80,10 @@ picture: layout
 # each block's shortest bench at the crossings that CI does not run
 crossings: size layout
 	$(PYTHON) -m kardis.crossings
+
+# the CDS-off mode at the four corners and the trim codes at tt, into doc/modes.csv, doc/trim.csv and doc/trim.png
+modes: size layout $(MODEL)
+	$(PYTHON) -m kardis.modes
 
 sweep-iip3 blocker datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
