@@ -183,7 +183,8 @@ def trim_rows(outcomes):
         job = outcome.job
         if job.kind == "model":
             row = {"code": job.code, "source": "model"}
-            if "model" in outcome.faults and not outcome.faults["model"].startswith("signoff printed no line"):
+            # only a reason that the model bench gave itself counts as a refused fit
+            if outcome.faults.get("model", "").startswith("model: "):
                 why = outcome.faults["model"]
                 row.update(iip3_dbm=f"refused: {why}", nf_db=f"refused: {why}")
                 refused.append(f"code {job.code}: {why}")

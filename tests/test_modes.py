@@ -109,10 +109,14 @@ def test_refused_code_is_recorded_not_dropped():
     print("refused code kept:", rows[2]["iip3_dbm"][:60])
 
 
-def test_model_run_without_summary_is_a_failure():
-    rows, refused, missing = trim_rows([parse(model_job(2), "SIGNOFF ERROR: something\n")])
+@pytest.mark.parametrize("text", ["SIGNOFF ERROR: something\n",
+                                  "model tt_code2: no line 'name = number' was printed\n",
+                                  "model tt_code2: no verdict after 10 minutes; see build/x/command.log\n"])
+def test_model_run_without_its_own_reason_is_a_failure(text):
+    rows, refused, missing = trim_rows([parse(model_job(2), text)])
     assert not refused and len(missing) == 2
     assert rows[0]["iip3_dbm"].startswith("failed: ")
+    print("failed, not refused:", rows[0]["iip3_dbm"])
 
 
 def test_plot_is_written(tmp_path):
