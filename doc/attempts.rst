@@ -176,9 +176,65 @@ model_agreement and model_agreement_mismatch (at most 1.5 dB)
    error of 2.04 to 2.66 dB on its 30 samples, whose whole circuit runs on
    the schematics.
 
-The budget of the mismatch row: the model follows the extracted core within
-0.75 dB at tt, but the schematic whole circuit that the mismatch bench
-needs for equal draws reads 1.6 dB under the extracted core with mismatch
-off (-4.44 against -2.84 dBm), since the drawn core splits the multi-finger
-devices into single-finger instances. Unit instances in the schematic
-(``matched-units``) would close that gap.
+5. Every transistor written as an array of one-finger units with the drawn
+   diffusion and ``pre_layout=0``, as the extraction writes each finger. The
+   schematic whole circuit with the wiring laid on now reads -2.835 dBm at tt
+   with mismatch off, where the extracted core reads -2.841 dBm, so the
+   mismatch bench's transistors are the drawn core. The fit, now taken from
+   the same devices, reads higher: the model bench misses by 2.86, 3.48, 3.61
+   and 2.58 dB at tt, ss_hot, ss_cold and ff_cold (model 0.02, 0.23, -0.93
+   and 0.98 dBm against -2.84, -3.25, -4.54 and -1.59 dBm), and the mismatch
+   bench by 2.54 to 3.13 dB on its 30 samples, with iip3_mismatch at
+   -1.15 dBm (met). Attempt 4 met the row only because its block runs held
+   devices that the drawn core does not have.
+
+The budget: the model has no nonlinearity after its two branches, and the
+follower's own IM3 lies 11.8 to 17.6 dB above the core's (``buffer-margin``),
+so the port's IIP3 sits 4.0 to 4.8 dB under the IIP3 at DRAIN. Against the
+IIP3 at DRAIN the model is within 1.2 to 1.8 dB at the four corners. The row
+follows the buffer: a follower whose IM3 lies 15 dB under the core's, as the
+architecture plans, would leave the model within about 1.8 dB, and the rest
+is the fit's own share (the CDS branch read with X held, where the whole
+circuit lets X move).
+
+s11_stretch (at most -10 dB at the worst corner)
+------------------------------------------------
+
+1. Ls raised from 0.146 to 0.165 nH, to lift the real part of the input
+   at the slow corners (``signoff sim signoff/kardis.toml sparam noise
+   --corner ss_hot,ss_cold,ff_cold,tt``, extracted core): the worst S11
+   fell from -9.33 to -9.77 dB at ss_hot, still short of -10 dB, while S21
+   fell to 8.995 dB and the NF rose to 5.01 dB there, both out of their
+   rows. Ls stays at 0.146 nH.
+
+iip3_stretch (at least +5 dBm at tt)
+------------------------------------
+
+1. M1 at half its current, its VG1 replica drawn as two units in place of
+   one (``signoff sim signoff/kardis.toml model iip3 function --corner tt``,
+   extracted core): IIP3 +1.55 dBm at the port, against -2.84 dBm at 7 mA,
+   with the gain of the function bench down from 13.9 to 11.3 dB. M1 moves
+   further from its gm3 zero, but the follower's own IM3 still holds the
+   port 4 to 5 dB under DRAIN. The highest trim code gives -1.88 dBm at tt
+   (``make modes``, extracted core). The design keeps M1 at 7 mA for S21 and
+   NF.
+
+fault-model (a circuit fault that moves a figure of the model)
+--------------------------------------------------------------
+
+The only row of the model that is met is iip3_mismatch (the model's IIP3,
+mean - 3 sigma, at least -7 dBm, -1.15 dBm now), so the fault must pull the
+model's IIP3 under -7 dBm. Each slip below ran through the model bench at tt
+(``signoff sim signoff/kardis.toml model --corner tt``) after ``make size
+layout``:
+
+1. The pair's pMOS gate bias taken from VBN2: the model reads +3.08 dBm.
+2. The pair's nMOS gate bias taken from VBP2: +3.55 dBm.
+3. The VG1 replica drawn as two units, M1 at half its current: +4.52 dBm;
+   as four units: -1.59 dBm, with the transistors at -5.24 dBm.
+4. The trim leg of code 4 given the current of code 1's leg: -2.67 dBm
+   (cancelled ratio 0.22), with the transistors at -4.65 dBm.
+
+None moves the model under -7 dBm, because the main path alone stays near
+-1 dBm at DRAIN and every slip of the CDS path only takes part of its
+benefit away. The fault stays in ``signoff/pending``.

@@ -441,19 +441,32 @@ model meets its 1.5 dB at every corner (0.37 to 1.37 dB, ``signoff sim
 signoff/kardis.toml model --corner tt,ss_hot,ss_cold,ff_cold``). Routing the
 TANK strap clear of DRAIN would still take the 1.4 fF out of the circuit.
 
-The mismatch bench's whole circuit is not the drawn one
--------------------------------------------------------
+The schematic did not hold the drawn devices
+--------------------------------------------
 
-Under mismatch the model sits 2.0 to 2.7 dB above the transistors on every
-sample (``signoff sim signoff/kardis.toml mismatch --corner tt -j 8``). Its
-whole-circuit two-tone runs on the schematics with the wiring laid on, so
-that its devices take the same draws as the block runs, and that circuit is
-not the drawn core: with the kit's mismatch off on every device
-(``KARDIS_MISMATCH_ONLY=`` and two samples) it reads -4.44 dBm at tt and
--0.95 dBm at DRAIN, where the extracted core reads -2.84 and +1.76 dBm and
-the model -2.13 dBm. The drawn core splits M1 and the other multi-finger
-devices into single-finger instances with their own junction areas, which
-the schematic's one instance with ng fingers does not hold. The same
-difference is the cause of ``matched-units``: written as unit instances,
-the schematic would hold the drawn devices and their draws alike.
+Under mismatch the model sat 2.0 to 2.7 dB from the transistors on every
+sample, and the mismatch bench's whole circuit, which runs on the schematics
+with the wiring laid on so that its devices take the same draws as the block
+runs, read -4.44 dBm at tt with mismatch off where the extracted core read
+-2.84 dBm. The cause was the devices, not the wiring. The extraction writes
+one instance a drawn finger with its diffusion given and ``pre_layout=0``,
+and the kit then leaves out its estimate of wiring overlap and fringe. The
+schematic held one instance of ng fingers with the estimate in, and at
+7.5 GHz a 70-finger M1 had 155 fF of gate capacitance as one instance and
+200 fF as 70 single fingers with the estimate.
+
+The fix is ``design/units_*.inc``, written by ``make size``: every sized
+transistor is an array of one-finger units whose lines are those of the
+extraction, one subcircuit an instance. The short matched devices (M1, N1,
+P1, the pair and their replicas) hold one instance a unit, so that each
+unit takes its own dL and dW draw as the drawn fingers do. The long mirrors
+and the devices that match nothing are one instance of m units, which is
+alike at nominal and in its area-scaled VT draw and costs the simulator one
+device. The schematic whole circuit now reads -2.835 dBm against the
+extracted core's -2.841 dBm. The layout script merges each array back into
+one row of fingers, and the drawn core did not change.
+
+The model's fit moved with the devices, and ``model_agreement`` is now
+missed at every corner (``doc/attempts.rst``): its earlier agreement came
+from block runs on devices that the drawn core does not have.
 
