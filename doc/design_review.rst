@@ -213,15 +213,20 @@ closing the corners and drawing the core.
      - Replicas and matched devices drawn as one instance each get one dL
        and dW draw whatever their area.
      - serious
-     - Open. The matched devices are still single multi-finger instances;
-       the layout draws them interdigitated with dummies. On the schematic
-       of the earlier circuit the 30-seed mismatch run put the cancelled
-       term's spread at 0.10 times the nominal residual, inside the 0.4
-       budgeted, so they were not split before layout; on the drawn core the
-       spread is 0.02 times the residual.
-     - ``doc/model.rst`` (mismatch statistics); ``matched-units`` in
-       ``signoff/pending``. ``make mismatch-groups`` is built and was not
-       run on the current circuit.
+     - Every transistor is an array of one-finger units written by
+       ``make size`` (``design/units_*.inc``), with the lines that the
+       extraction writes for a drawn finger. The short matched devices are
+       one instance a unit, so each unit takes its own dL and dW draw; the
+       long mirrors and the unmatched devices are one instance of m units,
+       alike at nominal and in their area-scaled VT draw. The layout merges
+       each array into one row of fingers and is unchanged.
+     - ``signoff run signoff/kardis_core.toml`` (LVS match with the arrays),
+       ``tests/test_sizing.py``, ``tests/test_layout.py`` and
+       ``tests/test_model.py`` (arrays and the mismatch switch), and the
+       30-seed mismatch run (``signoff sim signoff/kardis.toml mismatch
+       --corner tt``): cancelled ratio 0.165 to 0.367, model IIP3 mean
+       minus 3 sigma -1.15 dBm. ``make mismatch-groups`` was not rerun on
+       the arrays.
    * - S4
      - A flat drawn core hid the FBO-FBI loop and ignored a circuit fault
        patched into a schematic.
@@ -307,13 +312,18 @@ closing the corners and drawing the core.
        at N1G and FBI with GATE held, with the load's phase divided out;
        the whole circuit's ratio is printed beside it.
      - ``stage1_gain_error_pct`` (-0.4 to -1.2 %) and ``stage1_circuit_gain``
-       from the model bench, ``tests/test_model.py``, and the model row
-       (0.37 to 1.37 dB). The DRAIN-TANK crossing stays in the layout.
+       from the model bench (-0.24 to -0.97 % on the unit arrays) and
+       ``tests/test_model.py``. The DRAIN-TANK crossing stays in the layout.
    * - N10
      - The mismatch bench's whole circuit runs on the schematics, which read
        1.6 dB under the extracted core at nominal, so the model's error on
-       each sample (2.0 to 2.7 dB) measures that gap.
+       each sample (2.0 to 2.7 dB) measured that gap.
      - serious
-     - Open: matched devices as unit instances, as drawn (S3).
-     - The row model_agreement_mismatch and ``matched-units`` in
-       ``signoff/pending``.
+     - Closed by the unit arrays (S3): the schematic reads -2.835 dBm with
+       mismatch off against -2.841 dBm for the extracted core. The model's
+       error now measures the model, 2.54 to 3.13 dB on each sample and 2.58
+       to 3.61 dB at the four corners, because it has no nonlinearity after
+       its branches while the follower's IM3 lies above the core's.
+     - ``signoff sim signoff/kardis.toml model`` and ``mismatch``; the rows
+       model_agreement and model_agreement_mismatch in ``signoff/pending``
+       with ``doc/attempts.rst``.

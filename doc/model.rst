@@ -310,10 +310,12 @@ unlabelled net of the extraction goes to ground. Without them the tank,
 tuned for the drawn core's wiring, sat far above the band in the block runs
 and the model missed the transistors by 4.7 dB at tt.
 
-With them, and with the stage-1 check made against the stage driven at its
-own inputs (GATE held) and the load's phase divided out, the model bench
-gives at the four corners (``signoff sim signoff/kardis.toml model --corner
-tt,ss_hot,ss_cold,ff_cold -j 4``, extracted core for the transistors):
+With them, with the stage-1 check made against the stage driven at its own
+inputs (GATE held) and the load's phase divided out, and with every
+transistor written as the drawn core holds it (an array of one-finger units,
+``design/units_*.inc``), the model bench gives at the four corners
+(``signoff sim signoff/kardis.toml model --corner CORNER``, extracted core
+for the transistors):
 
 .. list-table::
    :header-rows: 1
@@ -326,42 +328,48 @@ tt,ss_hot,ss_cold,ff_cold -j 4``, extracted core for the transistors):
      - stage-1 check (%)
      - S1 over the stage-1 inputs in the whole circuit
    * - tt
-     - -2.09
+     - +0.02
      - -2.84
      - 1.76
-     - 0.75
-     - -0.79
-     - 5.90 (stage alone 4.93)
+     - 2.86
+     - -0.58
+     - 5.84 (stage alone 4.92)
    * - ss_hot
-     - -2.23
+     - +0.23
      - -3.25
      - 1.56
-     - 1.03
-     - -1.24
-     - 5.29 (4.35)
+     - 3.48
+     - -0.97
+     - 5.23 (4.34)
    * - ss_cold
-     - -3.16
+     - -0.93
      - -4.54
      - 0.28
-     - 1.37
-     - -0.91
-     - 6.02 (4.97)
+     - 3.61
+     - -0.69
+     - 5.96 (4.97)
    * - ff_cold
-     - -1.23
+     - +0.98
      - -1.59
      - 2.80
-     - 0.37
-     - -0.43
-     - 6.49 (5.49)
+     - 2.58
+     - -0.24
+     - 6.42 (5.49)
+
+The model misses the row at every corner. It has no nonlinearity after its
+branches, and the follower's own IM3 puts the port 4 to 5 dB under DRAIN.
+Against the IIP3 at DRAIN it is 1.2 to 1.8 dB low. Before the unit arrays the
+block runs held one instance of ng fingers with the kit's pre-layout
+estimate, and the model then happened to lie within 1.4 dB of the port.
 
 The mismatch bench at tt (``signoff sim signoff/kardis.toml mismatch
---corner tt -j 8``, 30 seeds, 90 s on 8 cores) gives a mean minus 3 sigma of
--2.77 dBm for the model's IIP3 (-2.60 to -1.55 dBm), a cancelled ratio of
-0.128 to 0.197 (sigma 0.020, 0.02 times the residual of 0.93), and a model
-error of 2.04 to 2.66 dB against the transistors, whose whole circuit there
-runs on the schematics (-5.27 to -3.67 dBm at the port): with the kit's
-mismatch off that circuit reads -4.44 dBm where the extracted core reads
--2.84 dBm (design notes).
+--corner tt -j 6``, 30 seeds, about 60 s a sample) gives a mean minus 3
+sigma of -1.15 dBm for the model's IIP3 (-0.68 to +1.08 dBm), a cancelled
+ratio of 0.165 to 0.367, and a model error of 2.54 to 3.13 dB against the
+transistors (-3.46 to -1.85 dBm at the port). Their whole circuit runs on
+the schematics with the wiring laid on, which with the unit arrays reads
+-2.835 dBm with the kit's mismatch off, against -2.841 dBm for the extracted
+core.
 
 Band sweep and blocker
 ----------------------
@@ -384,7 +392,7 @@ as in the ``model`` bench. Every point is read over a 20 ns window (3 to
 50 MHz, so the window holds whole periods of each, and the script refuses a
 grid or window that does not. It writes ``doc/sweep_iip3.csv``, every point
 with its verdict against the -5 dBm of the ``iip3`` row, and
-``doc/sweep_iip3.png``. It took 63 s.
+``doc/sweep_iip3.png``. It took 101 s.
 
 The model's IIP3 from ``make sweep-iip3``:
 
@@ -397,35 +405,35 @@ The model's IIP3 from ``make sweep-iip3``:
      - 9.00 GHz (dBm)
      - pole of the CDS branch
    * - tt
-     - -1.95
-     - -2.09
-     - -2.15
-     - 4.68 GHz
+     - +0.29
+     - +0.02
+     - -0.16
+     - 9.19 GHz
    * - ss_hot
-     - -2.00
-     - -2.23
-     - -2.33
-     - 5.19 GHz
+     - +0.59
+     - +0.23
+     - -0.04
+     - 11.24 GHz
    * - ss_cold
-     - -3.05
-     - -3.16
-     - -3.21
-     - 3.54 GHz
+     - -0.61
+     - -0.93
+     - -1.12
+     - 7.99 GHz
    * - ff_cold
-     - -1.09
-     - -1.23
-     - -1.28
-     - 4.40 GHz
+     - +1.30
+     - +0.98
+     - +0.79
+     - 9.05 GHz
 
 The IIP3 falls steadily with frequency at every corner, and all 52 points
-meet -5 dBm. The lowest is -3.21 dBm at ss_cold and 9 GHz. The 7.50 GHz
+meet -5 dBm. The lowest is -1.12 dBm at ss_cold and 9 GHz. The 7.50 GHz
 points equal ``iip3_model_dbm`` of the ``model`` bench at each corner.
 
 Note that the sweep shows the model and not the transistors. The model is
 fitted at 7.5 GHz, and the CDS branch's pole is its only finite one, since
 the fit leaves the main branch and the output without lag. Nothing in it
-rolls the gain off at the band edges, and its IIP3 moves by only 0.16 to
-0.33 dB from 6 to 9 GHz. The extracted core's S21, its match and the lag between
+rolls the gain off at the band edges, and its IIP3 moves by only 0.45 to
+0.62 dB from 6 to 9 GHz. The extracted core's S21, its match and the lag between
 its paths all change across the band, and the model does not follow them.
 
 ``make blocker`` fits the model at tt and drives it with a wanted tone at
@@ -438,7 +446,7 @@ over the same 20 ns window, which holds 150 periods of 7.5 GHz, 120 of
 The level at which the gain has fallen by 1 dB is interpolated linearly
 between the two steps around it, and a blocker that never takes 1 dB off
 the gain in the range is recorded as not reaching it. The results are in
-``doc/blocker.csv`` and ``doc/blocker.png``. The run took 57 s.
+``doc/blocker.csv`` and ``doc/blocker.png``. The run took 61 s.
 
 The model under a blocker, from ``make blocker``:
 
@@ -451,21 +459,21 @@ The model under a blocker, from ``make blocker``:
      - desensitisation at -10 dBm
      - 1 dB desensitisation
    * - 6.0 GHz
-     - 15.66 dB
-     - 0.27 dB
-     - 3.22 dB
-     - -14.6 dBm
+     - 14.29 dB
+     - 0.16 dB
+     - 1.80 dB
+     - -12.4 dBm
    * - 9.0 GHz
-     - 15.66 dB
-     - 0.28 dB
-     - 3.39 dB
-     - -14.7 dBm
+     - 14.29 dB
+     - 0.18 dB
+     - 1.95 dB
+     - -12.7 dBm
 
-Both 1 dB levels lie within 0.2 dB of the -14.7 dBm that a pure cubic with
-the model's IIP3 at tt (-2.09 dBm) gives, so the blocker's frequency
+Both 1 dB levels lie within 0.3 dB of the -12.6 dBm that a pure cubic with
+the model's IIP3 at tt (+0.02 dBm) gives, so the blocker's frequency
 changes little in the model, for the cause given under the sweep. The gain
-of the wanted tone alone is 15.66 dB, 0.60 dB above the circuit's AC gain
-at 7.5 GHz in the same fit (15.06 dB, printed in the bench's log). Each
+of the wanted tone alone is 14.29 dB, 0.32 dB above the circuit's AC gain
+at 7.5 GHz in the same fit (13.97 dB, printed in the bench's log). Each
 branch's pole is set by the lag of its cubic, and its first-order term
 takes the phase that this pole gives, so the two first-order terms do not
 add up exactly as the circuit's do.
