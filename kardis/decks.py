@@ -56,10 +56,11 @@ def mismatch_only(cells, keep):
     defined = {cell for cell, _ in instances if cell}
 
     # a kept instance of an array of units keeps the mismatch of its units
-    found = {f"{cell}/{words[0].lower()}" for cell, words in instances
-             if cell and words and f"{cell}/{words[0].lower()}" in wanted}
-    arrays = {words[-1].lower() for cell, words in instances
-              if cell and words and f"{cell}/{words[0].lower()}" in wanted and words[-1].lower() in defined}
+    kept = [(words, f"{cell}/{words[0].lower()}") for cell, words in instances
+            if cell and words and f"{cell}/{words[0].lower()}" in wanted]
+    arrays = {words[-1].lower() for words, _ in kept if words[-1].lower() in defined}
+    found = {name for words, name in kept
+             if words[-1].lower() in arrays or any(word.lower() in KIT_DEVICES for word in words)}
     lines = []
     for cell, line in cell_lines(cells):
         words = line.split()

@@ -54,8 +54,11 @@ def units(path):
     if path not in devices:
         raise BenchError(f"no device {path} in the core's schematic")
     device = devices[path]
+    if "instances" not in device.params:
+        raise BenchError(f"{path} is no array of units")
     block, name = path.split(".")
-    return [f"n.xdut.xcore.x{block}.{name}.xu{index}.n{device.kind}" for index in range(1, device.ng + 1)]
+    count = round(device.params["instances"])
+    return [f"n.xdut.xcore.x{block}.{name}.xu{index}.n{device.kind}" for index in range(1, count + 1)]
 
 
 def lasting(settings, stop):

@@ -198,7 +198,7 @@ def unit_array(subckt, scope):
     if len(kinds) != 1 or len(sizes) != 1:
         return None
     (width, length), = sizes
-    return kinds.pop(), {"w": width * count, "l": length, "ng": float(count)}
+    return kinds.pop(), {"w": width * count, "l": length, "ng": float(count), "instances": float(len(subckt.lines))}
 
 
 def expand(subckts, subckt, prefix, netmap, scope, devices):

@@ -264,6 +264,12 @@ def test_mismatch_only_keeps_a_named_array():
     assert all(line.endswith("mm_ok=0") for line in units["pair_unit_b"]), "another array keeps no draw"
 
 
+def test_mismatch_only_finds_no_device_in_a_plain_line():
+    cells = (CASES / "mismatch_cells.spice").read_text()
+    with pytest.raises(decks.DeckError, match="pair_cell/xp"):
+        decks.mismatch_only(cells, ["pair_cell/XP"])
+
+
 def test_mismatch_only_refuses_unknown_device():
     cells = (CASES / "mismatch_cells.spice").read_text()
     with pytest.raises(decks.DeckError, match="pair_cell/xmq"):
