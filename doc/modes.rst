@@ -64,38 +64,38 @@ noise figure in this table is the one at 7.5 GHz.
      - -4.92 dBm
      - 3.33 dB
    * - 1
-     - -2.71 dBm
-     - 3.51 dB
+     - -1.33 dBm
+     - 3.53 dB
      -
      -
    * - 2
-     - -2.62 dBm
-     - 3.80 dB
+     - -0.91 dBm
+     - 3.84 dB
      -
      -
    * - 3
-     - -2.19 dBm
-     - 4.06 dB
+     - -0.33 dBm
+     - 4.12 dB
      - -3.29 dBm
      - 4.27 dB
    * - 4
-     - -2.09 dBm
-     - 4.27 dB
-     - -2.85 dBm
+     - 0.02 dBm
+     - 4.34 dB
+     - -2.84 dBm
      - 4.49 dB
    * - 5
-     - -2.01 dBm
-     - 4.45 dB
-     - -2.46 dBm
+     - 0.32 dBm
+     - 4.55 dB
+     - -2.45 dBm
      - 4.68 dB
    * - 6
-     - -1.94 dBm
-     - 4.61 dB
+     - 0.55 dBm
+     - 4.72 dB
      -
      -
    * - 7
-     - -1.90 dBm
-     - 4.75 dB
+     - 0.73 dBm
+     - 4.88 dB
      -
      -
 
@@ -105,15 +105,21 @@ noise figure in this table is the one at 7.5 GHz.
    ``make modes``. The line is the model fitted at each code, and the
    squares are the extracted core.
 
-The model fits every code, and none is refused. It flattens the IIP3 curve,
-however. It is 1.1 dB above the extracted core at code 3, 0.75 dB at code 4
-and 0.45 dB at code 5, and the extracted core that the ``model`` bench runs
-beside the fit at tt_code1 (``iip3_transistor_dbm``, -4.88 dBm) puts the
-model 2.2 dB high there, beyond the 1.5 dB of the ``model_agreement`` row.
-Read the model's IIP3 under code 3 as optimistic, and take a low code's
-IIP3 from the ``iip3`` bench.
+The model fits every code, and none is refused. It follows the shape of the
+IIP3 curve, 2.1 dB from code 1 to code 7, but it stands above the
+transistors at every code: 2.96 dB above the extracted core at code 3, 2.86 dB
+at code 4 and 2.77 dB at code 5. The extracted core that the ``model`` bench
+runs beside each fit (``iip3_transistor_dbm``) reads -4.88, -4.06, -3.29,
+-2.84, -2.46, -2.14 and -1.88 dBm at codes 1 to 7, so the model is 3.55 dB
+high at code 1 and 2.61 dB high at code 7, beyond the 1.5 dB of the
+``model_agreement`` row at every code. The model has no nonlinearity after its
+two branches, while the follower's own third-order term sets the port's IIP3
+(``kardis:spec:model_agreement`` in ``signoff/pending``). At code 4 the model
+lies within 1.2 to 1.8 dB of the IIP3 at DRAIN at the four corners (``model``
+bench), so read it as the core's and take the port's IIP3 at any code from
+the ``iip3`` bench.
 
-The model's noise figure is the schematic's, about 0.2 dB under the
+The model's noise figure is the schematic's, 0.13 to 0.15 dB under the
 extracted core's at every code that both give.
 
 CDS-off mode
