@@ -235,6 +235,30 @@ layout``:
 4. The trim leg of code 4 given the current of code 1's leg: -2.67 dBm
    (cancelled ratio 0.22), with the transistors at -4.65 dBm.
 
-None moves the model under -7 dBm, because the main path alone stays near
--1 dBm at DRAIN and every slip of the CDS path only takes part of its
-benefit away. The fault stays in ``signoff/pending``.
+None of these moves the model under -7 dBm: every slip of the CDS path only
+takes part of its benefit away, and the model's main path alone reads about
+-1.7 dBm (slip 5's -3.01 dBm with its residual ratio of 1.35 taken out). The slips below were run the same way, on top of the unit
+arrays:
+
+5. The trim leg of code 4 drawn as 3 units instead of 28, the pair at 19 uA:
+   the pair's third-order term turns and adds to M1's (residual ratio 1.35),
+   and the model reads -3.01 dBm.
+6. The VBN1 pMOS feed drawn as 3 units instead of 18: the layout script
+   draws it, but the extraction finds VDD and VSS shorted, so no figure. The
+   N1 replica drawn at N1's full five units gives the same kind of short
+   (FBI to VDD); drawn as two units, N1 at 250 uA, the model reads
+   -1.02 dBm.
+7. The VG1 replica widened from one unit to ten while it still carries the
+   bench current, so M1 runs at a tenth of its current, past its gm3 zero,
+   and the CDS path adds to its third-order term: the model reads
+   -10.46 dBm at tt (residual ratio 2.12, transistors -14.08 dBm), and the
+   30-seed mismatch bench gives a mean of -9.12 dBm and a mean minus 3 sigma
+   of -11.45 dBm, against -7 dBm
+   (``signoff sim signoff/kardis.toml mismatch --corner tt``, 4.7 minutes
+   on 8 cores). At eight units the model read -6.42 dBm.
+
+Slip 7 is the fault ``m1_replica_widened`` of ``signoff/kardis.toml``
+(``tests/faults/m1_replica_widened.patch``, with ``build = "make layout"``
+so that the drawn core carries it), and it fails the row iip3_mismatch.
+Slip 6 points at a weakness of the layout script, which does not draw the
+bias rows at every unit count; it draws the design's own counts.

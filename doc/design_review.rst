@@ -327,3 +327,19 @@ closing the corners and drawing the core.
      - ``signoff sim signoff/kardis.toml model`` and ``mismatch``; the rows
        model_agreement and model_agreement_mismatch in ``signoff/pending``
        with ``doc/attempts.rst``.
+   * - N11
+     - The model fault had no target: model_agreement is missed without any
+       fault, and slips of the CDS path (a pair bias from the wrong replica,
+       a trim leg at the wrong count) left the model's IIP3 between -3.0 and
+       +4.5 dBm, above the -7 dBm of iip3_mismatch, because the model's main
+       path alone reads about -1.7 dBm.
+     - minor
+     - The fault moves the main path instead: ``m1_replica_widened`` widens
+       the VG1 replica to ten units at the same current, so M1 runs at a
+       tenth of its current past its gm3 zero and the CDS path adds to its
+       third-order term. The attempts are in ``doc/attempts.rst``.
+     - ``signoff run signoff/kardis.toml`` (faults): the 30-seed mismatch
+       bench reads -11.45 dBm (mean minus 3 sigma) with the fault,
+       against -1.15 dBm without it, in
+       ``signoff sim signoff/kardis.toml mismatch --corner tt`` on the patched
+       copy.

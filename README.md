@@ -210,3 +210,16 @@ schematic (`signoff sim signoff/kardis.toml iip3 --corner ff_cold`) the
 margin of -4.58 dB agrees within 0.2 dB with the subtraction of the core's
 IM3, carried by the buffer's gain, from the port's IM3 in the whole circuit
 (-4.41 dB).
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a
+copy of the project, rebuilds with `make layout` and runs against the row
+that it must fail. The patches start by saying that they are deliberate test
+bugs.
+
+| fault | configuration | slip | row that fails |
+|---|---|---|---|
+| `m1_replica_full_size` | `signoff/kardis.toml` | the VG1 replica takes M1's 70 units, so M1 runs at 100 uA | `function_tt` |
+| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch` |
+| `vbn2_replica_via` | `signoff/kardis_core.toml` | the via that closes the VBN2 replica diode left out of the layout script, so its gate floats | `lvs` |
