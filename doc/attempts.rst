@@ -197,6 +197,80 @@ architecture plans, would leave the model within about 1.8 dB, and the rest
 is the fit's own share (the CDS branch read with X held, where the whole
 circuit lets X move).
 
+cds-phase (stage-1 lag within 8 degrees of the main path's)
+-----------------------------------------------------------
+
+Gathered from the attempts above and ``doc/design_notes.rst``; each figure
+is from the paths bench.
+
+1. A 400 ohm rppd load on stage 1 (the first circuit): stage 1 lagged
+   38.7 degrees against M1's 14.5 degrees at ss_hot, 24 degrees apart
+   (schematic, "Stage-1 budget at ss_hot" in the design notes).
+2. M2 widened and the match searched again (cds_benefit attempt 7): the
+   smaller Ls lowered the main path's lag to 17 degrees and the gap grew to
+   19 degrees at tt (schematic).
+3. A tank load on stage 1 (cds_benefit attempt 8): 5 degrees apart at tt
+   (schematic).
+4. The tank retuned for the drawn core's wiring, Lt of 4.2 nH and XRL of
+   6.5 kohm (cds_benefit attempt 11): 6.4, 11.7, 9.3 and 1.5 degrees at tt,
+   ss_hot, ss_cold and ff_cold on the extracted core (``signoff sim
+   signoff/kardis.toml paths --corner tt,ss_hot,ss_cold,ff_cold``).
+
+The budget: the tank's resonance is set by Lt and the stage's capacitance,
+and M1's lag by the input match. The two move apart with the devices'
+capacitance at the slow corners, by 1.3 and 3.7 degrees more than the 8
+degrees allow at ss_cold and ss_hot.
+
+buffer-margin (the follower's IM3 at least 15 dB under the core's)
+------------------------------------------------------------------
+
+Gathered from ``doc/design_notes.rst`` ("Follower IM3 at the port" and the
+notes after it). The IM3 figures are of the buffer alone, driven at DRAIN's
+tone level, relative to its tones at the 50 ohm load.
+
+1. The sink's gate held by 5.4 pF at the device behind 2 kohm from VBF, so
+   that its overlap no longer lifts VBF with the output: IM3 from -48.1 to
+   -50.5 dB, gain from 0.53 to 0.58.
+2. A wide follower at gm/ID 9.5 (418 um): -50.8 dB, but its input
+   capacitance detuned DRAIN and S21 at tt fell to 5.1 dB at 9 GHz.
+3. Longer sinks (L of 0.18 and 0.25 um at the same VDSAT): -50.1 and
+   -49.2 dB against -50.7 dB, lost to their capacitance.
+4. The sink driven from a resistor in the follower's drain: 10 to 40 ohm
+   raised IM3 to -47.0 to -33.5 dB; 2 to 7 ohm gained 1 dB and cost 20 to
+   40 mV of trough headroom.
+5. Follower current 10, 12, 14 and 16 mA at a fixed width: about 1.7 dB
+   per 60 % of current.
+
+On the extracted core the iip3 bench gives a margin of -11.8, -14.7, -17.5
+and -17.6 dB at tt, ss_hot, ss_cold and ff_cold (``buffer_im3_margin_db``).
+
+The budget: for its IM3 to lie 15 dB under a core with +2 dBm of IIP3 at
+DRAIN the buffer needs its IM3 69 dB under its tones at DRAIN's swing, an
+output intercept near +26 dBm, where a source follower into 50 ohm gives 49
+to 51 dB from 12 mW. Closing it takes less swing at DRAIN for the same S21 or
+an output stage of another kind, which is a change of the architecture.
+
+buffer-headroom (follower source at least 100 mV above the sink's VDSAT)
+------------------------------------------------------------------------
+
+Gathered from ``doc/design_notes.rst``; each figure is the iip3 bench's
+``buffer_headroom_mv`` at the -25 dBm trough.
+
+1. The follower's gate AC-coupled and held at VDD: 80, 19, 0 and 146 mV at
+   tt, ss_hot, ss_cold and ff_cold on the resized paths (schematic).
+2. A sink at gm/ID 8.8 (338 um): the trough fell 5 mV under the sink's VDSAT
+   at ss_hot; the sink at gm/ID 10 (487 um) keeps 25 to 35 mV more, and was
+   kept.
+3. The sink driven from the follower's drain (buffer-margin attempt 4): 20 to
+   40 mV less, so it was left out.
+4. The drawn core with its retuned match (extracted): 117, 55, 36 and
+   182 mV at tt, ss_hot, ss_cold and ff_cold.
+
+The budget: with its gate at VDD the follower's source sits one VGS under
+1.14 V at the slow corners, about 0.37 V, and the -25 dBm trough takes 0.16
+to 0.2 V more. A lower-overdrive follower would add about 60 mV, but its
+width detunes DRAIN (buffer-margin attempt 2).
+
 s11_stretch (at most -10 dB at the worst corner)
 ------------------------------------------------
 
