@@ -83,8 +83,9 @@ writes `doc/crossings.rst`. The datasheet, `doc/datasheet.rst`, gathers every
 row at every corner with the curves, the model's band sweep
 (`make sweep-iip3`, `doc/sweep_iip3.png`) and blocker run (`make blocker`,
 `doc/blocker.png`), and the CDS-off mode and trim codes (`make modes`,
-`doc/modes.rst`). The missed rows, the items not built yet and the
-parts still to come are listed in `signoff/pending`, which CI prints.
+`doc/modes.rst`). The missed rows and design budgets are listed in
+`signoff/pending`, each with its best figure and its reason, and CI prints
+the list.
 `doc/attempts.rst` records the attempts at the missed rows, and
 `doc/design_review.rst` the review findings with the run that covers each.
 
