@@ -189,8 +189,8 @@ model_agreement and model_agreement_mismatch (at most 1.5 dB)
    devices that the drawn core does not have.
 
 The budget: the model has no nonlinearity after its two branches, and the
-follower's own IM3 lies 11.8 to 17.6 dB above the core's (``buffer-margin``),
-so the port's IIP3 sits 4.0 to 4.8 dB under the IIP3 at DRAIN. Against the
+follower's own IM3 lies 12.2 to 18.0 dB above the core's (``buffer-margin``),
+so the port's IIP3 sits 4.4 to 4.8 dB under the IIP3 at DRAIN. Against the
 IIP3 at DRAIN the model is within 1.2 to 1.8 dB at the four corners. The row
 follows the buffer: a follower whose IM3 lies 15 dB under the core's, as the
 architecture plans, would leave the model within about 1.8 dB, and the rest
@@ -241,8 +241,8 @@ tone level, relative to its tones at the 50 ohm load.
 5. Follower current 10, 12, 14 and 16 mA at a fixed width: about 1.7 dB
    per 60 % of current.
 
-On the extracted core the iip3 bench gives a margin of -11.8, -14.7, -17.5
-and -17.6 dB at tt, ss_hot, ss_cold and ff_cold (``buffer_im3_margin_db``).
+On the extracted core the iip3 bench gives a margin of -12.2, -15.0, -17.9
+and -18.0 dB at tt, ss_hot, ss_cold and ff_cold (``buffer_im3_margin_db``).
 
 The budget: for its IM3 to lie 15 dB under a core with +2 dBm of IIP3 at
 DRAIN the buffer needs its IM3 69 dB under its tones at DRAIN's swing, an

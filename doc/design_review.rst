@@ -207,7 +207,7 @@ closing the corners and drawing the core.
        computed in each run, and the iip3 bench prints the IIP3 at DRAIN
        and the buffer's margin.
      - ``benches/model.py``, ``benches/mismatch.py`` and the iip3 bench
-       (``iip3_drain_dbm``, ``buffer_im3_margin_db``: -11.8 to -17.6 dB
+       (``iip3_drain_dbm``, ``buffer_im3_margin_db``: -12.2 to -18.0 dB
        against 15 dB, open as ``buffer-margin``).
    * - S3
      - Replicas and matched devices drawn as one instance each get one dL
@@ -301,7 +301,7 @@ closing the corners and drawing the core.
      - serious
      - The generator's nodes are named apart from the core's.
      - ``benches/twotone_source.inc``, shared by every two-tone deck, and
-       the iip3 row (-2.85 dBm at tt on the extracted core).
+       the iip3 row (-2.84 dBm at tt on the extracted core).
    * - N9
      - The main path feeds S1 in band (DRAIN reaches TANK through 1.4 fF
        where the straps cross, X reaches the pair's gates), so the whole

@@ -154,7 +154,7 @@ lowest and S11 and NF are the highest from 6 to 9 GHz.
      - 10.06 dB
      - -10.62 dB
      - 4.49 dB
-     - -2.85 dBm
+     - -2.84 dBm
      - 23.72 mW
    * - ss_hot
      - 0

@@ -55,8 +55,8 @@ CI runs, judges the same rows at the same corners.
 | S21, lowest from 6 to 9 GHz | sparam | 10.06 dB | 9.15 dB (ss_hot) | at least 9 dB | met |
 | S11, highest from 6 to 9 GHz | sparam | -10.62 dB | -9.33 dB (ss_hot) | at most -8 dB | met |
 | NF, highest from 6 to 9 GHz | noise | 4.49 dB | 4.94 dB (ss_hot) | at most 5.0 dB | met |
-| IIP3, CDS path at code 4 | iip3 | -2.85 dBm | -4.54 dBm (ss_cold) | at least -5 dBm | met |
-| IIP3 at DRAIN, before the follower | iip3 | +1.77 dBm | +0.28 dBm (ss_cold) | | printed |
+| IIP3, CDS path at code 4 | iip3 | -2.84 dBm | -4.54 dBm (ss_cold) | at least -5 dBm | met |
+| IIP3 at DRAIN, before the follower | iip3 | +1.78 dBm | +0.29 dBm (ss_cold) | | printed |
 | IIP3 gain of the CDS path | cds | 2.08 dB | 1.95 dB (ss_cold) | at least 6 dB | missed |
 | Rollett K, lowest from 1 to 20 GHz | sparam | 4.40 | 4.01 (ss_cold) | above 1 | met |
 | abs(delta), highest from 1 to 20 GHz | sparam | 0.69 | 0.73 (ff_cold) | below 1 | met |
