@@ -6,12 +6,12 @@
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
 * capacitance, and Ls sets the real part. Ld and Rd load the drain, and S21
 * peaks at 7.45 GHz with 10.5 dB at both band edges. Lt is the stage-1 tank.
-.param l_l1=1.17n l_lg=0.74n l_ls=0.146n l_ld=1.648n l_lt=4.2n
+.param l_l1=1.17n l_lg=0.74n l_ls=0.146n l_ld=1.648n l_lt=4.2n l_lo=2n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 * FBO and FBI close the stage-1 bias loop outside the core, so the loop bench
 * can open it on the drawn core
-XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 FB FB TANK VDD VSS kardis_core
+XCORE RFIN MID VG1 GATE SRC DRAIN RFOUT FS IBIAS TRIM2 TRIM1 TRIM0 FB FB TANK VDD VSS kardis_core
 XL1 MID VG1 coil l={l_l1}
 * the core's straps in series with Lg, Ls, Ld and Lt, from make layout
 XLG MID GATE_COIL coil l={l_lg}
@@ -22,4 +22,7 @@ XSD DRAIN DRAIN_COIL strap l={l_strap_drain} r={r_strap_drain}
 XLD DRAIN_COIL VDD coil l={l_ld}
 XST TANK TANK_COIL strap l={l_strap_tank} r={r_strap_tank}
 XLT TANK_COIL VSS coil l={l_lt}
+* Lo returns the follower's source and carries its DC current
+XSF FS FS_COIL strap l={l_strap_fs} r={r_strap_fs}
+XLO FS_COIL VSS coil l={l_lo}
 .ends kardis

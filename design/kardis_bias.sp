@@ -20,9 +20,11 @@ XRC VCAS VDD VSS rppd w=0.5u l=20u
 XMPN VBN1 VPB VDD VDD bias_mpn
 XMRN VBN1 VBN1 VSS VSS bias_mrn
 
-* VBF from a one-finger replica of the sink at iref
+* VBF from a one-finger replica of the follower at iref. Its source rppd is
+* 75 times Lo's 9.4 ohm with the strap, so VBF carries the coil's IR drop.
 XMPF VBF VPB VDD VDD bias_mpf
-XMRS VBF VBF VSS VSS bias_mrs
+XMRF VBF VBF VRF VSS bias_mrf
+XRRF VRF VSS VSS rppd w=1u l=2.5u
 
 * trim legs, copies of the reference for 43.75, 87.5 and 175 uA
 XMT0 T0D IBIAS VSS VSS bias_mt0

@@ -97,7 +97,7 @@ def drop_subckt(text, name):
 CORE_PINS = {"rfin": "rfin", "rfout": "rfout", "ibias": "ibias", "trim2": "trim2", "trim1": "trim1",
              "trim0": "trim0", "vdd": "vdd", "vss": "0", "fbo": "{dut}.fb", "fbi": "{dut}.fb",
              "mid": "{dut}.mid", "vg1": "{dut}.vg1", "gate": "{dut}.gate", "src": "{dut}.src",
-             "drain": "{dut}.drain", "tank": "{dut}.tank"}
+             "drain": "{dut}.drain", "tank": "{dut}.tank", "fs": "{dut}.fs"}
 BLOCKS = ("xmatch", "xmain", "xcds", "xbias", "xbuf")
 
 

@@ -36,7 +36,6 @@ class Array:
     name: str
     device: str
     units: int = 0
-    shared: bool = False
 
 
 @dataclass(frozen=True)
@@ -61,8 +60,7 @@ DESIGN = [
     Device("p1", "p", 0.13 * UM, 0.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
     Device("mn2", "n", 0.13 * UM, 0.175 * MA, 6.4, 0.5, 4 * UM, "CDS pair nMOS, on the same side of its gm3 zero as M1"),
     Device("mp2", "p", 0.13 * UM, 0.175 * MA, 5.75, 0.6, 4 * UM, "CDS pair pMOS, on the same side of its gm3 zero as M1"),
-    Device("mf", "n", 0.13 * UM, 10 * MA, 7.5, 0.6, 4 * UM, "output follower, 10 mA for linearity into 50 ohm, no wider so that DRAIN keeps its tuning"),
-    Device("ms", "n", 0.13 * UM, 10 * MA, 10.0, 0.5, 5 * UM, "follower sink at low VDSAT for the trough, mirrored from its replica", True),
+    Device("mf", "n", 0.13 * UM, 7.5 * MA, 7.5, 0.9, 4 * UM, "output follower, source returned through Lo, mirrored from its replica", True),
     Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy"),
     Device("pb", "p", 1 * UM, 0.1 * MA, 12, 0.6, 6 * UM, "pMOS mirror from iref to the replicas"),
     Copy("mt0", "mb", 0.04375 * MA, "trim leg of code 1"),
@@ -71,25 +69,22 @@ DESIGN = [
 ]
 
 # Every sized transistor of the core is an array of one-finger units, because the drawn
-# core holds one instance a finger. Array(block, instance, device, units, shared) lands in
+# core holds one instance a finger. Array(block, instance, device, units) lands in
 # design/units_BLOCK.inc as subcircuit BLOCK_INSTANCE, one for each instance so that a
-# mismatch run can keep it alone; units defaults to the device's finger count.
-# The kit draws dL and dW per instance whatever its area, so the short matched devices
-# hold one instance a unit and average their draws as the drawn fingers do. A shared array
-# is one instance of m units instead: alike at nominal and in its area-scaled VT draw,
-# and one device for the simulator. It serves the long mirrors, where 2 nm of dL is
-# 0.2 %, and the devices that match nothing.
+# mismatch run can keep it alone; units defaults to the device's finger count. Every
+# unit is an instance of its own, because the kit draws dL and dW per instance
+# whatever its area and the drawn fingers average their draws.
 ARRAYS = [
-    Array("main", "m1", "m1"), Array("main", "m2", "m2", shared=True),
+    Array("main", "m1", "m1"), Array("main", "m2", "m2"),
     Array("cds", "n1", "n1"), Array("cds", "p1", "p1"), Array("cds", "mn2", "mn2"), Array("cds", "mp2", "mp2"),
-    Array("bias", "mb0", "mb", shared=True), Array("bias", "mbp", "mb", shared=True),
-    Array("bias", "mpb", "pb", shared=True), Array("bias", "mpg", "pb", shared=True),
-    Array("bias", "mpn", "pb", shared=True), Array("bias", "mpf", "pb", shared=True),
-    Array("bias", "mrg", "m1", 1), Array("bias", "mrn", "n1", 1), Array("bias", "mrs", "ms", 1),
-    Array("bias", "mt0", "mt0", shared=True), Array("bias", "mt1", "mt1", shared=True),
-    Array("bias", "mt2", "mt2", shared=True),
+    Array("bias", "mb0", "mb"), Array("bias", "mbp", "mb"),
+    Array("bias", "mpb", "pb"), Array("bias", "mpg", "pb"),
+    Array("bias", "mpn", "pb"), Array("bias", "mpf", "pb"),
+    Array("bias", "mrg", "m1", 1), Array("bias", "mrn", "n1", 1), Array("bias", "mrf", "mf", 1),
+    Array("bias", "mt0", "mt0"), Array("bias", "mt1", "mt1"),
+    Array("bias", "mt2", "mt2"),
     Array("bias", "mrp2", "mp2"), Array("bias", "mpm", "mp2"), Array("bias", "mrn2", "mn2"),
-    Array("buffer", "mf", "mf", shared=True), Array("buffer", "ms", "ms", shared=True),
+    Array("buffer", "mf", "mf"),
 ]
 
 # Each finger owns half of the 0.38 um diffusion strip on either side of its gate,
@@ -396,12 +391,8 @@ def render_units(sized, arrays, block):
         perimeter = spice_length(width + 2 * DIFFUSION)
         unit = (f"d g s b {kind} w={spice_length(width)} l={spice_length(device.l)} ng=1 "
                 f"as={area} ad={area} ps={perimeter} pd={perimeter} pre_layout=0")
-        lines += ["", f"* {units} x {width / UM:.2f} um of {device.name}" + (", one instance" if array.shared else ""),
-                  f".subckt {block}_{array.name} d g s b"]
-        if array.shared:
-            lines.append(f"XU1 {unit} m={units}")
-        else:
-            lines += [f"XU{index} {unit}" for index in range(1, units + 1)]
+        lines += ["", f"* {units} x {width / UM:.2f} um of {device.name}", f".subckt {block}_{array.name} d g s b"]
+        lines += [f"XU{index} {unit}" for index in range(1, units + 1)]
         lines.append(f".ends {block}_{array.name}")
     return "\n".join(lines) + "\n"
 

@@ -63,7 +63,7 @@ def write_tables(folder, weak_pmos_corner=None):
 
 
 ARRAYS = [Array("main", "m1", "m1"), Array("bias", "mr", "m1", 1), Array("cds", "pl", "pl"),
-          Array("cds", "ms", "ms", shared=True)]
+          Array("cds", "ms", "ms")]
 
 
 def run(folder, out, design=DESIGN, arrays=ARRAYS):
@@ -196,8 +196,9 @@ def test_arrays_hold_one_finger_units(tmp_path):
     assert bias.count("\nXU") == 1 and ".subckt bias_mr d g s b" in bias
     cds = (tmp_path / "units_cds.inc").read_text()
     assert "sg13_lv_pmos" in cds and ".ends cds_pl" in cds
-    shared = cds[cds.index(".subckt cds_ms"):cds.index(".ends cds_ms")].splitlines()[1:]
-    assert len(shared) == 1 and shared[0].endswith(f"m={params['ng_ms']}"), "a shared array is one instance of m units"
+    sink = cds[cds.index(".subckt cds_ms"):cds.index(".ends cds_ms")].splitlines()[1:]
+    assert len(sink) == int(params["ng_ms"]), "every unit is an instance of its own"
+    assert not any(" m=" in line for line in sink)
 
 
 def test_array_of_an_unsized_device_fails(tmp_path, capsys):
