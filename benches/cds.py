@@ -1,11 +1,17 @@
-# CDS benefit: IIP3 at the corner's code minus IIP3 at code 0
+# CDS benefit: IIP3 at the corner's code minus IIP3 at code 0, at the port and at DRAIN
 import os
 import sys
 
-from kardis.iip3 import iip3_two_levels
+from kardis.iip3 import LEVELS, iip3_two_levels, intercept, two_tone_powers
 from kardis.raw import read_raw
 
 WINDOW = (3e-9, 8e-9)
+
+
+def drain_intercept(plot):
+    tones, im3 = two_tone_powers(*plot.trace("v(drain)"), *WINDOW)
+    return intercept(LEVELS[1], tones, im3)
+
 
 try:
     plots = read_raw(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cds.raw"))
@@ -14,10 +20,14 @@ try:
     traces = [plot.trace("v(rfout)") for plot in plots]
     on, on_slope = iip3_two_levels(traces[0], traces[1], *WINDOW)
     off, off_slope = iip3_two_levels(traces[2], traces[3], *WINDOW)
+
+    # DRAIN from the -25 dBm runs alone, as the iip3 bench takes it
+    drain_on, drain_off = drain_intercept(plots[1]), drain_intercept(plots[3])
 except Exception as error:
     sys.exit(f"cds: {error}")
 
 print(f"iip3_on_dbm = {on:.3f}")
 print(f"iip3_off_dbm = {off:.3f}")
 print(f"im3_slope_off = {off_slope:.3f}")
+print(f"iip3_gain_drain_db = {drain_on - drain_off:.3f}")
 print(f"iip3_gain_db = {on - off:.3f}")

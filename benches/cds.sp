@@ -9,7 +9,7 @@ foreach level -30 -25
   alterparam pin=$level
   reset
   run
-  write cds.raw v(rfout)
+  write cds.raw v(rfout) v(drain)
 end
 
 * code 0 cuts off the pair, after each reset
@@ -20,7 +20,7 @@ foreach level -30 -25
   alter vt1 dc 0
   alter vt0 dc 0
   run
-  write cds.raw v(rfout)
+  write cds.raw v(rfout) v(drain)
 end
 .endc
 .end

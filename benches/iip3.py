@@ -1,6 +1,5 @@
-# IIP3 at the port and at DRAIN, the buffer's IM3 margin and its headroom
+# IIP3 at the port and at DRAIN, and the buffer's share of the port's IM3
 import os
-import re
 import sys
 
 import numpy as np
@@ -12,15 +11,6 @@ from kardis.raw import read_raw
 WINDOW = (3e-9, 8e-9)
 
 folder = os.environ.get("SIGNOFF_DIR", ".")
-
-
-def logged(name):
-    with open(os.path.join(folder, "run.log")) as log:
-        for line in log:
-            match = re.match(rf"\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                return float(match.group(1))
-    raise ValueError(f"run.log holds no {name}")
 
 
 def port(low, high):
@@ -41,16 +31,10 @@ def drain(low, high):
 
 
 def margin(low, high):
-    value = im3_margin_db(high.trace("v(drain)"), high.trace("v(drainb)"), high.trace("v(rfoutb)"), *WINDOW)
+    side, value = im3_margin_db(high.trace("v(drain)"), high.trace("v(rfout)"), *WINDOW)
+    print(f"buffer margin at -25 dBm: the core's IM3 carried to the port over the buffer's own, "
+          f"{side} product, the one that sets the port's intercept", flush=True)
     return [("buffer_im3_margin_db", f"{value:.2f}")]
-
-
-# follower source at the -25 dBm trough over the sink's VDSAT
-def headroom(low, high):
-    time, source = high.trace("v(follower_source)")
-    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    value = np.min(source[inside]) - logged("sink_vdsat_v")
-    return [("buffer_headroom_mv", f"{1000 * value:.1f}")]
 
 
 try:
@@ -59,9 +43,9 @@ except Exception as error:
     sys.exit(f"iip3: {error}")
 
 # Print every figure that can be measured, so that a refused port intercept
-# still leaves the buffer's figures, and fail if any is missing.
+# still leaves the others, and fail if any is missing.
 failures = []
-for figures in (port, drain, margin, headroom):
+for figures in (port, drain, margin):
     try:
         for name, value in figures(low, high):
             print(f"{name} = {value}", flush=True)

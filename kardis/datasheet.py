@@ -49,6 +49,7 @@ PINS = {
     "FBO": "stage-1 bias loop output, joined to FBI in kardis",
     "FBI": "stage-1 bias loop input, joined to FBO in kardis",
     "TANK": "stage-1 load, to the tank coil Lt",
+    "FS": "follower source, to the coil Lo that returns it to VSS",
 }
 
 # supply branches of each part, and its design budget at tt in mW
