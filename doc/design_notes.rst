@@ -109,15 +109,21 @@ it misses the port by 2.1 to 6.5 dB until the follower is made more linear
 Noise source not at 290 K
 -------------------------
 
-ngspice 45 takes a resistor's ``temp`` as an offset from the circuit's
-temperature, as it does ``dtemp``. A 50 ohm source with ``temp=16.85`` reads
-317 K of noise at 27 C in a bare ``.noise`` run, and 290 K with
-``dtemp=-10.15``. The noise figure of the model bench therefore sets
-``dtemp`` from the corner's temperature, and reads 5.64 dB at 7.5 GHz at tt
-where ``temp=16.85`` gives 5.74 dB. The noise bench (``benches/noise.sp``)
-still uses ``temp=16.85``, so its source sits at 317 K at tt, 375 K at
-ss_hot and 250 K at ss_cold, and its figures must be taken again with the
-source at 290 K.
+ngspice 45 reads a resistor's instance ``temp`` as an offset from TNOM
+(27 C), whatever the circuit's temperature, and ``dtemp`` as an offset from
+the circuit's temperature. The noise bench's source with ``temp=16.85``
+therefore sat at 317 K at every corner, and the bench read NF 0.17 dB high
+at tt and 0.14 dB high at ss_hot (schematic, highest from 6 to 9 GHz).
+
+The noise bench (``benches/noise.sp``) makes the source resistor noiseless
+(``noisy=0``) and takes the noise figure from the input-referred noise,
+NF = 10 log10(1 + inoise^2 / (4 k 290 K 50 ohm)), so the figure no longer
+depends on the source's temperature. The formula lives in
+``benches/noise_figure.inc``, which ``tests/test_noise.py`` runs on a matched
+6 dB pad at -40 and 85 C against F = 1 + (L - 1) T / 290 K. The model bench
+holds its own source at 290 K with ``dtemp`` set from the corner's
+temperature, which gives the same figure.
+
 Stage-1 budget at ss_hot
 ------------------------
 

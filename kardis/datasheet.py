@@ -299,15 +299,15 @@ def spot(data, ghz, what):
     return index[0]
 
 
+# Only the bench's own nf is read, so the formula stays in benches/noise_figure.inc.
 def noise_curve(path):
     for plot in read_raw(path):
-        names = [name.lower() for name in plot.variables]
-        if "nf" in names:
-            return np.real(plot.scale), np.real(plot["nf"])
-        if "inoise_spectrum" in names:
-            spectrum = np.abs(plot["inoise_spectrum"])
-            return np.real(plot.scale), 10 * np.log10(spectrum ** 2 / (4 * 1.380649e-23 * 290 * 50))
-    raise SheetError(f"{path}: holds neither nf nor inoise_spectrum")
+        if "nf" in [name.lower() for name in plot.variables]:
+            frequency, nf = np.real(plot.scale), np.real(plot["nf"])
+            if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(nf))):
+                raise SheetError(f"{path}: the nf curve holds a NaN or an infinity")
+            return frequency, nf
+    raise SheetError(f"{path}: holds no nf curve")
 
 
 def noise(spec, corners, row):

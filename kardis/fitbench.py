@@ -307,8 +307,8 @@ VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g} ac 1
 
     def noise_figure(self):
         """Noise figure of the whole circuit at 7.5 GHz, the middle of three points, source at 290 K."""
-        # This ngspice takes a resistor's temp as an offset from the circuit's, as dtemp, so the
-        # source is brought to 290 K by an offset from the corner's temperature.
+        # Set the source's dtemp from the corner's temperature to hold it at 290 K. ngspice 45 reads
+        # an instance temp as an offset from TNOM (27 C), so temp=16.85 would give 317 K everywhere.
         try:
             offset = 16.85 - float(os.environ["SIGNOFF_TEMP"])
         except (KeyError, ValueError):

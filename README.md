@@ -177,7 +177,7 @@ that everything that failed is on the pending list.
 | bench | what it runs | figures |
 |---|---|---|
 | `sparam` | `.sp` from 1 to 20 GHz, Touchstone, scikit-rf | `s21_min_db`, `s11_max_db`, `k_min`, `delta_max` |
-| `noise` | `.noise` from 6 to 9 GHz, source resistor at 290 K | `nf_max_db` |
+| `noise` | `.noise` from 6 to 9 GHz, noiseless source, NF against 290 K | `nf_max_db`, `nf_mid_db` |
 | `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns, and a copy of the buffer driven at DRAIN's tone levels | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, `buffer_im3_margin_db`, `buffer_headroom_mv` |
 | `cds` | the iip3 run at the corner's code and at code 0 | `iip3_gain_db` |
 | `function` | -30 dBm at 7.5 GHz from the operating point, FFT over 4 ns | `gain_db` |
