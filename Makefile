@@ -8,11 +8,11 @@ BENCHES := function sparam noise iip3 cds loop startup power paths model
 PACKAGES := build/packages.stamp
 TABLES := build/tables/done.stamp
 MODEL := build/model/kardis.osdi
-LAYOUT_PACKAGES := build/layout-packages.stamp
+GDSTK := $(shell grep '^gdstk==' requirements.txt)
 
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all packages tables size model bench paths mismatch-groups test check layout picture sweep-iip3 blocker crossings modes datasheet
+.PHONY: all packages layout-packages tables size model bench paths mismatch-groups test check layout picture sweep-iip3 blocker crossings modes datasheet
 
 all: size
 
@@ -22,10 +22,18 @@ $(PACKAGES): requirements.txt
 	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -r requirements.txt
 	@mkdir -p $(@D) && touch $@
 
-# gdstk for the Python that has the klayout module, which draws the core
-$(LAYOUT_PACKAGES): requirements.txt
-	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON_EXE) -m pip install --quiet "$$(grep '^gdstk' requirements.txt)"
-	@mkdir -p $(@D) && touch $@
+# gdstk and klayout in the Python that draws the core
+# Check them by import rather than by a stamp, because signoff builds each fault's copy with
+# PYTHON_EXE set to its own Python, which a stamp made for another interpreter would hide.
+LAYOUT_CHECK := import gdstk, klayout.db; from importlib.metadata import version; \
+	assert "gdstk==" + version("gdstk") == "$(GDSTK)", "gdstk " + version("gdstk") + ", not $(GDSTK)"
+
+layout-packages:
+	@$(PYTHON_EXE) -c '$(LAYOUT_CHECK)' 2>/dev/null || { \
+		echo "make: installing $(GDSTK) into $(PYTHON_EXE)"; \
+		PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON_EXE) -m pip install --quiet "$(GDSTK)"; }
+	@$(PYTHON_EXE) -c '$(LAYOUT_CHECK)' || { echo "make: $(PYTHON_EXE) cannot import gdstk and klayout.db" >&2; exit 1; }
+	@echo "make: $(PYTHON_EXE) imports $(GDSTK) and klayout.db"
 
 tables: $(TABLES)
 $(TABLES): $(PACKAGES) kardis/tables.py signoff/kardis.limits.toml
@@ -70,7 +78,7 @@ check: test layout $(MODEL)
 	done
 
 # the core's GDS and design/straps.inc, from the netlists (needs the klayout module)
-layout: size $(LAYOUT_PACKAGES)
+layout: size layout-packages
 	$(PYTHON_EXE) kardis/layout.py
 
 # the committed picture of the core
