@@ -476,3 +476,81 @@ The model's fit moved with the devices, and ``model_agreement`` is now
 missed at every corner (``doc/attempts.rst``): its earlier agreement came
 from block runs on devices that the drawn core does not have.
 
+
+Budget of the whole band at ss_hot
+----------------------------------
+
+The extracted core held its IIP3 at 7.5 GHz but fell to -8.4 dBm at 6.3 GHz
+at tt, and the CDS path gained 1.5, 2.4 and 0.5 dB at 6.3, 7.5 and 8.9 GHz.
+The budget below was written at ss_hot before any size was searched. Its
+figures come from the schematic with the drawn core's wiring laid on its nets
+and the coil-returned follower in place (small-signal runs at ss_hot, two-tones
+at tt and ss_cold). Band points are two-tones 0.2 GHz apart on the 5 ns window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Measured at ss_hot
+     - What the band asks
+   * - stage-1 gm (N1 and P1) and S1 capacitance
+     - 5.34 mS and 112 fF, so a gain-bandwidth of 7.6 GHz
+     -
+   * - abs(A1) at 6, 7.5 and 9 GHz
+     - 2.00, 4.01 and 2.15 (tank at 7.28 GHz, Q 3.9)
+     - about 4 at each, within 10 %
+   * - stage-1 lag minus M1's vgs lag at 6, 7.5 and 9 GHz
+     - -59.5, +9.3 and +55.8 degrees (M1 lags 11.1, 14.0 and 17.6)
+     - within 8 degrees at each
+   * - NF with the pair at code 4 and at code 0
+     - 4.72 and 3.64 dB, r of 0.12
+     - at most 5.0 dB, so 0.28 dB of margin
+   * - M1's gate swing over the source's wave at 6.0, 6.25, 6.75, 7.5 and 9 GHz
+     - 6.8, 7.0, 6.0, 3.4 and 2.4 dB
+     - as flat as the S21 window allows
+   * - S21 window
+     - 5.6 dB, lowest 11.8 dB at 9 GHz
+     - at most 3 dB
+
+Stage 1 cannot hold the band. A parallel tank of gain-bandwidth GBW has
+abs(A1) times bandwidth equal to GBW. For its phase to follow M1's lag within
+8 degrees at 6 and 9 GHz (M1's own lag rises 6.5 degrees across the band),
+the tank's Q must stay under 0.5, a bandwidth of 15 GHz, which leaves an
+abs(A1) of 0.5. A resistor load meeting the lag rule at 7.5 GHz alone needs a
+pole at 18.6 GHz and gives 0.4. The cancellation needs about 4, so the whole
+band asks eight times the gain-bandwidth that stage 1 has. The path therefore
+stays a canceller centred on the locked tones at 7.5 GHz, and the band is held
+by the match and the buffer.
+
+The path does no harm at the edges. Its cubic at X follows abs(A1) cubed, so
+at 6 and 9 GHz it falls to about 0.12 of its value at 7.5 GHz, and a term that
+small cannot add to M1's at any phase. The two-tones at tt agree: code 4
+against code 0 gains 1.1 dB at 6.3 GHz and 0.4 dB at 8.9 GHz.
+
+The pair is held where it is. At 7.5 GHz (tt) codes 4 to 7 give +2.11, +2.66,
++2.83 and +2.72 dBm at the port against -0.68 dBm at code 0, and +3.65,
++3.38, +2.82 and +2.26 dBm at DRAIN against +1.22 dBm. DRAIN's best is at
+code 4 and the cancellation floors at 0.57 of M1's IM3, so the residual is a
+mismatch of shape between the paths and not a lack of strength, and more pair
+current would spend the 0.28 dB of NF margin for nothing. Lt of 3.6, 3.9, 4.5
+and 4.8 nH gives -1.74, -0.12, +0.76 and +0.03 dBm at the port, against
++2.11 dBm at 4.2 nH.
+
+The port's third-order term is the core's carried through the buffer plus the
+buffer's own, read from the two-tone's phasors (``kardis/buffer.py``). At
+7.5 GHz and code 0 the port holds 280 uV of the core's and 163 uV of the
+buffer's, 28 degrees apart (the buffer 4.7 dB under the core). A 6 dB benefit
+at the port asks the port's IM3 to fall 12 dB from their sum, about 110 uV,
+so the core at DRAIN would have to cancel past zero to about 0.4 of its
+code-0 term in the buffer's phase. With the floor at 0.57 that is out of reach
+on this stage 1, and cds_benefit stays open.
+
+The low edge is the gate swing. Band points at the port with code 4 read
+-4.0, +2.1 and +2.5 dBm at 6.3, 7.5 and 8.9 GHz at tt, and at 6.3 GHz -4.7,
+-5.6 and -3.5 dBm at ss_hot, ss_cold and ff_cold. The buffer's own IM3 lies
+8.9 dB under the core's there. A matched series gate has a swing of
+1 / (2 omega Rs Cgs), which alone falls 3.1 dB from 6.3 to 9 GHz, and today's
+match adds a peak at 6.25 GHz on top. Each dB taken off the swing at 6.3 GHz
+adds about a dB of IIP3 there, so the match is searched for about 2 dB less
+swing at 6.3 GHz with NF at ss_hot at 4.8 dB or less, and the drain load is
+moved up for the S21 window.

@@ -117,9 +117,14 @@ def band_figures(sparameters, gain_band=GAIN_BAND, stability_band=STABILITY_BAND
     gain_band = _covered(sparameters, gain_band)
     stability_band = _covered(sparameters, stability_band)
     frequency = sparameters.frequency
+    s21_min = worst(sparameters.s21_db, "min", frequency, gain_band)
+    with np.errstate(divide="ignore"):
+        s22_db = 20 * np.log10(np.abs(sparameters.s[:, 1, 1]))
     return {
-        "s21_min_db": worst(sparameters.s21_db, "min", frequency, gain_band),
+        "s21_min_db": s21_min,
+        "s21_ripple_db": worst(sparameters.s21_db, "max", frequency, gain_band) - s21_min,
         "s11_max_db": worst(sparameters.s11_db, "max", frequency, gain_band),
+        "s22_max_db": worst(s22_db, "max", frequency, gain_band),
         "k_min": worst(sparameters.k, "min", frequency, stability_band),
         "delta_max": worst(sparameters.delta, "max", frequency, stability_band),
     }

@@ -68,6 +68,9 @@ def designed_network():
     s21_db[at[11]], s21_db[at[12]], s21_db[at[18]], s21_db[at[19]] = 4.0, 10.0, 11.0, 3.0
     s11_db[at[11]], s11_db[at[12]], s11_db[at[18]], s11_db[at[19]] = -3.0, -12.0, -9.0, -2.0
 
+    # S22 worst inside the band at 6.5 GHz, larger just outside it
+    s22[at[11]], s22[at[13]] = 0.5, 0.3
+
     # K from a large S22 near 1 GHz, |delta| from |S12 S21| near 20 GHz
     s22[at[1]], s22[at[2]] = 0.99, 0.95
     product[at[40]], product[at[41]] = 0.3, 0.5
@@ -97,7 +100,9 @@ def test_band_edges(tmp_path):
 
     # the worst in-band points sit on the edges, worse ones just outside
     assert figures["s21_min_db"] == pytest.approx(10.0, abs=1e-9)
+    assert figures["s21_ripple_db"] == pytest.approx(15.0 - 10.0, abs=1e-9)
     assert figures["s11_max_db"] == pytest.approx(-9.0, abs=1e-9)
+    assert figures["s22_max_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-9)
     assert figures["k_min"] == pytest.approx(k[index[2]], rel=1e-9)
     assert figures["delta_max"] == pytest.approx(delta[index[40]], rel=1e-9)
     assert k[index[1]] < k[index[2]] < np.delete(k, [index[1], index[2]]).min()
