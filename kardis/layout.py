@@ -891,74 +891,81 @@ def draw_cds(core):
 
 
 def draw_buffer(core):
-    """Follower and sink right of the main path, coupling caps above, RFOUT on the right edge."""
+    """Follower on the bottom edge beside its replica, CIN and RFG above, COUT to the east."""
     c = core.canvas
-    core.device("buf.xmf", d="vdd", g="buf.fg", s="buf.fs")
-    core.device("buf.xms", d="buf.fs", g="buf.sg", s="vss")
-    core.device("buf.xrsg", a="vbf", b="buf.sg")
-    core.device("buf.xcsg", top="buf.sg", bottom="vss")
-    core.device("bias.xmrs", d="vbf", g="vbf", s="vss")
-    x0 = core.cds_box.x1 + 6.0
+    core.device("buf.xmf", d="vdd", g="buf.fg", s="fs")
+    core.device("buf.xrfg", a="buf.fg", b="vbf")
+    core.device("bias.xmrf", d="vbf", g="vbf", s="bias.vrf")
+    core.device("bias.xrrf", a="bias.vrf", b="vss")
+    vdd = core.vdd_x = snap(core.cds_box.x1 + 1.2)
+    lane = snap(core.cds_box.x1 + 3.0)
+    x_vss = snap(vdd + 4.2)
+    floor = 2.0
+    flip = Transform(mirror=True)
 
-    # sink and its replica on one row, the follower above with its drain on VDD
-    sink = core.mos("buf.xms", source_height=0.8)
-    items = [sink, core.dummy("bias.xmrs", "bias_mrs_dl", tie=True), core.mos("bias.xmrs"),
-             core.dummy("bias.xmrs", "bias_mrs_dr", tie=True)]
-    top = 4.0 + max(m.bbox().h for m in items)
-    ms, _, mrs, right = row(c, items, x0, top, gap=0.6)
-    rsg = place(c, core.resistor("buf.xrsg"), at=(right.bbox.x1 + 1.5, top + 1.0))
-    sink_end = rsg.bbox.x1
-    follower = mos(core.kit, "buf_xmf", "n", snap(core.devices["buf.xmf"].um("w") / core.devices["buf.xmf"].ng),
-                   core.devices["buf.xmf"].um("l"), roles(core.devices["buf.xmf"].ng, "vdd"), tie=False,
-                   source_height=0.8)
-    mf = place(c, follower, at=(x0, ms.bbox.y1 + 3.0))
-    core.drawn.add("buf.xmf")
+    # RRF laid flat under the replica row, its VSS end on the west
+    rrf = core.resistor("bias.xrrf")
+    turned = Transform(rotation=90)
+    west, box = turned.box(rrf.pins["b"][1]), turned.box(rrf.bbox())
+    rrf = place(c, rrf, dx=x_vss - west.x0, dy=floor - box.y1, rotation=90)
 
-    # follower source FS to the sink drain
-    fs_sink, fs_mf = ms["buf.fs"], mf["s"]
-    fx = snap(fs_sink.x0 + 0.5)
-    route(c, "metal2", fx, fs_sink.cy, [("metal3", "y", fs_mf.cy)], end="metal1")
-    core.labels.append(("metal3", fx, (fs_sink.cy + fs_mf.cy) / 2, "xbuf.fs"))
+    # replica between two dummies over RRF's VRF end, then the follower, all with gates up
+    follower = core.mos("buf.xmf", source_height=0.8, tie=False)
+    replica = core.mos("bias.xmrf", tie=False)
+    dy = floor - flip.box(follower.pins["s"][1]).y0
+    source = flip.box(replica.pins["s"][1])
+    middle = place(c, replica, dx=rrf["a"].cx - source.cx, dy=dy, mirror=True)
+    left = core.dummy("bias.xmrf", "bias_mrf_dl")
+    left = place(c, left, dx=middle.bbox.x0 - 0.3 - flip.box(left.bbox()).x1, dy=dy, mirror=True)
+    right = core.dummy("bias.xmrf", "bias_mrf_dr")
+    right = place(c, right, dx=middle.bbox.x1 + 0.3 - flip.box(right.bbox()).x0, dy=dy, mirror=True)
+    mf = place(c, follower, dx=right.bbox.x1 + 1.0 - flip.box(follower.bbox()).x0, dy=dy, mirror=True)
 
-    # replica diode, and VBF under the row from the gap west of the block to it and to RSG
-    g, t = mrs["g"], mrs["vbf"]
+    # one ptap along the row above the gates, tied to the dummies and down to RRF's VSS end
+    gate = mf["g"]
+    strip = tap(core.kit, "buf_tap", "p", snap(mf.bbox.x1 - x_vss + 0.55))
+    strip = place(c, strip, at=(x_vss - 0.55, gate.y1 + 0.55))
+    tie = strip["m1"]
+    for dummy in (left, right):
+        g = dummy["g"]
+        c.rect("metal1", Box(g.x0, g.y0, g.x1, tie.y0 + 0.1))
+    end = rrf["b"]
+    c.rect("metal1", Box(end.x0 - 0.3, end.y0, end.x0 + 0.3, tie.y0 + 0.1))
+    core.ports["vss_buf"] = ("metal1", Box(end.x0 - 0.3, end.y0, end.x0 + 0.3, end.y1))
+
+    # VRF: the replica's source straight down to RRF
+    end, bar = rrf["a"], middle["s"]
+    c.rect("metal1", Box(end.x0, end.y0, end.x1, bar.y1))
+    core.labels.append(("metal1", end.cx, (end.y1 + bar.y0) / 2, "xbias.vrf"))
+
+    # replica diode, and VBF from the lane over the tap to its gate
+    g, t = middle["g"], middle["vbf"]
     c.vwire("metal2", g.cx, t.cy, g.cy, 0.3)
     stack(c, g.cx, g.cy, "metal1", "metal2")
-    y_vbf = snap(min(i.bbox.y0 for i in (ms, mrs)) - 1.2)
-    core.vbf_entry = (snap(x0 - 3.0), y_vbf)
-    end = rsg["a"]
-    c.hwire("metal4", x0 - 3.0, end.cx, y_vbf, 0.4)
-    route(c, "metal4", g.cx, y_vbf, [("metal3", "y", g.cy)], end="metal1")
-    route(c, "metal4", end.cx, y_vbf, [("metal3", "y", end.cy)], end="metal1")
+    y_vbf = snap(tie.y1 + 1.2)
+    core.vbf_entry = (lane, y_vbf)
+    route(c, "metal4", lane, y_vbf, [("metal4", "x", snap(g.cx)), ("metal3", "y", g.cy)], end="metal1")
 
-    # caps above: CIN from DRAIN, COUT to RFOUT
-    cin = place(c, core.cap("buf.xcin"), at=(x0, mf.bbox.y1 + 4.0))
-    cout = place(c, core.cap("buf.xcout"), at=(max(cin.bbox.x1, mf.bbox.x1, sink_end) + 4.0, 1.5))
-    csg = place(c, core.cap("buf.xcsg"), at=(cout.bbox.x0, cout.bbox.y1 + 4.0))
+    # drain track up to Metal3 and Metal4 bars over the channel, which take VDD west
+    track = mf["vdd"]
+    c.stack(track, "metal2", "metal4")
+    band = Box(track.x0, mf["s"].y1 + 0.3, track.x1, gate.cy - 0.5)
+    c.rect("metal3", band)
+    c.rect("metal4", band)
+    core.ports["vdd_mf"] = ("metal4", band)
 
-    # SG: RSG's far end down to the sink's gate and up to CSG's top plate, in Metal3 beside RSG
-    end = rsg["b"]
-    x_sg = snap(end.cx + 0.8)
-    c.rect("metal1", Box(end.x0, end.y0, x_sg + 0.2, end.y1))
-    stack(c, x_sg, end.cy, "metal1", "metal3")
-    gate = ms["g"]
-    y_csg = snap(csg.bbox.y0 + 3.0)
-    c.vwire("metal3", x_sg, gate.cy, y_csg, 0.4)
-    route(c, "metal3", x_sg, gate.cy, [("metal4", "x", snap(gate.x1 - 0.5))], end="metal1")
-    stack(c, x_sg, y_csg, "metal3", "topmetal1")
-    c.rect("topmetal1", Box(x_sg - 0.95, y_csg - 0.95, csg["top"].x0 + 2.0, y_csg + 0.95))
-    core.labels.append(("metal3", x_sg, (gate.cy + end.cy) / 2, "xbuf.sg"))
-    plate = csg["bottom"]
-    tab = c.rect("metal5", Box(plate.x1 - 0.5, plate.y0 + 1.0, plate.x1 + 3.5, plate.y0 + 3.0))
-    core.ports["vss_csg"] = ("metal5", Box(plate.x1 + 1.5, tab.y0, plate.x1 + 3.5, tab.y1))
-    rfg = place(c, core.resistor("buf.xrfg"), at=(x0, cin.bbox.y1 + 3.0))
+    # FS: the source bar up to TopMetal1 and straight down to a pin on the bottom edge
+    bar = mf["s"]
+    c.stack(bar, "metal1", "topmetal1")
+    fs = c.rect("topmetal1", Box(bar.x0, 0, bar.x1, bar.cy + 0.82))
+    c.pin("topmetal1", Box(fs.x0, 0, fs.x1, 1.64), "FS")
+    core.straps["fs"] = ("topmetal1", bar.cy, bar.w)
+    core.labels.append(("topmetal1", fs.cx, fs.y1 - 0.5, "xbuf.fs"))
 
-    # FS to COUT's top plate through a stack beside the follower
-    sx, sy = snap(mf.bbox.x1 + 1.5), fs_mf.cy
-    c.rect("metal1", Box(fs_mf.x1 - 0.3, fs_mf.y0, sx + 0.5, fs_mf.y1))
-    c.stack(Box(sx - 0.3, sy - 0.3, sx + 0.3, sy + 0.3), "metal1", "topmetal1")
+    # COUT east of the follower, its top plate joined along the bottom edge
+    cout = place(c, core.cap("buf.xcout"), at=(mf.bbox.x1 + 2.0, 0))
     top = cout["top"]
-    c.rect("topmetal1", Box(sx - 0.95, sy - 0.95, top.x0 + 2.0, sy + 0.95))
+    c.rect("topmetal1", Box(fs.x1 - 2.0, 0, top.x0 + 2.0, fs.y1))
 
     # RFOUT from COUT's bottom plate to the right edge
     bottom = cout["bottom"]
@@ -966,18 +973,29 @@ def draw_buffer(core):
     pin = Box(tab.x1 - 2.0, tab.y0, tab.x1, tab.y1)
     c.stack(pin, "metal5", "topmetal1")
     c.pin("topmetal1", pin, "RFOUT")
-    core.right_edge = pin.x1
 
-    # FG: CIN's bottom plate to the follower's gate and to RFG
-    core.ports["fg_cap"] = ("metal5", cin["bottom"])
-    core.ports["fg_gate"] = ("metal1", mf["g"])
-    core.ports["fg_res"] = ("metal1", rfg["a"])
-    core.ports["vdd_rfg"] = ("metal1", rfg["b"])
+    # CIN over the follower, its bottom plate down to a Metal5 bar on the gate
+    cin = place(c, core.cap("buf.xcin"), at=(mf.bbox.x0, strip.bbox.y1 + 0.6))
+    plate = cin["bottom"]
+    c.rect("metal5", Box(gate.x0, gate.cy - 0.31, gate.x1, gate.cy + 0.31))
+    count = int(gate.w // 4.0)
+    for index in range(count + 1):
+        stack(c, snap(gate.x0 + 0.3 + (gate.w - 0.6) * index / count), gate.cy, "metal1", "metal5")
+    for x in (plate.x0 + 2.0, plate.cx, plate.x1 - 2.0):
+        c.rect("metal5", Box(x - 1.0, gate.cy, x + 1.0, plate.y0 + 0.5))
+    core.labels.append(("metal5", plate.cx, (gate.cy + plate.y0) / 2, "xbuf.fg"))
     core.ports["drain_cap"] = ("topmetal1", cin["top"])
-    core.ports["vdd_mf"] = ("metal2", mf["vdd"])
-    core.ports["vbf_replica"] = ("metal1", g)
-    core.ports["vss_buf"] = ("metal1", ms["tie"])
-    core.buffer_box = ms.bbox.union(cin.bbox).union(cout.bbox).union(rfg.bbox).union(csg.bbox)
+
+    # RFG above CIN, its FG end down onto the plate and its VBF end west to the lane
+    rfg = place(c, core.resistor("buf.xrfg"), at=(cin.bbox.x0 + 2.0, cin.bbox.y1 + 3.0))
+    end = rfg["a"]
+    stack(c, end.cx, end.cy, "metal1", "metal5")
+    c.rect("metal5", Box(end.cx - 1.0, plate.y1 - 1.0, end.cx + 1.0, end.cy + 0.31))
+    end = rfg["b"]
+    stack(c, lane, end.cy, "metal3", "metal4")
+    route(c, "metal4", lane, end.cy, [("metal4", "x", end.cx)], end="metal1")
+
+    core.buffer_box = rrf.bbox.union(mf.bbox).union(cin.bbox).union(cout.bbox).union(rfg.bbox).union(pin)
 
 
 def mirror_array(core, name, kind, paths, gate_net):
@@ -1139,7 +1157,7 @@ def draw_bias(core):
 
 
 def connect(core):
-    """Nets between the blocks: the lanes, X, VG1, VCAS, VBF, DRAIN and the buffer's gate."""
+    """Nets between the blocks: the lanes, X, VG1, VCAS, VBF and DRAIN."""
     c = core.canvas
     lanes = core.lanes
 
@@ -1179,9 +1197,8 @@ def connect(core):
     for net in ("vbn1", "vbp2", "vbn2", "vcas"):
         stack(c, lanes[net], core.lane_top[net], "metal3", "metal4")
 
-    # VBF: down the gap east of the CDS block to the sink's gate
+    # VBF: down the gap east of the CDS block, past RFG's end, to the replica's gate
     x, y = core.vbf_start
-    xb = snap(core.cds_box.x1 + 3.0)
     y_b = snap(core.bias["nm"].bbox.y0 - 2.0)
     ex, ey = core.vbf_entry
     route(c, "metal3", x, y, [("metal3", "y", y_b), ("metal4", "x", ex), ("metal3", "y", ey)], end="metal4")
@@ -1192,13 +1209,6 @@ def connect(core):
     c.rect("topmetal1", Box(drain.x0, drain.y1 - 1.0, drain.x1, y + 1.5))
     c.rect("topmetal1", Box(drain.x0, y - 1.5, plate.x0 + 3.0, y + 1.5))
     c.rect("topmetal1", Box(plate.x0 + 0.5, y - 1.5, plate.x0 + 3.0, plate.y0 + 2.0))
-
-    # FG: CIN's bottom plate to the follower's gate and to RFG
-    plate, gate, res = core.ports["fg_cap"][1], core.ports["fg_gate"][1], core.ports["fg_res"][1]
-    fx, fy = pad_m5(c, plate, "left", 2.5)
-    route(c, "metal5", fx, fy, [("metal3", "y", gate.cy), ("metal2", "x", snap(gate.x0 + 0.3))], end="metal1")
-    route(c, "metal1", res.cx, res.cy, [("metal3", "y", fy), ("metal4", "x", fx)], end="metal5")
-    core.labels.append(("metal3", fx, (fy + gate.cy) / 2, "xbuf.fg"))
 
 
 def power(core):
@@ -1222,17 +1232,14 @@ def power(core):
     for x in (ring.x0 + 1.0, min(core.src_x1 + 4.0, ring.x1 - 2.0)):
         drop(ring, x=x)
 
-    # VSS along the bottom to the sink's tap, and onto the CDS rows and RL
-    tie = core.ports["vss_buf"][1]
-    tab = core.ports["vss_csg"][1]
+    # VSS along the bottom to the buffer's column, up it to the Rf divider, and onto the CDS rows and RL
+    end = core.ports["vss_buf"][1]
     far = core.ports["vss_rdv"][1]
-    c.rect("topmetal2", Box(spine, ring.cy - 1.0, tab.x1, ring.cy + 1.0))
-    c.rect("topmetal2", Box(tab.x0, ring.cy - 1.0, tab.x1, far.cy + 1.0))
-    drop(tab, low="metal5")
-    c.rect("topmetal2", Box(far.cx - 1.0, far.cy - 1.0, tab.x1, far.cy + 1.0))
+    c.rect("topmetal2", Box(spine, ring.cy - 1.0, end.cx + 1.0, ring.cy + 1.0))
+    c.rect("topmetal2", Box(end.cx - 1.0, end.cy - 1.0, end.cx + 1.0, far.cy + 1.0))
+    drop(end)
+    c.rect("topmetal2", Box(end.cx - 1.0, far.cy - 1.0, far.cx + 1.0, far.cy + 1.0))
     drop(far)
-    c.rect("topmetal2", Box(tie.x0 + 2.0, ring.cy - 1.0, tie.x0 + 4.0, tie.cy + 1.0))
-    drop(tie, x=tie.x0 + 3.0)
     tie = core.ports["vss_cds"][1]
     c.rect("topmetal2", Box(spine, tie.cy - 1.0, tie.cx + 1.0, tie.cy + 1.0))
     drop(tie)
@@ -1259,7 +1266,7 @@ def power(core):
     drop(Box(end.cx, band_y, end.cx, band_y), low="metal3")
 
     # VDD spine east of the CDS block, from Rd to the top edge
-    vdd = snap(core.cds_box.x1 + 1.2)
+    vdd = core.vdd_x
     rd = core.ports["vdd_rd"][1]
     top = bias["y_top"]
     c.rect("topmetal2", Box(vdd - 1.0, rd.cy - 1.0, vdd + 1.0, top))
@@ -1267,18 +1274,19 @@ def power(core):
     c.rect("topmetal2", Box(rd.cx - 1.0, rd.cy - 1.0, vdd, rd.cy + 1.0))
     drop(rd)
 
-    # VDD onto the CDS pMOS row, the follower's drain and RFG
+    # VDD onto the CDS pMOS row
     tie = core.ports["vdd_cds"][1]
     p_tie = core.ports["vdd_cds_p1"][1]
     c.rect("topmetal2", Box(p_tie.cx - 1.0, p_tie.cy - 1.0, vdd, p_tie.cy + 1.0))
     drop(p_tie)
-    track = core.ports["vdd_mf"][1]
-    c.rect("topmetal2", Box(vdd, track.cy - 1.0, track.x1 - 2.0, track.cy + 1.0))
-    for x in (track.cx, track.x1 - 3.0):
-        drop(track, x=x, low="metal2")
-    end = core.ports["vdd_rfg"][1]
-    c.rect("topmetal2", Box(vdd, end.cy - 1.0, end.cx + 1.0, end.cy + 1.0))
-    drop(end)
+
+    # The follower's drain comes west on Metal3 and Metal4 and up to the spine's foot,
+    # because TopMetal1 pads over its channel would crowd the FS strap under it.
+    band = core.ports["vdd_mf"][1]
+    for layer in ("metal3", "metal4"):
+        c.rect(layer, Box(vdd - 1.0, band.y0, band.x0 + 0.5, band.y1))
+        c.rect(layer, Box(vdd - 1.0, band.y0, vdd + 1.0, rd.cy + 1.0))
+    c.stack(Box(vdd - 1.0, rd.cy - 1.0, vdd + 1.0, rd.cy + 1.0), "metal3", "topmetal2")
 
     # VDD onto the pMOS mirror's tie, RC, RUP and CP2's bottom plate
     tie = bias["pm"]["tie"]
@@ -1335,7 +1343,7 @@ def write_straps(core, path=STRAPS):
              "* Series L and R of the RF straps inside the core, from their drawn length, width and",
              "* layer. The extraction is capacitance only, so kardis.sp adds these to the coils.",
              ".subckt strap a b l=1p r=1m", "Lstrap a mid {l}", "Rstrap mid b {r}", ".ends strap"]
-    for name in ("gate", "src", "drain", "tank"):
+    for name in ("gate", "src", "drain", "tank", "fs"):
         layer, length, width = core.straps[name]
         inductance, resistance = strap_model(layer, length, width, table)
         print(f"strap {name}: {layer}, {length:.1f} x {width:.1f} um, L = {inductance * 1e12:.1f} pH, "

@@ -102,13 +102,16 @@ gdstk. The coils stay off the core as lumped models on its pins.
 ![KARDIS core](doc/kardis_core.png)
 
 The picture is made by `make picture` from the drawn layout. The core
-measures 279.6 by 215.1 um (60150 um2, the figure `kardis_core.area_um2` of
+measures 262.3 by 215.1 um (56430 um2, the figure `kardis_core.area_um2` of
 `signoff run signoff/kardis_core.toml`). M1 sits at the
 lower left corner inside a ptap guard ring, with its VG1 replica and two
 dummies beside it and the cascode to its right. The CDS rows sit above the
 main path with the pair's nMOS under its pMOS twin, the input caps and the
 match climb the left edge, the buffer fills the lower right, and the bias
-mirrors run along the top. The iref mirror and the trim legs share one
+mirrors run along the top. The follower lies on the bottom edge, where its
+source bar reaches the FS pin through a TopMetal1 strap 2.4 um long, with its
+one-unit replica and two dummies to the west, CIN and RFG above it and COUT
+to the east. The iref mirror and the trim legs share one
 interleaved row, as do the four pMOS mirror legs, each row with a dummy at
 both ends. Metal3 lanes between the match and the CDS rows carry the bias
 nets down from the top, and VDD and VSS run on TopMetal2.
@@ -117,7 +120,7 @@ nets down from the top, and VDD and VSS run on TopMetal2.
 |---|---|---|
 | RFIN, MID, VG1, GATE | left | TopMetal1 |
 | IBIAS | left | Metal3 |
-| SRC, DRAIN, TANK | bottom | TopMetal1 |
+| SRC, DRAIN, TANK, FS | bottom | TopMetal1 |
 | FBO, FBI | bottom, side by side | Metal3 |
 | VSS | bottom | TopMetal2 |
 | RFOUT | right | TopMetal1 |
@@ -126,8 +129,9 @@ nets down from the top, and VDD and VSS run on TopMetal2.
 
 The extraction is capacitance only, so `make layout` also writes
 `design/straps.inc`, the series L and R of the RF straps from M1 to GATE and
-SRC, from the cascode to DRAIN and from stage 1 to TANK. `design/kardis.sp`
-puts them in series with Lg, Ls, Ld and Lt. `signoff/kardis_core.toml` checks
+SRC, from the cascode to DRAIN, from stage 1 to TANK and from the follower's
+source to FS. `design/kardis.sp` puts them in series with Lg, Ls, Ld, Lt and
+Lo. `signoff/kardis_core.toml` checks
 the core alone (DRC, LVS and its idle current at the four corners), and
 every row of `signoff/kardis.toml` runs on the extracted core.
 
