@@ -1,5 +1,6 @@
 # IIP3 at the port and at DRAIN, and the buffer's share of the port's IM3
 import os
+import re
 import sys
 
 import numpy as np
@@ -30,6 +31,26 @@ def drain(low, high):
     return [("iip3_drain_dbm", f"{iip3:.3f}"), ("im3_drain_slope", f"{slope:.3f}")]
 
 
+def logged(name):
+    with open(os.path.join(folder, "run.log")) as log:
+        for line in log:
+            match = re.match(rf"\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                return float(match.group(1))
+    raise ValueError(f"run.log holds no {name}")
+
+
+# lowest VDS over VDSAT at -25 dBm, over the window
+def headroom(low, high):
+    figures = []
+    for device in ("m1", "mn2"):
+        time, vds = high.trace(f"{device}_vds")
+        inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+        value = np.min(vds[inside]) - logged(f"{device}_vdsat_v")
+        figures.append((f"{device}_headroom_mv", f"{1000 * value:.1f}"))
+    return figures
+
+
 def margin(low, high):
     side, value = im3_margin_db(high.trace("v(drain)"), high.trace("v(rfout)"), *WINDOW)
     print(f"buffer margin at -25 dBm: the core's IM3 carried to the port over the buffer's own, "
@@ -45,7 +66,7 @@ except Exception as error:
 # Print every figure that can be measured, so that a refused port intercept
 # still leaves the others, and fail if any is missing.
 failures = []
-for figures in (port, drain, margin):
+for figures in (port, drain, margin, headroom):
     try:
         for name, value in figures(low, high):
             print(f"{name} = {value}", flush=True)

@@ -20,13 +20,14 @@ XRC VCAS VDD VSS rppd w=0.5u l=20u
 XMPN VBN1 VPB VDD VDD bias_mpn
 XMRN VBN1 VBN1 VSS VSS bias_mrn
 
-* VBF from a one-finger replica of the follower at iref. Its source rppd is
-* 75 times Lo's 9.4 ohm with the strap, so VBF carries the coil's IR drop.
+* VBF from a one-unit replica of the follower at iref. Its source rppd of
+* 0.66 kohm is 70 times Lo's 9.4 ohm, so VBF carries the coil's IR drop. The
+* follower's units run 25 % over the replica's, since their VDS is 0.4 V higher.
 XMPF VBF VPB VDD VDD bias_mpf
 XMRF VBF VBF VRF VSS bias_mrf
-XRRF VRF VSS VSS rppd w=1u l=2.5u
+XRRF VRF VSS VSS rppd w=1u l=2.3u
 
-* trim legs, copies of the reference for 43.75, 87.5 and 175 uA
+* trim legs, copies of the reference for 43.75, 87.5 and 250 uA
 XMT0 T0D IBIAS VSS VSS bias_mt0
 XMS0 VBP2 TRIM0 T0D VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMT1 T1D IBIAS VSS VSS bias_mt1

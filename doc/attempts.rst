@@ -70,10 +70,29 @@ cds_benefit (at least 6 dB)
     same core reads +1.86 against -1.62 dBm (3.5 dB) but S21 of 7.7 dB.
     This is the circuit now in ``design/``.
 
-The follower's share is the open cause. A source follower into 50 ohm keeps
-its IM3 about 50 dB under the tones at the drain swing of -25 dBm a tone,
-where the row needs about 69 dB, and its gain of 0.58 leaves no room to
-lower the drain swing without losing S21.
+The attempts below ran on the schematic with the drawn core's wiring laid on
+its nets (``kardis/decks.py``, ``extracted_loads``), two-tones of
+``benches/cds.sp``'s form at tt, unless they name the extracted core.
+
+12. The follower's source returned through the off-core coil Lo (2 nH) in
+    place of the nMOS sink, the rest as in attempt 11: 2.79 dB at the port
+    (+2.11 against -0.68 dBm) and 2.43 dB at DRAIN. The buffer's own IM3
+    now lies 4.7 dB under the core's at code 0. Codes 5, 6 and 7 give 3.34,
+    3.51 and 3.40 dB at the port while DRAIN falls from its best at code 4,
+    and Lt of 3.6, 3.9, 4.5 and 4.8 nH gives less than 4.2 nH (budget in
+    ``doc/design_notes.rst``, "Budget of the whole band at ss_hot").
+13. M1 at 10 mA (100 units) with the match searched again for a low-Q gate,
+    the pair at 250 uA and M2 at 10 mA: 3.36 dB at the port (+6.63 against
+    +3.27 dBm), 0.76 dB at DRAIN, with NF of 4.56 dB at ss_hot.
+14. The same circuit with the pair at 300 and 350 uA: 3.63 and 3.10 dB at
+    the port (+6.90 and +6.37 dBm), with NF at ss_hot of 4.70 and 4.81 dB.
+    The pair stays at 250 uA.
+
+The port's benefit floors near 3.5 dB whatever the pair's strength, because
+the two paths' third-order terms differ in shape and not only in size
+(``doc/design_notes.rst``). With the wider, lower-Q gate the code-0 IIP3
+itself rose from -0.68 to +3.27 dBm, and the IIP3 with the path on reaches
+the stretch row at tt.
 
 nf (at most 5.0 dB)
 -------------------

@@ -522,10 +522,14 @@ band asks eight times the gain-bandwidth that stage 1 has. The path therefore
 stays a canceller centred on the locked tones at 7.5 GHz, and the band is held
 by the match and the buffer.
 
-The path does no harm at the edges. Its cubic at X follows abs(A1) cubed, so
-at 6 and 9 GHz it falls to about 0.12 of its value at 7.5 GHz, and a term that
-small cannot add to M1's at any phase. The two-tones at tt agree: code 4
-against code 0 gains 1.1 dB at 6.3 GHz and 0.4 dB at 8.9 GHz.
+The path does little at the edges. Its cubic at X follows abs(A1) cubed, so
+at 6 and 9 GHz it falls to 0.12 and 0.15 of its value at 7.5 GHz. Since it is
+at least 0.43 of M1's there, it is at least 0.05 to 0.07 of M1's at the
+edges, which in the worst phase adds up to 0.6 dB of IM3. The two-tones at tt
+show it helping: code 4 against code 0 gains 1.1 dB at 6.3 GHz and 0.4 dB at
+8.9 GHz. Code 0 cuts off the pair alone, so stage 1's own load on GATE (a
+negative conductance below its tank) is in both and this comparison does not
+see it.
 
 The pair is held where it is. At 7.5 GHz (tt) codes 4 to 7 give +2.11, +2.66,
 +2.83 and +2.72 dBm at the port against -0.68 dBm at code 0, and +3.65,

@@ -343,3 +343,128 @@ closing the corners and drawing the core.
        against -1.15 dBm without it, in
        ``signoff sim signoff/kardis.toml mismatch --corner tt`` on the patched
        copy.
+
+After the drawn core
+--------------------
+
+The landed drawn core was measured again across the band (two-tones at band
+points on the extracted core, the buffer alone with its sink replaced, bare
+``.noise`` runs of a resistor), which gave B1 to B4. One reviewer then read
+the plan for the whole band and found O1 to O5. After the budget of the whole
+band was written (``doc/design_notes.rst``, "Budget of the whole band at
+ss_hot"), a second reviewer read it with the plan, by hand calculation and
+short runs of the schematic with the drawn wiring laid on, and found W1 to
+W5. Figures named as extracted come from ``signoff sim signoff/kardis.toml``
+on the drawn core; the band points come from ``make sweep-iip3``
+(``doc/band_iip3.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The port read -8.4 dBm at 6.3 GHz and -7.4 dBm at 6.7 GHz at tt
+       (-10.2 dBm at 6.3 GHz, ss_cold) while the row at 7.5 GHz passed. The
+       CDS path gained 1.5, 2.4 and 0.5 dB at DRAIN at 6.3, 7.5 and 8.9 GHz.
+     - serious
+     - A low-Q gate (M1 at 10 mA, 100 units, with the match searched again)
+       and a coil-returned follower hold the band. The path stays a
+       canceller at 7.5 GHz and must be no worse than code 0 anywhere.
+     - ``make sweep-iip3``: the band points at the four corners, with code 0
+       beside each (``doc/band_iip3.csv``).
+   * - B2
+     - S21 tilted from 18.6 dB at 6.3 GHz to 10.1 dB at 9 GHz at tt.
+     - serious
+     - The drain load peaks near 9 GHz and the gate's Q is low.
+     - The row ``s21_ripple`` (at most 3 dB) of ``signoff/kardis.toml`` at
+       every corner.
+   * - B3
+     - The buffer's IM3 was about the core's with the path off, so the
+       port's benefit could not pass about 3 dB. The nMOS sink near triode
+       made most of it.
+     - serious
+     - The follower's source returns to VSS through the off-core coil Lo on
+       the pin FS, and its gate is biased from a one-unit replica.
+     - ``buffer_im3_margin_db`` of the iip3 bench, read from the port's and
+       DRAIN's phasors in the whole circuit.
+   * - B4
+     - The model's band sweep read about 0 dBm from 6 to 9 GHz while the
+       transistors read -8.4 to -0.7 dBm.
+     - serious
+     - The model's gain and band are held to the transistors' band points.
+     - Open: ``model-band`` in ``signoff/pending``.
+   * - O1
+     - A buffer 15 dB under the core would cost 16 to 18 mA and 31 to 33 mW.
+     - serious
+     - No 15 dB rule bought with current. The follower takes 10 mA or less,
+       and the path is judged on the port's sum.
+     - The follower's current at the crossings (``make crossings``,
+       ``doc/crossings.rst``) and the cds row at the port.
+   * - O2
+     - Lo of 4 nH would leave the replica's feed no headroom at 1.14 V.
+     - serious
+     - Lo of 2 nH. The iip3 bench prints the feed's headroom.
+     - ``feed_headroom_mv`` of the iip3 bench at ss_cold.
+   * - O3
+     - The noise bench's source sat at 317 K at every corner.
+     - serious
+     - A noiseless source and NF from the input-referred noise against
+       290 K.
+     - ``tests/test_noise.py``: a matched pad at -40 and 85 C against its
+       known NF.
+   * - O4
+     - A 10 dB S21 floor on the schematic would fall under 9 dB at the
+       crossing ss_hot_bcs on the drawn core.
+     - serious
+     - The floor is set on the extracted core.
+     - The row s21 at the four corners and ``make crossings``.
+   * - O5
+     - A buffer 15 dB under the core leaves the port 0.71 dB under DRAIN, so
+       a model fitted to DRAIN can miss its row against the port.
+     - serious
+     - The model's main branch takes its scale through the buffer.
+     - Open: ``kardis:spec:model_agreement`` in ``signoff/pending``.
+   * - W1
+     - With the gate's admittance fixed, the match cannot take 2 dB off the
+       gate swing at 6.3 GHz without burning it as loss in the NF (about 5.4
+       to 5.6 dB at ss_hot).
+     - serious
+     - The gate's own admittance was changed instead: M1 at 10 mA and 100
+       units lowers the gate's Q, and the match was searched again for it.
+     - The noise row at ss_hot and the band points at 6.3 GHz.
+   * - W2
+     - Stage 1 loads GATE with a negative conductance below its tank
+       (-0.66 mS at 6.25 GHz, ss_hot), which code 0 does not remove, so code
+       4 against code 0 cannot show its cost at the low edge.
+     - serious
+     - Taken as a finding and not fixed by a change of stage 1. The wider,
+       lower-Q gate lowers its weight against M1's side (the gate's
+       conductance grows with M1). A cascoded or neutralised stage 1 is the
+       lever that removes it.
+     - Open: ``stage1-input`` in ``signoff/pending``, and the band points.
+   * - W3
+     - M1 sat only 149 mV over VDSAT at ss_cold at DC and touched triode at
+       the two-tone peak at 6.3 GHz.
+     - serious
+     - M2 widened to carry 10 mA at gm/ID 9.5, which lifts X.
+     - ``m1_headroom_mv`` and ``mn2_headroom_mv`` of the iip3 bench at
+       ss_cold.
+   * - W4
+     - The follower ran 25 % over its mirror ratio and reached 10.4 mA at the
+       crossing ff_cold_wcs.
+     - minor
+     - 70 units and the replica's rppd of 0.66 kohm, which hold it under
+       10 mA at every corner and crossing.
+     - The follower's current at the crossings (``doc/crossings.rst``).
+   * - W5
+     - The budget's edge argument gave 0.12 for the path's cubic at both
+       edges. At 9 GHz it is 0.154, and in the worst phase it could add
+       0.6 dB of IM3.
+     - minor
+     - The argument is stated with those numbers.
+     - The band points with code 0 beside them.
