@@ -26,7 +26,7 @@ XMPF VBF VPB VDD VDD bias_mpf
 XMRF VBF VBF VRF VSS bias_mrf
 XRRF VRF VSS VSS rppd w=1u l=2.5u
 
-* trim legs, copies of the reference for 43.75, 87.5 and 175 uA
+* trim legs, copies of the reference for 43.75, 87.5 and 250 uA
 XMT0 T0D IBIAS VSS VSS bias_mt0
 XMS0 VBP2 TRIM0 T0D VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMT1 T1D IBIAS VSS VSS bias_mt1

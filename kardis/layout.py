@@ -555,6 +555,7 @@ def draw_main(core):
     c.vwire("metal2", mid, xt.cy, source.cy, 0.6)
     stack(c, mid, source.cy, "metal1", "metal2", 0.6)
     core.ports["x"] = ("metal2", Box(mid - 0.3, xt.y1, mid + 0.3, xt.y1 + 0.6))
+    core.x_track = xt
 
     # GATE in TopMetal1 along M1's gate bar and out to the left edge
     g1 = m1["g"]
@@ -700,7 +701,16 @@ def draw_cds(core):
     lanes = {net: snap(west + 0.8 * index) for index, net in
              enumerate(["vg1", "vbn1", "vbp2", "vbn2", "fbo", "fbi", "vcas"])}
     core.lanes = lanes
-    x0 = snap(lanes["vcas"] + 2.0)
+
+    # FBO and FBI pins side by side east of the main path, then the TANK strap beside them
+    fbo_x, fbi_x = snap(main.x1 + 1.5), snap(main.x1 + 2.3)
+    tank_min = snap(fbi_x + 1.0)
+
+    # The TANK strap drops straight from CL's plate, so the rows move east when a wider
+    # main path would leave it too little plate to land on.
+    cl_macro = core.cap("cds.xcl")
+    plate_x1 = cl_macro.pins["bottom"][1].x1 - cl_macro.bbox().x0
+    x0 = snap(max(lanes["vcas"] + 2.0, tank_min + 5.5 - plate_x1))
 
     # pMOS row: replica, pair pMOS, mirror, then stage-1 pMOS at the east end
     y_n = main.y1 + 7.0
@@ -776,7 +786,7 @@ def draw_cds(core):
 
     # caps on S1: the stage-1 load and the pair couplings share a TopMetal1 bar
     y_c = max(i.bbox.y1 for i in r_items + [rl]) + 6.0
-    cl = place(c, core.cap("cds.xcl"), at=(x0, y_c))
+    cl = place(c, cl_macro, at=(x0, y_c))
     cc2n = place(c, core.cap("cds.xcc2n"), at=(cl.bbox.x1 + 3.0, y_c))
     cc2p = place(c, core.cap("cds.xcc2p"), at=(cc2n.bbox.x1 + 3.0, y_c))
     c.rect("topmetal1", Box(cl["top"].x0, cl["top"].y0, cc2p["top"].x1, cl["top"].y0 + 3.0))
@@ -820,8 +830,6 @@ def draw_cds(core):
     # FBI: P1's gate on Metal4 west to CC1P's plate, over the FBI lane
     y_fbi = snap(p1["g"].cy)
     route(c, "metal1", snap(p1["g"].cx), y_fbi, [("metal4", "x", cc1p["bottom"].x1 - 0.3)], end="metal5")
-    # FBO and FBI pins side by side on the bottom edge, east of the main path
-    fbo_x, fbi_x = snap(main.x1 + 1.5), snap(main.x1 + 2.3)
     route(c, "metal4", lanes["fbi"], y_fbi, [("metal3", "y", main.y1 + 3.2), ("metal4", "x", fbi_x),
                                              ("metal3", "y", 0.2)])
     c.pin("metal3", Box(fbi_x - 0.2, 0, fbi_x + 0.2, 1.0), "FBI")
@@ -834,7 +842,7 @@ def draw_cds(core):
 
     # TANK: CL's plate down a wide Metal5 strap to a pin on the bottom edge, RL beside it
     plate = cl["bottom"]
-    tx0 = snap(min(tank_x, plate.x1 - 5.5))
+    tx0 = snap(max(min(tank_x, plate.x1 - 5.5), tank_min))
     tank = c.rect("metal5", Box(tx0, 0, tx0 + 5.0, plate.y0 + 1.0))
     c.stack(Box(tank.x0, 0, tank.x1, 1.64), "metal5", "topmetal1")
     c.pin("topmetal1", Box(tank.x0, 0, tank.x1, 1.64), "TANK")
@@ -1125,9 +1133,14 @@ def draw_bias(core):
     for path in ("bias.xcvc", "bias.xcn1", "bias.xcn2", "bias.xcp2", "bias.xcf"):
         caps[path] = place(c, core.cap(path), at=(x, y_caps))
         x = caps[path].bbox.x1 + 3.0
+    # A tab's drop keeps out of the lane channel, which moves with C1's width.
+    channel = (min(lanes.values()) - 1.0, max(lanes.values()) + 1.0)
     for path, net in (("bias.xcvc", "vcas"), ("bias.xcn1", "vbn1"), ("bias.xcn2", "vbn2"), ("bias.xcp2", "vbp2")):
         top = caps[path]["top"]
-        tx, ty = plate_tab(c, top, snap(top.x0 + 8.0), 3.6, "topmetal1")
+        tx = top.x0 + 8.0
+        if channel[0] < tx < channel[1]:
+            tx = channel[0] if channel[0] >= top.x0 + 1.0 else channel[1]
+        tx, ty = plate_tab(c, top, snap(tx), 3.6, "topmetal1")
         stack(c, tx, ty, "metal3", "topmetal1")
         route(c, "metal3", tx, ty, [("metal3", "y", y_line[net])], end="metal4")
         c.hwire("metal4", min(tx, lanes[net]), max(tx, lanes[net]), y_line[net], 0.4)
@@ -1141,13 +1154,14 @@ def draw_bias(core):
     route(c, "metal3", x, y, [("metal3", "y", y_vbf), ("metal4", "x", cf_x), ("metal3", "y", cf_y)])
     core.vbf_start = (x, y)
 
-    # the trim gates down and east to pins on the right edge
+    # The trim gates turn east just under the switches, above the VBF line, so that
+    # their drops never meet the VBF lane wherever a longer mirror row puts them.
     y_top = caps["bias.xcf"].bbox.y1
     core.trims = []
     for index, (path, item) in enumerate(zip(("bias.xms0", "bias.xms1", "bias.xms2"), switches)):
         gate = item["g"]
         gx = snap(gate.x1 - 0.2)
-        y = snap(nm.bbox.y0 - 3.6 - 0.8 * index)
+        y = snap(nm.bbox.y0 - 0.8 - 0.8 * index)
         route(c, "metal1", gx, gate.cy, [("metal3", "y", y)], end="metal4")
         core.trims.append((core.devices[path].nets["g"].upper(), gx, y))
 
@@ -1182,24 +1196,37 @@ def connect(core):
     stack(c, lanes["vg1"], y, "metal3", "metal4")
 
     # X: from the gap of the main path up and over to the pair's drop
+    # The rise moves along M1's drain track within the gap, clear of the VG1 and FBO lanes
+    # that come down beside it, because both M1's width and C1's move them.
     xport = core.ports["x"][1]
     xd, yd = core.x_drop
     y_x = snap(y_vg1 + 0.8)
-    route(c, "metal2", xport.cx, xport.y0 - 0.3, [("metal3", "y", y_x), ("metal4", "x", xd), ("metal3", "y", yd)])
-    core.labels.append(("metal4", (xport.cx + xd) / 2, y_x, "x"))
+    steps = sorted((snap(0.1 * step) for step in range(-12, 13)), key=abs)
+    clear = [d for d in steps if all(abs(xport.cx + d - lanes[net]) >= 0.8 for net in ("vg1", "fbo"))]
+    if not clear:
+        raise RuntimeError("X finds no rise in the main path's gap clear of the VG1 and FBO lanes")
+    rise = snap(xport.cx + clear[0])
+    track = core.x_track
+    c.rect("metal2", Box(min(rise, xport.cx) - 0.3, track.y0, max(rise, xport.cx) + 0.3, track.y1))
+    route(c, "metal2", rise, track.cy, [("metal3", "y", y_x), ("metal4", "x", xd), ("metal3", "y", yd)])
+    core.labels.append(("metal4", (rise + xd) / 2, y_x, "x"))
 
-    # VCAS: lane down to the cascode's gate bar
+    # VCAS: lane down to the cascode's gate bar, stepping west of X's drop where the two would meet
     gate = core.ports["vcas"][1]
     y_vcas = snap(core.main_box.y1 + 4.0)
+    vx = snap(gate.x1 - 0.4)
+    if abs(vx - xd) < 1.0:
+        vx = snap(xd - 1.0)
+    if vx < gate.x0 + 0.3:
+        raise RuntimeError("VCAS finds no room on the cascode's gate bar beside the X drop")
     c.vwire("metal3", lanes["vcas"], core.lane_top["vcas"], y_vcas, 0.4)
-    route(c, "metal3", lanes["vcas"], y_vcas, [("metal4", "x", snap(gate.x1 - 0.4)), ("metal3", "y", gate.cy)],
-          end="metal1")
+    route(c, "metal3", lanes["vcas"], y_vcas, [("metal4", "x", vx), ("metal3", "y", gate.cy)], end="metal1")
     for net in ("vbn1", "vbp2", "vbn2", "vcas"):
         stack(c, lanes[net], core.lane_top[net], "metal3", "metal4")
 
     # VBF: down the gap east of the CDS block, past RFG's end, to the replica's gate
     x, y = core.vbf_start
-    y_b = snap(core.bias["nm"].bbox.y0 - 2.0)
+    y_b = snap(core.bias["nm"].bbox.y0 - 3.2)
     ex, ey = core.vbf_entry
     route(c, "metal3", x, y, [("metal3", "y", y_b), ("metal4", "x", ex), ("metal3", "y", ey)], end="metal4")
 
@@ -1222,15 +1249,19 @@ def power(core):
         c.stack(Box(x - 0.3, y - 0.3, x + 0.3, y + 0.3), low, "topmetal2")
         return x, y
 
-    # VSS spine in the lane gap, from the bottom edge to the caps' band
+    # VSS spine in the lane gap, from the main path's ring to the caps' band
     spine = snap(core.lanes["fbo"] - 0.4)
     band_y = snap(bias["y_caps"] - 3.2)
-    c.rect("topmetal2", Box(spine - 1.0, 0, spine + 1.0, band_y + 1.0))
-    c.pin("topmetal2", Box(spine - 1.0, 0, spine + 1.0, 2.0), "VSS")
     ring = core.ports["vss_main"][1]
+    c.rect("topmetal2", Box(spine - 1.0, ring.cy - 1.0, spine + 1.0, band_y + 1.0))
     c.rect("topmetal2", Box(ring.x0, ring.cy - 1.0, spine, ring.cy + 1.0))
     for x in (ring.x0 + 1.0, min(core.src_x1 + 4.0, ring.x1 - 2.0)):
         drop(ring, x=x)
+
+    # VSS pin under the ring's second drop, clear of the SRC pin whatever M1's width
+    foot = snap(min(core.src_x1 + 4.0, ring.x1 - 2.0))
+    c.rect("topmetal2", Box(foot - 1.0, 0, foot + 1.0, ring.cy + 1.0))
+    c.pin("topmetal2", Box(foot - 1.0, 0, foot + 1.0, 2.0), "VSS")
 
     # VSS along the bottom to the buffer's column, up it to the Rf divider, and onto the CDS rows and RL
     end = core.ports["vss_buf"][1]

@@ -54,7 +54,7 @@ class Copy:
 # scales the finger count by the current ratio, so the ratio is exact.
 
 DESIGN = [
-    Device("m1", "n", 0.13 * UM, 7 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
+    Device("m1", "n", 0.13 * UM, 10 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
     Device("m2", "n", 0.13 * UM, 7 * MA, 8.0, 0.6, 4 * UM, "cascode wide enough to leave M1 and the pair 100 mV over VDSAT"),
     Device("n1", "n", 0.13 * UM, 0.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
     Device("p1", "p", 0.13 * UM, 0.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
@@ -65,7 +65,7 @@ DESIGN = [
     Device("pb", "p", 1 * UM, 0.1 * MA, 12, 0.6, 6 * UM, "pMOS mirror from iref to the replicas"),
     Copy("mt0", "mb", 0.04375 * MA, "trim leg of code 1"),
     Copy("mt1", "mb", 0.0875 * MA, "trim leg of code 2"),
-    Copy("mt2", "mb", 0.175 * MA, "trim leg of code 4, the nominal pair current"),
+    Copy("mt2", "mb", 0.25 * MA, "trim leg of code 4, the nominal pair current"),
 ]
 
 # Every sized transistor of the core is an array of one-finger units, because the drawn

@@ -102,10 +102,14 @@ gdstk. The coils stay off the core as lumped models on its pins.
 ![KARDIS core](doc/kardis_core.png)
 
 The picture is made by `make picture` from the drawn layout. The core
-measures 262.3 by 215.1 um (56430 um2, the figure `kardis_core.area_um2` of
+measures 263.5 by 215.1 um (56677 um2, the figure `kardis_core.area_um2` of
 `signoff run signoff/kardis_core.toml`). M1 sits at the
 lower left corner inside a ptap guard ring, with its VG1 replica and two
-dummies beside it and the cascode to its right. The CDS rows sit above the
+dummies beside it and the cascode to its right. The VSS pin lies on the bottom edge
+between SRC and DRAIN, and the FBO and FBI pins and then the TANK strap follow
+east of the main path. The TANK strap drops straight from CL's bottom
+plate, so the CDS block is moved east only when a wider main path would leave
+the strap no room under CL. The CDS rows sit above the
 main path with the pair's nMOS under its pMOS twin, the input caps and the
 match climb the left edge, the buffer fills the lower right, and the bias
 mirrors run along the top. The follower lies on the bottom edge, where its
@@ -115,6 +119,10 @@ to the east. The iref mirror and the trim legs share one
 interleaved row, as do the four pMOS mirror legs, each row with a dummy at
 both ends. Metal3 lanes between the match and the CDS rows carry the bias
 nets down from the top, and VDD and VSS run on TopMetal2.
+
+The script follows the sizes in the netlists. Its drawing passes DRC and LVS
+for M1 from 90 to 110 units, the trim leg of code 4 from 28 to 44 units, Rd
+from 1.6 to 2.4 um long and C1 from 44 to 56 um wide.
 
 | pin | edge | layer |
 |---|---|---|
