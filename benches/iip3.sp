@@ -5,25 +5,28 @@
 
 * The feed's VDSAT is read from a copy of the VBF feed at the bench, held at
 * the core's VPB and VBF, because device names inside the core change once it
-* is extracted.
+* is extracted. The same holds for one unit of M1 and of the pair's nMOS.
+* The copies sit cut off until the operating points set them, and each reset
+* cuts them off again, because biased copies slowed the ss_cold transient
+* tenfold.
 XFEED vfeed_d vfeed_g vdd vdd sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
-VFEEDG vfeed_g 0 dc 0.5
-VFEEDD vfeed_d 0 dc 0.8
-
-* copies of one unit of M1 and of the pair's nMOS, for their VDSAT at the core's bias
+VFEEDG vfeed_g 0 dc {vdd}
+VFEEDD vfeed_d 0 dc {vdd}
 XUM1 vm1_d vm1_g 0 0 sg13_lv_nmos w={w_m1/ng_m1} l={l_m1} ng=1
-VM1G vm1_g 0 dc 0.7
-VM1D vm1_d 0 dc 0.5
+VM1G vm1_g 0 dc 0
+VM1D vm1_d 0 dc 0
 XUMN vmn_d vmn_g 0 0 sg13_lv_nmos w={w_mn2/ng_mn2} l={l_mn2} ng=1
-VMNG vmn_g 0 dc 0.7
-VMND vmn_d 0 dc 0.5
+VMNG vmn_g 0 dc 0
+VMND vmn_d 0 dc 0
 
 .control
 set num_threads=1
 set appendwrite
 
-* feed headroom, VDD - VBF - VDSAT
+* feed headroom, VDD - VBF - VDSAT, and the follower's current through Lo's resistance
 op
+let follower_ma = 1000 * v(xlo.mid) / @r.xlo.rcoil[resistance]
+echo "follower_ma = $&follower_ma"
 let gate = v(xcore.xbias.vpb)
 let bias = v(xcore.vbf)
 alter vfeedg dc = $&gate
