@@ -144,6 +144,11 @@ stage1_gain (4.09 to 4.99, within 10 % of the typical value)
    the whole width of the row, so no centring meets both ends; a shorter
    XRL (30 um) narrows it to 21.7 % at a lower gain.
 
+5. Extracted core of the band redesign (M1 at 10 mA, Lt of 4.484 nH):
+   4.10 at tt, 3.64 at ss_hot, 4.11 at ss_cold and 4.51 at ff_cold. The
+   spread is again 22 %, now centred 6 % low, because the wider gate
+   drives stage 1 with less swing and the tank was retuned for the band.
+
 The budget: abs(A1) is gm times the tank's resistance, and gm at a fixed
 iref moves by 22 % from ss_hot to ff_cold while the rppd and the coil do
 not follow it. A load whose conductance tracks gm (a diode-connected
@@ -207,6 +212,15 @@ model_agreement and model_agreement_mismatch (at most 1.5 dB)
    -1.15 dBm (met). Attempt 4 met the row only because its block runs held
    devices that the drawn core does not have.
 
+6. Extracted core of the band redesign, with the follower returned through
+   Lo: 1.17, 2.47, 2.86 and 0.48 dB at tt, ss_hot, ss_cold and ff_cold
+   (model -> transistors: +8.20 -> +7.03, +7.74 -> +5.28, +8.32 -> +5.46
+   and +7.36 -> +6.88 dBm, ``signoff sim signoff/kardis.toml model --corner
+   ...``). The row is met at tt and ff_cold. At the slow corners the core
+   cancels deeply and the buffer's own IM3 is about as large as the core's
+   at the port (``buffer_im3_margin_db`` of +0.92 and -0.08 dB), which the
+   model does not hold.
+
 The budget: the model has no nonlinearity after its two branches, and the
 follower's own IM3 lies 12.2 to 18.0 dB above the core's (``buffer-margin``),
 so the port's IIP3 sits 4.4 to 4.8 dB under the IIP3 at DRAIN. Against the
@@ -240,6 +254,10 @@ and M1's lag by the input match. The two move apart with the devices'
 capacitance at the slow corners, by 1.3 and 3.7 degrees more than the 8
 degrees allow at ss_cold and ss_hot.
 
+5. The band redesign, tank at Lt of 4.484 nH on the extracted core: 0.13,
+   5.60, 2.75 and -5.28 degrees at tt, ss_hot, ss_cold and ff_cold. The
+   budget is met at every corner.
+
 buffer-margin (the follower's IM3 at least 15 dB under the core's)
 ------------------------------------------------------------------
 
@@ -269,6 +287,11 @@ output intercept near +26 dBm, where a source follower into 50 ohm gives 49
 to 51 dB from 12 mW. Closing it takes less swing at DRAIN for the same S21 or
 an output stage of another kind, which is a change of the architecture.
 
+The sink is gone. The follower's source returns through the off-core coil
+Lo, and the 15 dB rule is replaced by the port's sum (``doc/design_review.rst``,
+O1): ``buffer_im3_margin_db`` reads +0.62, +0.92, -0.08 and +5.27 dB at tt,
+ss_hot, ss_cold and ff_cold, where the core now cancels deeply.
+
 buffer-headroom (follower source at least 100 mV above the sink's VDSAT)
 ------------------------------------------------------------------------
 
@@ -289,6 +312,11 @@ The budget: with its gate at VDD the follower's source sits one VGS under
 1.14 V at the slow corners, about 0.37 V, and the -25 dBm trough takes 0.16
 to 0.2 V more. A lower-overdrive follower would add about 60 mV, but its
 width detunes DRAIN (buffer-margin attempt 2).
+
+The sink is gone, so this budget is replaced by the replica feed's
+headroom: 235.6, 124.9, 143.8 and 342.0 mV at tt, ss_hot, ss_cold and
+ff_cold (``feed_headroom_mv``), and M1 keeps 114.9 mV over VDSAT at the
+two-tone trough at ss_cold (``m1_headroom_mv``).
 
 s11_stretch (at most -10 dB at the worst corner)
 ------------------------------------------------
@@ -311,6 +339,11 @@ iip3_stretch (at least +5 dBm at tt)
    port 4 to 5 dB under DRAIN. The highest trim code gives -1.88 dBm at tt
    (``make modes``, extracted core). The design keeps M1 at 7 mA for S21 and
    NF.
+
+2. The band redesign (M1 at 10 mA on a low-Q gate, the coil-returned
+   follower): +7.03 dBm at tt on the extracted core (``signoff sim
+   signoff/kardis.toml iip3 --corner tt``), and +5.28, +5.46 and +6.88 dBm
+   at ss_hot, ss_cold and ff_cold. The row is met.
 
 fault-model (a circuit fault that moves a figure of the model)
 --------------------------------------------------------------
