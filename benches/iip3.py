@@ -40,14 +40,14 @@ def logged(name):
     raise ValueError(f"run.log holds no {name}")
 
 
-# lowest VDS over VDSAT at -25 dBm, over the window
-def headroom(low, high):
+# fall of VDS under its DC value at -25 dBm, over the window
+def swing(low, high):
     figures = []
     for device in ("m1", "mn2"):
         time, vds = high.trace(f"{device}_vds")
         inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
-        value = np.min(vds[inside]) - logged(f"{device}_vdsat_v")
-        figures.append((f"{device}_headroom_mv", f"{1000 * value:.1f}"))
+        value = logged(f"{device}_dc_vds_v") - np.min(vds[inside])
+        figures.append((f"{device}_swing_mv", f"{1000 * value:.1f}"))
     return figures
 
 
@@ -66,7 +66,7 @@ except Exception as error:
 # Print every figure that can be measured, so that a refused port intercept
 # still leaves the others, and fail if any is missing.
 failures = []
-for figures in (port, drain, margin, headroom):
+for figures in (port, drain, margin, swing):
     try:
         for name, value in figures(low, high):
             print(f"{name} = {value}", flush=True)

@@ -5,12 +5,51 @@ VS sig 0 dc 0 ac 1
 RS sig rfin 50
 RL rfout 0 50
 .include core_dut.inc
+
+* The VDSATs of the VBF feed, of one M1 unit and of one pair unit are read from
+* copies at the bench, held at the core's bias, because device names inside
+* the core change once it is extracted. A transient with these copies in it
+* ran ten times slower, so they live in this bench and not in the two-tones.
+XFEED vfeed_d vfeed_g vdd vdd sg13_lv_pmos w={w_pb} l={l_pb} ng={ng_pb}
+VFEEDG vfeed_g 0 dc {vdd}
+VFEEDD vfeed_d 0 dc {vdd}
+XUM1 vm1_d vm1_g 0 0 sg13_lv_nmos w={w_m1/ng_m1} l={l_m1} ng=1
+VM1G vm1_g 0 dc 0
+VM1D vm1_d 0 dc 0
+XUMN vmn_d vmn_g 0 0 sg13_lv_nmos w={w_mn2/ng_mn2} l={l_mn2} ng=1
+VMNG vmn_g 0 dc 0
+VMND vmn_d 0 dc 0
+
 .control
 set num_threads=1
 op
 
+* copies to the core's bias, M1's source held at 0
+let feed_gate = v(xcore.xbias.vpb)
+let feed_drain = v(xcore.vbf)
+let m1_vgs = v(gate) - v(src)
+let m1_vds = v(xcore.x) - v(src)
+let mn_vgs = v(xcore.xcds.n2g)
+let mn_vds = v(xcore.x)
+alter vfeedg dc = $&feed_gate
+alter vfeedd dc = $&feed_drain
+alter vm1g dc = $&m1_vgs
+alter vm1d dc = $&m1_vds
+alter vmng dc = $&mn_vgs
+alter vmnd dc = $&mn_vds
+op
+
+* feed headroom, VDD - VBF - VDSAT, and the DC margins over VDSAT
+let feed_headroom = 1000 * (v(vdd) - v(vfeed_d) - abs(@n.xfeed.nsg13_lv_pmos[vdss]))
+let m1_margin = 1000 * (v(vm1_d) - @n.xum1.nsg13_lv_nmos[vdss])
+let mn2_margin = 1000 * (v(vmn_d) - @n.xumn.nsg13_lv_nmos[vdss])
+echo "feed_headroom_mv = $&feed_headroom"
+echo "m1_dc_margin_mv = $&m1_margin"
+echo "mn2_dc_margin_mv = $&mn2_margin"
+
 * 7.5 GHz is point 18 of this sweep
 ac lin 37 6e9 9e9
+set band_plot = $curplot
 let a1 = v(xcore.xcds.s1)/v(gate)
 let vgs1 = (v(gate)-v(src))/v(gate)
 let abs_a1 = abs(a1[18])
@@ -39,7 +78,7 @@ alter vt0 dc 0
 op
 ac lin 37 6e9 9e9
 let drain_off = abs(v(drain)[18])
-let r_share = 1 - ac1.drain_on/drain_off
+let r_share = 1 - {$band_plot}.drain_on/drain_off
 echo "r_share = $&r_share"
 .endc
 .end

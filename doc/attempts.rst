@@ -315,8 +315,9 @@ width detunes DRAIN (buffer-margin attempt 2).
 
 The sink is gone, so this budget is replaced by the replica feed's
 headroom: 235.6, 124.9, 143.8 and 342.0 mV at tt, ss_hot, ss_cold and
-ff_cold (``feed_headroom_mv``), and M1 keeps 114.9 mV over VDSAT at the
-two-tone trough at ss_cold (``m1_headroom_mv``).
+ff_cold (``feed_headroom_mv`` of the paths bench), and M1 keeps 114.9 mV over
+VDSAT at the two-tone trough at ss_cold (its DC margin from the paths bench
+less its swing from the iip3 bench).
 
 s11_stretch (at most -10 dB at the worst corner)
 ------------------------------------------------

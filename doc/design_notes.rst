@@ -558,3 +558,39 @@ match adds a peak at 6.25 GHz on top. Each dB taken off the swing at 6.3 GHz
 adds about a dB of IIP3 there, so the match is searched for about 2 dB less
 swing at 6.3 GHz with NF at ss_hot at 4.8 dB or less, and the drain load is
 moved up for the S21 window.
+
+The match alone could not lower the gate swing
+----------------------------------------------
+
+A search of the four coils, Rd and C1 with M1 at 7 mA never took the swing at
+6.25 GHz more than 1.4 dB down, and each such point put NF at ss_hot at
+5.2 to 5.3 dB. With M1's gate admittance fixed, a match can only trade swing
+for mismatch or loss, and both land in the NF. The gate's own Q was lowered
+instead: M1 at 10 mA and 100 units has 10/7 of the gate capacitance at the
+same gm/ID, so a matched gate swings about 3 dB less at the same Gm, and the
+search then found coils with the swing at 6.25 GHz 4 dB under the first
+match's and NF of 4.64 dB at ss_hot on the extracted core. The band points
+at 6.3 GHz rose by about 4 dB with it (two-tones of the schematic with the
+drawn wiring, tt and ss_cold).
+
+The cascode squeezed M1 at 10 mA
+--------------------------------
+
+With M1 at 10 mA through the cascode sized for 7 mA, X fell and M1 kept only
+34 mV over VDSAT at the two-tone peak at 6.3 GHz, ss_cold (schematic with
+the drawn wiring). M2 now carries 10 mA at gm/ID 9.5 (105 units), whose
+lower VGS lifts X. M1's lowest VDS over VDSAT at -25 dBm a tone is 198, 129,
+115 and 265 mV at tt, ss_hot, ss_cold and ff_cold on the extracted core. M2 at gm/ID 10.5 kept more but loaded DRAIN
+so much that S21 at 9 GHz fell to 5.6 dB.
+
+Bench copies slowed the two-tones
+---------------------------------
+
+The iip3 bench first read VDSATs from copies of the feed, of one M1 unit and
+of one pair unit at the bench, biased by ``alter`` from the core's operating
+point. With the copies in the deck the two-tone ran past signoff's
+30 minutes at ss_cold and at the crossing sf, where the same deck without
+them took about 2 minutes, and holding them cut off during the transient did
+not help. The copies now sit in the paths bench, which runs an operating
+point and AC only, and the iip3 bench prints each device's swing under its
+DC VDS.

@@ -408,8 +408,8 @@ on the drawn core; the band points come from ``make sweep-iip3``
    * - O2
      - Lo of 4 nH would leave the replica's feed no headroom at 1.14 V.
      - serious
-     - Lo of 2 nH. The iip3 bench prints the feed's headroom.
-     - ``feed_headroom_mv`` of the iip3 bench at ss_cold.
+     - Lo of 2 nH. The paths bench prints the feed's headroom.
+     - ``feed_headroom_mv`` of the paths bench at ss_cold.
    * - O3
      - The noise bench's source sat at 317 K at every corner.
      - serious
@@ -452,8 +452,8 @@ on the drawn core; the band points come from ``make sweep-iip3``
        the two-tone peak at 6.3 GHz.
      - serious
      - M2 widened to carry 10 mA at gm/ID 9.5, which lifts X.
-     - ``m1_headroom_mv`` and ``mn2_headroom_mv`` of the iip3 bench at
-       ss_cold.
+     - ``m1_dc_margin_mv`` of the paths bench less ``m1_swing_mv`` of the
+       iip3 bench at ss_cold, and the same for the pair's nMOS.
    * - W4
      - The follower ran 25 % over its mirror ratio and reached 10.4 mA at the
        crossing ff_cold_wcs.

@@ -237,14 +237,18 @@ def header(revision):
             f"{(WINDOW[1] - WINDOW[0]) * 1e9:g} ns window")
 
 
-def write_table(path, points, revision, limit):
+def write_csv(path, first_line, columns, rows):
     with Path(path).open("w", newline="") as handle:
-        handle.write(header(revision) + "\n")
+        handle.write(first_line + "\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner", "frequency_ghz", "iip3_dbm", "meets_limit"])
-        for point in points:
-            writer.writerow([point.corner, f"{point.centre / 1000:.2f}", f"{point.iip3_dbm:.3f}",
-                             "yes" if point.iip3_dbm >= limit else "no"])
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def write_table(path, points, revision, limit):
+    rows = [[point.corner, f"{point.centre / 1000:.2f}", f"{point.iip3_dbm:.3f}",
+             "yes" if point.iip3_dbm >= limit else "no"] for point in points]
+    write_csv(path, header(revision), ["corner", "frequency_ghz", "iip3_dbm", "meets_limit"], rows)
 
 
 def band_header(revision):
@@ -255,16 +259,11 @@ def band_header(revision):
 
 
 def write_band_table(path, points, revision, limit):
-    with Path(path).open("w", newline="") as handle:
-        handle.write(band_header(revision) + "\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner", "frequency_ghz", "iip3_dbm", "im3_slope", "iip3_code0_dbm", "iip3_drain_dbm",
-                         "meets_limit", "cds_no_worse"])
-        for point in points:
-            writer.writerow([point.corner, f"{point.centre / 1000:.2f}", f"{point.iip3_dbm:.3f}", f"{point.slope:.3f}",
-                             f"{point.iip3_off_dbm:.3f}", f"{point.iip3_drain_dbm:.3f}",
-                             "yes" if point.iip3_dbm >= limit else "no",
-                             "yes" if point.iip3_dbm >= point.iip3_off_dbm else "no"])
+    rows = [[point.corner, f"{point.centre / 1000:.2f}", f"{point.iip3_dbm:.3f}", f"{point.slope:.3f}",
+             f"{point.iip3_off_dbm:.3f}", f"{point.iip3_drain_dbm:.3f}", "yes" if point.iip3_dbm >= limit else "no",
+             "yes" if point.iip3_dbm >= point.iip3_off_dbm else "no"] for point in points]
+    write_csv(path, band_header(revision), ["corner", "frequency_ghz", "iip3_dbm", "im3_slope", "iip3_code0_dbm",
+                                            "iip3_drain_dbm", "meets_limit", "cds_no_worse"], rows)
 
 
 def draw(path, points, revision, limit, band=()):

@@ -46,44 +46,55 @@ Every figure below is from the extracted core, after `make layout`, run by
 `signoff sim signoff/kardis.toml sparam noise iip3 cds function power loop
 startup paths model --corner tt,ss_hot,ss_cold,ff_cold -j 8`, and the
 mismatch rows from `signoff sim signoff/kardis.toml mismatch --corner tt
--j 8` (30 seeds). The worst corner is
-the corner with the least margin. `signoff run signoff/kardis.toml`, which
-CI runs, judges the same rows at the same corners.
+-j 8` (30 seeds). The worst corner is the corner with the least margin.
+`signoff run signoff/kardis.toml`, which CI runs, judges the same rows at the
+same corners. The band points come from `make sweep-iip3`
+(`doc/band_iip3.csv`), also on the extracted core.
 
 | figure | bench | tt | worst corner | limit | status |
 |---|---|---|---|---|---|
-| S21, lowest from 6 to 9 GHz | sparam | 10.06 dB | 9.15 dB (ss_hot) | at least 9 dB | met |
-| S11, highest from 6 to 9 GHz | sparam | -10.62 dB | -9.33 dB (ss_hot) | at most -8 dB | met |
-| NF, highest from 6 to 9 GHz | noise | 4.49 dB | 4.94 dB (ss_hot) | at most 5.0 dB | met |
-| IIP3, CDS path at code 4 | iip3 | -2.84 dBm | -4.54 dBm (ss_cold) | at least -5 dBm | met |
-| IIP3 at DRAIN, before the follower | iip3 | +1.78 dBm | +0.29 dBm (ss_cold) | | printed |
-| IIP3 gain of the CDS path | cds | 2.08 dB | 1.95 dB (ss_cold) | at least 6 dB | missed |
-| Rollett K, lowest from 1 to 20 GHz | sparam | 4.40 | 4.01 (ss_cold) | above 1 | met |
-| abs(delta), highest from 1 to 20 GHz | sparam | 0.69 | 0.73 (ff_cold) | below 1 | met |
-| supply power | power | 23.7 mW | 27.9 mW (ff_cold) | at most 30 mW | met |
-| phase margin of the stage-1 bias loop | loop | 70.6 deg | 68.1 deg (ss_cold) | at least 60 deg | met |
-| start-up settling | startup | 0.075 us | 0.104 us (ss_cold) | at most 2 us | met |
-| gain of a -30 dBm tone at 7.5 GHz | function | 13.9 dB | 13.4 dB (ss_hot) | at least 9 dB | met |
-| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 4.62 | 5.05 (ff_cold) | 4.09 to 4.99 | missed at ff_cold |
-| model IIP3 against the transistors' | model | 2.86 dB | 3.61 dB (ss_cold) | at most 1.5 dB | missed |
-| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | -1.15 dBm | | at least -7 dBm | met |
-| model against the transistors on each mismatch sample | mismatch | 3.13 dB, largest | | at most 1.5 dB | missed |
+| S21, lowest from 6 to 9 GHz | sparam | 10.59 dB | 10.18 dB (ss_hot) | at least 9 dB | met |
+| S21 window, highest minus lowest from 6 to 9 GHz | sparam | 1.54 dB | 1.91 dB (ss_hot) | at most 3 dB | met |
+| S11, highest from 6 to 9 GHz | sparam | -9.48 dB | -9.23 dB (ff_cold) | at most -8 dB | met |
+| S22, highest from 6 to 9 GHz | sparam | -4.20 dB | -3.87 dB (ff_cold) | | printed |
+| NF, highest from 6 to 9 GHz | noise | 4.31 dB | 4.64 dB (ss_hot) | at most 5.0 dB | met |
+| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | +7.03 dBm | +5.28 dBm (ss_hot) | at least -5 dBm | met |
+| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | +7.20 dBm | +5.66 dBm (ff_cold) | | printed |
+| IIP3 at 6.3 GHz | band | BAND63TT | BAND63WORST | at least -5 dBm | BAND63STATUS |
+| IIP3 at 8.9 GHz | band | BAND89TT | BAND89WORST | at least -5 dBm | BAND89STATUS |
+| IIP3 gain of the CDS path at the port | cds | 3.37 dB | | at least 6 dB at tt | missed |
+| IIP3 gain of the CDS path at DRAIN | cds | 1.18 dB | | | printed |
+| Rollett K, lowest from 1 to 20 GHz | sparam | 5.58 | 5.18 (ss_cold) | above 1 | met |
+| abs(delta), highest from 1 to 20 GHz | sparam | 0.73 | 0.75 (ff_cold) | below 1 | met |
+| supply power | power | 24.6 mW | 27.7 mW (ff_cold) | at most 30 mW at tt | met |
+| phase margin of the stage-1 bias loop | loop | 71.0 deg | 68.5 deg (ss_cold) | at least 60 deg | met |
+| start-up settling | startup | 0.048 us | 0.048 us (tt) | at most 2 us | met |
+| gain of a -30 dBm tone at 7.5 GHz | function | 12.1 dB | 11.9 dB (ff_cold) | at least 9 dB | met |
+| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 4.10 | 3.64 (ss_hot) | 4.09 to 4.99 | missed at ss_hot |
+| the replica feed's VDD - VBF - VDSAT | paths | 236 mV | 125 mV (ss_hot) | 100 mV | met |
+| M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | 198 mV | 115 mV (ss_cold) | 100 mV | met |
+| model IIP3 against the transistors' | model | 1.17 dB | 2.86 dB (ss_cold) | at most 1.5 dB | missed at ss_hot and ss_cold |
+| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | MMIIP3 | | at least -7 dBm | MMSTATUS |
+| model against the transistors on each mismatch sample | mismatch | MMERR | | at most 1.5 dB | MMERRSTATUS |
 
-The power is 23.7 mW at tt against a design budget of 15 mW: the follower
-and its sink take 12 mW of it, M1 8.4 mW. The model and mismatch benches fit the model from block runs on the
-schematics, with the drawn core's wiring laid on, and compare it with the
-transistors: the model bench with the extracted core, the mismatch bench
-with the schematic of each seeded sample, which reads within 0.01 dB of the
-extracted core at nominal. The model has no nonlinearity after its two
-branches, and the follower's own IM3 puts the port 4 to 5 dB under DRAIN,
-so the model misses the transistors by 2.6 to 3.6 dB (`doc/attempts.rst`).
+The power is 24.6 mW at tt against a design budget of 15 mW: M1 takes
+10 mA for the low-Q gate that holds the band's low edge, and the follower
+8.8 mA through Lo. The model and mismatch benches fit the model from block
+runs on the schematics, with the drawn core's wiring laid on, and compare it
+with the transistors: the model bench with the extracted core, the mismatch
+bench with the schematic of each seeded sample. The model has no
+nonlinearity after its two branches. At the slow corners the core cancels
+deeply and the buffer's own IM3 is about as large as the core's at the port,
+so the model misses there (`doc/attempts.rst`).
 
 `make crossings` runs the short benches at the corners CI does not run and
 writes `doc/crossings.rst`. The datasheet, `doc/datasheet.rst`, gathers every
 row at every corner with the curves, the model's band sweep
 (`make sweep-iip3`, `doc/sweep_iip3.png`) and blocker run (`make blocker`,
 `doc/blocker.png`), and the CDS-off mode and trim codes (`make modes`,
-`doc/modes.rst`). The missed rows and design budgets are listed in
+`doc/modes.rst`). The blocker run, the modes and the trim codes were
+recorded on the circuit before the band redesign, as their files name by
+commit, and have not been run again. The missed rows and design budgets are listed in
 `signoff/pending`, each with its best figure and its reason, and CI prints
 the list.
 `doc/attempts.rst` records the attempts at the missed rows, and
@@ -190,13 +201,13 @@ that everything that failed is on the pending list.
 |---|---|---|
 | `sparam` | `.sp` from 1 to 20 GHz, Touchstone, scikit-rf | `s21_min_db`, `s21_ripple_db`, `s11_max_db`, `s22_max_db` (6 to 9 GHz), `k_min`, `delta_max` (1 to 20 GHz) |
 | `noise` | `.noise` from 6 to 9 GHz, noiseless source, NF against 290 K | `nf_max_db`, `nf_mid_db` |
-| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, `buffer_im3_margin_db`, `feed_headroom_mv`, `follower_ma`, `m1_headroom_mv`, `mn2_headroom_mv` |
+| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, `buffer_im3_margin_db`, `follower_ma`, `m1_swing_mv`, `mn2_swing_mv` |
 | `cds` | the iip3 run at the corner's code and at code 0 | `iip3_gain_db` (port), `iip3_gain_drain_db` |
 | `function` | -30 dBm at 7.5 GHz from the operating point, FFT over 4 ns | `gain_db` |
 | `loop` | stage-1 bias loop opened between FBO and FBI, double injection | `phase_margin_deg`, `dc_loop_gain` |
 | `startup` | supply and bench current ramped in 100 ns, no RF | `settle_us` |
 | `power` | idle transient | `power_mw` |
-| `paths` | AC of both paths at 7.5 GHz, the core instanced in the deck | `abs_a1`, `stage1_pole_ghz`, `lag_diff_deg`, `r_share` |
+| `paths` | operating point and AC of both paths at 7.5 GHz, the core instanced in the deck | `abs_a1`, `tank_peak_ghz`, `lag_diff_deg`, `r_share`, `feed_headroom_mv`, `m1_dc_margin_mv`, `mn2_dc_margin_mv` |
 | `model` | block runs, model fit, the model's two-tone and the whole circuit's at -25 dBm | `iip3_model_dbm`, `iip3_transistor_dbm`, `iip3_error_db` |
 | `mismatch` | the model bench on each seeded sample at tt | `iip3_dbm`, `cancelled_ratio`, `model_error_db` |
 | `idle` | idle transient of the core with its coils (`signoff/kardis_core.toml`) | `idd_ma` |
@@ -219,11 +230,15 @@ holds beyond the carried term is the buffer's. The figure is taken on the
 product that sets the port's intercept, and the bench names that side. On
 the earlier buffer this subtraction agreed within 0.2 dB with a copy of the
 buffer driven by clean tones (-4.41 against -4.58 dB at ff_cold).
-`feed_headroom_mv` is VDD minus VBF minus the VDSAT of the follower's
-replica feed, and `m1_headroom_mv` and `mn2_headroom_mv` are the lowest VDS
-over VDSAT of M1 and of the pair's nMOS at -25 dBm a tone. The VDSATs come
-from copies of the devices at the bench, held at the core's DC bias, because
-device names inside the core change once it is extracted.
+`follower_ma` is the follower's DC current, read across Lo's resistance.
+`m1_swing_mv` and `mn2_swing_mv` are how far the VDS of M1 and of the pair's
+nMOS falls under its DC value at -25 dBm a tone. The paths bench gives their
+DC margins over VDSAT (`m1_dc_margin_mv`, `mn2_dc_margin_mv`) and the replica
+feed's VDD minus VBF minus VDSAT (`feed_headroom_mv`), so a device's
+headroom at the two-tone trough is its DC margin minus its swing. The VDSATs
+come from copies of the devices at the bench, held at the core's DC bias,
+because device names inside the core change once it is extracted. They sit
+in the paths bench, since a transient with them in it ran ten times slower.
 
 ## Planted faults
 
