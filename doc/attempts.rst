@@ -94,6 +94,28 @@ the two paths' third-order terms differ in shape and not only in size
 itself rose from -0.68 to +3.27 dBm, and the IIP3 with the path on reaches
 the stretch row at tt.
 
+IIP3 across the band (at least -5 dBm at 6.3, 7.5 and 8.9 GHz, no worse than code 0)
+--------------------------------------------------------------------------------------
+
+These are the project's own points. Attempts 1 to 3 ran on the schematic with
+the drawn wiring laid on, attempt 4 on the extracted core (``make
+sweep-iip3``, ``doc/band_iip3.csv``).
+
+1. The follower returned through Lo: -4.0, +2.1 and +2.5 dBm at 6.3, 7.5 and
+   8.9 GHz at tt, and -4.7, -5.6 and -3.5 dBm at 6.3 GHz at ss_hot, ss_cold
+   and ff_cold.
+2. The stage-1 tank moved down (Lt of 4.5, 4.8 and 5.2 nH): -3.3, -3.3 and
+   -3.0 dBm at 6.3 GHz at tt, while 7.5 GHz fell from +2.1 to +0.8 dBm and
+   below. Lt was kept for 7.5 GHz.
+3. M1 at 10 mA with the match searched again for a low-Q gate: -0.01 dBm at
+   6.3 GHz at tt and -2.2 dBm at ss_cold, +4.0 and +3.2 dBm at 7.5 and
+   8.9 GHz.
+4. The circuit now in ``design/`` (M2 at 10 mA, the coils searched on the
+   extracted core): the lowest point is -0.53 dBm at 6.3 GHz at ss_cold, and
+   every point meets -5 dBm. The CDS path is no worse than code 0 at eleven
+   of the twelve points; at 6.3 GHz at ff_cold it reads +1.47 against
+   +1.61 dBm, 0.14 dB under.
+
 nf (at most 5.0 dB)
 -------------------
 

@@ -23,6 +23,7 @@ BAND_TABLE = ROOT / "doc" / "band_iip3.csv"
 PICTURE = ROOT / "doc" / "sweep_iip3.png"
 BENCH = "sweep_iip3"
 BAND_BENCH = "band"
+LOGS = {BENCH: "command.log", BAND_BENCH: "post.log"}
 
 # band points of the transistors' two-tones on the extracted core, in MHz
 BAND_CENTRES = (6300, 7500, 8900)
@@ -157,11 +158,14 @@ def figures(bench, corner, text, returncode, log):
     return values
 
 
-def run_bench(config, bench, corner):
-    """One signoff sim of a bench at a corner in its own run folder, and its figures."""
+def run_bench(config, bench, corner, log="command.log"):
+    """One signoff sim of a bench at a corner in its own run folder, and its figures.
+
+    A command bench prints its figures into command.log, a deck's post script into post.log.
+    """
     out = f"build/signoff/{bench}.{corner}"
     text, returncode = simulate(config, bench, corner, out)
-    return figures(bench, corner, text, returncode, ROOT / out / "spec" / bench / corner / "command.log")
+    return figures(bench, corner, text, returncode, ROOT / out / "spec" / bench / corner / log)
 
 
 def sweep_points(corner, values, centres=CENTRES):
@@ -317,7 +321,7 @@ def main(argv=None):
             print(f"sweep: {bench} at {corner} started", flush=True)
             began = time.time()
             try:
-                return bench, corner, run_bench(options.config, bench, corner)
+                return bench, corner, run_bench(options.config, bench, corner, LOGS[bench])
             finally:
                 print(f"sweep: {bench} at {corner} finished in {time.time() - began:.0f} s", flush=True)
 

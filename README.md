@@ -60,8 +60,8 @@ same corners. The band points come from `make sweep-iip3`
 | NF, highest from 6 to 9 GHz | noise | 4.31 dB | 4.64 dB (ss_hot) | at most 5.0 dB | met |
 | IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | +7.03 dBm | +5.28 dBm (ss_hot) | at least -5 dBm | met |
 | IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | +7.20 dBm | +5.66 dBm (ff_cold) | | printed |
-| IIP3 at 6.3 GHz | band | BAND63TT | BAND63WORST | at least -5 dBm | BAND63STATUS |
-| IIP3 at 8.9 GHz | band | BAND89TT | BAND89WORST | at least -5 dBm | BAND89STATUS |
+| IIP3 at 6.3 GHz | band | +1.33 dBm | -0.53 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.14 dB under code 0 at ff_cold |
+| IIP3 at 8.9 GHz | band | +6.06 dBm | +4.92 dBm (ss_cold) | at least -5 dBm | met |
 | IIP3 gain of the CDS path at the port | cds | 3.37 dB | | at least 6 dB at tt | missed |
 | IIP3 gain of the CDS path at DRAIN | cds | 1.18 dB | | | printed |
 | Rollett K, lowest from 1 to 20 GHz | sparam | 5.58 | 5.18 (ss_cold) | above 1 | met |
