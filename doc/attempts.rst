@@ -193,6 +193,11 @@ ss_hot. S21 peaks near 6.5 GHz and its minimum is at 9 GHz.
 3. The circuit of cds_benefit attempt 11 stays, since the search's point
    trades 0.36 dB here for 0.01 dB of NF margin at ss_hot.
 
+4. The band redesign (M1 at 10 mA on a low-Q gate, the drain peaked near
+   9 GHz, the coils searched on the extracted core with S21 at ss_hot_bcs
+   in the objective): 9.37 dB at ss_hot_bcs (``make crossings``). The row
+   is met at every crossing.
+
 The budget: at 9 GHz the drain load and the input match both roll off, and
 the NF at ss_hot, which binds within 0.06 dB, leaves no Ls or Lg to widen
 the match with.

@@ -403,8 +403,8 @@ on the drawn core; the band points come from ``make sweep-iip3``
      - serious
      - No 15 dB rule bought with current. The follower takes 10 mA or less,
        and the path is judged on the port's sum.
-     - The follower's current at the crossings (``make crossings``,
-       ``doc/crossings.rst``) and the cds row at the port.
+     - ``follower_ma`` of the iip3 bench at every corner and crossing, and
+       the cds row at the port.
    * - O2
      - Lo of 4 nH would leave the replica's feed no headroom at 1.14 V.
      - serious
@@ -460,7 +460,9 @@ on the drawn core; the band points come from ``make sweep-iip3``
      - minor
      - 70 units and the replica's rppd of 0.66 kohm, which hold it under
        10 mA at every corner and crossing.
-     - The follower's current at the crossings (``doc/crossings.rst``).
+     - ``follower_ma`` of the iip3 bench: 8.8 mA at tt, and from 7.49 mA at
+       ss_cold_bcs to 9.78 mA at ff_cold_wcs in the iip3 runs of
+       ``make crossings``.
    * - W5
      - The budget's edge argument gave 0.12 for the path's cubic at both
        edges. At 9 GHz it is 0.154, and in the worst phase it could add

@@ -113,7 +113,7 @@ gdstk. The coils stay off the core as lumped models on its pins.
 ![KARDIS core](doc/kardis_core.png)
 
 The picture is made by `make picture` from the drawn layout. The core
-measures 263.5 by 215.1 um (56677 um2, the figure `kardis_core.area_um2` of
+measures 290.8 by 215.2 um (62565 um2, the figure `kardis_core.area_um2` of
 `signoff run signoff/kardis_core.toml`). M1 sits at the
 lower left corner inside a ptap guard ring, with its VG1 replica and two
 dummies beside it and the cascode to its right. The VSS pin lies on the bottom edge
@@ -133,7 +133,8 @@ nets down from the top, and VDD and VSS run on TopMetal2.
 
 The script follows the sizes in the netlists. Its drawing passes DRC and LVS
 for M1 from 90 to 110 units, the trim leg of code 4 from 28 to 44 units, Rd
-from 1.6 to 2.4 um long and C1 from 44 to 56 um wide.
+from 1.6 to 2.4 um long and C1 from 44 to 56 um wide, and at the sizes now in
+`design/` (M2 of 105 units, Rd of 2.46 um, C1 of 47 um).
 
 | pin | edge | layer |
 |---|---|---|
