@@ -594,3 +594,17 @@ them took about 2 minutes, and holding them cut off during the transient did
 not help. The copies now sit in the paths bench, which runs an operating
 point and AC only, and the iip3 bench prints each device's swing under its
 DC VDS.
+
+A coarser two-tone step broke the IM3 slope
+-------------------------------------------
+
+The two-tones dominate CI's time, so the step of ``benches/twotone.inc`` was
+tried at 1 ps in place of 0.5 ps. A schematic two-tone with the pair cut off
+moved by only 0.03 dB and ran twice as fast, but on the extracted core at tt,
+where the path cancels deeply, the port's IM3 slope rose from 3.20 to 3.31
+and the iip3 and cds benches refused their intercepts. The step stays at
+0.5 ps. The long bias mirrors were made one instance of ng fingers instead,
+which changed the same schematic two-tone by 0.001 dB and cut its time by a
+fifth. M2 and the follower as one instance each would have cut it by half
+but moved the IIP3 by 0.37 and 0.2 dB against their drawn fingers, so they
+stay one instance a unit.

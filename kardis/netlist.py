@@ -180,7 +180,7 @@ def unit_array(subckt, scope):
     """Kind and parameters of one multi-finger device, if the subcircuit is an array of units.
 
     An array holds one-finger transistors alike, each across the ports in order and each of
-    m units, which the drawn core holds as one row of fingers.
+    m units, or one transistor of ng fingers, which the drawn core holds as one row of fingers.
     """
     kinds, sizes = set(), set()
     count = 0
@@ -190,11 +190,14 @@ def unit_array(subckt, scope):
         if kind not in ("sg13_lv_nmos", "sg13_lv_pmos") or [w.lower() for w in words[1:-1]] != subckt.ports:
             return None
         values = {key: evaluate(value, scope) for key, value in params.items()}
-        if round(values.get("ng", 1)) != 1:
+
+        # a lone instance of ng fingers is an array of ng units
+        fingers = round(values.get("ng", 1))
+        if fingers != 1 and len(subckt.lines) != 1:
             return None
         kinds.add(kind)
-        sizes.add((values["w"], values["l"]))
-        count += round(values.get("m", 1))
+        sizes.add((values["w"] / fingers, values["l"]))
+        count += fingers * round(values.get("m", 1))
     if len(kinds) != 1 or len(sizes) != 1:
         return None
     (width, length), = sizes

@@ -36,6 +36,7 @@ class Array:
     name: str
     device: str
     units: int = 0
+    fingers: bool = False
 
 
 @dataclass(frozen=True)
@@ -69,20 +70,22 @@ DESIGN = [
 ]
 
 # Every sized transistor of the core is an array of one-finger units, because the drawn
-# core holds one instance a finger. Array(block, instance, device, units) lands in
+# core holds one instance a finger. Array(block, instance, device, units, fingers) lands in
 # design/units_BLOCK.inc as subcircuit BLOCK_INSTANCE, one for each instance so that a
-# mismatch run can keep it alone; units defaults to the device's finger count. Every
-# unit is an instance of its own, because the kit draws dL and dW per instance
-# whatever its area and the drawn fingers average their draws.
+# mismatch run can keep it alone; units defaults to the device's finger count. A unit is
+# an instance of its own, because the kit draws dL and dW per instance whatever its area
+# and the drawn fingers average their draws. The long mirrors are one instance of ng
+# fingers instead (fingers=True): 2 nm of dL is 0.2 % at 1 um, they carry no RF, and a
+# two-tone of the whole circuit runs a fifth faster without their 165 instances.
 ARRAYS = [
     Array("main", "m1", "m1"), Array("main", "m2", "m2"),
     Array("cds", "n1", "n1"), Array("cds", "p1", "p1"), Array("cds", "mn2", "mn2"), Array("cds", "mp2", "mp2"),
-    Array("bias", "mb0", "mb"), Array("bias", "mbp", "mb"),
-    Array("bias", "mpb", "pb"), Array("bias", "mpg", "pb"),
-    Array("bias", "mpn", "pb"), Array("bias", "mpf", "pb"),
+    Array("bias", "mb0", "mb", fingers=True), Array("bias", "mbp", "mb", fingers=True),
+    Array("bias", "mpb", "pb", fingers=True), Array("bias", "mpg", "pb", fingers=True),
+    Array("bias", "mpn", "pb", fingers=True), Array("bias", "mpf", "pb", fingers=True),
     Array("bias", "mrg", "m1", 1), Array("bias", "mrn", "n1", 1), Array("bias", "mrf", "mf", 1),
-    Array("bias", "mt0", "mt0"), Array("bias", "mt1", "mt1"),
-    Array("bias", "mt2", "mt2"),
+    Array("bias", "mt0", "mt0", fingers=True), Array("bias", "mt1", "mt1", fingers=True),
+    Array("bias", "mt2", "mt2", fingers=True),
     Array("bias", "mrp2", "mp2"), Array("bias", "mpm", "mp2"), Array("bias", "mrn2", "mn2"),
     Array("buffer", "mf", "mf"),
 ]
@@ -391,8 +394,15 @@ def render_units(sized, arrays, block):
         perimeter = spice_length(width + 2 * DIFFUSION)
         unit = (f"d g s b {kind} w={spice_length(width)} l={spice_length(device.l)} ng=1 "
                 f"as={area} ad={area} ps={perimeter} pd={perimeter} pre_layout=0")
-        lines += ["", f"* {units} x {width / UM:.2f} um of {device.name}", f".subckt {block}_{array.name} d g s b"]
-        lines += [f"XU{index} {unit}" for index in range(1, units + 1)]
+        lines += ["", f"* {units} x {width / UM:.2f} um of {device.name}" + (", one instance" if array.fingers else ""),
+                  f".subckt {block}_{array.name} d g s b"]
+        if array.fingers:
+            area = f"{units * width * DIFFUSION / UM ** 2:.6g}p"
+            perimeter = spice_length(units * (width + 2 * DIFFUSION))
+            lines.append(f"XU1 d g s b {kind} w={spice_length(units * width)} l={spice_length(device.l)} ng={units} "
+                         f"as={area} ad={area} ps={perimeter} pd={perimeter} pre_layout=0")
+        else:
+            lines += [f"XU{index} {unit}" for index in range(1, units + 1)]
         lines.append(f".ends {block}_{array.name}")
     return "\n".join(lines) + "\n"
 

@@ -28,7 +28,9 @@ def test_netlist_flattens_and_evaluates():
 def test_netlist_merges_an_array_of_units():
     print("reading an array of three one-finger units as one device")
     devices = {d.path: d for d in netlist.read("top", CASES / "netlist_units.sp")}
-    assert sorted(devices) == ["xm1", "xm2"]
+    assert sorted(devices) == ["m4.xu1", "m4.xu2", "xm1", "xm2", "xm3"]
+    fingers = devices["xm3"]
+    assert fingers.kind == "sg13_lv_pmos" and fingers.ng == 4 and fingers.um("w") == pytest.approx(8.0)
     array = devices["xm1"]
     assert array.kind == "sg13_lv_nmos" and array.ng == 3
     assert array.um("w") == pytest.approx(6.0)

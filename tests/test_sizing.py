@@ -63,7 +63,7 @@ def write_tables(folder, weak_pmos_corner=None):
 
 
 ARRAYS = [Array("main", "m1", "m1"), Array("bias", "mr", "m1", 1), Array("cds", "pl", "pl"),
-          Array("cds", "ms", "ms")]
+          Array("cds", "ms", "ms"), Array("bias", "mlong", "pl", fingers=True)]
 
 
 def run(folder, out, design=DESIGN, arrays=ARRAYS):
@@ -193,12 +193,17 @@ def test_arrays_hold_one_finger_units(tmp_path):
         assert fields["ng"] == "1" and fields["pre_layout"] == "0"
         assert float(fields["as"].rstrip("p")) == pytest.approx(width * 0.19)
     bias = (tmp_path / "units_bias.inc").read_text()
-    assert bias.count("\nXU") == 1 and ".subckt bias_mr d g s b" in bias
+    assert bias.count("\nXU") == 2 and ".subckt bias_mr d g s b" in bias
     cds = (tmp_path / "units_cds.inc").read_text()
     assert "sg13_lv_pmos" in cds and ".ends cds_pl" in cds
     sink = cds[cds.index(".subckt cds_ms"):cds.index(".ends cds_ms")].splitlines()[1:]
     assert len(sink) == int(params["ng_ms"]), "every unit is an instance of its own"
     assert not any(" m=" in line for line in sink)
+    long = bias[bias.index(".subckt bias_mlong"):bias.index(".ends bias_mlong")].splitlines()[1:]
+    fields = dict(field.split("=") for field in long[0].split()[6:])
+    print(long[0])
+    assert len(long) == 1 and fields["ng"] == params["ng_pl"], "a fingers array is one instance of ng fingers"
+    assert float(fields["w"].rstrip("u")) == pytest.approx(float(params["w_pl"].rstrip("u")))
 
 
 def test_array_of_an_unsized_device_fails(tmp_path, capsys):
