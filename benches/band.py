@@ -2,10 +2,9 @@
 import os
 import sys
 
-from kardis.iip3 import LEVELS, iip3_two_levels, intercept, two_tone_powers
+from kardis.iip3 import LEVELS, WINDOW, iip3_two_levels, intercept, two_tone_powers
 from kardis.raw import read_raw
 
-WINDOW = (3e-9, 8e-9)
 CENTRES = (6300, 7500, 8900)
 OFFSET = 100
 

@@ -6,10 +6,9 @@ import sys
 import numpy as np
 
 from kardis.buffer import im3_margin_db
-from kardis.iip3 import LEVELS, iip3_two_levels, intercept, two_tone_powers
+from kardis.iip3 import LEVELS, WINDOW, iip3_two_levels, intercept, two_tone_powers
 from kardis.raw import read_raw
 
-WINDOW = (3e-9, 8e-9)
 
 folder = os.environ.get("SIGNOFF_DIR", ".")
 

@@ -248,14 +248,30 @@ model_agreement and model_agreement_mismatch (at most 1.5 dB)
    at the port (``buffer_im3_margin_db`` of +0.92 and -0.08 dB), which the
    model does not hold.
 
-The budget: the model has no nonlinearity after its two branches, and the
-follower's own IM3 lies 12.2 to 18.0 dB above the core's (``buffer-margin``),
-so the port's IIP3 sits 4.4 to 4.8 dB under the IIP3 at DRAIN. Against the
-IIP3 at DRAIN the model is within 1.2 to 1.8 dB at the four corners. The row
-follows the buffer: a follower whose IM3 lies 15 dB under the core's, as the
-architecture plans, would leave the model within about 1.8 dB, and the rest
-is the fit's own share (the CDS branch read with X held, where the whole
-circuit lets X move).
+7. The main branch scaled by its cubic at the port at code 0 (the buffer's
+   cubic rides on it) and the CDS branch by the pair's current in the whole
+   circuit at the nominal code, X loaded; the whole circuit's two-tones of
+   the fit at a 1 ps step: 0.52, 0.07, 0.49 and 3.68 dB at tt, ss_hot,
+   ss_cold and ff_cold (model -> transistors: +6.54 -> +7.05, +5.16 -> +5.23,
+   +4.99 -> +5.48 and +10.83 -> +7.16 dBm, ``signoff sim
+   signoff/kardis.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 4``). The
+   mismatch bench meets model_agreement_mismatch on all 30 seeds (0.05 to
+   1.22 dB, ``signoff sim signoff/kardis.toml mismatch --corner tt -j 8``).
+   At ff_cold the branches' centre phasors cancel to a residual of 0.25
+   where the transistors' two IM3 products, turned apart by stage 1's tank,
+   do not.
+
+The budget: up to attempt 6 the model had no nonlinearity after its two
+branches while the follower's own IM3 lay 12.2 to 18.0 dB above the core's,
+so the port sat 4.4 to 4.8 dB under DRAIN; attempt 7 carries the buffer's
+cubic on the main branch and lets X move when the CDS branch is read. What
+is left is the CDS branch's shape. Stage 1's tank (Q near 8) turns the CDS
+path's cubic by 47 to 61 degrees between the IM3 products at 7.2 and 7.8 GHz,
+and the model's CDS branch, one pole, turns it by a few degrees, so the model
+holds the centre phasor of both products. Where the branches nearly cancel
+at the centre (ff_cold, residual ratio 0.25), the model reads the
+cancellation deeper than either product has it. A CDS branch that holds the
+tank's turn of phase would hold both products.
 
 cds-phase (stage-1 lag within 8 degrees of the main path's)
 -----------------------------------------------------------

@@ -106,11 +106,12 @@ and MP2 differ between decks.
      - ``.noise`` at 7.4 to 7.6 GHz, source at 290 K
      - noise figure at 7.5 GHz, the model's nf
    * - ``main_twotone``
-     - whole circuit at code 0, -25 dBm a tone
-     - in-band cubic of the main path at DRAIN
+     - whole circuit at code 0, -25 dBm a tone, 1 ps step
+     - in-band cubic of the main path at the port
    * - ``cds_twotone``
-     - two tones forced on GATE at their in-band level, X held
-     - in-band cubic of the current that the pair sinks from X
+     - whole circuit at the nominal code, -25 dBm a tone, 1 ps step
+     - in-band cubic of the current that the pair sinks from X, X loaded as
+       the circuit loads it, and the schematic circuit's IIP3
 
 Each sweep spans twice the two-tone peak of its input at -25 dBm a tone, as
 the AC run gives it, in 81 points. A polynomial of degree 7 is fitted to it
@@ -128,14 +129,17 @@ composed cubic as the CDS branch's pole.
 The DC terms are then scaled to their in-band values within the same run. The
 main branch's a1 is scaled so that the two branches add up to the circuit's
 AC gain. Its cubic is scaled, in magnitude and phase, by the cubic that
-``main_twotone`` reads at DRAIN, carried to the port by the buffer's linear
-transfer from the AC run. The CDS branch's cubic is scaled the same way by
-``cds_twotone``. Only the lag between the branches sets the cancellation,
+``main_twotone`` reads at the port, so the buffer's own cubic, driven by the
+main path's swing at DRAIN, rides on the main branch. The CDS branch's cubic
+is scaled the same way by the pair's current in ``cds_twotone``, per volt at
+GATE, where the whole circuit runs as it is and X moves. The mismatch bench
+takes its transistor figure from the same ``cds_twotone``, so a sample runs
+two transients. Only the lag between the branches sets the cancellation,
 so the phase advance of the less lagging branch is removed from both, and each
 branch's pole is the lag that remains.
 
-The model has no nonlinearity after the two branches, so the follower's own
-IM3 is outside it. The ``model`` bench prints the transistors' IIP3 at DRAIN
+The follower's cubic enters the model through the main branch's scale, read
+at code 0. The ``model`` bench prints the transistors' IIP3 at DRAIN
 (``iip3_transistor_drain_dbm``) beside the one at the port to show how much
 the follower adds.
 
@@ -477,3 +481,53 @@ at 7.5 GHz in the same fit (13.97 dB, printed in the bench's log). Each
 branch's pole is set by the lag of its cubic, and its first-order term
 takes the phase that this pole gives, so the two first-order terms do not
 add up exactly as the circuit's do.
+
+
+The CDS path read in the whole circuit
+--------------------------------------
+
+The fit now reads the main path's cubic at the port at code 0 and the CDS
+path's from the pair's current in the whole circuit at the nominal code
+(the table of decks above). From ``signoff sim signoff/kardis.toml model
+--corner tt,ss_hot,ss_cold,ff_cold -j 4`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model (dBm)
+     - transistors (dBm)
+     - distance (dB)
+     - residual ratio
+   * - tt
+     - +6.54
+     - +7.05
+     - 0.52
+     - 0.50
+   * - ss_hot
+     - +5.16
+     - +5.23
+     - 0.07
+     - 0.57
+   * - ss_cold
+     - +4.99
+     - +5.48
+     - 0.49
+     - 0.54
+   * - ff_cold
+     - +10.83
+     - +7.16
+     - 3.68
+     - 0.25
+
+The row is met at tt and the slow corners and missed at ff_cold, where the
+centre phasors of the two branches nearly cancel (a residual ratio of 0.25)
+while the transistors' two IM3 products do not: the CDS path's cubic turns by
+47 to 61 degrees between 7.2 and 7.8 GHz, as two tones through stage 1's tank
+give it, and the CDS branch's single pole cannot turn it so far
+(``doc/design_notes.rst``, "CI's time went to the mismatch bench's
+two-tones"). The mismatch bench at tt (``signoff sim signoff/kardis.toml
+mismatch --corner tt -j 8``, 30 seeds) gives the model's IIP3 a mean of +6.71 dBm and a
+sigma of 0.92 dB, so a mean minus 3 sigma of +3.94 dBm, with the model 0.05
+to 1.22 dB from the transistors (+5.80 to +7.74 dBm) on every seed.
+

@@ -10,12 +10,11 @@ from pathlib import Path
 import numpy as np
 
 from kardis import decks, netlist
-from kardis.iip3 import LEVELS, TONES, amplitude, intercept, iip3_two_levels, two_tone_powers
+from kardis.iip3 import LEVELS, TONES, WINDOW, amplitude, intercept, iip3_two_levels, two_tone_powers
 from kardis.spectrum import tone_amplitudes
 from kardis.model import CENTRE, Paths, fit, taylor
 from kardis.raw import read_raw
 
-WINDOW = (3e-9, 8e-9)
 LEVEL = -25.0
 
 # nets and devices that the block benches reach inside the top
@@ -32,6 +31,11 @@ DEVICES = {
     "mp2": "n.xdut.xcore.xcds.xmp2.xu1.nsg13_lv_pmos",
 }
 FREQUENCIES = "ac lin 7 7.2e9 7.8e9"
+# The whole circuit's two-tones of the fit, read at one level, take a 1 ps step, which is within
+# 0.02 dB at the port of a 0.25 ps reference at tt (doc/design_notes.rst). The two-level
+# benches keep benches/twotone.inc's 0.5 ps, since their IM3 at -30 dBm lies nearer the
+# step's error.
+FIT_STEP = 1e-12
 POINTS = 81
 
 # the top in the two-tone decks, fed by benches/twotone_source.inc
@@ -69,6 +73,15 @@ def lasting(settings, stop):
     return pattern.sub(lambda match: f"{match.group(1)}{stop * 1e9:.6g}n", settings)
 
 
+def stepped(settings, step=FIT_STEP):
+    """Transient settings with this step and largest step."""
+    pattern = re.compile(r"^\.tran\s+\S+\s+(\S+)\s+(\S+)\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
+    if len(pattern.findall(settings)) != 1:
+        raise BenchError("the two-tone settings hold no single .tran line with a start time and a largest step")
+    return pattern.sub(lambda match: f".tran {step * 1e12:.6g}p {match.group(1)} {match.group(2)} {step * 1e12:.6g}p",
+                       settings)
+
+
 def retuned(drive, tones):
     """Two-tone drive with its sine sources moved to these tones."""
     pattern = re.compile(r"(sin\(0 \{vtone\} )[-+0-9.eE]+\)")
@@ -104,19 +117,25 @@ def check_inner_nets(text):
                 raise BenchError(f"{cell} has no net {net}: the block benches need its schematic")
 
 
-def whole_two_tone(name, pair_off=False):
-    """Deck body of the whole circuit's two-tone at LEVEL a tone, the pair cut off at code 0 if asked."""
-    settings = decks.source_text("benches/twotone.inc")
+def whole_two_tone(name, pair_off=False, currents=()):
+    """Deck body of the whole circuit's two-tone at LEVEL a tone, the pair cut off at code 0 if asked.
+
+    Only the port, DRAIN and the device currents asked for are kept, which spares the run the
+    memory of every node. The save follows the reset, which would drop the device currents.
+    """
+    settings = stepped(decks.source_text("benches/twotone.inc"))
     drive = decks.source_text("benches/twotone_source.inc") + TWO_TONE_DUT
     code_zero = "alter vt2 dc 0\nalter vt1 dc 0\nalter vt0 dc 0\n" if pair_off else ""
+    kept = " ".join(["v(rfout)", saved("drain"), *currents])
     return f"""{settings}
 {drive}
 .control
 set num_threads=1
 alterparam pin={LEVEL:g}
 reset
+save {kept}
 {code_zero}run
-write {name}.raw v(rfout) {saved('drain')}
+write {name}.raw {kept}
 .endc"""
 
 
@@ -186,11 +205,6 @@ write paths.raw v(rfout)
             z_x=at(sunk, "v(rfout)"), z_d=at(channel, "v(rfout)"))
         self.gain = at(signal, "v(rfout)") / wave
 
-        # linear transfer of the buffer from DRAIN to the port at each product
-        self.buffer = {}
-        for frequency in (7.2e9, 7.8e9):
-            index = int(np.argmin(np.abs(signal.scale - frequency)))
-            self.buffer[frequency] = complex(signal["v(rfout)"][index] / signal[f"v({NETS['drain']})"][index])
         self.divider_ratio = abs(node("fb") / node("n1g"))
         return self.phasors
 
@@ -365,21 +379,19 @@ end
         return iip3_two_levels(plots[0].trace("v(rfout)"), plots[1].trace("v(rfout)"), *window, low, high, *tones)
 
     def main_two_tone(self):
-        """In-band cubic of the main path at DRAIN, the whole circuit with the pair cut off at code 0.
+        """In-band cubic of the main path at the port, the whole circuit with the pair cut off at code 0.
 
-        The model has no nonlinearity after the branches, so the cubic is read at DRAIN and
-        carried to the port by the buffer's linear transfer.
+        The cubic is read at the port, so the buffer's own cubic, driven by the main path's
+        swing at DRAIN, rides on the main branch.
         """
         body = whole_two_tone("main_twotone", pair_off=True)
-        decks.run(decks.deck("KARDIS two-tone with the CDS pair cut off, -25 dBm a tone", body, schematic=True),
-                  self.folder, "main_twotone")
-        plots = read_raw(self.folder / "main_twotone.raw")
+        plots = self.deck("main_twotone", "KARDIS two-tone with the CDS pair cut off, -25 dBm a tone", body)
         if len(plots) != 1:
             raise BenchError(f"main_twotone.raw holds {len(plots)} plots, not 1")
-        fundamental, im3 = two_tone_powers(*plots[0].trace("v(rfout)"), *WINDOW)
-        port = intercept(LEVEL, fundamental, im3)
-        time, value = plots[0].trace(f"v({NETS['drain']})")
+        time, value = plots[0].trace("v(rfout)")
         fundamental, im3 = two_tone_powers(time, value, *WINDOW)
+        port = intercept(LEVEL, fundamental, im3)
+        fundamental, im3 = two_tone_powers(*plots[0].trace(f"v({NETS['drain']})"), *WINDOW)
         print(f"main path alone: whole circuit at code 0, IIP3 {port:.3f} dBm at the port and "
               f"{intercept(LEVEL, fundamental, im3):.3f} dBm at DRAIN", flush=True)
 
@@ -388,55 +400,66 @@ end
         products = [2 * low - high, 2 * high - low]
         bins = tone_amplitudes(time, value, *WINDOW, products)
         wave = amplitude(LEVEL)
-        phasors = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** 3) * self.buffer[frequency]
+        phasors = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** 3)
                    for level, frequency in zip(bins, products)]
         return sum(phasors) / 2
 
     def cds_two_tone(self):
-        """In-band cubic of the CDS path: two tones forced on GATE, X held.
+        """In-band cubic of the CDS path, read in the whole circuit at the nominal code.
 
-        Returns the fundamental and the cubic of the current that the pair sinks from X, per
-        volt at GATE, averaged over the two tones and the two products.
+        The pair's current at X is read in the circuit as it runs, X loaded by the cascode and
+        the main path, and is returned per volt at GATE: the fundamental and the cubic, averaged
+        over the two tones and the two products. The same run gives the schematic circuit's
+        intercepts at the port and at DRAIN.
         """
-        # the tones ride on GATE's operating point, so the coupled inputs of stage 1 keep their bias
-        wave = amplitude(LEVEL) * abs(self.phasors.gate)
-        lines = [TOP, f"VG1 gate_tone 0 dc {self.op['gate']:.12g} sin({self.op['gate']:.12g} {wave:.6g} {TONES[0]:g})",
-                 f"VG2 {NETS['gate']} gate_tone dc 0 sin(0 {wave:.6g} {TONES[1]:g})"]
-        # Only X is held, as in the DC transfer of the pair. Holding SRC and DRAIN as well stalls
-        # the solver in its first steps on some samples.
-        lines.append(f"VHX {NETS['x']} 0 dc {self.op['x']:.12g}")
         nmos, pmos = (units(path) for path in ("cds.xmn2", "cds.xmp2"))
         currents = [f"@{device}[ids]" for device in nmos + pmos]
-        settings = decks.source_text("benches/twotone.inc")
-        lines.append(f"""{settings}
-.control
-set num_threads=1
-save {' '.join(currents)}
-run
-write cds_twotone.raw {' '.join(currents)}
-.endc""")
-        plots = self.deck("cds_twotone", "KARDIS two-tone of the CDS path, GATE driven, X held",
-                          "\n".join(lines))
+        body = whole_two_tone("cds_twotone", currents=currents)
+        plots = self.deck("cds_twotone", "KARDIS two-tone of the whole circuit at the nominal code, -25 dBm a tone, "
+                          "the pair's current read at X", body)
         if len(plots) != 1:
             raise BenchError(f"cds_twotone.raw holds {len(plots)} plots, not 1")
+        plot = plots[0]
+        fundamental, im3 = two_tone_powers(*plot.trace("v(rfout)"), *WINDOW)
+        self.schematic_port = intercept(LEVEL, fundamental, im3)
+        fundamental, im3 = two_tone_powers(*plot.trace(f"v({NETS['drain']})"), *WINDOW)
+        self.schematic_drain = intercept(LEVEL, fundamental, im3)
 
         # the nMOS sinks from X what the pMOS does not source
-        time = plots[0].scale
-        sunk = (sum(plots[0][f"i({current})"] for current in currents[:len(nmos)])
-                - sum(plots[0][f"i({current})"] for current in currents[len(nmos):]))
+        time = plot.scale
+        sunk = (sum(plot[f"i({current})"] for current in currents[:len(nmos)])
+                - sum(plot[f"i({current})"] for current in currents[len(nmos):]))
         low, high = TONES
         frequencies = [low, high, 2 * low - high, 2 * high - low]
         bins = tone_amplitudes(time, sunk, *WINDOW, frequencies)
-        phasors = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** power)
-                   for level, frequency, power in zip(bins, frequencies, (1, 1, 3, 3))]
-        print(f"CDS path: drives GATE and holds X inside kardis_core, on the schematics, {1000 * wave:.1f} mV a tone",
-              flush=True)
-        return (phasors[0] + phasors[1]) / 2, (phasors[2] + phasors[3]) / 2
+        wave = amplitude(LEVEL)
+        per_wave = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** power)
+                    for level, frequency, power in zip(bins, frequencies, (1, 1, 3, 3))]
+        # GATE carries the wave times its phasor, and a cubic's product takes abs(gate)^2 gate
+        gate = self.phasors.gate
+        first = (per_wave[0] + per_wave[1]) / 2 / gate
+        cubic = (per_wave[2] + per_wave[3]) / 2 / (abs(gate) ** 2 * gate)
+        print(f"CDS path: the pair's current at X in the whole circuit at the nominal code, on the schematics, "
+              f"{1000 * wave * abs(gate):.1f} mV a tone at GATE; the schematic circuit gives "
+              f"{self.schematic_port:.3f} dBm at the port", flush=True)
+        return first, cubic
 
     def transistor_two_tone(self):
+        """IIP3 at the port of the whole circuit at the nominal code.
+
+        On the schematics (the mismatch bench) it is the run that the CDS branch was read from,
+        since that run draws the same devices; otherwise the whole circuit with the core from
+        signoff's netlist runs here.
+        """
+        if self.schematic_whole:
+            if not hasattr(self, "schematic_port"):
+                raise BenchError("the whole circuit's two-tone on the schematics has not run: fit first")
+            self.whole_source = "schematic (the run that the CDS branch is read from)"
+            self.transistor_drain = self.schematic_drain
+            return self.schematic_port
         body = whole_two_tone("transistor_twotone")
-        text = decks.deck("KARDIS two-tone of the whole circuit at -25 dBm a tone", body, schematic=self.schematic_whole)
-        self.whole_source = "schematic" if self.schematic_whole or not re.search(
+        text = decks.deck("KARDIS two-tone of the whole circuit at -25 dBm a tone", body, schematic=False)
+        self.whole_source = "schematic" if not re.search(
             r"^\.subckt\s+kardis_core\b", decks.signoff_files()[1].read_text(), re.IGNORECASE | re.MULTILINE) \
             else "netlist of kardis_core from signoff"
         decks.run(text, self.folder, "transistor_twotone")
@@ -469,7 +492,7 @@ def report(run):
         print(f"{name} branch at the output: a1 {abs(first):.4g} at {math.degrees(cmath.phase(first)):.1f} deg, "
               f"cubic {abs(third):.4g} at {math.degrees(cmath.phase(third)):.1f} deg")
     print(f"CDS path: in-band cubic {abs(fit_result.cds_scale):.3f} times the composed DC one, "
-          f"{math.degrees(cmath.phase(fit_result.cds_scale)):+.1f} deg; block two-tone a1 "
+          f"{math.degrees(cmath.phase(fit_result.cds_scale)):+.1f} deg; whole-circuit a1 "
           f"{abs(run.cds_first):.4g} A/V against {abs(fit_result.cds_a1 / (run.phasors.z_x * run.phasors.gate)):.4g} A/V from DC")
     print(f"nf_model_db = {run.nf_db:.3f}")
     print(f"stage1_dc_gain = {fit_result.stage1_dc_gain:.4f}")

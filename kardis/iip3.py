@@ -12,6 +12,9 @@ RESISTANCE = 50.0
 SLOPE_LIMITS = (2.7, 3.3)
 TONES = (7.4e9, 7.6e9)
 LEVELS = (-30.0, -25.0)
+# Window of the two-tone transients (benches/twotone.inc runs to its end): 2 ns lets the
+# coils and tanks settle, and 5 ns puts the tones and their products on 0.2 GHz bins.
+WINDOW = (2e-9, 7e-9)
 
 
 class IIP3Error(ValueError):

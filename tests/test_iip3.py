@@ -5,13 +5,13 @@ import math
 import numpy as np
 import pytest
 
-from kardis.iip3 import IIP3Error, amplitude, dbm, iip3_two_levels, im3_slope, intercept, two_tone_powers
+from kardis.iip3 import WINDOW, IIP3Error, amplitude, dbm, iip3_two_levels, im3_slope, intercept, two_tone_powers
 from kardis.raw import RawFileError, read_raw
 from kardis.spectrum import SpectrumError, tone_amplitudes
 
 from helpers import poison, run_deck, shorten
 
-T0, T1 = 3e-9, 8e-9
+T0, T1 = WINDOW
 F1, F2 = 7.4e9, 7.6e9
 LEVELS = (-30.0, -25.0)
 

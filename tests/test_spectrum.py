@@ -5,13 +5,13 @@ import math
 import numpy as np
 import pytest
 
-from kardis.iip3 import dbm
+from kardis.iip3 import WINDOW, dbm
 from kardis.raw import RawFileError, read_raw
 from kardis.spectrum import SpectrumError, relative_db, resample, tone_amplitudes
 
 from helpers import CASES, poison, run_deck, shorten
 
-T0, T1 = 3e-9, 8e-9
+T0, T1 = WINDOW
 
 
 
@@ -121,7 +121,7 @@ def test_include_holds_bench_settings():
     lines = (CASES.parent.parent / "benches" / "twotone.inc").read_text().splitlines()
     assert lines[0].startswith("*")
     assert ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-9" in lines
-    assert ".tran 0.5p 8n 0 0.5p" in lines
+    assert ".tran 0.5p 7n 0 0.5p" in lines
     assert ".include ../../benches/twotone.inc" in (CASES / "attenuator_twotone.sp").read_text()
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from kardis import decks
-from kardis.fitbench import BenchError, Run, lasting, retuned
+from kardis.fitbench import BenchError, Run, lasting, retuned, stepped
 from kardis.spectrum import tone_bin
 from kardis.sweep import (BAND_CENTRES, CENTRES, WINDOW, BandPoint, Point, SweepError, band_points, check_grid, draw,
                           figure_names, figures, header, iip3_limit, locked_corners, products, summary, sweep_points,
@@ -228,7 +228,7 @@ def test_picture_is_small(tmp_path):
 def test_usual_two_tone_deck_is_unchanged():
     settings = decks.source_text("benches/twotone.inc")
     drive = decks.source_text("benches/twotone_source.inc")
-    assert lasting(settings, 8e-9) == settings
+    assert lasting(settings, 7e-9) == settings
     assert retuned(drive, (7.4e9, 7.6e9)) == drive
 
 
@@ -242,6 +242,20 @@ def test_two_tone_deck_moves_its_tones_and_stop():
         retuned("VS1 a 0 sin(0 {vtone} 7.4e9)\n", tones(6000))
     with pytest.raises(BenchError, match=".tran"):
         lasting("* no transient\n", 23e-9)
+
+
+def test_fit_step_sets_both_steps_and_keeps_the_stop():
+    settings = decks.source_text("benches/twotone.inc")
+    fit = stepped(settings)
+    assert ".tran 1p 7n 0 1p" in fit and ".tran 0.5p" not in fit
+    assert ".tran 0.25p 7n 0 0.25p" in stepped(settings, 0.25e-12)
+    # the options line is kept as it is
+    assert [line for line in fit.splitlines() if line.startswith(".options")] == \
+        [line for line in settings.splitlines() if line.startswith(".options")]
+    with pytest.raises(BenchError, match=".tran"):
+        stepped("* no transient\n")
+    with pytest.raises(BenchError, match=".tran"):
+        stepped(".tran 0.5p 7n\n")
 
 
 class KnownModel(Run):
