@@ -647,8 +647,10 @@ core, and two seeds of the mismatch bench from about 2 dB to 0.17 and 0.48 dB
 (``signoff sim signoff/kardis.toml model mismatch --corner tt --samples 2``).
 
 In the copy with the planted fault m1_replica_widened the same fit reads
--5.38 and -4.91 dBm on two seeds where the transistors read -7.19 and
--6.74 dBm, 1.8 dB high, and iip3_mismatch no longer catches it. Read side by
+-5.62 to -3.94 dBm on the 30 seeds where the transistors read -7.38 to
+-5.88 dBm, 1.73 to 1.94 dB high, and iip3_mismatch, at -6.20 dBm mean minus
+3 sigma, no longer catches it (``signoff sim signoff/kardis.toml mismatch
+--corner tt`` on the fault's copy). Read side by
 side at each IM3 product, the pair's current times the transimpedance from X
 gives 0.63 to 0.76 of what the CDS path adds at the port (the port at code 4
 less the port at code 0), within 15 degrees of its phase, in the fault's copy

@@ -60,8 +60,8 @@ same corners. The band points come from `make sweep-iip3`
 | NF, highest from 6 to 9 GHz | noise | 4.31 dB | 4.64 dB (ss_hot) | at most 5.0 dB | met |
 | IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | +7.03 dBm | +5.28 dBm (ss_hot) | at least -5 dBm | met |
 | IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | +7.20 dBm | +5.66 dBm (ff_cold) | | printed |
-| IIP3 at 6.3 GHz | band | +1.33 dBm | -0.53 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.14 dB under code 0 at ff_cold |
-| IIP3 at 8.9 GHz | band | +6.06 dBm | +4.92 dBm (ss_cold) | at least -5 dBm | met |
+| IIP3 at 6.3 GHz | band | +1.35 dBm | -0.51 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.14 dB under code 0 at ff_cold |
+| IIP3 at 8.9 GHz | band | +6.07 dBm | +4.93 dBm (ss_cold) | at least -5 dBm | met |
 | IIP3 gain of the CDS path at the port | cds | 3.37 dB | | at least 6 dB at tt | missed |
 | IIP3 gain of the CDS path at DRAIN | cds | 1.18 dB | | | printed |
 | Rollett K, lowest from 1 to 20 GHz | sparam | 5.58 | 5.18 (ss_cold) | above 1 | met |
@@ -73,19 +73,22 @@ same corners. The band points come from `make sweep-iip3`
 | abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 4.10 | 3.64 (ss_hot) | 4.09 to 4.99 | missed at ss_hot |
 | the replica feed's VDD - VBF - VDSAT | paths | 236 mV | 125 mV (ss_hot) | 100 mV | met |
 | M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | 198 mV | 115 mV (ss_cold) | 100 mV | met |
-| model IIP3 against the transistors' | model | 1.17 dB | 2.86 dB (ss_cold) | at most 1.5 dB | missed at ss_hot and ss_cold |
-| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | MMIIP3 | | at least -7 dBm | MMSTATUS |
-| model against the transistors on each mismatch sample | mismatch | MMERR | | at most 1.5 dB | MMERRSTATUS |
+| model IIP3 against the transistors' | model | 0.52 dB | 3.68 dB (ff_cold) | at most 1.5 dB | missed at ff_cold |
+| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | +3.94 dBm | | at least -7 dBm | met |
+| model against the transistors on each mismatch sample | mismatch | 1.22 dB (seed 22) | | at most 1.5 dB | met |
 
 The power is 24.6 mW at tt against a design budget of 15 mW: M1 takes
 10 mA for the low-Q gate that holds the band's low edge, and the follower
 8.8 mA through Lo. The model and mismatch benches fit the model from block
 runs on the schematics, with the drawn core's wiring laid on, and compare it
 with the transistors: the model bench with the extracted core, the mismatch
-bench with the schematic of each seeded sample. The model has no
-nonlinearity after its two branches. At the slow corners the core cancels
-deeply and the buffer's own IM3 is about as large as the core's at the port,
-so the model misses there (`doc/attempts.rst`).
+bench with the schematic of each seeded sample. The main branch takes its
+cubic at the port at code 0, so the buffer's cubic rides on it, and the CDS
+branch from the pair's current in the whole circuit at the nominal code. The
+CDS branch is one pole, where stage 1's tank turns the CDS path's cubic by
+47 to 61 degrees between the two IM3 products, so at ff_cold, where the
+branches nearly cancel at the centre, the model reads 3.68 dB high
+(`doc/model.rst`, `doc/attempts.rst`).
 
 `make crossings` runs the short benches at the corners CI does not run and
 writes `doc/crossings.rst`. The datasheet, `doc/datasheet.rst`, gathers every
@@ -202,7 +205,7 @@ that everything that failed is on the pending list.
 |---|---|---|
 | `sparam` | `.sp` from 1 to 20 GHz, Touchstone, scikit-rf | `s21_min_db`, `s21_ripple_db`, `s11_max_db`, `s22_max_db` (6 to 9 GHz), `k_min`, `delta_max` (1 to 20 GHz) |
 | `noise` | `.noise` from 6 to 9 GHz, noiseless source, NF against 290 K | `nf_max_db`, `nf_mid_db` |
-| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, `buffer_im3_margin_db`, `follower_ma`, `m1_swing_mv`, `mn2_swing_mv` |
+| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns after 2 ns | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, `buffer_im3_margin_db`, `follower_ma`, `m1_swing_mv`, `mn2_swing_mv` |
 | `cds` | the iip3 run at the corner's code and at code 0 | `iip3_gain_db` (port), `iip3_gain_drain_db` |
 | `function` | -30 dBm at 7.5 GHz from the operating point, FFT over 4 ns | `gain_db` |
 | `loop` | stage-1 bias loop opened between FBO and FBI, double injection | `phase_margin_deg`, `dc_loop_gain` |
@@ -210,7 +213,7 @@ that everything that failed is on the pending list.
 | `power` | idle transient | `power_mw` |
 | `paths` | operating point and AC of both paths at 7.5 GHz, the core instanced in the deck | `abs_a1`, `tank_peak_ghz`, `lag_diff_deg`, `r_share`, `feed_headroom_mv`, `m1_dc_margin_mv`, `mn2_dc_margin_mv` |
 | `model` | block runs, model fit, the model's two-tone and the whole circuit's at -25 dBm | `iip3_model_dbm`, `iip3_transistor_dbm`, `iip3_error_db` |
-| `mismatch` | the model bench on each seeded sample at tt | `iip3_dbm`, `cancelled_ratio`, `model_error_db` |
+| `mismatch` | block runs and the fit on each seeded sample at tt, the transistors' figure from the fit's own whole-circuit run on the schematics | `iip3_dbm`, `cancelled_ratio`, `model_error_db` |
 | `idle` | idle transient of the core with its coils (`signoff/kardis_core.toml`) | `idd_ma` |
 | `band` | two-tones at 6.3, 7.5 and 8.9 GHz, code 4 and code 0 (`sweeps/kardis_sweeps.toml`, outside CI) | `iip3_6300mhz_dbm`, `iip3_off_6300mhz_dbm` and so on |
 
@@ -251,5 +254,5 @@ bugs.
 | fault | configuration | slip | row that fails |
 |---|---|---|---|
 | `m1_replica_full_size` | `signoff/kardis.toml` | the VG1 replica takes M1's 100 units, so M1 runs at 100 uA | `function_tt` |
-| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch` |
+| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch`, a listed miss in `signoff/pending`: the fault's copy reads -6.20 dBm mean - 3 sigma against -7 dBm, since the model reads it 1.73 to 1.94 dB above its transistors (-7.38 to -5.88 dBm) |
 | `vbn2_replica_via` | `signoff/kardis_core.toml` | the via that closes the VBN2 replica diode left out of the layout script, so its gate floats | `lvs` |
