@@ -430,5 +430,15 @@ arrays:
 Slip 7 is the fault ``m1_replica_widened`` of ``signoff/kardis.toml``
 (``tests/faults/m1_replica_widened.patch``, with ``build = "make layout"``
 so that the drawn core carries it), and it fails the row iip3_mismatch.
+
+8. Slip 7 on the band redesign (M1 at 10 mA in 100 units, so the fault runs
+   it at 1 mA) with the fit of model_agreement attempt 7: the 30-seed
+   mismatch bench on the fault's copy gives the model -5.62 to -3.94 dBm and
+   a mean minus 3 sigma of -6.20 dBm, against -7 dBm, so the fault is no
+   longer caught (``signoff sim signoff/kardis.toml mismatch --corner tt``
+   on the fault's copy, and ``.ci/run``). The transistors of the same seeds
+   read -7.38 to -5.88 dBm, far nearer the row than the -14.08 dBm of the
+   earlier circuit, and the model reads them 1.73 to 1.94 dB high. The fault
+   stays as a listed miss in ``signoff/pending``.
 Slip 6 points at a weakness of the layout script, which does not draw the
 bias rows at every unit count; it draws the design's own counts.

@@ -42,13 +42,12 @@ fingers do.
 
 ## Results
 
-Every figure below is from the extracted core, after `make layout`, run by
-`signoff sim signoff/kardis.toml sparam noise iip3 cds function power loop
-startup paths model --corner tt,ss_hot,ss_cold,ff_cold -j 8`, and the
-mismatch rows from `signoff sim signoff/kardis.toml mismatch --corner tt
--j 8` (30 seeds). The worst corner is the corner with the least margin.
-`signoff run signoff/kardis.toml`, which CI runs, judges the same rows at the
-same corners. The band points come from `make sweep-iip3`
+Every figure below is from the extracted core, after `make layout`, read
+from the benches' logs of `signoff run signoff/kardis.toml` as `.ci/run` ran
+it on a clean clone (`build/signoff/kardis/spec`); `signoff sim
+signoff/kardis.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` runs the same
+benches, and the mismatch rows run at tt on 30 seeds. The worst corner is the
+corner with the least margin. The band points come from `make sweep-iip3`
 (`doc/band_iip3.csv`), also on the extracted core.
 
 | figure | bench | tt | worst corner | limit | status |
@@ -58,11 +57,11 @@ same corners. The band points come from `make sweep-iip3`
 | S11, highest from 6 to 9 GHz | sparam | -9.48 dB | -9.23 dB (ff_cold) | at most -8 dB | met |
 | S22, highest from 6 to 9 GHz | sparam | -4.20 dB | -3.87 dB (ff_cold) | | printed |
 | NF, highest from 6 to 9 GHz | noise | 4.31 dB | 4.64 dB (ss_hot) | at most 5.0 dB | met |
-| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | +7.03 dBm | +5.28 dBm (ss_hot) | at least -5 dBm | met |
-| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | +7.20 dBm | +5.66 dBm (ff_cold) | | printed |
+| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | +7.02 dBm | +5.30 dBm (ss_hot) | at least -5 dBm | met |
+| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | +7.19 dBm | +5.64 dBm (ff_cold) | | printed |
 | IIP3 at 6.3 GHz | band | +1.35 dBm | -0.51 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.14 dB under code 0 at ff_cold |
 | IIP3 at 8.9 GHz | band | +6.07 dBm | +4.93 dBm (ss_cold) | at least -5 dBm | met |
-| IIP3 gain of the CDS path at the port | cds | 3.37 dB | | at least 6 dB at tt | missed |
+| IIP3 gain of the CDS path at the port | cds | 3.36 dB | | at least 6 dB at tt | missed |
 | IIP3 gain of the CDS path at DRAIN | cds | 1.18 dB | | | printed |
 | Rollett K, lowest from 1 to 20 GHz | sparam | 5.58 | 5.18 (ss_cold) | above 1 | met |
 | abs(delta), highest from 1 to 20 GHz | sparam | 0.73 | 0.75 (ff_cold) | below 1 | met |
@@ -72,7 +71,7 @@ same corners. The band points come from `make sweep-iip3`
 | gain of a -30 dBm tone at 7.5 GHz | function | 12.1 dB | 11.9 dB (ff_cold) | at least 9 dB | met |
 | abs(A1) of the CDS stage 1 at 7.5 GHz | paths | 4.10 | 3.64 (ss_hot) | 4.09 to 4.99 | missed at ss_hot |
 | the replica feed's VDD - VBF - VDSAT | paths | 236 mV | 125 mV (ss_hot) | 100 mV | met |
-| M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | 198 mV | 115 mV (ss_cold) | 100 mV | met |
+| M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | 199 mV | 115 mV (ss_cold) | 100 mV | met |
 | model IIP3 against the transistors' | model | 0.52 dB | 3.68 dB (ff_cold) | at most 1.5 dB | missed at ff_cold |
 | IIP3 of the model under mismatch, mean - 3 sigma | mismatch | +3.94 dBm | | at least -7 dBm | met |
 | model against the transistors on each mismatch sample | mismatch | 1.22 dB (seed 22) | | at most 1.5 dB | met |
@@ -178,6 +177,14 @@ TEMP=-40` runs at ss_cold. The second runs the tests and `signoff run` on
 every configuration in `signoff/`, as CI does. `signoff` ends its report
 with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
+
+CI calls `.ci/run`, which builds from source, runs `make check` and
+`make datasheet`, and prints `signoff/pending`. On a clean clone on 8 cores,
+with an empty HOME, it ran in 1489 s with `PYTHON_EXE` set and 1530 s
+without it. Most of that time is the mismatch bench's 30 samples, run once
+in the spec check and once more in the copy with the planted fault
+m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
+the mismatch bench's two-tones").
 
 ## Make targets
 
