@@ -139,6 +139,25 @@ write {name}.raw {kept}
 .endc"""
 
 
+def per_wave(time, value, frequencies, powers):
+    """Phasors of a whole circuit's two-tone trace at these frequencies, per volt of available wave
+    raised to each power. Sine sources have the phase -90 degrees, and so has a cubic's product
+    of them."""
+    wave = amplitude(LEVEL)
+    bins = tone_amplitudes(time, value, *WINDOW, frequencies)
+    return [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** power)
+            for level, frequency, power in zip(bins, frequencies, powers)]
+
+
+def intercepts(plot):
+    """IIP3 at the port and at DRAIN of a whole circuit's two-tone at LEVEL a tone."""
+    values = []
+    for vector in ("v(rfout)", f"v({NETS['drain']})"):
+        fundamental, im3 = two_tone_powers(*plot.trace(vector), *WINDOW)
+        values.append(intercept(LEVEL, fundamental, im3))
+    return values
+
+
 @dataclass
 class Run:
     folder: Path
@@ -388,20 +407,11 @@ end
         plots = self.deck("main_twotone", "KARDIS two-tone with the CDS pair cut off, -25 dBm a tone", body)
         if len(plots) != 1:
             raise BenchError(f"main_twotone.raw holds {len(plots)} plots, not 1")
-        time, value = plots[0].trace("v(rfout)")
-        fundamental, im3 = two_tone_powers(time, value, *WINDOW)
-        port = intercept(LEVEL, fundamental, im3)
-        fundamental, im3 = two_tone_powers(*plots[0].trace(f"v({NETS['drain']})"), *WINDOW)
+        port, drain = intercepts(plots[0])
         print(f"main path alone: whole circuit at code 0, IIP3 {port:.3f} dBm at the port and "
-              f"{intercept(LEVEL, fundamental, im3):.3f} dBm at DRAIN", flush=True)
-
-        # Sine sources have the phase -90 degrees, and so has a cubic's product of them.
+              f"{drain:.3f} dBm at DRAIN", flush=True)
         low, high = TONES
-        products = [2 * low - high, 2 * high - low]
-        bins = tone_amplitudes(time, value, *WINDOW, products)
-        wave = amplitude(LEVEL)
-        phasors = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** 3)
-                   for level, frequency in zip(bins, products)]
+        phasors = per_wave(*plots[0].trace("v(rfout)"), [2 * low - high, 2 * high - low], (3, 3))
         return sum(phasors) / 2
 
     def cds_two_tone(self):
@@ -420,27 +430,20 @@ end
         if len(plots) != 1:
             raise BenchError(f"cds_twotone.raw holds {len(plots)} plots, not 1")
         plot = plots[0]
-        fundamental, im3 = two_tone_powers(*plot.trace("v(rfout)"), *WINDOW)
-        self.schematic_port = intercept(LEVEL, fundamental, im3)
-        fundamental, im3 = two_tone_powers(*plot.trace(f"v({NETS['drain']})"), *WINDOW)
-        self.schematic_drain = intercept(LEVEL, fundamental, im3)
+        self.schematic_port, self.schematic_drain = intercepts(plot)
 
         # the nMOS sinks from X what the pMOS does not source
         time = plot.scale
         sunk = (sum(plot[f"i({current})"] for current in currents[:len(nmos)])
                 - sum(plot[f"i({current})"] for current in currents[len(nmos):]))
         low, high = TONES
-        frequencies = [low, high, 2 * low - high, 2 * high - low]
-        bins = tone_amplitudes(time, sunk, *WINDOW, frequencies)
-        wave = amplitude(LEVEL)
-        per_wave = [level * cmath.exp(-2j * math.pi * frequency * WINDOW[0]) / (-1j * wave ** power)
-                    for level, frequency, power in zip(bins, frequencies, (1, 1, 3, 3))]
+        phases = per_wave(time, sunk, [low, high, 2 * low - high, 2 * high - low], (1, 1, 3, 3))
         # GATE carries the wave times its phasor, and a cubic's product takes abs(gate)^2 gate
         gate = self.phasors.gate
-        first = (per_wave[0] + per_wave[1]) / 2 / gate
-        cubic = (per_wave[2] + per_wave[3]) / 2 / (abs(gate) ** 2 * gate)
+        first = (phases[0] + phases[1]) / 2 / gate
+        cubic = (phases[2] + phases[3]) / 2 / (abs(gate) ** 2 * gate)
         print(f"CDS path: the pair's current at X in the whole circuit at the nominal code, on the schematics, "
-              f"{1000 * wave * abs(gate):.1f} mV a tone at GATE; the schematic circuit gives "
+              f"{1000 * amplitude(LEVEL) * abs(gate):.1f} mV a tone at GATE; the schematic circuit gives "
               f"{self.schematic_port:.3f} dBm at the port", flush=True)
         return first, cubic
 
@@ -466,10 +469,8 @@ end
         plots = read_raw(self.folder / "transistor_twotone.raw")
         if len(plots) != 1:
             raise BenchError(f"transistor_twotone.raw holds {len(plots)} plots, not 1")
-        fundamental, im3 = two_tone_powers(*plots[0].trace(f"v({NETS['drain']})"), *WINDOW)
-        self.transistor_drain = intercept(LEVEL, fundamental, im3)
-        fundamental, im3 = two_tone_powers(*plots[0].trace("v(rfout)"), *WINDOW)
-        return intercept(LEVEL, fundamental, im3)
+        port, self.transistor_drain = intercepts(plots[0])
+        return port
 
 
 def report(run):

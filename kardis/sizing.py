@@ -390,19 +390,20 @@ def render_units(sized, arrays, block):
         units = array.units or device.fingers
         width = device.finger_width * GRID
         kind = f"sg13_lv_{device.type}mos"
-        area = f"{width * DIFFUSION / UM ** 2:.6g}p"
-        perimeter = spice_length(width + 2 * DIFFUSION)
-        unit = (f"d g s b {kind} w={spice_length(width)} l={spice_length(device.l)} ng=1 "
-                f"as={area} ad={area} ps={perimeter} pd={perimeter} pre_layout=0")
+
+        def instance(fingers):
+            # diffusion and perimeter add up over the fingers, as the extraction gives them
+            area = f"{fingers * width * DIFFUSION / UM ** 2:.6g}p"
+            perimeter = spice_length(fingers * (width + 2 * DIFFUSION))
+            return (f"d g s b {kind} w={spice_length(fingers * width)} l={spice_length(device.l)} ng={fingers} "
+                    f"as={area} ad={area} ps={perimeter} pd={perimeter} pre_layout=0")
+
         lines += ["", f"* {units} x {width / UM:.2f} um of {device.name}" + (", one instance" if array.fingers else ""),
                   f".subckt {block}_{array.name} d g s b"]
         if array.fingers:
-            area = f"{units * width * DIFFUSION / UM ** 2:.6g}p"
-            perimeter = spice_length(units * (width + 2 * DIFFUSION))
-            lines.append(f"XU1 d g s b {kind} w={spice_length(units * width)} l={spice_length(device.l)} ng={units} "
-                         f"as={area} ad={area} ps={perimeter} pd={perimeter} pre_layout=0")
+            lines.append(f"XU1 {instance(units)}")
         else:
-            lines += [f"XU{index} {unit}" for index in range(1, units + 1)]
+            lines += [f"XU{index} {instance(1)}" for index in range(1, units + 1)]
         lines.append(f".ends {block}_{array.name}")
     return "\n".join(lines) + "\n"
 
