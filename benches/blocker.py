@@ -6,7 +6,8 @@ import time
 from pathlib import Path
 
 from kardis import decks
-from kardis.blocker import ALONE, BLOCKERS, LEVELS, WANTED, check_window, deck_body, figure_name, gain_db
+from kardis.blocker import (ALONE, BLOCKERS, CHECK_DB, CHECKED, DESENSE_DB, LEVELS, TRANSISTOR_WINDOW, WANTED,
+                            check_window, deck_body, desense_level, figure_name, gain_db, transistor_body)
 from kardis.fitbench import BenchError, Run, check, report
 from kardis.raw import read_raw
 
@@ -21,6 +22,7 @@ try:
 
     # one deck a blocker frequency: the wanted tone alone, then each blocker level
     alone = []
+    gains = {}
     for blocker in BLOCKERS:
         name = f"blocker_{blocker}mhz"
         body = deck_body(run.model_card(), blocker, name=name)
@@ -30,10 +32,35 @@ try:
         if len(plots) != len(LEVELS) + 1:
             raise BenchError(f"{name}.raw holds {len(plots)} plots, not {len(LEVELS) + 1}")
         alone.append(gain_db(*plots[0].trace("v(rfout)")))
-        for level, plot in zip(LEVELS, plots[1:]):
-            print(f"{figure_name(blocker, level)} = {gain_db(*plot.trace('v(rfout)')):.3f}", flush=True)
+        gains[blocker] = [gain_db(*plot.trace("v(rfout)")) for plot in plots[1:]]
+        for level, gain in zip(LEVELS, gains[blocker]):
+            print(f"{figure_name(blocker, level)} = {gain:.3f}", flush=True)
+
+    # the transistors at the model's 1 dB level of the checked blocker
+    level = desense_level(list(LEVELS), [gains[CHECKED][0] - gain for gain in gains[CHECKED]])
+    if level is None:
+        raise BenchError(f"the model reaches no {DESENSE_DB:g} dB desensitisation at {CHECKED / 1000:g} GHz "
+                         f"by {LEVELS[-1]} dBm, so the transistors have no level to be checked at")
+    name = "blocker_transistors"
+    title = (f"KARDIS whole circuit under a blocker at {CHECKED / 1000:g} GHz and {level:.2f} dBm, wanted tone at "
+             f"{WANTED / 1000:g} GHz")
+    decks.run(decks.deck(title, transistor_body(level), schematic=False), run.folder, name)
+    plots = read_raw(run.folder / f"{name}.raw")
+    if len(plots) != 2:
+        raise BenchError(f"{name}.raw holds {len(plots)} plots, not 2")
+    by_itself, blocked = (gain_db(*plot.trace("v(rfout)"), window=TRANSISTOR_WINDOW) for plot in plots)
 except Exception as error:
     sys.exit(f"blocker: {error}")
+
+desense = by_itself - blocked
+print(f"transistors, core from signoff's netlist: the wanted tone alone {by_itself:.3f} dB, beside the blocker at "
+      f"{CHECKED / 1000:g} GHz and {level:.2f} dBm (the model's {DESENSE_DB:g} dB point) {blocked:.3f} dB")
+print(f"model_desense_level_{CHECKED}mhz_dbm = {level:.3f}")
+print(f"transistor_gain_alone_db = {by_itself:.3f}")
+print(f"transistor_desense_{CHECKED}mhz_db = {desense:.3f}")
+print(f"desense_distance_db = {abs(desense - DESENSE_DB):.3f}")
+print(f"the transistors' desensitisation at the model's {DESENSE_DB:g} dB point is {desense:.3f} dB, "
+      f"{'within' if abs(desense - DESENSE_DB) <= CHECK_DB else 'beyond'} {CHECK_DB:g} dB of it")
 
 # both decks run the wanted tone alone first, and must agree on it
 if max(alone) - min(alone) > 1e-3:

@@ -12,7 +12,7 @@ import numpy as np
 from kardis import decks, netlist
 from kardis.iip3 import LEVELS, TONES, WINDOW, amplitude, intercept, iip3_two_levels, two_tone_powers
 from kardis.spectrum import tone_amplitudes
-from kardis.model import CENTRE, Paths, fit, taylor
+from kardis.model import CENTRE, Band, Paths, TwoTone, fit, taylor
 from kardis.raw import read_raw
 
 LEVEL = -25.0
@@ -30,13 +30,16 @@ DEVICES = {
     "p1": "n.xdut.xcore.xcds.xp1.xu1.nsg13_lv_pmos", "mn2": "n.xdut.xcore.xcds.xmn2.xu1.nsg13_lv_nmos",
     "mp2": "n.xdut.xcore.xcds.xmp2.xu1.nsg13_lv_pmos",
 }
-FREQUENCIES = "ac lin 7 7.2e9 7.8e9"
+# 6 to 9 GHz on a 0.1 GHz grid, which holds the centre, the tones and their products
+FREQUENCIES = "ac lin 31 6e9 9e9"
 # The whole circuit's two-tones of the fit, read at one level, take a 1 ps step, which is within
 # 0.02 dB at the port of a 0.25 ps reference at tt (doc/design_notes.rst). The two-level
 # benches keep benches/twotone.inc's 0.5 ps, since their IM3 at -30 dBm lies nearer the
 # step's error.
 FIT_STEP = 1e-12
 POINTS = 81
+# where the model's gain is held to the transistors' S21
+GAIN_POINTS = (6e9, 7.5e9, 9e9)
 
 # the top in the two-tone decks, fed by benches/twotone_source.inc
 TWO_TONE_DUT = "XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis\n"
@@ -139,6 +142,29 @@ write {name}.raw {kept}
 .endc"""
 
 
+def gain_sweep(frequencies):
+    """An AC sweep that lands on each of these frequencies, 0.5 GHz apart."""
+    low, high = min(frequencies), max(frequencies)
+    steps = round((high - low) / 0.5e9)
+    if any(abs((frequency - low) / 0.5e9 - round((frequency - low) / 0.5e9)) > 1e-9 for frequency in frequencies):
+        raise BenchError("the gain's frequencies are not on a 0.5 GHz grid")
+    return f"ac lin {steps + 1} {low:g} {high:g}"
+
+
+def gain_points(plots, frequencies, name):
+    """Gain in dB at these frequencies of an AC run driven by 1 V behind 50 ohm, 0.5 V of wave."""
+    if len(plots) != 1:
+        raise BenchError(f"{name}.raw holds {len(plots)} plots, not 1")
+    plot = plots[0]
+    found = []
+    for frequency in frequencies:
+        index = int(np.argmin(np.abs(plot.scale - frequency)))
+        if abs(plot.scale[index] - frequency) > 1:
+            raise BenchError(f"{name}.raw misses {frequency / 1e9:g} GHz")
+        found.append(20 * math.log10(abs(complex(plot["v(rfout)"][index])) / 0.5))
+    return found
+
+
 def per_wave(time, value, frequencies, powers):
     """Phasors of a whole circuit's two-tone trace at these frequencies, per volt of available wave
     raised to each power. Sine sources have the phase -90 degrees, and so has a cubic's product
@@ -156,6 +182,13 @@ def intercepts(plot):
         fundamental, im3 = two_tone_powers(*plot.trace(vector), *WINDOW)
         values.append(intercept(LEVEL, fundamental, im3))
     return values
+
+
+def port_two_tone(plot):
+    """Tones and third-order products at the port of a whole circuit's two-tone at LEVEL a tone."""
+    low, high = TONES
+    phasors = per_wave(*plot.trace("v(rfout)"), [low, high, 2 * low - high, 2 * high - low], (1, 1, 3, 3))
+    return TwoTone(tones=TONES, fundamental=tuple(phasors[:2]), products=tuple(phasors[2:]))
 
 
 @dataclass
@@ -180,7 +213,6 @@ class Run:
     def paths(self):
         let, dvt = draws()
         body = TOP.replace("dc 0 ac 0", "dc 0 ac 1") + f"""IX {NETS['x']} 0 dc 0 ac 0
-ID {NETS['x']} {NETS['src']} dc 0 ac 0
 .control
 set num_threads=1
 set appendwrite
@@ -193,38 +225,33 @@ alter vs ac=0
 alter ix ac=1
 {FREQUENCIES}
 write paths.raw v(rfout)
-alter ix ac=0
-alter id ac=1
-{FREQUENCIES}
-write paths.raw v(rfout)
 .endc"""
-        plots = self.deck("paths", "KARDIS operating point and in-band AC of both paths", body)
-        if len(plots) != 4:
-            raise BenchError(f"paths.raw holds {len(plots)} plots, not 4")
-        op, signal, sunk, channel = plots
+        plots = self.deck("paths", "KARDIS operating point and small-signal phasors of both paths from 6 to 9 GHz", body)
+        if len(plots) != 3:
+            raise BenchError(f"paths.raw holds {len(plots)} plots, not 3")
+        op, signal, sunk = plots
         self.op = {name: float(op[f"v({net})"][0]) for name, net in NETS.items()}
         self.draw = {name: float(op[f"dvt_{name}"][0]) for name in DEVICES}
 
-        def at(plot, vector):
-            frequency = plot.scale
-            index = int(np.argmin(np.abs(frequency - CENTRE)))
-            if abs(frequency[index] - CENTRE) > 1:
-                raise BenchError(f"the AC sweep misses {CENTRE:g} Hz")
-            return complex(plot[vector][index])
-
-        def node(name):
-            return at(signal, f"v({NETS[name]})")
-
         # the source of 1 V gives an available wave of 0.5 V
         wave = 0.5
-        self.phasors = Paths(
-            gate=node("gate") / wave, vgs=(node("gate") - node("src")) / wave,
-            stage1_in=(node("n1g") + node("fb")) / 2 / wave, s1=node("s1") / wave,
-            pair_in=(node("n2g") + node("p2g")) / 2 / wave,
-            z_x=at(sunk, "v(rfout)"), z_d=at(channel, "v(rfout)"))
-        self.gain = at(signal, "v(rfout)") / wave
 
-        self.divider_ratio = abs(node("fb") / node("n1g"))
+        def node(name):
+            return np.asarray(signal[f"v({NETS[name]})"], dtype=complex) / wave
+
+        frequency = np.asarray(signal.scale, dtype=float)
+        self.band = Band(frequency=frequency, gate=node("gate"), pair_in=(node("n2g") + node("p2g")) / 2,
+                         gain=np.asarray(signal["v(rfout)"], dtype=complex) / wave)
+        centre = self.band.index(CENTRE)
+        if not np.allclose(sunk.scale, frequency):
+            raise BenchError("the two AC sweeps of paths.raw ran on different frequencies")
+        self.z_x = np.asarray(sunk["v(rfout)"], dtype=complex)
+        self.phasors = Paths(
+            gate=node("gate")[centre], vgs=(node("gate") - node("src"))[centre],
+            stage1_in=((node("n1g") + node("fb")) / 2)[centre], s1=node("s1")[centre],
+            pair_in=self.band.pair_in[centre], z_x=self.z_x[centre])
+        self.gain = self.band.gain[centre]
+        self.divider_ratio = abs(node("fb")[centre] / node("n1g")[centre])
         return self.phasors
 
     def same_draw(self, plot, name):
@@ -332,10 +359,10 @@ VHFB {NETS['fb']} 0 dc {self.op['fb']:.12g} ac 1
         self.load = self.stage1_load()
         self.stage1_own = self.stage1_transfer()
         self.nf_db = self.noise_figure()
-        self.main_im3 = self.main_two_tone()
-        self.cds_first, self.cds_im3 = self.cds_two_tone()
-        self.result = fit(self.main, self.stage1, self.pair, self.load, phasors, self.main_im3, self.gain,
-                          self.cds_im3, stage1_own=self.stage1_own)
+        self.code0 = self.main_two_tone()
+        self.nominal = self.cds_two_tone()
+        self.result = fit(self.main, self.stage1, self.pair, self.load, phasors, self.band, self.code0,
+                          self.nominal, stage1_own=self.stage1_own)
         return self.result
 
     def noise_figure(self):
@@ -372,6 +399,29 @@ echo "nf_db = $&nf_db"
         parameters = " ".join(f"{key}={value:.9g}" for key, value in self.result.parameters(self.nf_db).items())
         return f"NLNA rfin rfout kardis_fit\n.model kardis_fit kardis {parameters}\n"
 
+    def model_gain(self, frequencies=GAIN_POINTS):
+        """The model's small-signal gain in dB at these frequencies, from an AC run of the model."""
+        body = TOP.replace("dc 0 ac 0", "dc 0 ac 1").replace(
+            "XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis\n", "") + self.model_card() + f"""
+.control
+set num_threads=1
+{gain_sweep(frequencies)}
+write model_gain.raw v(rfout)
+.endc"""
+        decks.run(decks.deck("KARDIS model gain", body, with_circuit=False), self.folder, "model_gain")
+        return gain_points(read_raw(self.folder / "model_gain.raw"), frequencies, "model_gain")
+
+    def transistor_gain(self, frequencies=GAIN_POINTS):
+        """S21 in dB of the whole circuit at these frequencies, the core from signoff's netlist."""
+        body = TOP.replace("dc 0 ac 0", "dc 0 ac 1") + f""".control
+set num_threads=1
+op
+{gain_sweep(frequencies)}
+write transistor_gain.raw v(rfout)
+.endc"""
+        decks.run(decks.deck("KARDIS S21 of the whole circuit", body, schematic=False), self.folder, "transistor_gain")
+        return gain_points(read_raw(self.folder / "transistor_gain.raw"), frequencies, "transistor_gain")
+
     def model_two_tone(self, tones=TONES, levels=LEVELS, window=WINDOW, name="model_twotone"):
         settings = lasting(decks.source_text("benches/twotone.inc"), window[1])
         drive = retuned(decks.source_text("benches/twotone_source.inc"), tones)
@@ -398,7 +448,7 @@ end
         return iip3_two_levels(plots[0].trace("v(rfout)"), plots[1].trace("v(rfout)"), *window, low, high, *tones)
 
     def main_two_tone(self):
-        """In-band cubic of the main path at the port, the whole circuit with the pair cut off at code 0.
+        """The whole circuit's two-tone with the pair cut off at code 0, read at the port.
 
         The cubic is read at the port, so the buffer's own cubic, driven by the main path's
         swing at DRAIN, rides on the main branch.
@@ -410,17 +460,15 @@ end
         port, drain = intercepts(plots[0])
         print(f"main path alone: whole circuit at code 0, IIP3 {port:.3f} dBm at the port and "
               f"{drain:.3f} dBm at DRAIN", flush=True)
-        low, high = TONES
-        phasors = per_wave(*plots[0].trace("v(rfout)"), [2 * low - high, 2 * high - low], (3, 3))
-        return sum(phasors) / 2
+        return port_two_tone(plots[0])
 
     def cds_two_tone(self):
-        """In-band cubic of the CDS path, read in the whole circuit at the nominal code.
+        """The whole circuit's two-tone at the nominal code, read at the port.
 
-        The pair's current at X is read in the circuit as it runs, X loaded by the cascode and
-        the main path, and is returned per volt at GATE: the fundamental and the cubic, averaged
-        over the two tones and the two products. The same run gives the schematic circuit's
-        intercepts at the port and at DRAIN.
+        What it adds to the two-tone at code 0 is the CDS path's part, X loaded by the cascode
+        and the main path as in the circuit. The pair's own current at X is read in the same run
+        and printed beside it, since the path also moves GATE and M1. The same run gives the
+        schematic circuit's intercepts at the port and at DRAIN.
         """
         nmos, pmos = (units(path) for path in ("cds.xmn2", "cds.xmp2"))
         currents = [f"@{device}[ids]" for device in nmos + pmos]
@@ -431,21 +479,21 @@ end
             raise BenchError(f"cds_twotone.raw holds {len(plots)} plots, not 1")
         plot = plots[0]
         self.schematic_port, self.schematic_drain = intercepts(plot)
+        nominal = port_two_tone(plot)
 
         # the nMOS sinks from X what the pMOS does not source
-        time = plot.scale
         sunk = (sum(plot[f"i({current})"] for current in currents[:len(nmos)])
                 - sum(plot[f"i({current})"] for current in currents[len(nmos):]))
-        low, high = TONES
-        phases = per_wave(time, sunk, [low, high, 2 * low - high, 2 * high - low], (1, 1, 3, 3))
-        # GATE carries the wave times its phasor, and a cubic's product takes abs(gate)^2 gate
-        gate = self.phasors.gate
-        first = (phases[0] + phases[1]) / 2 / gate
-        cubic = (phases[2] + phases[3]) / 2 / (abs(gate) ** 2 * gate)
-        print(f"CDS path: the pair's current at X in the whole circuit at the nominal code, on the schematics, "
-              f"{1000 * amplitude(LEVEL) * abs(gate):.1f} mV a tone at GATE; the schematic circuit gives "
-              f"{self.schematic_port:.3f} dBm at the port", flush=True)
-        return first, cubic
+        frequencies = nominal.product_frequencies()
+        own = per_wave(plot.scale, sunk, frequencies, (3, 3))
+        z_x = [self.z_x[self.band.index(frequency)] for frequency in frequencies]
+        added = [on - off for on, off in zip(nominal.products, self.code0.products)]
+        ratios = ", ".join(f"{abs(a / (i * z)):.2f} at {math.degrees(cmath.phase(a / (i * z))):+.0f} deg"
+                           for a, i, z in zip(added, own, z_x))
+        print(f"CDS path: the whole circuit at the nominal code on the schematics gives {self.schematic_port:.3f} dBm "
+              f"at the port; what the path adds to each product there is {ratios} times the pair's own current "
+              f"at X through z_x", flush=True)
+        return nominal
 
     def transistor_two_tone(self):
         """IIP3 at the port of the whole circuit at the nominal code.
@@ -482,19 +530,19 @@ def report(run):
           f"S1 {1000 * run.s1_shift:.2f} mV from its operating point with N1G and FBI held")
     for name, branch in (("main", fit_result.main), ("cds", fit_result.cds)):
         print(f"model {name} branch: a1 {branch.a1:.5g} A/V, a2 {branch.a2:.5g} A/V2, a3 {branch.a3:.5g} A/V3, "
-              f"pole {branch.pole_hz / 1e9:.2f} GHz")
-    print(f"model gin {fit_result.gin:.4f}, rt {fit_result.rt:.2f} ohm, output pole {fit_result.output_pole_hz / 1e9:.2f} GHz, "
-          f"degeneration share of the cubic {abs(fit_result.feedback):.3f}")
-    scale = fit_result.main_scale
-    print(f"main path: in-band cubic {abs(scale):.3f} times the DC one after degeneration, "
-          f"{math.degrees(cmath.phase(scale)):+.1f} deg, a1 {fit_result.main_first:.3f} times the DC one")
-    for name, first, third in (("main", fit_result.main_a1, fit_result.main_im3),
-                               ("cds", fit_result.cds_a1, fit_result.cds_im3)):
-        print(f"{name} branch at the output: a1 {abs(first):.4g} at {math.degrees(cmath.phase(first)):.1f} deg, "
-              f"cubic {abs(third):.4g} at {math.degrees(cmath.phase(third)):.1f} deg")
-    print(f"CDS path: in-band cubic {abs(fit_result.cds_scale):.3f} times the composed DC one, "
-          f"{math.degrees(cmath.phase(fit_result.cds_scale)):+.1f} deg; whole-circuit a1 "
-          f"{abs(run.cds_first):.4g} A/V against {abs(fit_result.cds_a1 / (run.phasors.z_x * run.phasors.gate)):.4g} A/V from DC")
+              f"pole pair at {branch.pole.hz / 1e9:.3f} GHz with q {branch.pole.q:.3f}")
+    print(f"model gin {fit_result.gin:.4f}, rt {fit_result.rt:.2f} ohm, output pole pair at "
+          f"{fit_result.output.hz / 1e9:.3f} GHz with q {fit_result.output.q:.3f}")
+    errors = fit_result.shape_error_db
+    print(f"band shapes from 6 to 9 GHz: the main pole pair is within {errors['main']:.2f} dB of vgs, the CDS pole pair "
+          f"within {errors['cds']:.2f} dB of the pair's gates after its move of {100 * fit_result.cds_turn:+.1f} %, "
+          f"and the output pole pair within {errors['output']:.2f} dB of what the gain needs beyond them")
+    print(f"in-band a1 and a3 over the DC transfers': main {fit_result.main_first:.3f} and {fit_result.main_scale:.3f}, "
+          f"CDS {fit_result.cds_first:.3f} and {fit_result.cds_scale:.3f}")
+    side = ("2 f1 - f2", "2 f2 - f1")[fit_result.side]
+    for name, value in (("main", fit_result.main_im3), ("cds", fit_result.cds_im3)):
+        print(f"{name} branch's product at {side}, the worse side: {abs(value):.4g} at "
+              f"{math.degrees(cmath.phase(value)):.1f} deg per cubed volt")
     print(f"nf_model_db = {run.nf_db:.3f}")
     print(f"stage1_dc_gain = {fit_result.stage1_dc_gain:.4f}")
     print(f"stage1_ac_gain = {fit_result.stage1_ac_gain:.4f}")

@@ -13,7 +13,8 @@ import pytest
 from kardis import decks
 from kardis.fitbench import AGREEMENT, BenchError, check
 from kardis.iip3 import iip3_two_levels
-from kardis.model import Cubic, FitError, Paths, branch, fit, lag_pole, pole_response, taylor
+from kardis.model import (Band, Branch, Cubic, Fit, FitError, Paths, PolePair, TwoTone, fit, fit_pole_pair,
+                          product_unit, shape_error_db, stage1_gains, taylor, turned_pole)
 from kardis.raw import read_raw
 
 from helpers import CASES
@@ -72,102 +73,147 @@ def test_compose_matches_swept_cascade():
     assert composed.c3 > 0, "an inverting stage turns the pair's compressive cubic over"
 
 
-# branches and the whole fit
+# pole pairs and the whole fit
 
-def test_lag_pole():
-    assert lag_pole(-math.pi / 4, 7.5e9) == pytest.approx(7.5e9)
-    assert cmath.phase(pole_response(lag_pole(-0.3, 7.5e9), 7.5e9)) == pytest.approx(-0.3)
-    with pytest.raises(FitError, match="no first-order lag"):
-        lag_pole(0.2)
-
-
-def test_branch_keeps_phasors():
-    first, cubic = 0.03 * cmath.exp(-0.2j), -0.02 * cmath.exp(-0.5j)
-    model = branch(first, 0.0, cubic, 0.0)
-    response = pole_response(model.pole_hz)
-    assert 0.75 * model.a3 * abs(response) ** 2 * response == pytest.approx(cubic, rel=1e-9)
-    assert abs(model.a1 * response) == pytest.approx(abs(first), rel=1e-9)
-    assert model.a1 > 0 and model.a3 < 0
+def test_pole_pair_is_a_tank():
+    pair = PolePair(7e9, 3.0)
+    assert complex(pair.response(7e9)) == pytest.approx(1.0)
+    assert cmath.phase(complex(pair.response(6e9))) > 0 > cmath.phase(complex(pair.response(8e9)))
+    ratio = 8e9 / 7e9
+    assert abs(complex(pair.response(8e9))) == pytest.approx(1 / math.sqrt(1 + 9 * (ratio - 1 / ratio) ** 2))
+    assert abs(complex(pair.response(1e3))) < 1e-5, "a tank passes nothing at DC"
 
 
-def real_paths(**changes):
-    values = dict(gate=2.0, vgs=1.0, stage1_in=1.8, s1=-9.0, pair_in=-8.1, z_x=100.0, z_d=50.0)
-    values.update(changes)
-    return Paths(**{key: complex(value) for key, value in values.items()})
+BAND = np.linspace(6e9, 9e9, 31)
 
 
-def test_fit_of_known_circuit():
-    # M1 alone: the pair has no current, stage 1 has a gain of 5 into 200 ohm
-    main = Cubic(0.04, 0.0, -0.4)
-    stage1 = Cubic(0.025, 0.0, 0.0)
-    pair = Cubic(1e-9, 0.0, 0.0)
-    result = fit(main, stage1, pair, 200.0, real_paths())
-    a1 = 0.04 * 0.5 * 2 * 100
-    a3 = 0.75 * -0.4 * 0.5 ** 3 * 0.5 * 2 ** 3 * 100
-    print(f"IIP3 of the fit {result.iip3_dbm():.3f} dBm, by hand {10 * math.log10(abs(a1 / a3) / 100 / 1e-3):.3f} dBm")
-    assert result.iip3_dbm() == pytest.approx(10 * math.log10(abs(a1 / a3) / 100 / 1e-3), abs=0.01)
-    assert result.stage1_dc_gain == pytest.approx(5.0)
-    assert result.stage1_ac_gain == pytest.approx(5.0)
-    assert result.stage1_circuit_gain == pytest.approx(5.0)
+@pytest.mark.parametrize("weight", [1.0, 0.0])
+def test_fit_pole_pair_recovers_a_tank(weight):
+    known = PolePair(6.7e9, 2.7)
+    phasors = 2.5 * cmath.exp(0.7j) * known.response(BAND)
+    found = fit_pole_pair(BAND, phasors, "known", phase_weight=weight)
+    print(f"known {known}, found {found}")
+    assert found.hz == pytest.approx(known.hz, rel=1e-5)
+    assert found.q == pytest.approx(known.q, rel=1e-4)
+    assert shape_error_db(found, BAND, phasors) < 1e-3
+
+
+def test_fit_pole_pair_refuses_a_zero():
+    phasors = PolePair(7e9, 2.0).response(BAND)
+    phasors[4] = 0
+    with pytest.raises(FitError, match="zero"):
+        fit_pole_pair(BAND, phasors, "broken")
+
+
+def test_turned_pole_sets_the_relative_phase():
+    ahead, pair, tones = PolePair(5e9, 2.0), PolePair(7.5e9, 3.0), (7.4e9, 7.6e9)
+    for side in (0, 1):
+        target = math.radians(40)
+        turned = turned_pole(pair, ahead, tones, side, target)
+        unit = product_unit(lambda f: ahead.response(f) * turned.response(f), tones, side) / product_unit(
+            ahead.response, tones, side)
+        error = (cmath.phase(unit) - target + math.pi / 2) % math.pi - math.pi / 2
+        print(f"side {side}: pole moved to {turned.hz / 1e9:.4f} GHz, phase error {math.degrees(error):.2e} deg")
+        assert abs(error) < 1e-4 and turned.q == pair.q
+
+
+def known_model():
+    return Fit(gin=1.2, main=Branch(0.15, 0.4, -2.5, PolePair(5e9, 2.0)),
+               cds=Branch(-0.02, 0.04, 1.8, PolePair(7.4e9, 3.2)), rt=60.0, output=PolePair(8.3e9, 2.6),
+               tones=(7.4e9, 7.6e9), side=0, stage1_dc_gain=5.0, stage1_ac_gain=5.0, stage1_lag_deg=0.0,
+               main_first=1.0, main_scale=1.0, cds_first=1.0, cds_scale=1.0, cds_turn=0.0, shape_error_db={})
+
+
+def circuit_of(model, turn=cmath.exp(0.4j)):
+    """Band phasors and two-tones of a circuit that is the model, seen behind a common phase turn."""
+    tones = model.tones
+    gate = 0.8 * cmath.exp(-1.0j) * model.main.pole.response(BAND)
+    pair_in = gate * 6.0 * cmath.exp(2.0j) * model.cds.pole.response(BAND)
+    band = Band(frequency=BAND, gate=gate, pair_in=pair_in, gain=turn * model.fundamental(BAND))
+    centre = int(np.argmin(np.abs(BAND - 7.5e9)))
+
+    def two_tone(cds):
+        products = [turn * (main + (other if cds else 0)) for main, other in model.products(tones)]
+        return TwoTone(tones, tuple(turn * complex(model.fundamental(f, cds)) for f in tones), tuple(products))
+
+    paths = Paths(gate=model.gin * cmath.exp(-0.3j), vgs=0.9 * gate[centre], stage1_in=complex(1.5), s1=complex(-7.5),
+                  pair_in=pair_in[centre], z_x=model.rt * complex(model.output.response(7.5e9)) * cmath.exp(0.2j))
+    return paths, band, two_tone(False), two_tone(True)
+
+
+STAGE = Cubic(0.025, 0.0, -0.01)
+MAIN = Cubic(0.04, 0.1, -0.4)
+PAIR = Cubic(2e-3, 1e-3, -2e-4)
+
+
+def test_fit_of_a_circuit_that_is_the_model():
+    model = known_model()
+    paths, band, code0, nominal = circuit_of(model)
+    found = fit(MAIN, STAGE, PAIR, 200.0, paths, band, code0, nominal)
+    print(f"known {model.main}, {model.cds}, {model.output}")
+    print(f"found {found.main}, {found.cds}, {found.output}, side {found.side}")
+    for got, want in ((found.main.pole, model.main.pole), (found.cds.pole, model.cds.pole), (found.output, model.output)):
+        assert got.hz == pytest.approx(want.hz, rel=1e-4) and got.q == pytest.approx(want.q, rel=1e-3)
+    assert found.gin * found.rt * found.main.a1 == pytest.approx(model.gin * model.rt * model.main.a1, rel=1e-4)
+    assert found.cds.a1 / found.main.a1 == pytest.approx(model.cds.a1 / model.main.a1, rel=1e-4)
+    assert found.iip3_dbm() == pytest.approx(model.iip3_dbm(), abs=1e-3)
+    assert found.iip3_dbm(cds=False) == pytest.approx(model.iip3_dbm(cds=False), abs=1e-3)
+    assert abs(found.cds_turn) < 1e-3
+    assert found.main.a3 < 0 < found.cds.a3, "the signs of the circuit's cubics"
+    for frequency in (6e9, 6.3e9, 8.9e9, 9e9):
+        assert abs(complex(found.fundamental(frequency))) == pytest.approx(abs(complex(model.fundamental(frequency))),
+                                                                           rel=1e-4)
+
+
+def test_fit_reads_the_worse_side():
+    # the circuit's CDS part on the side of 2 f2 - f1 is turned 20 degrees from what the model
+    # can hold there: the fit moves the CDS pole pair so that the worse side stands exact
+    model = known_model()
+    paths, band, code0, nominal = circuit_of(model)
+    products = list(nominal.products)
+    products[1] = code0.products[1] + (products[1] - code0.products[1]) * cmath.exp(0.35j)
+    nominal = TwoTone(nominal.tones, nominal.fundamental, tuple(products))
+    found = fit(MAIN, STAGE, PAIR, 200.0, paths, band, code0, nominal)
+    worse = max(range(2), key=lambda side: abs(nominal.products[side]))
+    fundamental = np.mean(np.abs(nominal.fundamental))
+    wanted = 10 * math.log10(fundamental / abs(nominal.products[worse]) / 100 / 1e-3)
+    print(f"worse side {worse}, fit {found.iip3_dbm():.3f} dBm against {wanted:.3f} dBm, CDS pole moved "
+          f"{100 * found.cds_turn:+.2f} %")
+    assert found.side == worse
+    main, other = found.products()[worse]
+    assert abs(main + other) == pytest.approx(abs(nominal.products[worse]), rel=1e-3)
+    assert found.cds_turn != 0
 
 
 def test_stage1_check_reads_the_stage_driven_alone():
     # the whole circuit's S1 holds 20 % more than the stage makes, fed from the main path;
     # the check is made against the stage's own transfer, and the circuit's is kept beside it
-    main = Cubic(0.04, 0.0, -0.4)
-    stage1 = Cubic(0.025, 0.0, 0.0)
-    pair = Cubic(1e-9, 0.0, 0.0)
-    paths = real_paths()
-    fed = real_paths(s1=paths.s1 * 1.2)
-    result = fit(main, stage1, pair, 200.0, fed, stage1_own=complex(-5.0))
+    fed = Paths(gate=complex(2), vgs=complex(1), stage1_in=complex(1.8), s1=complex(-10.8), pair_in=complex(-8.1),
+                z_x=complex(100))
+    _, own, _, circuit = stage1_gains(STAGE, 200.0, fed, complex(-5.0))
+    assert own == pytest.approx(5.0) and circuit == pytest.approx(6.0)
     # a capacitive load: the own gain is taken back through the load's phase, not its own lag
-    loaded = fit(main, stage1, pair, 200.0 * cmath.exp(-0.5j), fed, stage1_own=-5.0 * cmath.exp(-0.7j))
-    assert loaded.stage1_ac_gain == pytest.approx(5.0 / math.cos(0.5))
-    assert result.stage1_ac_gain == pytest.approx(5.0)
-    assert result.stage1_circuit_gain == pytest.approx(6.0)
-    assert result.stage1_error == pytest.approx(0.0)
-    assert fit(main, stage1, pair, 200.0, fed).stage1_error == pytest.approx(5.0 / 6.0 - 1)
+    _, loaded, _, _ = stage1_gains(STAGE, 200.0 * cmath.exp(-0.5j), fed, -5.0 * cmath.exp(-0.7j))
+    assert loaded == pytest.approx(5.0 / math.cos(0.5))
+    assert stage1_gains(STAGE, 200.0, fed, None)[1] == pytest.approx(6.0)
     with pytest.raises(FitError):
-        fit(main, stage1, pair, 200.0, fed, stage1_own=complex(0.0))
-
-
-def test_fit_cancels_with_opposite_cubic():
-    main = Cubic(0.04, 0.0, -0.4)
-    stage1 = Cubic(0.025, 0.0, 0.0)
-    pair = Cubic(2e-3, 0.0, -2e-4)
-    result = fit(main, stage1, pair, 200.0, real_paths())
-    print(f"cancelled ratio {result.cancelled_ratio:.3f}, residual {result.residual_ratio:.3f}")
-    assert result.cancelled_ratio == pytest.approx(0.75 * 2e-4 * 4.5 ** 3 * 0.9 ** 3 / 0.01875, rel=1e-6)
-    assert result.residual_ratio == pytest.approx(1 - result.cancelled_ratio, rel=1e-6)
-    swapped = fit(main, stage1, Cubic(2e-3, 0.0, 2e-4), 200.0, real_paths())
-    assert swapped.residual_ratio > 1, "a pair with the other sign adds to M1's cubic"
-
-
-def test_fit_takes_in_band_scales():
-    main = Cubic(0.04, 0.0, -0.4)
-    stage1 = Cubic(0.025, 0.0, 0.0)
-    pair = Cubic(2e-3, 0.0, -2e-4)
-    plain = fit(main, stage1, pair, 200.0, real_paths())
-
-    # a main cubic twice the DC one and turned over, a CDS cubic of 0.3 per cubed volt at GATE
-    wanted = -2 * plain.main_im3
-    cds = 0.3 * cmath.exp(-0.4j)
-    gain = 1.1 * (plain.main_a1 + plain.cds_a1)
-    scaled = fit(main, stage1, pair, 200.0, real_paths(), wanted, gain, cds)
-    print(f"main scale {scaled.main_scale:.3f}, a1 scale {scaled.main_first:.3f}, CDS scale {scaled.cds_scale:.3f}")
-    assert scaled.main_im3 == pytest.approx(wanted, rel=1e-9)
-    assert scaled.main_scale == pytest.approx(-2.0, rel=1e-9)
-    assert scaled.cds_im3 == pytest.approx(cds * 2 * 100 * 2 ** 2, rel=1e-9)
-    assert abs(scaled.main_a1 + scaled.cds_a1) == pytest.approx(abs(gain), rel=1e-9)
-    with pytest.raises(FitError, match="main path"):
-        fit(main, stage1, pair, 200.0, real_paths(), 0.0)
+        stage1_gains(STAGE, 200.0, fed, complex(0.0))
+    with pytest.raises(FitError, match="load"):
+        stage1_gains(STAGE, -200.0, fed, None)
 
 
 def test_fit_refuses_missing_phasor():
-    with pytest.raises(FitError, match="z_d"):
-        fit(Cubic(0.04, 0, -0.4), Cubic(0.025, 0, 0), Cubic(1e-3, 0, 0), 200.0, real_paths(z_d=0))
-    with pytest.raises(FitError, match="load"):
-        fit(Cubic(0.04, 0, -0.4), Cubic(0.025, 0, 0), Cubic(1e-3, 0, 0), -200.0, real_paths())
+    model = known_model()
+    paths, band, code0, nominal = circuit_of(model)
+    broken = Paths(**{**paths.__dict__, "z_x": 0j})
+    with pytest.raises(FitError, match="z_x"):
+        fit(MAIN, STAGE, PAIR, 200.0, broken, band, code0, nominal)
+    moved = TwoTone((7.3e9, 7.7e9), code0.fundamental, code0.products)
+    with pytest.raises(FitError, match="same tones"):
+        fit(MAIN, STAGE, PAIR, 200.0, paths, band, moved, nominal)
+    silent = TwoTone(code0.tones, code0.fundamental, (0j, code0.products[1]))
+    with pytest.raises(FitError, match="code-0"):
+        fit(MAIN, STAGE, PAIR, 200.0, paths, band, silent, nominal)
 
 
 class Checked:
@@ -234,6 +280,37 @@ def test_model_two_tone(model_raw):
     _, source = low.trace("v(in)")
     inside = time > 3e-9
     assert np.ptp(output[inside]) / np.ptp(source[inside]) == pytest.approx(8.0, rel=0.05)
+
+
+def test_model_follows_its_pole_pairs(tmp_path):
+    # the Verilog-A model's AC gain is the fit's small-signal phasor at each frequency
+    model = known_model()
+    parameters = " ".join(f"{key}={value:.9g}" for key, value in model.parameters().items())
+    (tmp_path / "tanks.sp").write_text(f"""* Behavioural model with three pole pairs
+VS src 0 dc 0 ac 1
+RS src in 50
+RL out 0 50
+NLNA in out known
+.model known kardis {parameters}
+.control
+set num_threads=1
+op
+ac lin 7 6e9 9e9
+write tanks.raw v(out)
+.endc
+.end
+""")
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{MODEL}'\n")
+    assert MODEL.is_file(), f"{MODEL} is missing, so make model has not run"
+    result = subprocess.run(["ngspice", "-b", "tanks.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    (plot,) = read_raw(tmp_path / "tanks.raw")
+    for frequency, value in zip(plot.scale.real, plot["v(out)"]):
+        wanted = complex(model.fundamental(frequency)) * 0.5
+        print(f"{frequency / 1e9:.1f} GHz: model {abs(value):.5f} at {math.degrees(cmath.phase(value)):.2f} deg, "
+              f"fit {abs(wanted):.5f} at {math.degrees(cmath.phase(wanted)):.2f} deg")
+        assert complex(value) == pytest.approx(wanted, rel=1e-6)
 
 
 # mismatch switch and the reach of the block benches
