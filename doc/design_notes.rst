@@ -668,3 +668,57 @@ follower (70) at twice their finger width would take a third off every
 transient, at the cost of redrawing their rows and, for the follower, a
 replica at twice the bench current.
 
+
+A one-pole model could not follow a band of tanks
+-------------------------------------------------
+
+Cause: the model's three filters were single poles, so its gain was flat and
+its CDS branch turned a few degrees where stage 1's tank turns its cubic by
+tens. Measured on the block runs of ``make sweep-iip3`` at 93a11ee and an AC
+run of the whole circuit from 5.5 to 9.5 GHz (schematic with the drawn
+core's wiring laid on, which gives S21 within 0.02 dB of the extracted
+core), the input match peaks GATE near 6 GHz (1.74, 1.15 and 1.00 per volt
+of wave at 6, 7.5 and 9 GHz at tt), stage 1's tank peaks the pair's gates
+near 7.2 GHz, and the drain's tank peaks the output near 7.7 GHz; S21 itself
+stays within 1.5 dB. Read per IM3 product, a cubic behind these transfers
+gives the two products of the two-tones at 7.4 and 7.6 GHz within 5 to 16
+degrees of the transistors' relative phase at the four corners, for the main
+path (from vgs) and for what the CDS path adds at the port (from the pair's
+gates).
+
+Fix: each filter of ``model/kardis.va`` is a pole pair in the form of a tank
+(one at its frequency, none at DC): the main branch's follows GATE, the CDS
+branch sits behind it and its own follows the pair's gates over GATE
+(stage 1's tank), and the output's takes what the gain needs beyond them.
+A lowpass pole pair could not hold the tank's phase: at its own frequency it
+lags 90 degrees where a tank lags none, so the CDS branch's cubic stood 110
+degrees from where the circuit has it, and no move of its frequency by 0.7
+to 1.4 times set it right. The CDS branch's a3 is read as what the CDS path
+adds to the port's products (the nominal code's two-tone less code 0's):
+the pair's own current through the transimpedance from X gives only 0.58 to
+0.66 of it at the four corners, since the path also moves GATE and M1. The intercept is set by
+the worse product, so both branches' a3 are read on that side, and the CDS
+pole pair is moved until the two branches' products there
+stand at the transistors' relative phase (a move of 2.6 to 6.0 % at the
+four corners). The model bench then meets
+model_agreement at every corner (0.015, 0.008, 0.008 and 0.042 dB at tt,
+ss_hot, ss_cold and ff_cold against the extracted core) and the new row
+model_gain (0.74, 0.81, 0.75 and 0.57 dB), and the fault m1_replica_widened
+fails iip3_mismatch again (-7.53 dBm mean minus 3 sigma against -7 dBm,
+``signoff sim signoff/kardis.toml mismatch --corner tt`` on the fault's
+copy; the model reads 0.25 to 0.35 dB above the transistors on each of its
+30 seeds).
+
+What the rows now check: the CDS branch is read from the schematic's
+whole circuit at the nominal code, which is also the mismatch bench's
+transistor figure, so model_agreement_mismatch now checks that the model's
+own two-tone gives back the products that it was fitted to (the Verilog-A
+transient against the fit's phasors, the other product, the compression of
+the tones); model_agreement holds it to the extracted core, a separate
+netlist. What the model adds beyond the fitted point is its band and its
+blocker, which ``make sweep-iip3`` and ``make blocker`` hold to transistor
+runs. The band is where a pole pair is too simple: GATE falls to 8.5 GHz and
+rises again to 9 GHz, which no tank follows, so the main pole pair is up to
+1.1 dB from GATE's shape at the band edges, and at ff_cold the model reads
+the band points at 6.3 and 8.9 GHz 1.4 to 2.3 dB high (``doc/attempts.rst``,
+model-band).

@@ -534,8 +534,8 @@ def report(run):
     print(f"model gin {fit_result.gin:.4f}, rt {fit_result.rt:.2f} ohm, output pole pair at "
           f"{fit_result.output.hz / 1e9:.3f} GHz with q {fit_result.output.q:.3f}")
     errors = fit_result.shape_error_db
-    print(f"band shapes from 6 to 9 GHz: the main pole pair is within {errors['main']:.2f} dB of vgs, the CDS pole pair "
-          f"within {errors['cds']:.2f} dB of the pair's gates after its move of {100 * fit_result.cds_turn:+.1f} %, "
+    print(f"band shapes from 6 to 9 GHz: the main pole pair is within {errors['main']:.2f} dB of GATE, the CDS pole pair "
+          f"within {errors['cds']:.2f} dB of the pair's gates over GATE after its move of {100 * fit_result.cds_turn:+.1f} %, "
           f"and the output pole pair within {errors['output']:.2f} dB of what the gain needs beyond them")
     print(f"in-band a1 and a3 over the DC transfers': main {fit_result.main_first:.3f} and {fit_result.main_scale:.3f}, "
           f"CDS {fit_result.cds_first:.3f} and {fit_result.cds_scale:.3f}")
