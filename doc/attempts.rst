@@ -261,6 +261,22 @@ model_agreement and model_agreement_mismatch (at most 1.5 dB)
    where the transistors' two IM3 products, turned apart by stage 1's tank,
    do not.
 
+8. Each filter a pole pair in the form of a tank (the main branch's on
+   GATE's shape, the CDS branch's behind it on stage 1's tank, the output's
+   on the rest of S21's shape), both branches' a3 read on the worse IM3
+   product, the CDS branch's as what the path adds to the port's product
+   (the nominal code's two-tone less code 0's), and the CDS pole pair moved
+   to the circuit's relative phase of the two products there: 0.015, 0.008,
+   0.008 and 0.042 dB at tt, ss_hot, ss_cold and ff_cold (model ->
+   transistors: +7.07 -> +7.05, +5.24 -> +5.23, +5.49 -> +5.48 and +7.11 ->
+   +7.16 dBm, ``signoff sim signoff/kardis.toml model --corner
+   tt,ss_hot,ss_cold,ff_cold`` at ce31717, extracted core). The row is met
+   at every corner, and model_agreement_mismatch on all 30 seeds (0.010 to
+   0.022 dB, ``signoff sim signoff/kardis.toml mismatch --corner tt``). The
+   mismatch figure is now close to zero by construction, since the CDS branch
+   is read from the same schematic run (``doc/model.rst``, "What the rows
+   check").
+
 The budget: up to attempt 6 the model had no nonlinearity after its two
 branches while the follower's own IM3 lay 12.2 to 18.0 dB above the core's,
 so the port sat 4.4 to 4.8 dB under DRAIN; attempt 7 carries the buffer's
@@ -272,6 +288,49 @@ holds the centre phasor of both products. Where the branches nearly cancel
 at the centre (ff_cold, residual ratio 0.25), the model reads the
 cancellation deeper than either product has it. A CDS branch that holds the
 tank's turn of phase would hold both products.
+
+model-band (the model within 1 dB of S21 and within 1.5 dB of the band points)
+-------------------------------------------------------------------------------
+
+The band points are the extracted core's two-tones at 6.3, 7.5 and 8.9 GHz
+(``make sweep-iip3``, ``doc/band_iip3.csv``). Attempts 1 and 2 were read
+without running the model: the fit's phasors (``Fit.iip3_dbm`` and
+``Fit.fundamental`` in ``kardis/model.py``) were evaluated on the block runs
+that ``make sweep-iip3`` left at 93a11ee at each corner, with the band
+phasors of an AC run of the whole circuit from 5.5 to 9.5 GHz (schematic
+with the drawn core's wiring), against the band points of the same run and
+the S21 of the extracted core.
+
+1. Each filter a low-pass pole pair (one at DC), the main one on vgs, the
+   output one on the rest of the gain's shape: the CDS branch could not be
+   turned to the circuit's relative phase by any move of 0.7 to 1.4 times
+   its frequency, since a low-pass pair lags 90 degrees at its resonance
+   where a tank lags none. With the CDS branch's and the output's pairs in
+   the form of a tank and the main one low-pass, the gain lay within 0.71 dB
+   of S21, and the model 3.39 dB above the band point at ff_cold and
+   8.9 GHz.
+2. Every pole pair in the form of a tank, the main one on vgs: the gain
+   within 0.78 dB of S21, the band points within 0.60 dB at tt, ss_hot and
+   ss_cold, and at ff_cold +1.40 dB at 6.3 GHz and +2.76 dB at 8.9 GHz.
+3. The main pole pair on GATE in place of vgs, since GATE follows the main
+   path's IIP3 across the band more closely (within 0.7 dB at 6.3 and
+   8.9 GHz at the four corners, from GATE's own phasors, against 0.9 dB for
+   vgs): ``make sweep-iip3`` at 7d60791 puts the model within 0.39 dB of
+   the ten band points at tt, ss_hot and ss_cold and at ff_cold and
+   7.5 GHz, and +1.55 dB and +2.21 dB from them at ff_cold and 6.3 and
+   8.9 GHz; the model bench gives the gain within 0.57 to 0.81 dB of S21 at
+   the four corners (``model_gain``, met).
+
+The budget: a tank-shaped pole pair has two degrees of freedom, and GATE
+falls from 6 to 8.5 GHz and rises again to 9 GHz, so the main pole pair lies
+1.03 to 1.20 dB from its shape at the band's edges. At ff_cold the buffer's
+own cubic is the larger part of the main path's at the port (DRAIN's IIP3
+at code 0 lies 2.4 dB above the port's at tt and 2.6 dB at ff_cold), and the
+buffer is driven by DRAIN, whose swing stays flat where GATE's falls, so the
+port's IIP3 at code 0 rises by only 0.88 dB from 7.5 to 8.9 GHz where GATE
+gives 1.44 dB. The specification's structure has no cubic after the output
+pole, which is where the buffer's would sit. The row stays in
+``signoff/pending`` with these figures.
 
 cds-phase (stage-1 lag within 8 degrees of the main path's)
 -----------------------------------------------------------
@@ -389,6 +448,40 @@ iip3_stretch (at least +5 dBm at tt)
    signoff/kardis.toml iip3 --corner tt``), and +5.28, +5.46 and +6.88 dBm
    at ss_hot, ss_cold and ff_cold. The row is met.
 
+power-budget (15 mW at tt, the design's own budget)
+---------------------------------------------------
+
+The 30 mW row is met (24.6 mW at tt, extracted core). Each attempt below
+lowers the currents of M1 and the follower in a copy of 7d60791 and runs
+``signoff sim signoff/kardis.toml power sparam noise iip3 cds function
+--corner tt``. The layout script draws M1 from 90 to 110 units and the
+follower at its own 70; at the counts below the extraction finds DRAIN and
+FS shorted, so these runs are on the schematic without the drawn core's
+wiring, beside the same schematic at the design's currents (24.58 mW,
+S21 lowest 9.45 dB, S11 highest -6.06 dB, NF 3.16 dB, IIP3 +0.25 dBm; the
+stage-1 tank and the match are tuned for the wiring, so the schematic sits
+apart from the extracted core).
+
+1. M1 at 6 mA (60 units at its design density) and the follower at 4 mA
+   (40 units, its replica's rppd shortened to 1.31 um for the new ratio):
+   15.80 mW, S21 lowest 2.21 dB, S11 highest -3.17 dB, NF 4.80 dB, IIP3
+   +0.75 dBm and a gain of 8.15 dB in the function bench (under its 9 dB).
+   M1's gate capacitance falls with its width, and the input match, tuned
+   for 100 units, leaves the band.
+2. M1 at 6 mA on its full width (gm/ID 8.3 in place of 6.6) and the
+   follower at 4 mA on 40 units of 3.57 um: ``make size`` refuses it, since
+   M1 then sits past its gm3 zero at tt, ss_cold and ff_cold, where the CDS
+   path would add to its third-order term.
+3. The follower alone at 5 mA (50 units, rppd 1.64 um), M1 as designed:
+   21.77 mW, S21 lowest 8.45 dB (1.0 dB down), IIP3 -0.58 dBm (0.83 dB
+   down), NF 3.22 dB.
+
+The budget: M1 must stay near 10 mA on its 100 units for the low-Q gate and
+its compressive a3, and the follower near its 8.8 mA for S21 and the port's
+IIP3; together they take 22.6 of the 24.6 mW. 15 mW asks for a new match
+around a smaller M1 biased above its gm3 zero, and a follower that drives
+50 ohm on a third less current. It stays in ``signoff/pending``.
+
 fault-model (a circuit fault that moves a figure of the model)
 --------------------------------------------------------------
 
@@ -440,5 +533,15 @@ so that the drawn core carries it), and it fails the row iip3_mismatch.
    read -7.38 to -5.88 dBm, far nearer the row than the -14.08 dBm of the
    earlier circuit, and the model reads them 1.73 to 1.94 dB high. The fault
    stays as a listed miss in ``signoff/pending``.
+9. Slip 7 with the fit of model_agreement attempt 8: the 30-seed mismatch
+   bench on the fault's copy gives the model -7.06 to -5.63 dBm and a mean
+   minus 3 sigma of -7.53 dBm against -7 dBm, so the fault is caught again;
+   the transistors of the same seeds read -7.38 to -5.88 dBm, 0.25 to
+   0.35 dB under the model (``signoff sim signoff/kardis.toml mismatch
+   --corner tt`` on a copy of ce31717 with the patch applied and ``make
+   layout`` run). Its row in ``signoff/pending`` is gone. The margin is
+   0.53 dB: the fault runs M1 at 1 mA, where the transistors themselves sit
+   near the row.
+
 Slip 6 points at a weakness of the layout script, which does not draw the
 bias rows at every unit count; it draws the design's own counts.

@@ -12,9 +12,12 @@ Equations
 ---------
 
 The model has an input port ``in`` and an output port ``out``, both matched
-to 50 ohm. A main branch and a CDS branch read the same gate voltage, each
-through its own pole and its own cubic, and their currents are summed at X.
-An output pole and a transimpedance carry the sum to the port.
+to 50 ohm. A main branch and a CDS branch each take a voltage through their
+own pole pair and make a current through their own cubic, and the currents
+are summed at X. An output pole pair and a transimpedance carry the sum to
+the port. Every pole pair has the form of a tank, as the circuit's filters
+are tanks: the input match at GATE, stage 1's tank at the pair's gates and
+the drain's tank at the output.
 
 .. list-table::
    :header-rows: 1
@@ -23,16 +26,22 @@ An output pole and a transimpedance carry the sum to the port.
      - equation
    * - gate voltage
      - v_g = gin (v_in + v_n), with v_n^2 = k T rin (10^(nf/10) - 1) per Hz
+   * - pole pair P(f0, q) from u to w
+     - x + (tau / q) dx/dt + tau^2 d2x/dt2 = u, w = (tau / q) dx/dt, tau = 1 / (2 pi f0)
    * - main branch
-     - tau_m dx_m/dt + x_m = v_g, i_m = a1m x_m + a2m x_m^2 + a3m x_m^3
+     - x_m = P(fpm, qm) v_g, i_m = a1m x_m + a2m x_m^2 + a3m x_m^3
    * - CDS branch
-     - tau_c dx_c/dt + x_c = v_g, i_c = a1c x_c + a2c x_c^2 + a3c x_c^3
-   * - output pole
-     - tau_o dy/dt + y = rt (i_m + i_c)
+     - x_c = P(fpc, qc) x_m, i_c = a1c x_c + a2c x_c^2 + a3c x_c^3
+   * - output
+     - y = P(fpo, qo) rt (i_m + i_c)
    * - output port
      - v_out = y into rout
 
-Each tau is 1 / (2 pi f) of the pole frequency fpm, fpc or fpo.
+In the frequency domain a pole pair is H(s) = (s tau / q) / (1 + s tau / q +
+(s tau)^2): one at f0, none at DC, turning from +90 to -90 degrees through
+f0. The CDS branch sits behind the main branch's pole pair because stage 1
+is driven from GATE, behind the input match. A pole pair left at its
+defaults (a q of 1e-4) passes the band flat.
 
 .. list-table::
    :header-rows: 1
@@ -45,25 +54,26 @@ Each tau is 1 / (2 pi f) of the pole frequency fpm, fpc or fpo.
      - port resistances, 50 ohm
    * - gin
      - V/V
-     - gain from the available wave of the source to GATE
+     - gain from the available wave of the source to GATE at 7.5 GHz
    * - a1m, a2m, a3m
      - A/V, A/V^2, A/V^3
-     - in-band terms of the main branch at X, per volt at GATE
-   * - fpm
-     - Hz
-     - pole of the main branch
+     - terms of the main branch at X, per volt behind its pole pair
+   * - fpm, qm
+     - Hz, 1
+     - the main branch's pole pair, GATE's shape across the band
    * - a1c, a2c, a3c
      - A/V, A/V^2, A/V^3
-     - in-band terms of the CDS branch at X, stage 1 composed with the pair
-   * - fpc
-     - Hz
-     - pole of the CDS branch, the stage-1 lag ahead of the pair
+     - terms of the CDS branch at X, per volt behind its pole pair
+   * - fpc, qc
+     - Hz, 1
+     - the CDS branch's pole pair, stage 1's tank at the pair's gates
    * - rt
      - ohm
-     - transimpedance from X to the port
-   * - fpo
-     - Hz
-     - output pole
+     - transimpedance from X to the port at 7.5 GHz, over the output pole
+       pair's gain there
+   * - fpo, qo
+     - Hz, 1
+     - the output pole pair, the shape that S21 takes beyond the branches
    * - nf
      - dB
      - noise figure against a 50 ohm source at 290 K, set by the input-referred noise
@@ -84,10 +94,11 @@ and MP2 differ between decks.
      - what it drives and holds
      - what it gives
    * - ``paths``
-     - operating point, AC at 7.2 to 7.8 GHz from the source, from a current
-       sunk at X and from a current across M1's channel
-     - operating point of every driven net, the in-band phasors of GATE,
-       vgs, N1G and FBI, S1, N2G and P2G, and the transfers from X to the port
+     - operating point, AC from 6 to 9 GHz in 0.1 GHz steps from the source
+       and from a current sunk at X
+     - operating point of every driven net; GATE, vgs, N1G and FBI, S1, N2G
+       and P2G and the output across the band; the transfer from X to the
+       port
    * - ``main_dc``
      - GATE swept, SRC and DRAIN held
      - drain current of M1 with its cascode against vgs
@@ -99,6 +110,9 @@ and MP2 differ between decks.
      - N1G and FBI held, AC current into S1
      - in-band impedance at S1 with its own load (XCL, XRL and the tank coil)
        in place
+   * - ``stage1_ac``
+     - N1G and FBI driven together, GATE held
+     - stage 1's own in-band gain, for the check of its DC gain
    * - ``pair_dc``
      - N2G and P2G swept together, X held
      - current that the pair sinks from X
@@ -106,45 +120,228 @@ and MP2 differ between decks.
      - ``.noise`` at 7.4 to 7.6 GHz, source at 290 K
      - noise figure at 7.5 GHz, the model's nf
    * - ``main_twotone``
-     - whole circuit at code 0, -25 dBm a tone, 1 ps step
-     - in-band cubic of the main path at the port
+     - whole circuit at code 0, -25 dBm a tone at 7.4 and 7.6 GHz, 1 ps step
+     - the tones and both IM3 products at the port, the main path alone with
+       the buffer's cubic riding on it
    * - ``cds_twotone``
-     - whole circuit at the nominal code, -25 dBm a tone, 1 ps step
-     - in-band cubic of the current that the pair sinks from X, X loaded as
-       the circuit loads it, and the schematic circuit's IIP3
+     - whole circuit at the nominal code, the same tones
+     - the tones and both IM3 products at the port, and the pair's own
+       current at X, printed beside them
 
 Each sweep spans twice the two-tone peak of its input at -25 dBm a tone, as
 the AC run gives it, in 81 points. A polynomial of degree 7 is fitted to it
 and its first three derivatives at the operating point are the DC terms.
-
 Stage 1 is turned into a voltage transfer by its in-band load, the real part
-of the admittance of ``stage1_load``. Its DC gain must agree within 10 % with
-the AC gain from N1G and FBI to S1 divided by the cosine of its lag, which
-removes the pole, and measured from the mean of N1G and FBI, which removes
-the coupling divider. The benches exit non-zero otherwise. The pair's cubic
-is composed with stage 1 through the magnitude of the pair coupling, and the
-divider, the stage-1 response and the coupling phase go ahead of the
-composed cubic as the CDS branch's pole.
+of the admittance of ``stage1_load``, and its DC gain must agree within 10 %
+with its own AC gain with the load's phase divided out; the benches exit
+non-zero otherwise.
 
-The DC terms are then scaled to their in-band values within the same run. The
-main branch's a1 is scaled so that the two branches add up to the circuit's
-AC gain. Its cubic is scaled, in magnitude and phase, by the cubic that
-``main_twotone`` reads at the port, so the buffer's own cubic, driven by the
-main path's swing at DRAIN, rides on the main branch. The CDS branch's cubic
-is scaled the same way by the pair's current in ``cds_twotone``, per volt at
-GATE, where the whole circuit runs as it is and X moves. The mismatch bench
-takes its transistor figure from the same ``cds_twotone``, so a sample runs
-two transients. Only the lag between the branches sets the cancellation,
-so the phase advance of the less lagging branch is removed from both, and each
-branch's pole is the lag that remains.
+The fit then takes four steps, each printed in the bench's log:
 
-The follower's cubic enters the model through the main branch's scale, read
-at code 0. The ``model`` bench prints the transistors' IIP3 at DRAIN
-(``iip3_transistor_drain_dbm``) beside the one at the port to show how much
-the follower adds.
+1. The filters. The main pole pair is fitted to GATE's shape from 6 to 9 GHz
+   (magnitude, and phase at 0.3 of its weight), the CDS pole pair to the
+   pair's gates over GATE (magnitude and phase), by least squares on the
+   logarithm with the scale and the phase at the centre left free, from a
+   fixed grid of starting points. The log prints how far each pair is from
+   what it follows.
+2. The first-order terms. What the CDS path takes off each tone (the nominal
+   two-tone's tones against code 0's) gives a1c over a1m. The output pole
+   pair is fitted to the magnitude of S21 over the two branches' shape, and
+   its scale gives a1m, with rt the transfer from X at 7.5 GHz. So the
+   model's small-signal gain follows S21 across the band.
+3. The third-order terms. The intercept is set by the larger IM3 product,
+   so both branches are read on that side of the nominal two-tone: a3m from
+   the main path's product at code 0, a3c from what the CDS path adds to it
+   at the nominal code, each through the filters' part of that product,
+   H(fa)^2 H(fb)*. The sign of a3m is the one that puts the main product
+   against the cube of the tones as the circuit has it.
+4. The relative phase. The CDS pole pair is moved in frequency, its q kept,
+   to the nearest point at which the two branches' products on the worse
+   side stand at the circuit's relative phase (modulo 180 degrees, which a3c's
+   sign takes); the log prints the move.
+
+The a2 terms and the scales against the DC transfers (``in-band a1 and a3
+over the DC transfers'``) come from the DC transfers through the same
+filters. The mismatch bench takes its transistor figure from the same
+``cds_twotone``, so a sample runs two transients.
+
+What the rows check. The CDS branch is read from the schematic's whole
+circuit at the nominal code, which is also the mismatch bench's transistor
+figure, so model_agreement_mismatch checks that the model's own two-tone
+(the Verilog-A transient at -30 and -25 dBm) gives back the products that
+it was fitted to; model_agreement holds it to the extracted core, a separate
+netlist; model_gain holds its small-signal gain to the extracted core's S21
+at 6, 7.5 and 9 GHz. Beyond the fitted point, ``make sweep-iip3`` holds the
+model's band to the transistors' band points and ``make blocker`` its
+desensitisation to one transistor run.
 
 Results
 -------
+
+From ``signoff sim signoff/kardis.toml model --corner
+tt,ss_hot,ss_cold,ff_cold`` at ce31717 (the model against the extracted
+core; 127 s on four cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model IIP3 (dBm)
+     - transistors at the port (dBm)
+     - at DRAIN (dBm)
+     - model minus port (dB)
+     - residual ratio
+     - model gain minus S21 at 6, 7.5 and 9 GHz (dB)
+   * - tt
+     - +7.07
+     - +7.05
+     - +7.25
+     - +0.02
+     - 0.40
+     - +0.74, -0.02, -0.27
+   * - ss_hot
+     - +5.24
+     - +5.23
+     - +6.50
+     - +0.01
+     - 0.51
+     - +0.81, -0.05, -0.33
+   * - ss_cold
+     - +5.49
+     - +5.48
+     - +6.38
+     - +0.01
+     - 0.45
+     - +0.75, -0.05, -0.29
+   * - ff_cold
+     - +7.11
+     - +7.16
+     - +5.77
+     - -0.04
+     - 0.66
+     - +0.57, +0.03, -0.14
+
+model_agreement (at most 1.5 dB) and model_gain (at most 1 dB) are met at
+every corner. The worse product is 2 f2 - f1 at tt and the slow corners and
+2 f1 - f2 at ff_cold. The CDS pole pair moved by +2.6 to +6.0 % from its
+band fit, and the pair's own current through the transfer from X gives 0.58
+to 0.66 of what the CDS path adds at the port: the path also moves GATE and
+M1. The model's gain is 0.57 to 0.81 dB high at 6 GHz, where GATE's shape
+leaves the main pole pair.
+
+The mismatch bench at tt (``signoff sim signoff/kardis.toml mismatch
+--corner tt``, 30 seeds, 303 s on 8 cores) gives the model's IIP3 a mean of
++7.06 dBm and a sigma of 0.50 dB, a mean minus 3 sigma of +5.55 dBm
+(iip3_mismatch, at least -7 dBm), with the model 0.010 to 0.022 dB from the
+transistors (+5.80 to +7.74 dBm) on every seed, residual ratios of 0.36 to
+0.49. On the copy with the planted fault m1_replica_widened the same bench
+gives the model -7.06 to -5.63 dBm, a mean minus 3 sigma of -7.53 dBm, so
+the fault fails iip3_mismatch; there the model reads 0.25 to 0.35 dB above
+the transistors (-7.38 to -5.88 dBm), whose tones compress more with M1 at
+1 mA than the model's.
+
+Band sweep and blocker
+----------------------
+
+Two runs take the model beyond its fitted point, and each holds it to a
+transistor run. Their benches, ``band``, ``sweep_iip3`` and ``blocker``, are
+in ``sweeps/kardis_sweeps.toml``, which includes ``signoff/kardis.toml`` so
+that CI does not run them; each corner is one ``signoff sim`` in its own
+folder.
+
+``make sweep-iip3`` runs the extracted core's two-tones at 6.3, 7.5 and
+8.9 GHz at the nominal code and at code 0, and the model's two-tone at 15
+centres (every 0.25 GHz from 6 to 9 GHz, and 6.3 and 8.9 GHz), at the four
+corners, four runs at a time. The tones sit 0.1 GHz either side of each
+centre at -30 and -25 dBm a tone; the model's are read over 20 ns, the
+transistors' over 5 ns. It writes ``doc/sweep_iip3.csv``, ``doc/band_iip3.csv``
+(each band point with the model's IIP3 beside it and their distance) and
+``doc/sweep_iip3.png``, and exits non-zero when a distance passes 1.5 dB.
+At 7d60791 it took 1347 s, most of it the transistors' band runs (1176 to
+1239 s each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 6.3 GHz: transistors, model (dBm)
+     - 7.5 GHz
+     - 8.9 GHz
+   * - tt
+     - +1.35, +0.96
+     - +7.02, +7.07
+     - +6.07, +6.33
+   * - ss_hot
+     - +0.40, +0.05
+     - +5.30, +5.24
+     - +5.26, +5.17
+   * - ss_cold
+     - -0.51, -0.24
+     - +5.49, +5.49
+     - +4.93, +5.05
+   * - ff_cold
+     - +1.49, +3.04
+     - +6.88, +7.11
+     - +6.87, +9.08
+
+The model lies within 0.39 dB of ten of the twelve points and 1.55 and
+2.21 dB above the transistors at ff_cold and 6.3 and 8.9 GHz, where GATE's
+shape and the buffer's share of the main path's cubic leave the main pole
+pair (``doc/attempts.rst``, model-band, and ``signoff/pending``). Its IIP3
+rises from 6 GHz (-1.39 dBm at ss_cold, the lowest of its sweep) to the
+centre; above it, it stays within 1.1 dB of its centre's value at tt,
+ss_hot and ss_cold and rises by 2 dB at ff_cold. Every point of the sweep
+meets -5 dBm.
+
+``make blocker`` fits the model at tt and drives it with a wanted tone at
+7.5 GHz and -60 dBm and a blocker at 6.0 GHz, then at 9.0 GHz, from -40 to
+-10 dBm in 1 dB steps, over a 20 ns window. Then the whole circuit, with the
+extracted core, runs once under the blocker at 6.0 GHz at the level where
+the model's desensitisation reaches 1 dB (interpolated between the two steps
+around it), and once with the wanted tone alone, over a 4 ns window after
+2 ns, which holds whole periods of 7.5 and 6.0 GHz. The run fails unless
+the transistors' desensitisation there lies within 1 dB of the model's 1 dB.
+At 7d60791 (256 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - blocker
+     - gain at -40 dBm
+     - desensitisation at -20 dBm
+     - desensitisation at -10 dBm
+     - 1 dB desensitisation
+   * - 6.0 GHz
+     - 12.04 dB
+     - 0.16 dB
+     - 1.71 dB
+     - -12.2 dBm
+   * - 9.0 GHz
+     - 12.04 dB
+     - 0.03 dB
+     - 0.34 dB
+     - not reached by -10 dBm
+
+The extracted core under the blocker at 6.0 GHz and -12.18 dBm loses
+0.22 dB of the wanted tone's 12.06 dB (its S21 at 7.5 GHz), so it lies
+0.78 dB from the model's 1 dB, within the 1 dB that the run asks. The
+model's cubics are fitted at 7.4 and 7.6 GHz, and a blocker at 6 GHz meets
+them through the pole pairs' shapes only, so the model reads the 6 GHz
+blocker as the stronger; it errs on the side of more desensitisation. The
+9 GHz blocker leaves the input match's peak and desensitises far less.
+
+Earlier fits
+------------
+
+The model had single poles before this fit: a flat gain, a CDS branch that
+turned a few degrees where stage 1's tank turns its cubic by tens, and, up
+to the follower's coil return, no part for the buffer's cubic. Its results
+on each circuit are in ``doc/attempts.rst`` (model_agreement, attempts 1 to
+7) and its causes in ``doc/design_notes.rst``; the sections below record
+those runs as they were made.
+
+On the circuit before the layout
+--------------------------------
 
 The figures below come from ``signoff sim signoff/kardis.toml model
 --corner C`` on the schematic of the circuit before the layout (M1 at 7 mA,
@@ -375,8 +572,8 @@ the schematics with the wiring laid on, which with the unit arrays reads
 -2.835 dBm with the kit's mismatch off, against -2.841 dBm for the extracted
 core.
 
-Band sweep and blocker
-----------------------
+Band sweep and blocker of the one-pole model
+--------------------------------------------
 
 Two runs take the model beyond its single two-tone at 7.5 GHz. Both fit the
 model from the block runs of their corner, exactly as the ``model`` bench

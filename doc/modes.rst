@@ -40,15 +40,14 @@ cores.
 Trim codes
 ----------
 
-Each code step adds 43.75 uA to the pair. IIP3 rises with the pair's
-current, because a larger third-order term of the pair cancels more of
-M1's. The pair's noise rises with it, and the noise figure climbs by 0.15
-to 0.3 dB a code. The model figures are from the ``model`` bench at tt_codeN
-(``iip3_model_dbm``, and ``nf_model_db``, the noise figure that the fit
-takes from the schematic with the drawn core's wiring). The extracted core's
-figures are from the ``iip3`` and ``noise`` benches, at tt_code3 and
-tt_code5 and in the mode runs of the next section at codes 0 and 4. The
-noise figure in this table is the one at 7.5 GHz.
+Each code step adds 43.75 uA to the pair. The model figures are from the
+``model`` bench at tt_codeN (``iip3_model_dbm``, and ``nf_model_db``, the
+noise figure that the fit takes from the schematic with the drawn core's
+wiring). The extracted core's figures are from the ``iip3`` and ``noise``
+benches, at tt_code3 and tt_code5 and in the mode runs of the next section
+at codes 0 and 4. The noise figure in this table is the one at 7.5 GHz. The
+runs below are those of ``make modes`` at 7d60791, the circuit of the band
+redesign with the model of tank-shaped pole pairs.
 
 .. list-table:: Trim codes at tt, ``make modes``
    :header-rows: 1
@@ -61,41 +60,41 @@ noise figure in this table is the one at 7.5 GHz.
    * - 0
      -
      -
-     - -4.92 dBm
-     - 3.33 dB
+     - +3.66 dBm
+     - 2.62 dB
    * - 1
-     - -1.33 dBm
-     - 3.53 dB
+     - +2.37 dBm
+     - 3.05 dB
      -
      -
    * - 2
-     - -0.91 dBm
-     - 3.84 dB
+     - +3.54 dBm
+     - 3.38 dB
      -
      -
    * - 3
-     - -0.33 dBm
-     - 4.12 dB
-     - -3.29 dBm
-     - 4.27 dB
+     - +4.64 dBm
+     - 3.67 dB
+     - +4.62 dBm
+     - 3.66 dB
    * - 4
-     - 0.02 dBm
-     - 4.34 dB
-     - -2.84 dBm
-     - 4.49 dB
+     - +7.07 dBm
+     - 4.22 dB
+     - +7.02 dBm
+     - 4.22 dB
    * - 5
-     - 0.32 dBm
-     - 4.55 dB
-     - -2.45 dBm
-     - 4.68 dB
+     - +7.55 dBm
+     - 4.38 dB
+     - +7.50 dBm
+     - 4.38 dB
    * - 6
-     - 0.55 dBm
-     - 4.72 dB
+     - +7.73 dBm
+     - 4.52 dB
      -
      -
    * - 7
-     - 0.73 dBm
-     - 4.88 dB
+     - +6.60 dBm
+     - 4.64 dB
      -
      -
 
@@ -105,22 +104,21 @@ noise figure in this table is the one at 7.5 GHz.
    ``make modes``. The line is the model fitted at each code, and the
    squares are the extracted core.
 
-The model fits every code, and none is refused. It follows the shape of the
-IIP3 curve, 2.1 dB from code 1 to code 7, but it stands above the
-transistors at every code: 2.96 dB above the extracted core at code 3, 2.86 dB
-at code 4 and 2.77 dB at code 5. The extracted core that the ``model`` bench
-runs beside each fit (``iip3_transistor_dbm``) reads -4.88, -4.06, -3.29,
--2.84, -2.46, -2.14 and -1.88 dBm at codes 1 to 7, so the model is 3.55 dB
-high at code 1 and 2.61 dB high at code 7, beyond the 1.5 dB of the
-``model_agreement`` row at every code. The model has no nonlinearity after its
-two branches, while the follower's own third-order term sets the port's IIP3
-(``kardis:spec:model_agreement`` in ``signoff/pending``). At code 4 the model
-lies within 1.2 to 1.8 dB of the IIP3 at DRAIN at the four corners (``model``
-bench), so read it as the core's and take the port's IIP3 at any code from
-the ``iip3`` bench.
+IIP3 is not monotonic in the code. At code 1 (44 uA) the pair's third-order
+term adds to M1's instead of cancelling it (the fit prints the CDS branch's
+product on the worse side 15 degrees from the main branch's), and the IIP3
+falls 1.3 dB under code 0's. From code 2 it cancels, and the IIP3 climbs to
++7.73 dBm at code 6; at code 7 the cancellation overshoots on the product at
+2 f1 - f2 and the IIP3 falls again. The noise figure climbs by 0.12 to
+0.56 dB a code. Code 4 gives 0.5 to 0.7 dB less IIP3 than codes 5 and 6 and
+0.16 to 0.30 dB less NF.
 
-The model's noise figure is the schematic's, 0.13 to 0.15 dB under the
-extracted core's at every code that both give.
+The model fits every code, and none is refused. Against the extracted core
+that the ``model`` bench runs beside each fit (``iip3_transistor_dbm``:
++2.37, +3.50, +4.64, +7.05, +7.55, +7.75 and +7.41 dBm at codes 1 to 7) it
+lies within 0.04 dB at codes 1 to 6 and 0.81 dB under at code 7, where the
+worse product changes side. The model's noise figure is the schematic's,
+within 0.01 dB of the extracted core's at codes 3 to 5.
 
 CDS-off mode
 ------------
@@ -144,66 +142,66 @@ lowest and S11 and NF are the highest from 6 to 9 GHz.
      - power
    * - tt
      - 0
-     - 10.49 dB
-     - -9.28 dB
-     - 3.34 dB
-     - -4.92 dBm
-     - 23.17 mW
+     - 11.16 dB
+     - -7.95 dB
+     - 2.68 dB
+     - +3.66 dBm
+     - 23.81 mW
    * - tt
      - 4
-     - 10.06 dB
-     - -10.62 dB
-     - 4.49 dB
-     - -2.84 dBm
-     - 23.72 mW
+     - 10.59 dB
+     - -9.48 dB
+     - 4.31 dB
+     - +7.02 dBm
+     - 24.58 mW
    * - ss_hot
      - 0
-     - 9.48 dB
-     - -8.59 dB
-     - 3.89 dB
-     - -5.33 dBm
-     - 19.72 mW
+     - 10.62 dB
+     - -8.32 dB
+     - 3.21 dB
+     - +2.83 dBm
+     - 21.11 mW
    * - ss_hot
      - 4
-     - 9.15 dB
-     - -9.33 dB
-     - 4.94 dB
-     - -3.26 dBm
-     - 20.19 mW
+     - 10.18 dB
+     - -9.44 dB
+     - 4.64 dB
+     - +5.29 dBm
+     - 21.76 mW
    * - ss_cold
      - 0
-     - 10.65 dB
-     - -8.78 dB
-     - 2.87 dB
-     - -6.49 dBm
-     - 18.55 mW
+     - 11.58 dB
+     - -8.03 dB
+     - 2.19 dB
+     - +2.57 dBm
+     - 19.91 mW
    * - ss_cold
      - 4
-     - 10.26 dB
-     - -9.83 dB
-     - 3.88 dB
-     - -4.54 dBm
-     - 18.98 mW
+     - 11.05 dB
+     - -9.56 dB
+     - 3.66 dB
+     - +5.49 dBm
+     - 20.50 mW
    * - ff_cold
      - 0
-     - 11.10 dB
-     - -8.19 dB
-     - 2.77 dB
-     - -3.98 dBm
-     - 27.22 mW
+     - 11.42 dB
+     - -7.51 dB
+     - 2.17 dB
+     - +5.05 dBm
+     - 26.84 mW
    * - ff_cold
      - 4
-     - 10.53 dB
-     - -9.70 dB
-     - 3.98 dB
-     - -1.60 dBm
-     - 27.87 mW
+     - 10.70 dB
+     - -9.23 dB
+     - 3.90 dB
+     - +6.88 dBm
+     - 27.73 mW
 
-Turning the pair off lowers the noise figure by 1.0 to 1.2 dB and raises
-S21 by 0.3 to 0.6 dB at every corner, and it costs 1.9 to 2.4 dB of IIP3.
-S11 rises by 0.7 to 1.5 dB and stays under -8 dB, with 0.19 dB to spare at
-ff_cold. IIP3 falls under the -5 dBm limit at ss_hot (-5.33 dBm) and
-ss_cold (-6.49 dBm), so code 0 meets the specification only at tt and
-ff_cold. The supply power falls by 0.43 to 0.65 mW, the current of the pair
-and its replicas. Stage 1, M1 and the follower draw the rest, so code 0 is a
-low-noise mode and not a power-down.
+Turning the pair off lowers the noise figure by 1.43 to 1.73 dB and raises
+S21 by 0.44 to 0.72 dB at every corner, and it costs 1.83 to 3.36 dB of IIP3,
+which stays above the -5 dBm limit at every corner (+2.57 dBm at ss_cold).
+S11 rises by 1.1 to 1.7 dB, to -7.51 dB at ff_cold and -7.95 dB at tt, so
+code 0 misses the -8 dB of the s11 row at those two corners: the pair's
+gate capacitance is part of the input match. The supply power falls by 0.60
+to 0.90 mW, the current of the pair and its replicas. Stage 1, M1 and the
+follower draw the rest, so code 0 is a low-noise mode and not a power-down.

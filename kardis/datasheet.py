@@ -15,10 +15,10 @@ from pathlib import Path
 import numpy as np
 
 from kardis import decks
-from kardis.datasheet_inputs import (STATISTIC, SheetError, blocker_curves, check_item, close, corners_of,
-                                     desense_level, figure_beside, find_row, mean_and_sigma, mismatch_samples,
-                                     printed, read_blocker, read_modes, read_pending, read_report, read_sweep,
-                                     read_text, read_trim, spec_rows, stale_inputs)
+from kardis.datasheet_inputs import (BAND_DISTANCE_DB, STATISTIC, SheetError, blocker_curves, check_item, close,
+                                     corners_of, desense_level, figure_beside, find_row, mean_and_sigma,
+                                     mismatch_samples, printed, read_band, read_blocker, read_modes, read_pending,
+                                     read_report, read_sweep, read_text, read_trim, spec_rows, stale_inputs)
 from kardis.raw import RawFileError, read_raw
 from kardis.sparam import TouchstoneError, band_figures, read_touchstone
 from kardis.tables import TableError, osdi_lines
@@ -509,6 +509,7 @@ class Sheet:
     samples: list
     mismatch_row: object
     sweep: object
+    band: object
     blocker: object
     modes: object
     trim: object
@@ -637,6 +638,25 @@ def linearity_section(sheet, base, run_kardis):
                                   for corner in corners] for frequency in frequencies]
     lines += list_table(f"IIP3 (dBm) against frequency, {escape(sweep.run)}", ["Frequency (GHz)"] + corners, body)
 
+    # the model held to the transistors' band points
+    band = sheet.band
+    far = [row for row in band.rows if not row["model_within_1p5_db"]]
+    worst = max(band.rows, key=lambda row: abs(row["model_minus_transistors_db"]))
+    lines += paragraph(
+        f"The same run takes two-tones of the extracted core at three points of the band, at the nominal code and at "
+        f"code 0 ({literal(shown(band.path))}), and sets the model's IIP3 at the same corner and tones beside them. "
+        f"The model lies within {BAND_DISTANCE_DB:g} dB of "
+        f"{counted(len(band.rows) - len(far), 'point', 'points')} of {len(band.rows)}; the largest distance is "
+        f"{worst['model_minus_transistors_db']:+.2f} dB at {worst['corner']} and {worst['frequency_ghz']:g} GHz."
+        + (" It is beyond that at " + joined(f"{row['corner']} and {row['frequency_ghz']:g} GHz" for row in far)
+           + ", a listed miss in signoff/pending." if far else ""))
+    body = [[row["corner"], f"{row['frequency_ghz']:g}", f"{row['iip3_dbm']:.2f}", f"{row['iip3_code0_dbm']:.2f}",
+             f"{row['model_iip3_dbm']:.2f}", f"{row['model_minus_transistors_db']:+.2f}"
+             + ("" if row["model_within_1p5_db"] else " (beyond)")] for row in band.rows]
+    lines += list_table(f"IIP3 at the band points, extracted core and model, {escape(band.run)}",
+                        ["Corner", "Frequency (GHz)", "Transistors (dBm)", "Transistors at code 0 (dBm)",
+                         "Model (dBm)", "Model minus transistors (dB)"], body)
+
     # blocker
     blocker = sheet.blocker
     curves = blocker_curves(blocker)
@@ -648,7 +668,8 @@ def linearity_section(sheet, base, run_kardis):
     lines += paragraph(
         f"The blocker curve comes from {literal(blocker.run)} ({literal(shown(blocker.path))}). Desensitisation is "
         "the gain with a small blocker minus the gain at each blocker level, and the 1 dB level is found by "
-        "linear interpolation between the two levels around it. " + " ".join(sentences))
+        "linear interpolation between the two levels around it. " + " ".join(sentences)
+        + f" One run of the transistors stands beside the model: {blocker.note.split('; ', 1)[-1]}.")
     lines += figure_block(sheet.pictures["blocker"], base, f"Blocker desensitisation, from {literal(blocker.run)}.")
     body = [[f"{point['blocker_ghz']:g}", fmt(point["blocker_dbm"]), f"{point['gain_db']:.2f}",
              f"{point['desense_db']:.3f}"] for points in curves.values() for point in points]
@@ -833,6 +854,7 @@ def collect(options, work, commit):
     # recorded runs
     say("reading the recorded runs")
     sweep = read_sweep(options.sweep_iip3, find_row(rows, "iip3", spec).limit)
+    band = read_band(options.band_iip3)
     blocker = read_blocker(options.blocker)
     modes = read_modes(options.modes, corners)
     trim = read_trim(options.trim)
@@ -875,10 +897,11 @@ def collect(options, work, commit):
     say(f"drew {', '.join(pictures[key].name for key in drawn)}")
 
     command = (f"make datasheet (python3 -m kardis.datasheet --run {shown(run)} "
-               f"--sweep-iip3 {shown(options.sweep_iip3)} --blocker {shown(options.blocker)} "
+               f"--sweep-iip3 {shown(options.sweep_iip3)} --band-iip3 {shown(options.band_iip3)} "
+               f"--blocker {shown(options.blocker)} "
                f"--modes {shown(options.modes)} --trim {shown(options.trim)})")
     return Sheet(run, commit, command, intro, diagram, top_pins, core_pins, corners, locked, rows, report,
-                 core_rows, core_report, sparam, noise_figures, noise_curves, samples, mismatch_row, sweep, blocker,
+                 core_rows, core_report, sparam, noise_figures, noise_curves, samples, mismatch_row, sweep, band, blocker,
                  modes, trim, op, read_pending(ROOT / "signoff" / "pending"), area, sides, layout_picture, drc, lvs,
                  pictures, drawn)
 
@@ -933,6 +956,7 @@ def main(argv=None):
                         help="folder that holds the runs kardis and kardis_core")
     parser.add_argument("--sweep-iip3", type=Path, default=DOC / "sweep_iip3.csv")
     parser.add_argument("--blocker", type=Path, default=DOC / "blocker.csv")
+    parser.add_argument("--band-iip3", type=Path, default=DOC / "band_iip3.csv")
     parser.add_argument("--modes", type=Path, default=DOC / "modes.csv")
     parser.add_argument("--trim", type=Path, default=DOC / "trim.csv")
     parser.add_argument("--out", type=Path, default=DOC / "datasheet.rst")

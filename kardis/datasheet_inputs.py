@@ -21,6 +21,10 @@ CORNER = re.compile(r"^\w+$")
 
 SWEEP_HEADER = ("corner", "frequency_ghz", "iip3_dbm", "meets_limit")
 BLOCKER_HEADER = ("blocker_ghz", "blocker_dbm", "gain_db", "desense_db")
+BAND_HEADER = ("corner", "frequency_ghz", "iip3_dbm", "im3_slope", "iip3_code0_dbm", "iip3_drain_dbm", "meets_limit",
+               "cds_no_worse", "model_iip3_dbm", "model_minus_transistors_db", "model_within_1p5_db")
+# the model's largest distance from the band points that make sweep-iip3 judges
+BAND_DISTANCE_DB = 1.5
 MODES_HEADER = ("mode", "code", "corner", "source", "s21_db", "s11_db", "nf_db", "iip3_dbm", "power_mw")
 TRIM_HEADER = ("code", "source", "iip3_dbm", "nf_db")
 MODE_CODES = {"nominal": 4, "cds_off": 0}
@@ -318,6 +322,8 @@ class Record:
     path: Path
     run: str
     rows: tuple
+    # what the first line says after the run
+    note: str = ""
 
 
 def text_field(value, where):
@@ -362,7 +368,8 @@ def read_record(path, target, header, kinds):
                      for name, kind, value in zip(header, kinds, fields)})
     if not rows:
         raise SheetError(f"{path}: holds no rows")
-    return Record(path, run, tuple(rows))
+    note = lines[0].split(": ", 1)[1].strip() if ": " in lines[0] else ""
+    return Record(path, run, tuple(rows), note)
 
 
 def unique(record, keys):
@@ -395,9 +402,26 @@ def read_sweep(path, limit):
     return record
 
 
+def read_band(path):
+    """The extracted core's band points beside the model's, from make sweep-iip3."""
+    record = read_record(path, "sweep-iip3", BAND_HEADER,
+                         (text_field, number, number, number, number, number, yes_no, yes_no, number, number, yes_no))
+    unique(record, ("corner", "frequency_ghz"))
+    for row in record.rows:
+        distance = row["model_iip3_dbm"] - row["iip3_dbm"]
+        # each column is printed to a thousandth of a dB
+        if abs(distance - row["model_minus_transistors_db"]) > 0.0015 or \
+                row["model_within_1p5_db"] != (abs(row["model_minus_transistors_db"]) <= BAND_DISTANCE_DB):
+            raise SheetError(f"{path}: {row['corner']} at {row['frequency_ghz']:g} GHz gives a distance of "
+                             f"{row['model_minus_transistors_db']:g} dB and a verdict that its columns do not bear out")
+    return record
+
+
 def read_blocker(path):
     record = read_record(path, "blocker", BLOCKER_HEADER, (number, number, number, number))
     unique(record, ("blocker_ghz", "blocker_dbm"))
+    if "the extracted core under the blocker" not in record.note:
+        raise SheetError(f"{path}: the first line holds no run of the extracted core at the model's 1 dB point")
     return record
 
 

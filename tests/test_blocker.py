@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 
 from kardis import decks
-from kardis.blocker import (ALONE, BLOCKERS, LEVELS, BlockerError, Point, check_window, deck_body,
-                            desense_level, draw, figure_name, gain_db, header, points_of, write_table)
+from kardis.blocker import (ALONE, BLOCKERS, CHECKED, LEVELS, TRANSISTOR_WINDOW, BlockerError, Check, Point,
+                            check_of, check_window, deck_body, desense_level, draw, figure_name, gain_db, header,
+                            points_of, transistor_body, write_table)
 from kardis.raw import read_raw
 from kardis.sweep import figures
 
@@ -150,3 +151,34 @@ def test_known_cubic_desense(tmp_path, monkeypatch):
     assert gains[0] == pytest.approx(20 * math.log10(8), abs=0.02)
     assert level == pytest.approx(exact, abs=0.2)
     assert np.all(np.diff(gains[1:]) < 0)
+
+
+# the transistors' run at the model's 1 dB point
+
+def test_transistor_window_holds_whole_periods():
+    check_window(TRANSISTOR_WINDOW)
+    assert TRANSISTOR_WINDOW == (2e-9, 6e-9) and CHECKED == 6000
+
+
+@pytest.mark.parametrize("desense, holds", [(1.0, True), (0.05, True), (1.95, True), (2.1, False), (-0.1, False)])
+def test_check_holds_within_one_db(desense, holds):
+    check = Check(-14.2, 12.0, desense)
+    assert check.holds is holds
+    assert ("within" if holds else "beyond") in check.describe()
+    print(check.describe())
+
+
+def test_check_is_read_from_the_printed_figures():
+    found = {"model_desense_level_6000mhz_dbm": -14.2, "transistor_gain_alone_db": 12.1,
+             "transistor_desense_6000mhz_db": 0.8}
+    assert check_of(found) == Check(-14.2, 12.1, 0.8)
+    del found["transistor_desense_6000mhz_db"]
+    with pytest.raises(BlockerError, match="transistor_desense_6000mhz_db"):
+        check_of(found)
+
+
+def test_transistor_deck_runs_the_wanted_tone_alone_first():
+    body = transistor_body(-14.25)
+    assert ".param wanted=-60 blocker=-14.25 present=0" in body
+    assert body.index("alterparam present=1") > body.index("run")
+    assert "XDUT rfin rfout" in body and ".tran 0.5p 6n 0 0.5p" in body

@@ -7,7 +7,8 @@ import pytest
 
 from kardis.datasheet import main, probe_supply
 from kardis.datasheet_inputs import (SheetError, blocker_curves, desense_level, figure_beside, mean_and_sigma,
-                                     mismatch_samples, parse_limit, printed, read_blocker, read_modes, read_pending,
+                                     mismatch_samples, parse_limit, printed, read_band, read_blocker, read_modes,
+                                     read_pending,
                                      read_sweep, read_trim, spec_rows, stale_inputs)
 from tests.helpers import CASES
 
@@ -111,11 +112,34 @@ def test_records_are_read_with_their_run():
     assert len(sweep.rows) == 52 and sum(not row["meets_limit"] for row in sweep.rows) == 2
     blocker = read_blocker(RECORDS / "blocker.csv")
     assert blocker.run.startswith("make blocker (") and len(blocker.rows) == 15
+    assert "desensitises by 0.400 dB" in blocker.note
+    band = read_band(RECORDS / "band_iip3.csv")
+    assert len(band.rows) == 6 and [row["model_within_1p5_db"] for row in band.rows].count(False) == 2
     modes = read_modes(RECORDS / "modes.csv", CORNERS)
     assert {(row["mode"], row["code"]) for row in modes.rows} == {("nominal", 4), ("cds_off", 0)}
     trim = read_trim(RECORDS / "trim.csv")
     assert trim.run.startswith("make modes (") and {row["source"] for row in trim.rows} == {"model", "extracted core"}
-    print("the four records read, each naming its run")
+    print("the five records read, each naming its run")
+
+
+def test_band_record_must_bear_out_its_verdict(tmp_path):
+    path = tmp_path / "band_iip3.csv"
+    shutil.copy(RECORDS / "band_iip3.csv", path)
+    edit(path, "7.100,+0.076,yes", "7.100,+0.176,yes")
+    with pytest.raises(SheetError, match="tt at 7.5 GHz"):
+        read_band(path)
+    shutil.copy(RECORDS / "band_iip3.csv", path)
+    edit(path, "9.000,+2.133,no", "9.000,+2.133,yes")
+    with pytest.raises(SheetError, match="ff_cold at 8.9 GHz"):
+        read_band(path)
+
+
+def test_blocker_record_needs_its_transistor_run(tmp_path):
+    path = tmp_path / "blocker.csv"
+    shutil.copy(RECORDS / "blocker.csv", path)
+    edit(path, "; the extracted core under the blocker", "; the blocker")
+    with pytest.raises(SheetError, match="no run of the extracted core"):
+        read_blocker(path)
 
 
 def test_record_with_wrong_lead_header_or_field_fails(tmp_path):
