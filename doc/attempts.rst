@@ -431,6 +431,22 @@ s11_stretch (at most -10 dB at the worst corner)
    fell to 8.995 dB and the NF rose to 5.01 dB there, both out of their
    rows. Ls stays at 0.146 nH.
 
+2. On the band redesign (S11 highest -9.48 dB at tt and -9.23 dB at
+   ff_cold), Ls raised from 0.241 to 0.285 nH and Lg from 0.347 to 0.365 nH,
+   after single steps of Ls, Lg and L1 at tt and six pairs at the four
+   corners (``signoff sim signoff/kardis.toml sparam noise iip3 cds --corner
+   tt,ss_hot,ss_cold,ff_cold`` on a copy of 80197a2, extracted core): S11
+   highest -10.26 dB at ss_hot (6 GHz) and -10.43 to -10.77 dB at the other
+   corners, so the stretch row is met at every corner; S21 lowest 9.72 dB at
+   ss_hot, NF highest 4.86 dB at ss_hot (0.14 dB from its row, against
+   0.36 dB now), IIP3 +7.64, +6.82, +6.61 and +5.03 dBm at tt, ss_hot,
+   ss_cold and ff_cold. But the CDS path's gain in IIP3 falls to 3.22 dB at
+   tt and turns to -0.98 dB at ff_cold, where the code-0 main path alone
+   would read better than the nominal code: the pair, set for the gate
+   swing of the present match, adds to the main path's cubic there. The design keeps Ls of 0.241 nH and Lg of 0.347 nH,
+   since the stretch row gates nothing and the change spends the NF margin
+   and the CDS path's benefit.
+
 iip3_stretch (at least +5 dBm at tt)
 ------------------------------------
 

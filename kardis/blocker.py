@@ -73,19 +73,25 @@ ALONE = "gain_alone_db"
 
 # deck and measurement
 
-def deck_body(card, blocker, levels=LEVELS, window=WINDOW, name="blocker"):
-    """Deck of the model under a wanted tone, first alone and then with the blocker at each level."""
-    settings = lasting(decks.source_text("benches/twotone.inc"), window[1])
-    steps = " ".join(f"{level:g}" for level in levels)
-    return f"""{settings}
-.param wanted={WANTED_DBM:g} blocker={levels[0]:g} present=1
+def drive(blocker, level, present):
+    """The wanted tone and the blocker in series behind 50 ohm, the blocker on while present is 1,
+    and the 50 ohm load."""
+    return f""".param wanted={WANTED_DBM:g} blocker={level:.6g} present={present}
 .param vwanted={{2*sqrt(2*50*1e-3*pow(10,wanted/10))}}
 .param vblocker={{present*2*sqrt(2*50*1e-3*pow(10,blocker/10))}}
 VS1 gen_mid 0 dc 0 sin(0 {{vwanted}} {WANTED / 1000:g}e9)
 VS2 gen gen_mid dc 0 sin(0 {{vblocker}} {blocker / 1000:g}e9)
 RS gen rfin 50
 RL rfout 0 50
-{card}.control
+"""
+
+
+def deck_body(card, blocker, levels=LEVELS, window=WINDOW, name="blocker"):
+    """Deck of the model under a wanted tone, first alone and then with the blocker at each level."""
+    settings = lasting(decks.source_text("benches/twotone.inc"), window[1])
+    steps = " ".join(f"{level:g}" for level in levels)
+    return f"""{settings}
+{drive(blocker, levels[0], 1)}{card}.control
 set num_threads=1
 set appendwrite
 alterparam present=0
@@ -106,14 +112,7 @@ def transistor_body(level, blocker=CHECKED, window=TRANSISTOR_WINDOW, name="bloc
     """Deck body of the whole circuit under the wanted tone, alone and then with the blocker at level."""
     settings = lasting(decks.source_text("benches/twotone.inc"), window[1])
     return f"""{settings}
-.param wanted={WANTED_DBM:g} blocker={level:.6g} present=0
-.param vwanted={{2*sqrt(2*50*1e-3*pow(10,wanted/10))}}
-.param vblocker={{present*2*sqrt(2*50*1e-3*pow(10,blocker/10))}}
-VS1 gen_mid 0 dc 0 sin(0 {{vwanted}} {WANTED / 1000:g}e9)
-VS2 gen gen_mid dc 0 sin(0 {{vblocker}} {blocker / 1000:g}e9)
-RS gen rfin 50
-RL rfout 0 50
-XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis
+{drive(blocker, level, 0)}XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis
 .control
 set num_threads=1
 set appendwrite

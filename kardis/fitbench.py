@@ -399,28 +399,26 @@ echo "nf_db = $&nf_db"
         parameters = " ".join(f"{key}={value:.9g}" for key, value in self.result.parameters(self.nf_db).items())
         return f"NLNA rfin rfout kardis_fit\n.model kardis_fit kardis {parameters}\n"
 
-    def model_gain(self, frequencies=GAIN_POINTS):
-        """The model's small-signal gain in dB at these frequencies, from an AC run of the model."""
-        body = TOP.replace("dc 0 ac 0", "dc 0 ac 1").replace(
-            "XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis\n", "") + self.model_card() + f"""
-.control
-set num_threads=1
-{gain_sweep(frequencies)}
-write model_gain.raw v(rfout)
-.endc"""
-        decks.run(decks.deck("KARDIS model gain", body, with_circuit=False), self.folder, "model_gain")
-        return gain_points(read_raw(self.folder / "model_gain.raw"), frequencies, "model_gain")
-
-    def transistor_gain(self, frequencies=GAIN_POINTS):
-        """S21 in dB of the whole circuit at these frequencies, the core from signoff's netlist."""
-        body = TOP.replace("dc 0 ac 0", "dc 0 ac 1") + f""".control
+    def ac_gain(self, name, title, top, frequencies, **where):
+        """Gain in dB at these frequencies of an AC run of this top, driven from TOP's source."""
+        body = top + f""".control
 set num_threads=1
 op
 {gain_sweep(frequencies)}
-write transistor_gain.raw v(rfout)
+write {name}.raw v(rfout)
 .endc"""
-        decks.run(decks.deck("KARDIS S21 of the whole circuit", body, schematic=False), self.folder, "transistor_gain")
-        return gain_points(read_raw(self.folder / "transistor_gain.raw"), frequencies, "transistor_gain")
+        decks.run(decks.deck(title, body, **where), self.folder, name)
+        return gain_points(read_raw(self.folder / f"{name}.raw"), frequencies, name)
+
+    def model_gain(self, frequencies=GAIN_POINTS):
+        """The model's small-signal gain in dB at these frequencies, from an AC run of the model."""
+        top = TOP.replace("dc 0 ac 0", "dc 0 ac 1").replace(TWO_TONE_DUT, "") + self.model_card()
+        return self.ac_gain("model_gain", "KARDIS model gain", top, frequencies, with_circuit=False)
+
+    def transistor_gain(self, frequencies=GAIN_POINTS):
+        """S21 in dB of the whole circuit at these frequencies, the core from signoff's netlist."""
+        top = TOP.replace("dc 0 ac 0", "dc 0 ac 1")
+        return self.ac_gain("transistor_gain", "KARDIS S21 of the whole circuit", top, frequencies, schematic=False)
 
     def model_two_tone(self, tones=TONES, levels=LEVELS, window=WINDOW, name="model_twotone"):
         settings = lasting(decks.source_text("benches/twotone.inc"), window[1])
