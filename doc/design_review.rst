@@ -396,8 +396,12 @@ on the drawn core; the band points come from ``make sweep-iip3``
      - The model's band sweep read about 0 dBm from 6 to 9 GHz while the
        transistors read -8.4 to -0.7 dBm.
      - serious
-     - The model's gain and band are held to the transistors' band points.
-     - Open: ``model-band`` in ``signoff/pending``.
+     - The model's filters are tank-shaped pole pairs fitted to the band's
+       phasors; its gain is held to S21 at 6, 7.5 and 9 GHz (row
+       ``model_gain``) and its IIP3 to the transistors' band points.
+     - ``model_gain`` of the model bench at every corner (met, 0.81 dB at
+       worst); ``make sweep-iip3`` (10 of 12 band points within 1.5 dB, the
+       two at ff_cold open as ``model-band`` in ``signoff/pending``).
    * - O1
      - A buffer 15 dB under the core would cost 16 to 18 mA and 31 to 33 mW.
      - serious
@@ -427,8 +431,10 @@ on the drawn core; the band points come from ``make sweep-iip3``
      - A buffer 15 dB under the core leaves the port 0.71 dB under DRAIN, so
        a model fitted to DRAIN can miss its row against the port.
      - serious
-     - The model's main branch takes its scale through the buffer.
-     - Open: ``kardis:spec:model_agreement`` in ``signoff/pending``.
+     - The model's main branch takes its scale through the buffer, and the
+       model bench prints the model minus the port and the port minus DRAIN.
+     - ``model_agreement`` of the model bench at the four corners, against
+       the port of the extracted core (met, 0.042 dB at worst).
    * - W1
      - With the gate's admittance fixed, the match cannot take 2 dB off the
        gate swing at 6.3 GHz without burning it as loss in the NF (about 5.4
