@@ -104,10 +104,11 @@ blocker: size layout $(MODEL)
 # the datasheet from the last signoff runs and the recorded runs, e.g. make datasheet RUN=/path/to/build/signoff
 RUN ?= build/signoff
 SWEEP_IIP3_CSV ?= doc/sweep_iip3.csv
+BAND_IIP3_CSV ?= doc/band_iip3.csv
 BLOCKER_CSV ?= doc/blocker.csv
 MODES_CSV ?= doc/modes.csv
 TRIM_CSV ?= doc/trim.csv
 
 datasheet: $(PACKAGES)
-	$(PYTHON) -m kardis.datasheet --run $(RUN) --sweep-iip3 $(SWEEP_IIP3_CSV) --blocker $(BLOCKER_CSV) \
-		--modes $(MODES_CSV) --trim $(TRIM_CSV)
+	$(PYTHON) -m kardis.datasheet --run $(RUN) --sweep-iip3 $(SWEEP_IIP3_CSV) --band-iip3 $(BAND_IIP3_CSV) \
+		--blocker $(BLOCKER_CSV) --modes $(MODES_CSV) --trim $(TRIM_CSV)

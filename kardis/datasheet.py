@@ -647,8 +647,8 @@ def linearity_section(sheet, base, run_kardis):
         f"code 0 ({literal(shown(band.path))}), and sets the model's IIP3 at the same corner and tones beside them. "
         f"The model lies within {BAND_DISTANCE_DB:g} dB of "
         f"{counted(len(band.rows) - len(far), 'point', 'points')} of {len(band.rows)}; the largest distance is "
-        f"{worst['model_minus_transistors_db']:+.2f} dB at {worst['corner']} and {worst['frequency_ghz']:g} GHz."
-        + (" It is beyond that at " + joined(f"{row['corner']} and {row['frequency_ghz']:g} GHz" for row in far)
+        f"{worst['model_minus_transistors_db']:+.2f} dB, at {worst['frequency_ghz']:g} GHz at {worst['corner']}."
+        + (" It is beyond that at " + joined(f"{row['frequency_ghz']:g} GHz at {row['corner']}" for row in far)
            + ", a listed miss in signoff/pending." if far else ""))
     body = [[row["corner"], f"{row['frequency_ghz']:g}", f"{row['iip3_dbm']:.2f}", f"{row['iip3_code0_dbm']:.2f}",
              f"{row['model_iip3_dbm']:.2f}", f"{row['model_minus_transistors_db']:+.2f}"

@@ -187,9 +187,9 @@ with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 CI calls `.ci/run`, which builds from source, runs `make check` and
-`make datasheet`, and prints `signoff/pending`. On a clean clone on 8 cores,
-with an empty HOME, it ran in 1489 s with `PYTHON_EXE` set and 1530 s
-without it. Most of that time is the mismatch bench's 30 samples, run once
+`make datasheet`, and prints `signoff/pending`. On a clean clone of 0352f81
+on 8 cores, with an empty HOME and `PYTHON_EXE` set, it ran in 1533 s
+(25.5 minutes). Most of that time is the mismatch bench's 30 samples, run once
 in the spec check and once more in the copy with the planted fault
 m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
 the mismatch bench's two-tones").
@@ -271,5 +271,5 @@ bugs.
 | fault | configuration | slip | row that fails |
 |---|---|---|---|
 | `m1_replica_full_size` | `signoff/kardis.toml` | the VG1 replica takes M1's 100 units, so M1 runs at 100 uA | `function_tt` |
-| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch` (the fault's copy reads -7.53 dBm mean - 3 sigma against -7 dBm) |
+| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch` (the fault's copy read -7.55 dBm mean - 3 sigma against -7 dBm in `.ci/run` of 0352f81) |
 | `vbn2_replica_via` | `signoff/kardis_core.toml` | the via that closes the VBN2 replica diode left out of the layout script, so its gate floats | `lvs` |
