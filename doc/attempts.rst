@@ -319,7 +319,15 @@ the S21 of the extracted core.
    the ten band points at tt, ss_hot and ss_cold and at ff_cold and
    7.5 GHz, and +1.55 dB and +2.21 dB from them at ff_cold and 6.3 and
    8.9 GHz; the model bench gives the gain within 0.57 to 0.81 dB of S21 at
-   the four corners (``model_gain``, met).
+   the four corners (``model_gain``, met). This is the model as it stands.
+
+4. Two other fits of the main pole pair on GATE, read as attempts 1 and 2
+   were: the least largest magnitude error in place of least squares, and
+   least squares weighted five times at the band points. At ff_cold they
+   give +2.10 and +1.78 dB at 6.3 GHz and +1.92 and +2.07 dB at 8.9 GHz;
+   the model at code 0 already reads 0.4 to 0.5 dB high at ff_cold at
+   7.5 GHz, since the code-0 two-tone's worse product there is the other
+   side from the nominal code's, on which the branches are fitted.
 
 The budget: a tank-shaped pole pair has two degrees of freedom, and GATE
 falls from 6 to 8.5 GHz and rises again to 9 GHz, so the main pole pair lies

@@ -719,6 +719,6 @@ netlist. What the model adds beyond the fitted point is its band and its
 blocker, which ``make sweep-iip3`` and ``make blocker`` hold to transistor
 runs. The band is where a pole pair is too simple: GATE falls to 8.5 GHz and
 rises again to 9 GHz, which no tank follows, so the main pole pair is up to
-1.1 dB from GATE's shape at the band edges, and at ff_cold the model reads
-the band points at 6.3 and 8.9 GHz 1.4 to 2.3 dB high (``doc/attempts.rst``,
-model-band).
+1.2 dB from GATE's shape at the band edges, and at ff_cold the model reads
+the band points at 6.3 and 8.9 GHz 1.55 and 2.21 dB high (``make
+sweep-iip3`` at 7d60791; ``doc/attempts.rst``, model-band).
