@@ -329,6 +329,15 @@ the S21 of the extracted core.
    7.5 GHz, since the code-0 two-tone's worse product there is the other
    side from the nominal code's, on which the branches are fitted.
 
+5. The main branch read on the worse product of the code-0 two-tone, so
+   that the model gives the code-0 intercept at 7.5 GHz, and the CDS branch
+   as what it must add to the main branch's product on the nominal worse
+   side (read as attempts 1 and 2 were): at ff_cold the band points move to
+   +1.57 dB at 6.3 GHz and +1.67 dB at 8.9 GHz, but at 7.5 GHz the model's
+   other product becomes its larger one and the fit reads 0.41 dB under
+   the schematic's nominal two-tone (+7.09 dBm), which the model as it
+   stands gives within 0.02 dB. Not kept.
+
 The budget: a tank-shaped pole pair has two degrees of freedom, and GATE
 falls from 6 to 8.5 GHz and rises again to 9 GHz, so the main pole pair lies
 1.03 to 1.20 dB from its shape at the band's edges. At ff_cold the buffer's
