@@ -187,9 +187,10 @@ with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 CI calls `.ci/run`, which builds from source, runs `make check` and
-`make datasheet`, and prints `signoff/pending`. On a clean clone of 0352f81
-on 8 cores, with an empty HOME and `PYTHON_EXE` set, it ran in 1533 s
-(25.5 minutes). Most of that time is the mismatch bench's 30 samples, run once
+`make datasheet`, and prints `signoff/pending`. On clean clones on 8 cores,
+with an empty HOME, it ran in 1533 s with `PYTHON_EXE` set (0352f81) and in
+1414 s without it (3b20352). `doc/datasheet.rst` is built from the second
+run. Most of that time is the mismatch bench's 30 samples, run once
 in the spec check and once more in the copy with the planted fault
 m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
 the mismatch bench's two-tones").
