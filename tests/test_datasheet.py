@@ -122,24 +122,18 @@ def test_records_are_read_with_their_run():
     print("the five records read, each naming its run")
 
 
-def test_band_record_must_bear_out_its_verdict(tmp_path):
-    path = tmp_path / "band_iip3.csv"
-    shutil.copy(RECORDS / "band_iip3.csv", path)
-    edit(path, "7.100,+0.076,yes", "7.100,+0.176,yes")
-    with pytest.raises(SheetError, match="tt at 7.5 GHz"):
-        read_band(path)
-    shutil.copy(RECORDS / "band_iip3.csv", path)
-    edit(path, "9.000,+2.133,no", "9.000,+2.133,yes")
-    with pytest.raises(SheetError, match="ff_cold at 8.9 GHz"):
-        read_band(path)
-
-
-def test_blocker_record_needs_its_transistor_run(tmp_path):
-    path = tmp_path / "blocker.csv"
-    shutil.copy(RECORDS / "blocker.csv", path)
-    edit(path, "; the extracted core under the blocker", "; the blocker")
-    with pytest.raises(SheetError, match="no run of the extracted core"):
-        read_blocker(path)
+@pytest.mark.parametrize("name, old, new, reader, message", [
+    ("band_iip3.csv", "7.100,+0.076,yes", "7.100,+0.176,yes", read_band, "tt at 7.5 GHz"),
+    ("band_iip3.csv", "9.000,+2.133,no", "9.000,+2.133,yes", read_band, "ff_cold at 8.9 GHz"),
+    ("blocker.csv", "; the extracted core under the blocker", "; the blocker", read_blocker,
+     "no run of the extracted core"),
+])
+def test_band_and_blocker_records_must_bear_out_what_they_say(tmp_path, name, old, new, reader, message):
+    path = tmp_path / name
+    shutil.copy(RECORDS / name, path)
+    edit(path, old, new)
+    with pytest.raises(SheetError, match=message):
+        reader(path)
 
 
 def test_record_with_wrong_lead_header_or_field_fails(tmp_path):
