@@ -287,7 +287,9 @@ and the model's CDS branch, one pole, turns it by a few degrees, so the model
 holds the centre phasor of both products. Where the branches nearly cancel
 at the centre (ff_cold, residual ratio 0.25), the model reads the
 cancellation deeper than either product has it. A CDS branch that holds the
-tank's turn of phase would hold both products.
+tank's turn of phase would hold both products. Attempt 8 gives it a tank of
+its own and reads both branches on the worse product, and the row is met at
+every corner and on every seed.
 
 model-band (the model within 1 dB of S21 and within 1.5 dB of the band points)
 -------------------------------------------------------------------------------
