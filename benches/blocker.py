@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from kardis import decks
-from kardis.blocker import (ALONE, BLOCKERS, CHECK_DB, CHECKED, DESENSE_DB, LEVELS, TRANSISTOR_WINDOW, WANTED,
+from kardis.blocker import (ALONE, BLOCKERS, CHECKED, DESENSE_DB, LEVELS, TRANSISTOR_WINDOW, WANTED, Check,
                             check_window, deck_body, desense_level, figure_name, gain_db, transistor_body)
 from kardis.fitbench import BenchError, Run, check, report
 from kardis.raw import read_raw
@@ -52,15 +52,14 @@ try:
 except Exception as error:
     sys.exit(f"blocker: {error}")
 
-desense = by_itself - blocked
+check = Check(level, by_itself, by_itself - blocked)
 print(f"transistors, core from signoff's netlist: the wanted tone alone {by_itself:.3f} dB, beside the blocker at "
       f"{CHECKED / 1000:g} GHz and {level:.2f} dBm (the model's {DESENSE_DB:g} dB point) {blocked:.3f} dB")
 print(f"model_desense_level_{CHECKED}mhz_dbm = {level:.3f}")
 print(f"transistor_gain_alone_db = {by_itself:.3f}")
-print(f"transistor_desense_{CHECKED}mhz_db = {desense:.3f}")
-print(f"desense_distance_db = {abs(desense - DESENSE_DB):.3f}")
-print(f"the transistors' desensitisation at the model's {DESENSE_DB:g} dB point is {desense:.3f} dB, "
-      f"{'within' if abs(desense - DESENSE_DB) <= CHECK_DB else 'beyond'} {CHECK_DB:g} dB of it")
+print(f"transistor_desense_{CHECKED}mhz_db = {check.desense_db:.3f}")
+print(f"desense_distance_db = {abs(check.desense_db - DESENSE_DB):.3f}")
+print(check.describe())
 
 # both decks run the wanted tone alone first, and must agree on it
 if max(alone) - min(alone) > 1e-3:

@@ -15,11 +15,12 @@ from pathlib import Path
 import numpy as np
 
 from kardis import decks
-from kardis.datasheet_inputs import (BAND_DISTANCE_DB, STATISTIC, SheetError, blocker_curves, check_item, close,
+from kardis.datasheet_inputs import (STATISTIC, SheetError, blocker_curves, check_item, close,
                                      corners_of, desense_level, figure_beside, find_row, mean_and_sigma,
                                      mismatch_samples, printed, read_band, read_blocker, read_modes, read_pending,
                                      read_report, read_sweep, read_text, read_trim, spec_rows, stale_inputs)
 from kardis.raw import RawFileError, read_raw
+from kardis.sweep import BAND_DISTANCE_DB
 from kardis.sparam import TouchstoneError, band_figures, read_touchstone
 from kardis.tables import TableError, osdi_lines
 

@@ -10,6 +10,8 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from kardis.sweep import BAND_DISTANCE_DB
+
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 TABLE_HEADER = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 VALUES_HEADER = ("row", "where", "value", "unit", "netlist")
@@ -23,8 +25,6 @@ SWEEP_HEADER = ("corner", "frequency_ghz", "iip3_dbm", "meets_limit")
 BLOCKER_HEADER = ("blocker_ghz", "blocker_dbm", "gain_db", "desense_db")
 BAND_HEADER = ("corner", "frequency_ghz", "iip3_dbm", "im3_slope", "iip3_code0_dbm", "iip3_drain_dbm", "meets_limit",
                "cds_no_worse", "model_iip3_dbm", "model_minus_transistors_db", "model_within_1p5_db")
-# the model's largest distance from the band points that make sweep-iip3 judges
-BAND_DISTANCE_DB = 1.5
 MODES_HEADER = ("mode", "code", "corner", "source", "s21_db", "s11_db", "nf_db", "iip3_dbm", "power_mw")
 TRIM_HEADER = ("code", "source", "iip3_dbm", "nf_db")
 MODE_CODES = {"nominal": 4, "cds_off": 0}

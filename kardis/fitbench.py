@@ -38,8 +38,9 @@ FREQUENCIES = "ac lin 31 6e9 9e9"
 # step's error.
 FIT_STEP = 1e-12
 POINTS = 81
-# where the model's gain is held to the transistors' S21
+# where the model's gain is held to the transistors' S21, and an AC sweep that holds them
 GAIN_POINTS = (6e9, 7.5e9, 9e9)
+GAIN_SWEEP = "ac lin 7 6e9 9e9"
 
 # the top in the two-tone decks, fed by benches/twotone_source.inc
 TWO_TONE_DUT = "XDUT rfin rfout ibias trim2 trim1 trim0 vdd 0 kardis\n"
@@ -140,15 +141,6 @@ save {kept}
 {code_zero}run
 write {name}.raw {kept}
 .endc"""
-
-
-def gain_sweep(frequencies):
-    """An AC sweep that lands on each of these frequencies, 0.5 GHz apart."""
-    low, high = min(frequencies), max(frequencies)
-    steps = round((high - low) / 0.5e9)
-    if any(abs((frequency - low) / 0.5e9 - round((frequency - low) / 0.5e9)) > 1e-9 for frequency in frequencies):
-        raise BenchError("the gain's frequencies are not on a 0.5 GHz grid")
-    return f"ac lin {steps + 1} {low:g} {high:g}"
 
 
 def gain_points(plots, frequencies, name):
@@ -404,7 +396,7 @@ echo "nf_db = $&nf_db"
         body = top + f""".control
 set num_threads=1
 op
-{gain_sweep(frequencies)}
+{GAIN_SWEEP}
 write {name}.raw v(rfout)
 .endc"""
         decks.run(decks.deck(title, body, **where), self.folder, name)
