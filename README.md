@@ -188,9 +188,9 @@ that everything that failed is on the pending list.
 
 CI calls `.ci/run`, which builds from source, runs `make check` and
 `make datasheet`, and prints `signoff/pending`. On clean clones on 8 cores,
-with an empty HOME, it ran in 1533 s with `PYTHON_EXE` set (0352f81), and
-in 1414 s (3b20352) and 1467 s (6b5f9db) without it. `doc/datasheet.rst` is
-built from the run of 3b20352. Most of that time is the mismatch bench's 30 samples, run once
+with an empty HOME, it ran in 1457 s with `PYTHON_EXE` set and in 1367 s
+without it (7f676de). `doc/datasheet.rst` is built from the run of 3b20352,
+whose circuit, model and benches give the same figures. Most of that time is the mismatch bench's 30 samples, run once
 in the spec check and once more in the copy with the planted fault
 m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
 the mismatch bench's two-tones").
