@@ -578,5 +578,7 @@ so that the drawn core carries it), and it fails the row iip3_mismatch.
    0.53 dB: the fault runs M1 at 1 mA, where the transistors themselves sit
    near the row.
 
-Slip 6 points at a weakness of the layout script, which does not draw the
-bias rows at every unit count; it draws the design's own counts.
+Slip 6 pointed at a weakness of the layout script, which drew the bias rows
+only at the design's own counts. It now draws them at any count (``Layout
+drew only the design's own counts`` in ``doc/design_notes.rst``), and slip 6
+has not been run again since.

@@ -360,6 +360,62 @@ shared drain strips. A device with an odd count now puts its last finger at
 one end of the row on a drain strip of its own, which serves up to two such
 devices a row.
 
+Layout drew only the design's own counts
+----------------------------------------
+
+``make layout`` drew the core at the counts in ``design/`` but shorted nets
+at others, because several parts were placed at fixed offsets that only
+suited those counts. With the count changed in ``DESIGN`` or ``ARRAYS`` of
+``kardis/sizing.py``, ``make size layout`` and then ``signoff run
+signoff/kardis_core.toml --only drc,lvs`` found these faults:
+
+========================================  ==========================================
+count                                     verdict
+========================================  ==========================================
+follower MF of 20 to 50 units             LVS: DRAIN and FS shorted
+VBN1 replica MRN of 5 units               LVS: FBI and VDD shorted
+VBN1 replica MRN of 10 units              LVS: S1 joined to P2G
+pair MN2 and MP2 at 1 mA                  LVS: S1 joined to N1G and N2G
+MPG, MPN or MPF of 1 to 3 units           LVS: VDD and VSS shorted
+MPN of 9 units                            DRC: TopMetal2 space (TM2.b)
+trim leg MT2 of 3 units                   LVS: VBP2 open at RUP
+follower replica MRF of 10 units          DRC: Metal1 space (M1.b, M1.e)
+M1 of 30 units                            LVS: CC1P off GATE, DRC: TM1.b
+========================================  ==========================================
+
+The causes were these. CIN sat over the follower and COUT at the follower's
+east end, so a narrow follower put CIN's plates on COUT's. The stage-1 pMOS
+sat 4 um past the pair's dummy whatever the length of the VBN1 replica below
+it, whose drain rise then climbed through P1's gate and tie stacks. The bias
+resistors of the CDS block were placed from the rows' east end, and a longer
+row put one of their drops on RF's S1 end. The VDD rail onto the pMOS mirror
+started 40 um west of the row's end and crossed the VSS spine on TopMetal2
+when the row was short. The VBP2 line ended at the trim switches, which a
+short iref row pulled west of RUP's end. A wider VBN1 or VBF replica pushed
+its west dummy onto the VSS riser beside it, and the GATE strap ended at M1's
+gate bar, short of CC1P's tab when M1 was small.
+
+Every part is now placed from the drawn extents of its neighbours. COUT goes
+east of the follower, CIN and RFG, and CIN's drops land only where its plate
+overlaps the gate bar. The pair's rows are laid out in columns as wide as the
+wider twin, P1 goes east of the VBN1 replica's rise, and the resistors step
+east until no drop meets RF's end. CL moves east so that the TANK strap still
+lands on its plate and the S1 rise beside CC2N stays east of the resistors.
+The VSS and VDD drops onto the mirror ties are spread along each tie clear of
+every Metal3 line that crosses it, and the VDD drops stay east of the VSS
+spine. The VBP2 line reaches both RUP and the switches, and the mirror tracks
+run on to their lanes when a row ends short of them. The replicas grow east
+from their source's west end, and the GATE strap runs on under CC1P's tab.
+A mirror row holds two odd finger counts at its ends, so further odd counts
+go in pairs into short rows beside it that share its track order.
+
+At the design's counts the core keeps its 290.8 by 215.2 um, and each count
+above, the M1 replica MRG at 5, 10 and 100 units, N1 from 1 to 15 units, M2
+from gm/ID 7 to 11 and the three pMOS legs at 1 unit each now end with no DRC
+violation and an LVS match (same commands). The mirror rows still need
+fingers wide enough for their drain tracks: the iref row's five tracks need
+fingers of about 2.4 um, and an MB at gm/ID 12 (1.94 um) stops ``make layout``.
+
 Wiring detuned the stage-1 tank
 -------------------------------
 

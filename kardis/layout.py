@@ -278,7 +278,8 @@ def unique(boxes):
     return [seen[key] for key in sorted(seen)]
 
 
-def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=True, dummy=False, first=None):
+def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=True, dummy=False, first=None,
+        tracks=None):
     """A row of fingers with one gate: roles name each strip 's' or its drain net."""
     fingers = len(roles) - 1
     pcell = kit.get("nmos" if kind == "n" else "pmos", w=wf * fingers, l=l, ng=fingers)
@@ -311,7 +312,7 @@ def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=T
     macro.pins["s"] = ("metal1", source)
 
     # drains on Metal2 tracks across the channel
-    nets = [first] if first else []
+    nets = list(tracks) if tracks else [first] if first else []
     for role in roles:
         if role != "s" and role not in nets:
             nets.append(role)
@@ -409,6 +410,26 @@ def interleave(counts):
         placed[name] += 1
         order.append(name)
     return order
+
+
+def nudge(x, blocked, gap, low, high):
+    """The point nearest x within low and high that lies at least gap from every blocked point."""
+    for step in range(int((high - low) / 0.1) + 2):
+        for candidate in (snap(x + 0.1 * step), snap(x - 0.1 * step)):
+            if low <= candidate <= high and all(abs(candidate - b) >= gap for b in blocked):
+                return candidate
+    return None
+
+
+def spread(low, high, count, blocked, gap, pitch=2.5):
+    """Up to count points spread from low to high, each clear of the blocked points."""
+    points = []
+    for index in range(count):
+        target = low + (high - low) * index / max(1, count - 1)
+        found = nudge(target, blocked + points, max(gap, pitch) if points else gap, low, high)
+        if found is not None and all(abs(found - b) >= gap for b in blocked):
+            points.append(found)
+    return sorted(points)
 
 
 # Wiring
@@ -690,9 +711,14 @@ def draw_cds(core):
     # input caps on the GATE strap, left column
     cc1 = place(c, core.cap("cds.xcc1"), at=(1.5, main.y1 + 3.5))
     cc1p = place(c, core.cap("cds.xcc1p"), at=(cc1.bbox.x1 + 3.0, main.y1 + 3.5))
+    # A small M1 leaves the GATE strap short of CC1P, so the strap runs on under its tab.
     gate = core.ports["gate"][1]
     for plate in (cc1["top"], cc1p["top"]):
-        x = min(plate.x0 + 3.0, gate.x1 - 3.0)
+        x = snap(plate.x0 + 3.0)
+        if x + 3.0 > gate.x1:
+            if x + 3.0 > core.ports["drain"][1].x0 - 3.0:
+                raise RuntimeError("the GATE strap cannot reach CC1P without nearing the DRAIN strap")
+            c.rect("topmetal1", Box(gate.x1 - 1.0, gate.y0, x + 3.0, gate.y1))
         c.rect("topmetal1", Box(x, gate.cy, x + 3.0, plate.y0 + 2.0))
     caps = cc1.bbox.union(cc1p.bbox)
 
@@ -712,25 +738,30 @@ def draw_cds(core):
     plate_x1 = cl_macro.pins["bottom"][1].x1 - cl_macro.bbox().x0
     x0 = snap(max(lanes["vcas"] + 2.0, tank_min + 5.5 - plate_x1))
 
-    # pMOS row: replica, pair pMOS, mirror, then stage-1 pMOS at the east end
+    # pMOS row over the nMOS row in columns, each nMOS under its pMOS twin with their gates lined up
     y_n = main.y1 + 7.0
     n_height = max(core.mos(p).bbox().h for p in ("bias.xmrn2", "cds.xmn2", "bias.xmrn", "cds.xn1"))
     top_n = y_n + n_height
-    p_items = [core.dummy("cds.xmp2", "cds_mp2_dl", tie=True), core.mos("bias.xmrp2"), core.mos("cds.xmp2"),
-               core.mos("bias.xmpm"), core.dummy("cds.xmp2", "cds_mp2_dr", tie=True),
-               core.mos("cds.xp1", source_height=0.6)]
-    top_p = top_n + 4.0 + max(m.bbox().h for m in p_items)
-    prow = row(c, p_items, x0, top_p, gap=0.6, kind="p", gaps={4: 4.0})
-    _, mrp2, mp2, mpm, p_dummy, p1 = prow
+    columns = [(core.dummy("cds.xmp2", "cds_mp2_dl", tie=True), core.dummy("cds.xmn2", "cds_mn2_dl", tie=True)),
+               (core.mos("bias.xmrp2"), core.mos("bias.xmrn2")),
+               (core.mos("cds.xmp2"), core.mos("cds.xmn2")),
+               (core.mos("bias.xmpm"), core.dummy("cds.xmn2", "cds_mn2_dr", tie=True)),
+               (core.dummy("cds.xmp2", "cds_mp2_dr", tie=True), None)]
+    p1_macro = core.mos("cds.xp1", source_height=0.6)
+    top_p = top_n + 4.0 + max([p.bbox().h for p, _ in columns] + [p1_macro.bbox().h])
+    prow, placed = [], []
+    x = x0
+    for p_macro, n_macro in columns:
+        pairs = [(p_macro, top_p)] + ([(n_macro, top_n)] if n_macro else [])
+        offset = max(m.pins["g"][1].cx - m.bbox().x0 for m, _ in pairs)
+        items = [place(c, m, at=(snap(x + offset - (m.pins["g"][1].cx - m.bbox().x0)), top - m.bbox().h))
+                 for m, top in pairs]
+        prow.append(items[0])
+        placed += items[1:]
+        x = max(item.bbox.x1 for item in items) + 0.6
+    _, mrp2, mp2, mpm, p_dummy = prow
 
-    # nMOS row: the pair's nMOS and its replica under their pMOS twins, then stage 1
-    placed = []
-    twins = [(core.dummy("cds.xmn2", "cds_mn2_dl", tie=True), prow[0]), (core.mos("bias.xmrn2"), mrp2),
-             (core.mos("cds.xmn2"), mp2), (core.dummy("cds.xmn2", "cds_mn2_dr", tie=True), mpm)]
-    for macro, twin in twins:
-        box = macro.bbox()
-        gx = macro.pins["g"][1].cx
-        placed.append(place(c, macro, at=(snap(twin["g"].cx - gx + box.x0), top_n - box.h)))
+    # stage-1 nMOS with the VBN1 replica east of the columns
     rest = [core.dummy("bias.xmrn", "bias_mrn_dl", tie=True), core.mos("bias.xmrn"),
             core.dummy("bias.xmrn", "bias_mrn_dr", tie=True), core.mos("cds.xn1", source_height=0.6)]
     placed += row(c, rest, snap(p_dummy.bbox.x1 + 2.0), top_n, gap=0.6, kind="n", gaps={2: 1.5})
@@ -738,6 +769,15 @@ def draw_cds(core):
     ties = [item["tie"] for item in nrow]
     c.rect("metal1", Box(ties[0].x0 + 0.3, ties[0].cy - 0.3, ties[-1].x1 - 0.3, ties[0].cy + 0.3))
     _, mrn2, mn2, dummy_n, _, mrn, _, n1 = nrow
+
+    # P1 goes east of the VBN1 replica's rise, which climbs past the pMOS row to its bias line
+    rise = snap(mrn["vbn1"].x1 - 0.2)
+    p1_x = snap(max(p_dummy.bbox.x1 + 4.0, rise + 1.0))
+    p1 = place(c, p1_macro, at=(p1_x, top_p - p1_macro.bbox().h))
+    prow.append(p1)
+    ties = [item["tie"] for item in prow]
+    c.rect("metal1", Box(ties[0].x0 + 0.3, ties[0].cy - 0.3, ties[-1].x1 - 0.3, ties[0].cy + 0.3))
+    c.rect("nwell", Box(prow[0].bbox.x0, min(i.bbox.y0 for i in prow), p1.bbox.x1, top_p))
 
     # diodes: drain track to gate bar
     for item, net in ((mrn2, "vbn2"), (mrn, "vbn1"), (mrp2, "vbp2")):
@@ -775,10 +815,24 @@ def draw_cds(core):
     y_r2 = rf.bbox.y1 + 2.0
     # the bias resistors sit east of the rows, so their drops to the gates pass no other lines
     tank_x = snap(sx + 1.5)
-    r_items = []
+    macros = [core.resistor(path) for path in ("cds.xrb1", "cds.xrbn2", "cds.xrbp2")]
+    turned = Transform(rotation=180)
+
+    # step the group east until no drop lands on RF's S1 end
+    def drops(start):
+        found = []
+        for macro in macros:
+            box = turned.box(macro.bbox())
+            found.append(start + turned.box(macro.pins["b"][1]).cx - box.x0)
+            start += box.w + 1.0
+        return found
+
     x = snap(tank_x + 7.0)
-    for path in ("cds.xrb1", "cds.xrbn2", "cds.xrbp2"):
-        item = place(c, core.resistor(path), at=(x, y_r2), rotation=180)
+    while any(abs(drop - rf["a"].cx) < 1.2 for drop in drops(x)):
+        x = snap(x + 0.2)
+    r_items = []
+    for macro in macros:
+        item = place(c, macro, at=(x, y_r2), rotation=180)
         r_items.append(item)
         x = item.bbox.x1 + 1.0
     rl = place(c, core.resistor("cds.xrl"), at=(x + 1.0, y_r2))
@@ -786,15 +840,21 @@ def draw_cds(core):
 
     # caps on S1: the stage-1 load and the pair couplings share a TopMetal1 bar
     y_c = max(i.bbox.y1 for i in r_items + [rl]) + 6.0
-    cl = place(c, cl_macro, at=(x0, y_c))
-    cc2n = place(c, core.cap("cds.xcc2n"), at=(cl.bbox.x1 + 3.0, y_c))
+    cc2n_macro = core.cap("cds.xcc2n")
+    rise_x = cl_macro.bbox().w + 3.0 + cc2n_macro.bbox().w + 1.5
+    # CL moves east with longer rows, so that the TANK strap still lands on its plate and
+    # the S1 rise beside CC2N stays east of the resistors.
+    cl_x = snap(max(x0, tank_x + 5.5 - plate_x1, rl.bbox.x1 + 1.5 - rise_x))
+    cl = place(c, cl_macro, at=(cl_x, y_c))
+    cc2n = place(c, cc2n_macro, at=(cl.bbox.x1 + 3.0, y_c))
     cc2p = place(c, core.cap("cds.xcc2p"), at=(cc2n.bbox.x1 + 3.0, y_c))
     c.rect("topmetal1", Box(cl["top"].x0, cl["top"].y0, cc2p["top"].x1, cl["top"].y0 + 3.0))
 
     # S1 on Metal4 over the rows to RF's first end, and up to the cap bar between CL and CC2N
     y_s1 = rows_top + 1.2
     gap_x = snap(cc2n.bbox.x1 + 1.5)
-    route(c, "metal3", sx, sp.cy, [("metal3", "y", y_s1), ("metal4", "x", max(rf["a"].cx, gap_x))])
+    route(c, "metal3", sx, sp.cy, [("metal3", "y", y_s1), ("metal4", "x", gap_x)])
+    c.hwire("metal4", min(sx, rf["a"].cx, gap_x), max(sx, rf["a"].cx, gap_x), y_s1, 0.4)
     route(c, "metal4", rf["a"].cx, y_s1, [("metal3", "y", rf["a"].cy)], end="metal1")
     route(c, "metal4", gap_x, y_s1, [("metal3", "y", cl["top"].y0 + 1.5)], end="topmetal1")
     core.labels.append(("metal3", sx, (sn.cy + sp.cy) / 2, "xcds.s1"))
@@ -866,7 +926,7 @@ def draw_cds(core):
         stack(c, end.cx, y_b[net], "metal1", "metal4")
         stack(c, lanes[net], y_b[net], "metal3", "metal4")
     # replicas: VBN1 and MPM's drain up in Metal3, the VBN2 replica west to its lane in Metal2
-    x, y = tap_track(c, mrn["vbn1"], snap(mrn["vbn1"].x1 - 0.2))
+    x, y = tap_track(c, mrn["vbn1"], rise)
     route(c, "metal3", x, y, [("metal3", "y", y_b["vbn1"])], end="metal4")
     x, y = tap_track(c, mpm["vbn2"], snap(mpm["vbn2"].x1 - 0.2))
     route(c, "metal3", x, y, [("metal3", "y", y_b["vbn2"])], end="metal4")
@@ -894,7 +954,7 @@ def draw_cds(core):
     core.ports["vss_cds"] = ("metal1", n1["tie"])
     core.ports["vdd_cds"] = ("metal1", prow[0]["tie"])
     core.ports["vdd_cds_p1"] = ("metal1", p1["tie"])
-    core.cds_box = Box(x0, y_n, max(cc2p.bbox.x1, max(i.bbox.x1 for i in nrow + prow)), rdv.bbox.y1)
+    core.cds_box = Box(x0, y_n, max(i.bbox.x1 for i in nrow + prow + r_items + [rl, cc2p]), rdv.bbox.y1)
     return caps, None
 
 
@@ -920,9 +980,11 @@ def draw_buffer(core):
     # replica between two dummies over RRF's VRF end, then the follower, all with gates up
     follower = core.mos("buf.xmf", source_height=0.8, tie=False)
     replica = core.mos("bias.xmrf", tie=False)
+    # The replica's source bar starts over RRF's VRF end, so that a wider replica grows east
+    # and its west dummy stays clear of the VSS riser.
     dy = floor - flip.box(follower.pins["s"][1]).y0
     source = flip.box(replica.pins["s"][1])
-    middle = place(c, replica, dx=rrf["a"].cx - source.cx, dy=dy, mirror=True)
+    middle = place(c, replica, dx=rrf["a"].cx - min(source.cx, source.x0 + 0.6), dy=dy, mirror=True)
     left = core.dummy("bias.xmrf", "bias_mrf_dl")
     left = place(c, left, dx=middle.bbox.x0 - 0.3 - flip.box(left.bbox()).x1, dy=dy, mirror=True)
     right = core.dummy("bias.xmrf", "bias_mrf_dr")
@@ -970,8 +1032,12 @@ def draw_buffer(core):
     core.straps["fs"] = ("topmetal1", bar.cy, bar.w)
     core.labels.append(("topmetal1", fs.cx, fs.y1 - 0.5, "xbuf.fs"))
 
-    # COUT east of the follower, its top plate joined along the bottom edge
-    cout = place(c, core.cap("buf.xcout"), at=(mf.bbox.x1 + 2.0, 0))
+    # CIN over the follower, RFG above it
+    cin = place(c, core.cap("buf.xcin"), at=(mf.bbox.x0, strip.bbox.y1 + 0.6))
+    rfg = place(c, core.resistor("buf.xrfg"), at=(cin.bbox.x0 + 2.0, cin.bbox.y1 + 3.0))
+
+    # COUT east of the follower and of CIN, its top plate joined along the bottom edge
+    cout = place(c, core.cap("buf.xcout"), at=(max(mf.bbox.x1, cin.bbox.x1, rfg.bbox.x1) + 2.0, 0))
     top = cout["top"]
     c.rect("topmetal1", Box(fs.x1 - 2.0, 0, top.x0 + 2.0, fs.y1))
 
@@ -982,20 +1048,21 @@ def draw_buffer(core):
     c.stack(pin, "metal5", "topmetal1")
     c.pin("topmetal1", pin, "RFOUT")
 
-    # CIN over the follower, its bottom plate down to a Metal5 bar on the gate
-    cin = place(c, core.cap("buf.xcin"), at=(mf.bbox.x0, strip.bbox.y1 + 0.6))
+    # CIN's bottom plate down to a Metal5 bar on the gate, where the two overlap
     plate = cin["bottom"]
     c.rect("metal5", Box(gate.x0, gate.cy - 0.31, gate.x1, gate.cy + 0.31))
-    count = int(gate.w // 4.0)
+    count = max(1, int(gate.w // 4.0))
     for index in range(count + 1):
         stack(c, snap(gate.x0 + 0.3 + (gate.w - 0.6) * index / count), gate.cy, "metal1", "metal5")
-    for x in (plate.x0 + 2.0, plate.cx, plate.x1 - 2.0):
+    west, east = max(plate.x0, gate.x0) + 1.0, min(plate.x1, gate.x1) - 1.0
+    if east < west:
+        raise RuntimeError("CIN's bottom plate does not overlap the follower's gate bar")
+    for x in sorted({snap(min(max(x, west), east)) for x in (west + 1.0, (west + east) / 2, east - 1.0)}):
         c.rect("metal5", Box(x - 1.0, gate.cy, x + 1.0, plate.y0 + 0.5))
     core.labels.append(("metal5", plate.cx, (gate.cy + plate.y0) / 2, "xbuf.fg"))
     core.ports["drain_cap"] = ("topmetal1", cin["top"])
 
-    # RFG above CIN, its FG end down onto the plate and its VBF end west to the lane
-    rfg = place(c, core.resistor("buf.xrfg"), at=(cin.bbox.x0 + 2.0, cin.bbox.y1 + 3.0))
+    # RFG's FG end down onto the plate and its VBF end west to the lane
     end = rfg["a"]
     stack(c, end.cx, end.cy, "metal1", "metal5")
     c.rect("metal5", Box(end.cx - 1.0, plate.y1 - 1.0, end.cx + 1.0, end.cy + 0.31))
@@ -1018,17 +1085,56 @@ def mirror_array(core, name, kind, paths, gate_net):
     if len(widths) > 1 or len(lengths) > 1:
         raise RuntimeError(f"{name}: mirrored devices differ in finger width or length")
     # Fingers pair up on shared drain strips. A device with an odd count puts its
-    # last finger at one end of the row, on a drain strip of its own.
+    # last finger at one end of the row, on a drain strip of its own. A row has two
+    # ends, so further odd fingers go in pairs into short rows of their own east of it.
     odd = [d.nets["d"] for d in devices if d.ng % 2]
-    if len(odd) > 2:
-        raise RuntimeError(f"{name}: {len(odd)} devices with odd finger counts, a row has two ends")
     order = interleave({d.nets["d"]: d.ng // 2 for d in devices if d.ng // 2})
     strips = [odd[0], "s"] if odd else ["s"]
     for net in order:
         strips += [net, "s"]
     if len(odd) > 1:
         strips += [odd[1]]
-    return mos(core.kit, name, kind, widths.pop(), lengths.pop(), strips, source_height=0.6, first=gate_net)
+    wf, l = widths.pop(), lengths.pop()
+    extra = odd[2:]
+    nets = [gate_net]
+    for net in strips + extra:
+        if net != "s" and net not in nets:
+            nets.append(net)
+    main = mos(core.kit, name, kind, wf, l, strips, source_height=0.6, tracks=nets)
+    if not extra:
+        return main
+
+    # short rows keep the main row's track order, so that every track runs straight through
+    parts = [main]
+    for index in range(0, len(extra), 2):
+        pair = extra[index:index + 2]
+        roles = [pair[0], "s"] + pair[1:]
+        parts.append(mos(core.kit, f"{name}_odd{index // 2}", kind, wf, l, roles, source_height=0.6,
+                         tracks=main.nets))
+    macro = Macro(name + "_rows")
+    x = 0.0
+    placed = []
+    for part in parts:
+        item = place(macro.canvas, part, dx=x - part.bbox().x0)
+        placed.append(item)
+        x = item.bbox.x1 + 0.6
+
+    # gates, sources, ties and tracks joined across the gaps
+    for pin in ["g", "s", "tie"] + main.nets:
+        boxes = [item[pin] for item in placed]
+        layer = placed[0].pins[pin][0]
+        if pin == "tie":
+            macro.canvas.rect("metal1", Box(boxes[0].x0 + 0.3, boxes[0].cy - 0.3, boxes[-1].x1 - 0.3,
+                                            boxes[0].cy + 0.3))
+        else:
+            macro.canvas.rect(layer, Box(boxes[0].x1 - 0.3, boxes[0].y0, boxes[-1].x0 + 0.3, boxes[0].y1))
+        macro.pins[pin] = (layer, Box(boxes[0].x0, boxes[0].y0, boxes[-1].x1, boxes[0].y1))
+    if kind == "p":
+        well = placed[0].bbox.union(placed[-1].bbox)
+        macro.canvas.rect("nwell", Box(well.x0, min(i.bbox.y0 for i in placed), well.x1,
+                                       max(i.bbox.y1 for i in placed)))
+    macro.nets = main.nets
+    return macro
 
 
 def plate_tab(canvas, plate, x, down, layer):
@@ -1071,8 +1177,10 @@ def draw_bias(core):
     g = nm["g"]
     route(c, "metal1", snap(g.x0 + 1.6), g.cy, [("metal3", "x", 0.2)])
     c.pin("metal3", Box(0, g.cy - 0.2, 1.0, g.cy + 0.2), "IBIAS")
-    x, y = tap_track(c, nm["bias.vpb"], snap(pm["g"].x0 + 0.6 + 0.9))
+    vpb_x = snap(pm["g"].x0 + 0.6 + 0.9)
+    x, y = tap_track(c, nm["bias.vpb"], vpb_x)
     route(c, "metal3", x, y, [("metal3", "y", pm["g"].cy)], end="metal1")
+    verticals = [vpb_x]
 
     # trim switches on the tail of each leg, drains joined in Metal2
     switches = []
@@ -1101,15 +1209,19 @@ def draw_bias(core):
         source = switch["s"]
         route(c, "metal3", xs, ys, [("metal3", "y", y_over), ("metal4", "x", snap(source.x0 + 0.25)),
                                      ("metal3", "y", source.cy)], end="metal1")
+        verticals += [xt, snap(source.x0 + 0.25), snap(switch["g"].x1 - 0.2)]
 
     # bias lines on Metal4 above the pMOS mirror
     y_line = {net: snap(pm.bbox.y1 + 0.8 + 0.8 * index) for index, net in
               enumerate(["vbn1", "vbp2", "vbn2", "vcas"])}
     core.lane_top = dict(y_line)
 
-    # lanes tap the pMOS mirror's outputs
+    # lanes tap the pMOS mirror's outputs, the tracks running on past a short row
     for net in ("vg1", "vbn1"):
-        tap_track(c, pm[net], lanes[net])
+        track = pm[net]
+        if lanes[net] > track.x1 - 0.3:
+            track = c.rect("metal2", Box(track.x1 - 0.5, track.y0, lanes[net] + 0.3, track.y1))
+        tap_track(c, track, lanes[net])
     core.lane_top["vg1"] = pm["vg1"].cy
 
     # resistors laid flat above the lines
@@ -1121,7 +1233,7 @@ def draw_bias(core):
     # resistor ends onto the lines
     for end, net in ((rup["a"], "vbp2"), (rdn["a"], "vbn2"), (rc["a"], "vcas")):
         route(c, "metal1", end.cx, end.cy, [("metal3", "y", y_line[net])], end="metal4")
-    c.hwire("metal4", lanes["vbp2"], vbp2_x, y_line["vbp2"], 0.4)
+    c.hwire("metal4", lanes["vbp2"], max(vbp2_x, rup["a"].cx), y_line["vbp2"], 0.4)
     route(c, "metal2", vbp2_x, first.cy, [("metal3", "y", y_line["vbp2"])], end="metal4")
     for net in ("vbn2", "vcas"):
         c.hwire("metal4", lanes[net], max(rdn["a"].cx, rc["a"].cx), y_line[net], 0.4)
@@ -1141,6 +1253,7 @@ def draw_bias(core):
         if channel[0] < tx < channel[1]:
             tx = channel[0] if channel[0] >= top.x0 + 1.0 else channel[1]
         tx, ty = plate_tab(c, top, snap(tx), 3.6, "topmetal1")
+        verticals.append(tx)
         stack(c, tx, ty, "metal3", "topmetal1")
         route(c, "metal3", tx, ty, [("metal3", "y", y_line[net])], end="metal4")
         c.hwire("metal4", min(tx, lanes[net]), max(tx, lanes[net]), y_line[net], 0.4)
@@ -1148,8 +1261,14 @@ def draw_bias(core):
     cf_x, cf_y = plate_tab(c, top, snap(top.x0 + 8.0), 3.6, "topmetal1")
     stack(c, cf_x, cf_y, "metal3", "topmetal1")
 
-    # VBF from the pMOS mirror's output past its east end, with the CF cap
-    x, y = tap_track(c, pm["vbf"], snap(pm["vbf"].x1 - 2.0))
+    # VBF from the pMOS mirror's output near its east end, clear of the other drops, with the CF cap
+    track = pm["vbf"]
+    verticals += list(lanes.values()) + [rup["a"].cx, rdn["a"].cx, rc["a"].cx, rc["b"].cx, vbp2_x]
+    x = nudge(snap(track.x1 - 2.0), verticals, 1.0, track.x0 + 0.5, track.x1 - 0.5)
+    if x is None:
+        raise RuntimeError("VBF finds no rise from the pMOS mirror clear of the other drops")
+    x, y = tap_track(c, track, x)
+    verticals.append(x)
     y_vbf = snap(y_line["vcas"] + 0.8)
     route(c, "metal3", x, y, [("metal3", "y", y_vbf), ("metal4", "x", cf_x), ("metal3", "y", cf_y)])
     core.vbf_start = (x, y)
@@ -1166,7 +1285,7 @@ def draw_bias(core):
         core.trims.append((core.devices[path].nets["g"].upper(), gx, y))
 
     core.bias = dict(nm=nm, pm=pm, switches=switches, tap=st, rup=rup, rdn=rdn, rc=rc, caps=caps,
-                     y_top=y_top, y_caps=y_caps)
+                     y_top=y_top, y_caps=y_caps, verticals=verticals)
     core.bias_box = nm.bbox.union(pm.bbox).union(caps["bias.xcf"].bbox).union(switches[-1].bbox)
 
 
@@ -1264,12 +1383,19 @@ def power(core):
     c.pin("topmetal2", Box(foot - 1.0, 0, foot + 1.0, 2.0), "VSS")
 
     # VSS along the bottom to the buffer's column, up it to the Rf divider, and onto the CDS rows and RL
+    # The divider's far end takes VSS from the buffer's column when it lies east of the VDD
+    # spine, and from the west spine when long rows leave it west of the VDD spine.
     end = core.ports["vss_buf"][1]
     far = core.ports["vss_rdv"][1]
     c.rect("topmetal2", Box(spine, ring.cy - 1.0, end.cx + 1.0, ring.cy + 1.0))
-    c.rect("topmetal2", Box(end.cx - 1.0, end.cy - 1.0, end.cx + 1.0, far.cy + 1.0))
     drop(end)
-    c.rect("topmetal2", Box(end.cx - 1.0, far.cy - 1.0, far.cx + 1.0, far.cy + 1.0))
+    if far.cx > core.vdd_x + 3.5:
+        c.rect("topmetal2", Box(end.cx - 1.0, end.cy - 1.0, end.cx + 1.0, far.cy + 1.0))
+        c.rect("topmetal2", Box(end.cx - 1.0, far.cy - 1.0, far.cx + 1.0, far.cy + 1.0))
+    elif far.cx < core.vdd_x - 3.5:
+        c.rect("topmetal2", Box(spine, far.cy - 1.0, far.cx + 1.0, far.cy + 1.0))
+    else:
+        raise RuntimeError("the Rf divider's VSS end lies under the VDD spine")
     drop(far)
     tie = core.ports["vss_cds"][1]
     c.rect("topmetal2", Box(spine, tie.cy - 1.0, tie.cx + 1.0, tie.cy + 1.0))
@@ -1282,9 +1408,12 @@ def power(core):
     drop(tab, x=spine, low="metal5")
 
     # VSS across the nMOS mirror's tie and the caps' band
+    # Each drop is a full stack, so it keeps clear of the Metal3 lines that cross the row.
     tie = bias["nm"]["tie"]
-    c.rect("topmetal2", Box(tie.x0, tie.cy - 1.0, min(tie.x1, core.cds_box.x1 - 3.0), tie.cy + 1.0))
-    for x in (tie.x0 + 8.0, tie.x0 + 30.0, tie.cx + 20.0, min(tie.x1, core.cds_box.x1 - 3.0) - 8.0):
+    east = min(tie.x1, core.cds_box.x1 - 3.0)
+    c.rect("topmetal2", Box(tie.x0, tie.cy - 1.0, east, tie.cy + 1.0))
+    margin = min(8.0, (east - tie.x0) / 4)
+    for x in spread(tie.x0 + margin, east - margin, 4, bias["verticals"], 1.0):
         drop(tie, x=x)
     c.rect("topmetal2", Box(bias["caps"]["bias.xcvc"].bbox.x0, band_y - 1.0, bias["caps"]["bias.xcf"].bbox.x1,
                             band_y + 1.0))
@@ -1320,13 +1449,20 @@ def power(core):
     c.stack(Box(vdd - 1.0, rd.cy - 1.0, vdd + 1.0, rd.cy + 1.0), "metal3", "topmetal2")
 
     # VDD onto the pMOS mirror's tie, RC, RUP and CP2's bottom plate
+    # The tie runs on east to RC's VDD end, and the drops stay east of the VSS spine.
     tie = bias["pm"]["tie"]
-    c.rect("topmetal2", Box(tie.x1 - 40.0, tie.cy - 1.0, vdd, tie.cy + 1.0))
-    for x in (tie.x1 - 38.0, tie.x1 - 20.0, tie.x1 - 3.0):
-        drop(tie, x=x)
     end = bias["rc"]["b"]
+    reach = max(tie.x1, snap(end.cx + 0.2))
     route(c, "metal1", end.cx, end.cy, [("metal3", "y", tie.cy)], end="metal1")
-    c.rect("metal1", Box(tie.x1 - 1.0, tie.y0, end.cx + 0.2, tie.y1))
+    c.rect("metal1", Box(tie.x1 - 1.0, tie.y0, reach, tie.y1))
+    low = max(spine + 4.0, tie.x0 + 1.0, reach - 38.0)
+    plate = bias["caps"]["bias.xcp2"]["bottom"]
+    drops = spread(low, reach - 3.0, 3, bias["verticals"] + [snap(plate.x0 + 14.0), tie.x0 + 0.6], 1.0)
+    if not drops:
+        raise RuntimeError("VDD finds no drop onto the pMOS mirror's tie east of the VSS spine")
+    c.rect("topmetal2", Box(drops[0] - 1.0, tie.cy - 1.0, vdd, tie.cy + 1.0))
+    for x in drops:
+        drop(tie, x=x)
     end = bias["rup"]["b"]
     route(c, "metal1", end.cx, end.cy, [("metal3", "x", tie.x0 + 0.6), ("metal3", "y", tie.cy)], end="metal1")
     plate = bias["caps"]["bias.xcp2"]["bottom"]

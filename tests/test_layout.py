@@ -77,3 +77,19 @@ def test_strap_model_needs_its_layer_data(tmp_path):
         layout.strap_model("metal5", 0.0, 5.0, table)
     with pytest.raises(KeyError):
         layout.strap_model("topmetal2", 10.0, 5.0, table)
+
+
+def test_drops_keep_clear_of_crossing_lines():
+    from kardis import layout
+    print("spreading four drops along a tie crossed by five lanes")
+    lanes = [50.0, 50.8, 51.6, 52.4, 53.2]
+    drops = layout.spread(10.0, 90.0, 4, lanes, 1.0)
+    assert len(drops) == 4
+    assert all(abs(drop - lane) >= 1.0 for drop in drops for lane in lanes)
+    assert all(b - a >= 2.5 for a, b in zip(drops, drops[1:]))
+    assert drops[0] == pytest.approx(10.0) and drops[-1] == pytest.approx(90.0)
+    print("a drop that lands on a lane moves to the nearest clear point")
+    assert layout.nudge(51.0, lanes, 1.0, 40.0, 60.0) == pytest.approx(49.0)
+    print("a tie that lies wholly under the lanes takes no drop")
+    assert layout.nudge(51.0, lanes, 1.0, 50.0, 53.0) is None
+    assert layout.spread(50.0, 53.0, 3, lanes, 1.0) == []

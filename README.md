@@ -129,22 +129,33 @@ lower left corner inside a ptap guard ring, with its VG1 replica and two
 dummies beside it and the cascode to its right. The VSS pin lies on the bottom edge
 between SRC and DRAIN, and the FBO and FBI pins and then the TANK strap follow
 east of the main path. The TANK strap drops straight from CL's bottom
-plate, so the CDS block is moved east only when a wider main path would leave
-the strap no room under CL. The CDS rows sit above the
-main path with the pair's nMOS under its pMOS twin, the input caps and the
+plate, so the CDS block is moved east when a wider main path would leave
+the strap no room under CL, and CL alone is moved east when longer CDS rows
+would. The CDS rows sit above the
+main path with each nMOS under its pMOS twin, the input caps and the
 match climb the left edge, the buffer fills the lower right, and the bias
 mirrors run along the top. The follower lies on the bottom edge, where its
 source bar reaches the FS pin through a TopMetal1 strap 2.4 um long, with its
 one-unit replica and two dummies to the west, CIN and RFG above it and COUT
 to the east. The iref mirror and the trim legs share one
 interleaved row, as do the four pMOS mirror legs, each row with a dummy at
-both ends. Metal3 lanes between the match and the CDS rows carry the bias
+both ends. A row holds two odd finger counts at its ends, and further odd
+fingers go in pairs into short rows east of it. Metal3 lanes between the match and the CDS rows carry the bias
 nets down from the top, and VDD and VSS run on TopMetal2.
 
-The script follows the sizes in the netlists. Its drawing passes DRC and LVS
-for M1 from 90 to 110 units, the trim leg of code 4 from 28 to 44 units, Rd
-from 1.6 to 2.4 um long and C1 from 44 to 56 um wide, and at the sizes now in
-`design/` (M2 of 105 units, Rd of 2.46 um, C1 of 47 um).
+The script follows the sizes in the netlists, and the rows, straps and lanes
+are placed from the drawn extents of their neighbours, so every unit count
+that `make size` writes is drawn. For each count below, the current of M1 or
+of the follower was changed in `DESIGN` of `kardis/sizing.py`, and `make size
+layout` and `signoff run signoff/kardis_core.toml` were run. The idle current
+row is bounded for the design's currents, so it fails at these counts.
+
+| device | units | core (um) | DRC | LVS |
+|---|---|---|---|---|
+| M1 | 60 | 270.4 x 215.2 | no violation | 293 devices and 17 ports match |
+| M1 | 140 | 311.2 x 215.2 | no violation | 373 devices and 17 ports match |
+| follower MF | 40 | 285.9 x 215.2 | no violation | 303 devices and 17 ports match |
+| follower MF | 100 | 306.1 x 215.2 | no violation | 363 devices and 17 ports match |
 
 | pin | edge | layer |
 |---|---|---|
