@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from kardis.buffer import im3_margin_db
-from kardis.iip3 import LEVELS, WINDOW, iip3_two_levels, intercept, two_tone_powers
+from kardis.iip3 import LEVELS, WINDOW, iip3_two_levels, intercept, product_intercepts, two_tone_powers
 from kardis.raw import read_raw
 
 
@@ -28,6 +28,17 @@ def drain(low, high):
     slope = (im3_high[side] - im3_low[side]) / (LEVELS[1] - LEVELS[0])
     iip3 = intercept(LEVELS[1], tones, im3_high)
     return [("iip3_drain_dbm", f"{iip3:.3f}"), ("im3_drain_slope", f"{slope:.3f}")]
+
+
+# each IM3 product on its own at -25 dBm, since the two part once the paths cancel
+def products(low, high):
+    figures = []
+    for node, label in (("v(rfout)", ""), ("v(drain)", "_drain")):
+        tones, im3 = two_tone_powers(*high.trace(node), *WINDOW)
+        for side, level, value in zip(("lower", "upper"), im3, product_intercepts(LEVELS[1], tones, im3)):
+            figures.append((f"im3{label}_{side}_dbm", f"{level:.3f}"))
+            figures.append((f"iip3{label}_{side}_dbm", f"{value:.3f}"))
+    return figures
 
 
 def logged(name):
@@ -65,7 +76,7 @@ except Exception as error:
 # Print every figure that can be measured, so that a refused port intercept
 # still leaves the others, and fail if any is missing.
 failures = []
-for figures in (port, drain, margin, swing):
+for figures in (port, drain, products, margin, swing):
     try:
         for name, value in figures(low, high):
             print(f"{name} = {value}", flush=True)

@@ -64,6 +64,17 @@ echo "lag_cds_deg = $&lag_cds_deg"
 echo "lag_diff_deg = $&lag_diff_deg"
 echo "pair_gate_ratio = $&pair_gate_ratio"
 
+* group delays at 7.5 GHz, from the phase turn between points 17 and 19
+let span = 2*pi*(frequency[19] - frequency[17])
+let stage1_delay = -1e12*ph(a1[19]/a1[17])/span
+let vgs_delay = -1e12*ph(vgs1[19]/vgs1[17])/span
+let stage1_delay_ps = real(stage1_delay)
+let vgs_delay_ps = real(vgs_delay)
+let delay_diff_ps = stage1_delay_ps - vgs_delay_ps
+echo "stage1_delay_ps = $&stage1_delay_ps"
+echo "vgs_delay_ps = $&vgs_delay_ps"
+echo "delay_diff_ps = $&delay_diff_ps"
+
 * stage-1 gain peak, where the tank resonates the stage-1 capacitance
 ac dec 100 1e9 1e11
 let a1_mag = abs(v(xcore.xcds.s1)/v(gate))

@@ -45,6 +45,12 @@ def intercept(pin_dbm, fundamental_dbm, im3_dbm):
     return pin_dbm + (fundamental - max(im3_dbm)) / 2
 
 
+def product_intercepts(pin_dbm, fundamental_dbm, im3_dbm):
+    """Intercept of each IM3 product on its own, lower (2 f1 - f2) first."""
+    fundamental = sum(fundamental_dbm) / len(fundamental_dbm)
+    return [pin_dbm + (fundamental - level) / 2 for level in im3_dbm]
+
+
 def im3_slope(pin_low, im3_low, pin_high, im3_high):
     if not pin_high > pin_low:
         raise IIP3Error(f"input levels {pin_low} and {pin_high} dBm must rise")
