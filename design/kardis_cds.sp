@@ -1,12 +1,12 @@
 * KARDIS CDS path
 .include sizes.inc
 .include units_cds.inc
-.subckt kardis_cds GATE X FBO FBI TANK VBN1 VBN2 VBP2 VDD VSS
+.subckt kardis_cds GATE X FBO FBI TANK VG1 VBN2 VBP2 VDD VSS
 * stage 1 input coupling, 0.6 pF each
 XCC1 GATE N1G cap_cmim w=20u l=20u
 XCC1P GATE FBI cap_cmim w=20u l=20u
-* N1 gate bias from its replica, 26 kohm so its noise stays off GATE
-XRB1 VBN1 N1G VSS rppd w=0.5u l=50u
+* N1 gate bias from M1's replica, 26 kohm so its noise stays off GATE
+XRB1 VG1 N1G VSS rppd w=0.5u l=50u
 * stage 1 nMOS, current mirrored from iref
 XN1 S1 N1G VSS VSS cds_n1
 * stage 1 pMOS, gate held by Rf

@@ -18,7 +18,7 @@ GROUPS = {
     "pair replicas and trim legs": ["kardis_bias/XMRN2", "kardis_bias/XMPM", "kardis_bias/XMRP2",
                                     "kardis_bias/XMT2", "kardis_bias/XMS2", "kardis_bias/XMT1",
                                     "kardis_bias/XMS1", "kardis_bias/XMT0", "kardis_bias/XMS0"],
-    "stage 1 and its replica": ["kardis_cds/XN1", "kardis_cds/XP1", "kardis_bias/XMRN", "kardis_bias/XMPN"],
+    "stage 1": ["kardis_cds/XN1", "kardis_cds/XP1"],
     "M1, its replica and the reference": ["kardis_main/XM1", "kardis_main/XM2", "kardis_bias/XMRG",
                                           "kardis_bias/XMPG", "kardis_bias/XMB0", "kardis_bias/XMBP",
                                           "kardis_bias/XMPB"],

@@ -59,14 +59,16 @@ DESIGN = [
     Device("m2", "n", 0.13 * UM, 10 * MA, 9.5, 0.6, 4 * UM, "cascode at low VGS, so X leaves M1 and the pair 100 mV over VDSAT at the two-tone peak"),
     Device("n1", "n", 0.13 * UM, 0.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
     Device("p1", "p", 0.13 * UM, 0.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
-    Device("mn2", "n", 0.13 * UM, 0.175 * MA, 6.4, 0.5, 4 * UM, "CDS pair nMOS, on the same side of its gm3 zero as M1"),
-    Device("mp2", "p", 0.13 * UM, 0.175 * MA, 5.75, 0.6, 4 * UM, "CDS pair pMOS, on the same side of its gm3 zero as M1"),
-    Device("mf", "n", 0.13 * UM, 7 * MA, 7.5, 0.9, 4 * UM, "output follower, source returned through Lo, mirrored from its replica", True),
+    Device("mn2", "n", 0.13 * UM, 0.175 * MA, 6.4, 0.5, 0.7 * UM, "CDS pair nMOS, on the same side of its gm3 zero as M1"),
+    Device("mp2", "p", 0.13 * UM, 0.175 * MA, 5.75, 0.6, 1.2 * UM, "CDS pair pMOS, on the same side of its gm3 zero as M1"),
+    Device("mf", "n", 0.13 * UM, 6 * MA, 7.5, 0.9, 4 * UM, "output follower, source returned through Lo, mirrored from its replica", True),
     Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy"),
-    Device("pb", "p", 1 * UM, 0.1 * MA, 12, 0.6, 6 * UM, "pMOS mirror from iref to the replicas"),
-    Copy("mt0", "mb", 0.04375 * MA, "trim leg of code 1"),
-    Copy("mt1", "mb", 0.0875 * MA, "trim leg of code 2"),
-    Copy("mt2", "mb", 0.25 * MA, "trim leg of code 4, which sets the pair's current at the nominal code"),
+    Device("pb", "p", 1 * UM, 0.05 * MA, 12, 0.6, 6 * UM, "pMOS reference at half of iref"),
+    Copy("mbp", "mb", 0.05 * MA, "nMOS leg that feeds the pMOS reference"),
+    Copy("pbf", "pb", 0.1 * MA, "pMOS feeds of the one-finger replicas, twice the reference"),
+    Copy("mt0", "mb", 0.0125 * MA, "trim leg of code 1"),
+    Copy("mt1", "mb", 0.025 * MA, "trim leg of code 2"),
+    Copy("mt2", "mb", 0.0625 * MA, "trim leg of code 4, which sets the pair's current at the nominal code"),
 ]
 
 # Every sized transistor of the core is an array of one-finger units, because the drawn
@@ -80,13 +82,13 @@ DESIGN = [
 ARRAYS = [
     Array("main", "m1", "m1"), Array("main", "m2", "m2"),
     Array("cds", "n1", "n1"), Array("cds", "p1", "p1"), Array("cds", "mn2", "mn2"), Array("cds", "mp2", "mp2"),
-    Array("bias", "mb0", "mb", fingers=True), Array("bias", "mbp", "mb", fingers=True),
-    Array("bias", "mpb", "pb", fingers=True), Array("bias", "mpg", "pb", fingers=True),
-    Array("bias", "mpn", "pb", fingers=True), Array("bias", "mpf", "pb", fingers=True),
-    Array("bias", "mrg", "m1", 1), Array("bias", "mrn", "n1", 1), Array("bias", "mrf", "mf", 1),
+    Array("bias", "mb0", "mb", fingers=True), Array("bias", "mbp", "mbp", fingers=True),
+    Array("bias", "mpb", "pb", fingers=True), Array("bias", "mpg", "pbf", fingers=True),
+    Array("bias", "mpf", "pbf", fingers=True),
+    Array("bias", "mrg", "m1", 1), Array("bias", "mrf", "mf", 1),
     Array("bias", "mt0", "mt0", fingers=True), Array("bias", "mt1", "mt1", fingers=True),
     Array("bias", "mt2", "mt2", fingers=True),
-    Array("bias", "mrp2", "mp2"), Array("bias", "mpm", "mp2"), Array("bias", "mrn2", "mn2"),
+    Array("bias", "mrp2", "mp2", 1), Array("bias", "mpm", "mp2", 1), Array("bias", "mrn2", "mn2", 1),
     Array("buffer", "mf", "mf"),
 ]
 
