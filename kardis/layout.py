@@ -695,7 +695,7 @@ def tap_track(canvas, track, x, up="metal3"):
 
 
 def draw_cds(core):
-    """CDS: input caps over M1, stage 1 and the pair beside their replicas, loads and caps."""
+    """CDS: input caps over M1, the pair beside its replicas, stage 1, loads and caps."""
     c = core.canvas
     main = core.main_box
     for path, nets in [("cds.xn1", dict(d="cds.s1", g="cds.n1g", s="vss")),
@@ -705,7 +705,7 @@ def draw_cds(core):
                        ("bias.xmrn2", dict(d="vbn2", g="vbn2", s="vss")),
                        ("bias.xmrp2", dict(d="vbp2", g="vbp2", s="vdd")),
                        ("bias.xmpm", dict(d="vbn2", g="vbp2", s="vdd")),
-                       ("bias.xmrn", dict(d="vbn1", g="vbn1", s="vss"))]:
+                       ("cds.xrb1", dict(a="vg1", b="cds.n1g"))]:
         core.device(path, **nets)
 
     # input caps on the GATE strap, left column
@@ -725,7 +725,7 @@ def draw_cds(core):
     # a channel of vertical Metal3 lines between the left column and the CDS rows
     west = max(caps.x1, 1.5 + core.devices["match.xc1"].um("w") + 1.2) + 0.8
     lanes = {net: snap(west + 0.8 * index) for index, net in
-             enumerate(["vg1", "vbn1", "vbp2", "vbn2", "fbo", "fbi", "vcas"])}
+             enumerate(["vg1", "vbp2", "vbn2", "fbo", "fbi", "vcas"])}
     core.lanes = lanes
 
     # FBO and FBI pins side by side east of the main path, then the TANK strap beside them
@@ -740,7 +740,7 @@ def draw_cds(core):
 
     # pMOS row over the nMOS row in columns, each nMOS under its pMOS twin with their gates lined up
     y_n = main.y1 + 7.0
-    n_height = max(core.mos(p).bbox().h for p in ("bias.xmrn2", "cds.xmn2", "bias.xmrn", "cds.xn1"))
+    n_height = max(core.mos(p).bbox().h for p in ("bias.xmrn2", "cds.xmn2", "cds.xn1"))
     top_n = y_n + n_height
     columns = [(core.dummy("cds.xmp2", "cds_mp2_dl", tie=True), core.dummy("cds.xmn2", "cds_mn2_dl", tie=True)),
                (core.mos("bias.xmrp2"), core.mos("bias.xmrn2")),
@@ -761,26 +761,20 @@ def draw_cds(core):
         x = max(item.bbox.x1 for item in items) + 0.6
     _, mrp2, mp2, mpm, p_dummy = prow
 
-    # stage-1 nMOS with the VBN1 replica east of the columns
-    rest = [core.dummy("bias.xmrn", "bias_mrn_dl", tie=True), core.mos("bias.xmrn"),
-            core.dummy("bias.xmrn", "bias_mrn_dr", tie=True), core.mos("cds.xn1", source_height=0.6)]
-    placed += row(c, rest, snap(p_dummy.bbox.x1 + 2.0), top_n, gap=0.6, kind="n", gaps={2: 1.5})
+    # stage-1 nMOS east of the columns, P1 over it
+    placed += row(c, [core.mos("cds.xn1", source_height=0.6)], snap(p_dummy.bbox.x1 + 2.0), top_n)
     nrow = placed
     ties = [item["tie"] for item in nrow]
     c.rect("metal1", Box(ties[0].x0 + 0.3, ties[0].cy - 0.3, ties[-1].x1 - 0.3, ties[0].cy + 0.3))
-    _, mrn2, mn2, dummy_n, _, mrn, _, n1 = nrow
-
-    # P1 goes east of the VBN1 replica's rise, which climbs past the pMOS row to its bias line
-    rise = snap(mrn["vbn1"].x1 - 0.2)
-    p1_x = snap(max(p_dummy.bbox.x1 + 4.0, rise + 1.0))
-    p1 = place(c, p1_macro, at=(p1_x, top_p - p1_macro.bbox().h))
+    _, mrn2, mn2, dummy_n, n1 = nrow
+    p1 = place(c, p1_macro, at=(snap(p_dummy.bbox.x1 + 4.0), top_p - p1_macro.bbox().h))
     prow.append(p1)
     ties = [item["tie"] for item in prow]
     c.rect("metal1", Box(ties[0].x0 + 0.3, ties[0].cy - 0.3, ties[-1].x1 - 0.3, ties[0].cy + 0.3))
     c.rect("nwell", Box(prow[0].bbox.x0, min(i.bbox.y0 for i in prow), p1.bbox.x1, top_p))
 
     # diodes: drain track to gate bar
-    for item, net in ((mrn2, "vbn2"), (mrn, "vbn1"), (mrp2, "vbp2")):
+    for item, net in ((mrn2, "vbn2"), (mrp2, "vbp2")):
         g, t = item["g"], item[net]
         c.vwire("metal2", g.cx, t.cy, g.cy, 0.3)
         stack(c, g.cx, g.cy, "metal1", "metal2")
@@ -803,7 +797,7 @@ def draw_cds(core):
 
     # S1: stage-1 drains joined in Metal3 past the end of P1
     sn, sp = n1["cds.s1"], p1["cds.s1"]
-    sx = snap(max(sn.x1, sp.x1, mrn.bbox.x1 + 2.0) + 1.0)
+    sx = snap(max(sn.x1, sp.x1) + 1.0)
     c.rect("metal2", Box(sn.x1 - 0.3, sn.y0, sx + 0.2, sn.y1))
     c.rect("metal2", Box(sp.x1 - 0.3, sp.y0, sx + 0.2, sp.y1))
     route(c, "metal2", sx, sn.cy, [("metal3", "y", sp.cy)], end="metal2")
@@ -910,14 +904,12 @@ def draw_cds(core):
     end = rl["a"]
     route(c, "metal1", end.cx, end.cy, [("metal4", "x", tank.cx)], end="metal5")
 
-    # bias lines: Metal4 from the lanes to the resistor tops and replicas
-    y_b = {"vbn1": snap(rb1["a"].cy + 1.0), "vbn2": snap(rb1["a"].cy + 1.8), "vbp2": snap(rb1["a"].cy + 2.6)}
-    for net, resistor in (("vbn1", rb1), ("vbn2", rbn2), ("vbp2", rbp2)):
+    # bias lines: Metal4 from the lanes to the resistor tops and replicas, RB1's from the VG1 lane
+    y_b = {"vg1": snap(rb1["a"].cy + 1.0), "vbn2": snap(rb1["a"].cy + 1.8), "vbp2": snap(rb1["a"].cy + 2.6)}
+    for net, resistor in (("vg1", rb1), ("vbn2", rbn2), ("vbp2", rbp2)):
         end = resistor["a"]
         c.rect("metal1", Box(end.cx - 0.15, end.cy, end.cx + 0.15, y_b[net]))
         reach = end.cx
-        if net == "vbn1":
-            reach = max(reach, snap(mrn["vbn1"].x1 - 0.2))
         if net == "vbn2":
             reach = max(reach, snap(mpm["vbn2"].x1 - 0.2))
         if net == "vbp2":
@@ -925,15 +917,13 @@ def draw_cds(core):
         c.hwire("metal4", lanes[net], reach, y_b[net], 0.4)
         stack(c, end.cx, y_b[net], "metal1", "metal4")
         stack(c, lanes[net], y_b[net], "metal3", "metal4")
-    # replicas: VBN1 and MPM's drain up in Metal3, the VBN2 replica west to its lane in Metal2
-    x, y = tap_track(c, mrn["vbn1"], rise)
-    route(c, "metal3", x, y, [("metal3", "y", y_b["vbn1"])], end="metal4")
+    # replicas: MPM's drain up in Metal3, the VBN2 replica west to its lane in Metal2
     x, y = tap_track(c, mpm["vbn2"], snap(mpm["vbn2"].x1 - 0.2))
     route(c, "metal3", x, y, [("metal3", "y", y_b["vbn2"])], end="metal4")
     t = mrn2["vbn2"]
     c.rect("metal2", Box(lanes["vbn2"] - 0.2, t.y0, t.x1, t.y1))
     tap_track(c, Box(lanes["vbn2"] - 0.2, t.y0, lanes["vbn2"] + 0.2, t.y1), lanes["vbn2"])
-    core.lane_bottom = {"vbn2": t.cy, "vbn1": y_b["vbn1"], "vbp2": y_b["vbp2"]}
+    core.lane_bottom = {"vbn2": t.cy, "vbp2": y_b["vbp2"]}
     x, y = tap_track(c, mrp2["vbp2"], snap(mrp2["vbp2"].x1 - 0.2))
     route(c, "metal3", x, y, [("metal3", "y", y_b["vbp2"])], end="metal4")
     stub = stubs[mpm]
@@ -1137,6 +1127,35 @@ def mirror_array(core, name, kind, paths, gate_net):
     return macro
 
 
+def series_block(core, canvas, chains, x, y, pitch=1.4):
+    """Resistor segments laid flat one over another, each chain joined end to end in Metal1."""
+    ends = {}
+    placed = []
+    for paths, side in chains:
+        # a turn of 90 puts the a end east, so alternate turns bring each joint to one side
+        items = []
+        for index, path in enumerate(paths):
+            east = (index % 2 == 0) == (side == "east")
+            item = place(canvas, core.resistor(path), at=(x, y + len(placed) * pitch),
+                         rotation=90 if east else 270)
+            items.append(item)
+            placed.append(item)
+
+        # joints between the segments, on the nets that the netlist gives them
+        for index in range(1, len(paths)):
+            core.device(paths[index], a=core.devices[paths[index - 1]].nets["b"])
+            low, high = items[index - 1]["b"], items[index]["a"]
+            if abs(low.cx - high.cx) > 0.01:
+                raise RuntimeError(f"{paths[index]}: its a end does not meet the segment below")
+            canvas.rect("metal1", Box(low.x0, low.y0, low.x1, high.y1))
+        ends[core.devices[paths[0]].nets["a"]] = items[0]["a"]
+        ends[core.devices[paths[-1]].nets["b"]] = items[-1]["b"]
+    bbox = placed[0].bbox
+    for item in placed[1:]:
+        bbox = bbox.union(item.bbox)
+    return ends, bbox
+
+
 def plate_tab(canvas, plate, x, down, layer):
     """A tab below a plate, on the plate's own layer, ending in a stack."""
     y = snap(plate.y0 - down)
@@ -1161,7 +1180,7 @@ def draw_bias(core):
     _, nm, _ = row(c, [core.dummy("bias.xmb0", "bias_nmirror_dl", tie=True), narray,
                        core.dummy("bias.xmb0", "bias_nmirror_dr", tie=True)], x0, top, gap=0.6)
     parray = mirror_array(core, "bias_pmirror", "p",
-                          ["bias.xmpb", "bias.xmpg", "bias.xmpn", "bias.xmpf"], "bias.vpb")
+                          ["bias.xmpb", "bias.xmpg", "bias.xmpf"], "bias.vpb")
     top = nm.bbox.y1 + 4.0 + parray.bbox().h
     _, pm, _ = row(c, [core.dummy("bias.xmpb", "bias_pmirror_dl", tie=True), parray,
                        core.dummy("bias.xmpb", "bias_pmirror_dr", tie=True)], x0, top, gap=0.6, kind="p")
@@ -1213,41 +1232,52 @@ def draw_bias(core):
 
     # bias lines on Metal4 above the pMOS mirror
     y_line = {net: snap(pm.bbox.y1 + 0.8 + 0.8 * index) for index, net in
-              enumerate(["vbn1", "vbp2", "vbn2", "vcas"])}
+              enumerate(["vbp2", "vbn2", "vcas"])}
     core.lane_top = dict(y_line)
 
     # lanes tap the pMOS mirror's outputs, the tracks running on past a short row
-    for net in ("vg1", "vbn1"):
-        track = pm[net]
-        if lanes[net] > track.x1 - 0.3:
-            track = c.rect("metal2", Box(track.x1 - 0.5, track.y0, lanes[net] + 0.3, track.y1))
-        tap_track(c, track, lanes[net])
+    track = pm["vg1"]
+    if lanes["vg1"] > track.x1 - 0.3:
+        track = c.rect("metal2", Box(track.x1 - 0.5, track.y0, lanes["vg1"] + 0.3, track.y1))
+    tap_track(c, track, lanes["vg1"])
     core.lane_top["vg1"] = pm["vg1"].cy
 
-    # resistors laid flat above the lines
+    # pull-up and pull-down segments in one block above the lines, RC beside it
+    # Four segments bring both ends of a chain to one side. The pull-up's ends lie east and
+    # the pull-down's west, so each side carries only two Metal3 lines.
     y = snap(y_line["vcas"] + 1.5)
-    rup = place(c, core.resistor("bias.xrup"), at=(x0, y), rotation=90)
-    rdn = place(c, core.resistor("bias.xrdn"), at=(x0 + 2.0, rup.bbox.y1 + 2.0), rotation=90)
-    rc = place(c, core.resistor("bias.xrc"), at=(rup.bbox.x1 + 6.0, y), rotation=90)
+    ends, block = series_block(core, c, [(["bias.xrup1", "bias.xrup2", "bias.xrup3", "bias.xrup4"], "east"),
+                                         (["bias.xrdn1", "bias.xrdn2", "bias.xrdn3", "bias.xrdn4"], "west")],
+                               x0, y)
+    rc = place(c, core.resistor("bias.xrc"), at=(block.x1 + 6.0, y), rotation=90)
 
     # resistor ends onto the lines
-    for end, net in ((rup["a"], "vbp2"), (rdn["a"], "vbn2"), (rc["a"], "vcas")):
+    for end, net in ((ends["vbp2"], "vbp2"), (ends["vbn2"], "vbn2"), (rc["a"], "vcas")):
         route(c, "metal1", end.cx, end.cy, [("metal3", "y", y_line[net])], end="metal4")
-    c.hwire("metal4", lanes["vbp2"], max(vbp2_x, rup["a"].cx), y_line["vbp2"], 0.4)
+    c.hwire("metal4", lanes["vbp2"], max(vbp2_x, ends["vbp2"].cx), y_line["vbp2"], 0.4)
     route(c, "metal2", vbp2_x, first.cy, [("metal3", "y", y_line["vbp2"])], end="metal4")
-    for net in ("vbn2", "vcas"):
-        c.hwire("metal4", lanes[net], max(rdn["a"].cx, rc["a"].cx), y_line[net], 0.4)
+    c.hwire("metal4", ends["vbn2"].cx, lanes["vbn2"], y_line["vbn2"], 0.4)
+    c.hwire("metal4", lanes["vcas"], rc["a"].cx, y_line["vcas"], 0.4)
+    verticals += [ends["vbp2"].cx, ends["vbn2"].cx, rc["a"].cx, rc["b"].cx, vbp2_x]
+
+    # the pull-up's VDD end steps east off the VBP2 drop before it falls to the pMOS tie
+    end = ends["vdd"]
+    vdd_x = nudge(snap(end.cx + 1.0), verticals, 1.0, snap(end.cx + 0.8), snap(rc["b"].cx - 1.0))
+    if vdd_x is None:
+        raise RuntimeError("the pull-up's VDD end finds no drop between the block and RC")
+    c.rect("metal1", Box(end.x0, end.y0, vdd_x + 0.2, end.y1))
+    verticals.append(vdd_x)
 
     # decoupling caps in a row on top, top plates down to the lines
     caps = {}
     x = x0
-    y_caps = snap(rdn.bbox.y1 + 7.0)
-    for path in ("bias.xcvc", "bias.xcn1", "bias.xcn2", "bias.xcp2", "bias.xcf"):
+    y_caps = snap(block.y1 + 7.0)
+    for path in ("bias.xcvc", "bias.xcn2", "bias.xcp2", "bias.xcf"):
         caps[path] = place(c, core.cap(path), at=(x, y_caps))
         x = caps[path].bbox.x1 + 3.0
     # A tab's drop keeps out of the lane channel, which moves with C1's width.
     channel = (min(lanes.values()) - 1.0, max(lanes.values()) + 1.0)
-    for path, net in (("bias.xcvc", "vcas"), ("bias.xcn1", "vbn1"), ("bias.xcn2", "vbn2"), ("bias.xcp2", "vbp2")):
+    for path, net in (("bias.xcvc", "vcas"), ("bias.xcn2", "vbn2"), ("bias.xcp2", "vbp2")):
         top = caps[path]["top"]
         tx = top.x0 + 8.0
         if channel[0] < tx < channel[1]:
@@ -1263,7 +1293,7 @@ def draw_bias(core):
 
     # VBF from the pMOS mirror's output near its east end, clear of the other drops, with the CF cap
     track = pm["vbf"]
-    verticals += list(lanes.values()) + [rup["a"].cx, rdn["a"].cx, rc["a"].cx, rc["b"].cx, vbp2_x]
+    verticals += list(lanes.values())
     x = nudge(snap(track.x1 - 2.0), verticals, 1.0, track.x0 + 0.5, track.x1 - 0.5)
     if x is None:
         raise RuntimeError("VBF finds no rise from the pMOS mirror clear of the other drops")
@@ -1284,7 +1314,7 @@ def draw_bias(core):
         route(c, "metal1", gx, gate.cy, [("metal3", "y", y)], end="metal4")
         core.trims.append((core.devices[path].nets["g"].upper(), gx, y))
 
-    core.bias = dict(nm=nm, pm=pm, switches=switches, tap=st, rup=rup, rdn=rdn, rc=rc, caps=caps,
+    core.bias = dict(nm=nm, pm=pm, switches=switches, tap=st, ends=ends, vdd_x=vdd_x, rc=rc, caps=caps,
                      y_top=y_top, y_caps=y_caps, verticals=verticals)
     core.bias_box = nm.bbox.union(pm.bbox).union(caps["bias.xcf"].bbox).union(switches[-1].bbox)
 
@@ -1295,7 +1325,7 @@ def connect(core):
     lanes = core.lanes
 
     # lanes from the bias band down to the CDS rows
-    for net in ("vbn1", "vbn2", "vbp2"):
+    for net in ("vbn2", "vbp2"):
         c.vwire("metal3", lanes[net], core.lane_top[net], core.lane_bottom[net], 0.4)
 
     # VG1: lane down past the main path, west to the replica, and to CG's plate
@@ -1340,7 +1370,7 @@ def connect(core):
         raise RuntimeError("VCAS finds no room on the cascode's gate bar beside the X drop")
     c.vwire("metal3", lanes["vcas"], core.lane_top["vcas"], y_vcas, 0.4)
     route(c, "metal3", lanes["vcas"], y_vcas, [("metal4", "x", vx), ("metal3", "y", gate.cy)], end="metal1")
-    for net in ("vbn1", "vbp2", "vbn2", "vcas"):
+    for net in ("vbp2", "vbn2", "vcas"):
         stack(c, lanes[net], core.lane_top[net], "metal3", "metal4")
 
     # VBF: down the gap east of the CDS block, past RFG's end, to the replica's gate
@@ -1417,11 +1447,11 @@ def power(core):
         drop(tie, x=x)
     c.rect("topmetal2", Box(bias["caps"]["bias.xcvc"].bbox.x0, band_y - 1.0, bias["caps"]["bias.xcf"].bbox.x1,
                             band_y + 1.0))
-    for path in ("bias.xcvc", "bias.xcn1", "bias.xcn2", "bias.xcf"):
+    for path in ("bias.xcvc", "bias.xcn2", "bias.xcf"):
         plate = bias["caps"][path]["bottom"]
         x, y = plate_tab(c, plate, snap(plate.x0 + 14.0), plate.y0 - band_y, "metal5")
         drop(Box(x, y, x, y), low="metal5")
-    end = bias["rdn"]["b"]
+    end = bias["ends"]["vss"]
     route(c, "metal1", end.cx, end.cy, [("metal3", "y", band_y)])
     drop(Box(end.cx, band_y, end.cx, band_y), low="metal3")
 
@@ -1448,23 +1478,22 @@ def power(core):
         c.rect(layer, Box(vdd - 1.0, band.y0, vdd + 1.0, rd.cy + 1.0))
     c.stack(Box(vdd - 1.0, rd.cy - 1.0, vdd + 1.0, rd.cy + 1.0), "metal3", "topmetal2")
 
-    # VDD onto the pMOS mirror's tie, RC, RUP and CP2's bottom plate
+    # VDD onto the pMOS mirror's tie, RC, the pull-up and CP2's bottom plate
     # The tie runs on east to RC's VDD end, and the drops stay east of the VSS spine.
     tie = bias["pm"]["tie"]
     end = bias["rc"]["b"]
     reach = max(tie.x1, snap(end.cx + 0.2))
     route(c, "metal1", end.cx, end.cy, [("metal3", "y", tie.cy)], end="metal1")
+    route(c, "metal1", bias["vdd_x"], bias["ends"]["vdd"].cy, [("metal3", "y", tie.cy)], end="metal1")
     c.rect("metal1", Box(tie.x1 - 1.0, tie.y0, reach, tie.y1))
     low = max(spine + 4.0, tie.x0 + 1.0, reach - 38.0)
     plate = bias["caps"]["bias.xcp2"]["bottom"]
-    drops = spread(low, reach - 3.0, 3, bias["verticals"] + [snap(plate.x0 + 14.0), tie.x0 + 0.6], 1.0)
+    drops = spread(low, reach - 3.0, 3, bias["verticals"] + [snap(plate.x0 + 14.0)], 1.0)
     if not drops:
         raise RuntimeError("VDD finds no drop onto the pMOS mirror's tie east of the VSS spine")
     c.rect("topmetal2", Box(drops[0] - 1.0, tie.cy - 1.0, vdd, tie.cy + 1.0))
     for x in drops:
         drop(tie, x=x)
-    end = bias["rup"]["b"]
-    route(c, "metal1", end.cx, end.cy, [("metal3", "x", tie.x0 + 0.6), ("metal3", "y", tie.cy)], end="metal1")
     plate = bias["caps"]["bias.xcp2"]["bottom"]
     x, y = plate_tab(c, plate, snap(plate.x0 + 14.0), 3.0, "metal5")
     stack(c, x, y, "metal3", "metal5")

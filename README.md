@@ -123,7 +123,7 @@ gdstk. The coils stay off the core as lumped models on its pins.
 ![KARDIS core](doc/kardis_core.png)
 
 The picture is made by `make picture` from the drawn layout. The core
-measures 290.8 by 215.2 um (62565 um2, the figure `kardis_core.area_um2` of
+measures 285.6 by 220.1 um (62864 um2, the figure `kardis_core.area_um2` of
 `signoff run signoff/kardis_core.toml`). M1 sits at the
 lower left corner inside a ptap guard ring, with its VG1 replica and two
 dummies beside it and the cascode to its right. The VSS pin lies on the bottom edge
@@ -132,30 +132,37 @@ east of the main path. The TANK strap drops straight from CL's bottom
 plate, so the CDS block is moved east when a wider main path would leave
 the strap no room under CL, and CL alone is moved east when longer CDS rows
 would. The CDS rows sit above the
-main path with each nMOS under its pMOS twin, the input caps and the
+main path with each nMOS under its pMOS twin, and RB1 takes N1's gate bias
+from the VG1 lane. The input caps and the
 match climb the left edge, the buffer fills the lower right, and the bias
 mirrors run along the top. The follower lies on the bottom edge, where its
 source bar reaches the FS pin through a TopMetal1 strap 2.4 um long, with its
 one-unit replica and two dummies to the west, CIN and RFG above it and COUT
 to the east. The iref mirror and the trim legs share one
-interleaved row, as do the four pMOS mirror legs, each row with a dummy at
+interleaved row, as do the three pMOS mirror legs, each row with a dummy at
 both ends. A row holds two odd finger counts at its ends, and further odd
-fingers go in pairs into short rows east of it. Metal3 lanes between the match and the CDS rows carry the bias
-nets down from the top, and VDD and VSS run on TopMetal2.
+fingers go in pairs into short rows east of it. Above the bias lines, the
+four 100 um rppd segments of the VBP2 pull-up and the four of the VBN2
+pull-down lie flat in one block of eight, joined in series at alternate
+ends, with RC to the east and the four decoupling caps above. Metal3 lanes
+between the match and the CDS rows carry the bias nets down from the top,
+and VDD and VSS run on TopMetal2.
 
 The script follows the sizes in the netlists, and the rows, straps and lanes
 are placed from the drawn extents of their neighbours, so every unit count
-that `make size` writes is drawn. For each count below, the current of M1 or
-of the follower was changed in `DESIGN` of `kardis/sizing.py`, and `make size
-layout` and `signoff run signoff/kardis_core.toml` were run. The idle current
-row is bounded for the design's currents, so it fails at these counts.
+that `make size` writes is drawn. Every row below comes from `make size
+layout` and `signoff run signoff/kardis_core.toml`. The first row is the
+design's own sizes, and for the others the current of M1 or of the follower
+was changed in `DESIGN` of `kardis/sizing.py`. Only DRC and LVS are listed,
+because the idle current moves with these counts.
 
 | device | units | core (um) | DRC | LVS |
 |---|---|---|---|---|
-| M1 | 60 | 270.4 x 215.2 | no violation | 293 devices and 17 ports match |
-| M1 | 140 | 311.2 x 215.2 | no violation | 373 devices and 17 ports match |
-| follower MF | 40 | 285.9 x 215.2 | no violation | 303 devices and 17 ports match |
-| follower MF | 100 | 306.1 x 215.2 | no violation | 363 devices and 17 ports match |
+| M1 and follower MF | 100 and 60 | 285.6 x 220.1 | no violation | 329 devices and 17 ports match |
+| M1 | 60 | 265.2 x 220.1 | no violation | 289 devices and 17 ports match |
+| M1 | 140 | 306.0 x 220.1 | no violation | 369 devices and 17 ports match |
+| follower MF | 40 | 285.6 x 220.1 | no violation | 309 devices and 17 ports match |
+| follower MF | 100 | 305.8 x 220.1 | no violation | 369 devices and 17 ports match |
 
 | pin | edge | layer |
 |---|---|---|
