@@ -94,6 +94,50 @@ the two paths' third-order terms differ in shape and not only in size
 itself rose from -0.68 to +3.27 dBm, and the IIP3 with the path on reaches
 the stretch row at tt.
 
+The attempts below follow the budget of ``doc/design_notes.rst``
+("Budget of the cancellation at ss_hot"). They ran on the extracted core of
+5d72a60 with the named parts added to its extracted netlist in copies of the
+cds, paths, sparam and noise benches' decks (so the added devices carry no
+wiring of their own): two-tones at -25 dBm a tone at tt, nominal code against
+code 0, the IIP3 of each product and the worse one for the benefit.
+
+15. A lower-Q tank with a stronger pair. A resistor across TANK (3 kohm, then
+    1.5 kohm, Lt raised to 4.7 nH for the same lag) takes stage 1's group
+    delay from 130 to 103 and 88 ps and abs(A1) from 4.10 to 3.27 and 2.82.
+    The products then lie 19 and 14 deg apart in place of 35 deg, but the
+    path's term falls to 0.49 of the code-0 term. More pair current in the
+    same width gives little: 1.5, 2 and 2.5 times give 1.90, 2.24 and
+    2.44 dB with 1.5 kohm and 2.75 and 3.30 dB (1.5 and 2 times) with
+    3 kohm. Two and four times the pair's width with 1.5 kohm give 4.52 and
+    5.43 dB, but r rises to 0.23 and 0.28 and S21 at tt falls to 9.2 dB and
+    then 5.2 dB, with the NF past 11 dB. The present tank with the pair at
+    1.25 times (312 uA) gives 3.95 dB with NF at ss_hot of 4.84 dB.
+16. Stage 1 at 1 mA (N1 and P1 doubled) with the tank's Q halved (1.5 kohm
+    across TANK, Lt of 4.55 nH): abs(A1) 3.99, group delay 60 ps over M1's,
+    5.44 dB at the pair's present current and 5.31 dB at 1.25 times, with the
+    products 22 deg and a factor of 1.27 apart. The doubled stage 1 sends
+    twice the noise into GATE through its gate-drain capacitance: NF 5.37 dB
+    at tt and 5.67 dB at ss_hot, and S11 -7.93 dB at ff_cold.
+17. The same stage 1 with P1 cascoded (a pMOS cascode of P1's size with its
+    gate held at 0 V, Lt of 4.2 nH), so that S1 no longer drives GATE
+    through P1's gate-drain capacitance: NF 4.95 dB at tt and 5.00 dB at
+    ss_hot, abs(A1) 3.86, group delay 74 ps over M1's, and 4.71 dB at the
+    pair's current times 0.9 (4.54 dB at 1.0 and 4.33 dB at 0.8), the
+    products 30 deg and a factor of 1.3 apart. P1 keeps only 0.27 V of VSD at
+    ss_cold and S1 falls to 0.37 V there, and S11 is -8.4 to -8.9 dB before
+    the match is searched again.
+
+None of the three meets the row with the NF and S21 rows held, so the row
+stays in ``signoff/pending`` with 3.36 dB, the figure of the core in place.
+What bounds it is the group delay that stage 1 needs for its gain: a
+residual of 0.22 on the worse product asks the two products within about
+27 deg and 10 % of each other at the full size, and the tank gives that only
+at a Q under about 2, where abs(A1) at today's 7.3 GHz of gm/C at S1 falls
+to 2 to 2.8 and the pair can no longer reach the size at an r that S21 and
+the NF allow. Attempt 17 is the nearest (4.71 dB at an NF at its limit), and
+a compact S1 net with a cascoded stage 1 is the next step that the budget
+names.
+
 IIP3 across the band (at least -5 dBm at 6.3, 7.5 and 8.9 GHz, no worse than code 0)
 --------------------------------------------------------------------------------------
 

@@ -778,3 +778,149 @@ rises again to 9 GHz, which no tank follows, so the main pole pair is up to
 1.2 dB from GATE's shape at the band edges, and at ff_cold the model reads
 the band points at 6.3 and 8.9 GHz 1.55 and 2.21 dB high (``make
 sweep-iip3`` at 7d60791; ``doc/attempts.rst``, model-band).
+
+
+The path's term bends between the two IM3 products
+--------------------------------------------------
+
+The band redesign met every binding row but gained only 3.36 dB of IIP3 at the
+port from the CDS path. The split bench takes the two-tones of the extracted
+core apart product by product (``signoff sim sweeps/kardis_sweeps.toml split
+--corner tt,ss_hot`` on the core of 5d72a60, whose drawing and design/ are
+those of 186b566). It runs the nominal code and code 0 at -35, -30 and
+-25 dBm a tone at 7.5 GHz and at -25 dBm at 6.3 and 8.9 GHz, and gives for each
+product what the CDS path adds over the code-0 term (its size, and its angle
+away from antiphase), the buffer's own IM3 over the core's carried to the port
+(``kardis/buffer.py``), and the fifth-order share from the -35 and -25 dBm
+runs, checked against the -30 dBm run within 0.85 to 1.12.
+
+.. list-table:: The CDS path's term over the code-0 term at -25 dBm
+   :header-rows: 1
+
+   * - Point
+     - Lower product (2f1 - f2)
+     - Upper product (2f2 - f1)
+   * - port, tt, 7.5 GHz
+     - 1.00 at 15 deg, residual 0.26
+     - 0.71 at -20 deg, residual 0.41
+   * - DRAIN, tt, 7.5 GHz
+     - 1.80 at -5 deg, residual 0.81
+     - 0.97 at -40 deg, residual 0.67
+   * - port, ss_hot, 7.5 GHz
+     - 0.85 at 10 deg, residual 0.22
+     - 0.60 at -24 deg, residual 0.51
+   * - port, tt, 6.3 GHz
+     - 0.47 at 73 deg
+     - 0.60 at 58 deg
+   * - port, tt, 8.9 GHz
+     - 0.24 at -6 deg
+     - 0.22 at -6 deg
+   * - buffer's own over the core's, code 0, tt
+     - 1.31 at -47 deg
+     - 0.88 at -49 deg
+   * - fifth-order share at the port, code 4 and code 0, tt
+     - 0.18 and 0.09
+     - 0.08 and 0.03
+
+The upper product sets the intercept. There the path's term arrives 20 deg
+from antiphase at 0.71 of the size that cancels, while on the lower product it
+sits 15 deg the other way at the full size. The two lie 35 deg and a factor
+of 1.4 apart, so no code and no pair size cancels both, and the best residual
+that one complex scale leaves on the pair of products is about 0.36.
+
+The term that stays is the path's own shape, not the main path's. Referred to
+the gate's tones and to the main path's gain at each IM3 frequency, the
+code-0 terms of the core and of the buffer each turn by only 9 to 11 deg
+between the products, while the path's term turns 25 deg the other way and
+falls by 1.4. Two things put the tank into it:
+
+- The pair's cubic acts on the tones after stage 1's tank, whose group delay
+  is 130 ps at 7.5 GHz against 9 ps for M1's vgs (``stage1_delay_ps`` and
+  ``vgs_delay_ps`` of the paths bench at tt), and the tank peaks at 7.08 GHz,
+  under the tones.
+- Stage 1 makes IM3 of its own. A copy of the cds bench's deck at tt that also
+  saves S1 shows 0.29 and 0.20 mV at 7.2 and 7.8 GHz against tones of 85 mV
+  at code 0, 49 dB down, shaped by the tank at the IM3 frequencies. The pair
+  passes it on linearly. From DC sweeps of the pair at its bias (1.18 mS and
+  0.83 mA/V^3 together) this relayed term and the pair's own cubic are of the
+  same size, 0.32 uA each at X.
+
+The main path's term is not the one to blame here, and the buffer does not
+cap the port as it did on the nMOS sink: its own IM3 is about the core's, and
+the CDS path cancels the sum. The fifth-order share stays under 0.3 of the
+residual at the depth that 6 dB asks (0.18 of 0.26 on the lower product is
+0.21 of 0.22). At 6.3 GHz the tank lies far from the tones and the path's term
+arrives 58 to 73 deg off, which is why code 0 costs only 0.2 to 0.9 dB at the
+band's low edge, and at 8.9 GHz it is in phase but a fifth of the size.
+
+The lever is therefore the tank's group delay against the strength that the
+path needs, which the budget below writes down at ss_hot.
+
+
+Budget of the cancellation at ss_hot
+------------------------------------
+
+The figures come from the extracted core of 5d72a60 at ss_hot: the split
+bench, the paths bench, and AC and ``.noise`` runs of copies of the paths and
+noise benches' decks (with a current injected at S1 and the tank coil opened
+for the capacitance, and the output noise summed by device group).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Measured at ss_hot
+     - What 6 dB asks
+   * - angle of the path's term at the port, worse product, 7.5 GHz
+     - 24 deg (upper), 10 deg on the lower
+     - 10 deg at most
+   * - size of the path's term over the code-0 term
+     - 0.60 and 0.85
+     - within about 10 % of 1 on both
+   * - group delay of stage 1 less M1's vgs at 7.5 GHz
+     - 134 less 9 ps
+     - 30 ps or less (3.2 deg a product)
+   * - capacitance at S1, pair gates included
+     - 116 fF: 30 fF of wiring at S1, 43 fF at TANK (30 fF of it CL's
+       plate), 22 and 17 fF on the pair's gate nets
+     -
+   * - stage-1 gm and gm / (2 pi C)
+     - 5.3 mS, 7.3 GHz
+     - 32 GHz (abs(A1) of 4 on a tank of 40 ps)
+   * - the pair's abs(a3/a1), strong inversion
+     - 0.70 V^-2 at its bias, 1.2 V^-2 at most (DC sweeps)
+     -
+   * - fifth-order share at the port at -25 dBm, code 4
+     - 0.14 and 0.02 of the IM3, 0.13 and 0.04 of the target residual
+     - under 0.3 of the residual
+   * - the path at 6.3 and 8.9 GHz
+     - 70 and 56 deg off at 0.42 and 0.52; 10 deg off at 0.19 and 0.18
+     - no worse than code 0
+   * - M1's density against its gm3 zero (A/m)
+     - 61.1 at 10 mA on 166 um; zero at 28.3 (ss_hot) and 56.4 (ff_cold)
+     - above 56.4 at every corner, so at most 177 um at 10 mA or 106 um at
+       6 mA
+   * - S21 at 9 GHz
+     - gate 1.06 per volt of wave, Gm 43.4 mS, (1 - r) 0.93, 118 ohm at
+       DRAIN per ampere of M1, buffer 0.59: 10.18 dB
+     - 9 dB, so 1.18 dB to spend
+   * - NF, highest from 6 to 9 GHz
+     - 4.64 dB; of the added output noise at 7.5 and 9 GHz, stage 1 34 and
+       16 %, M1 22 and 26 %, the cascode 11 and 19 %, the pair 3 %
+     - 5.0 dB, so 0.36 dB to spend
+   * - the follower's current
+     - 8.4 mA at ss_hot; the two-tone peak at FS is 164 mV at tt into
+       22.6 mS (50 ohm beside Lo), 3.7 mA
+     - about twice the peak, 7.4 mA
+
+A tank whose group delay stays within 30 ps of M1's vgs has a Q of 0.94 or
+less at 7.5 GHz, so a bandwidth of 8 GHz and an abs(A1) of about 0.9 at
+today's 7.3 GHz of gm/C. The path cancels M1's in-band term at r near 0.1 only
+with abs(A1) near 4, because the pair's abs(a3/a1) is at most 1.2 V^-2 in
+strong inversion and r falls as 1/abs(A1)^2. The gap is a factor of 4.4 in
+gm/C at S1. About 70 % of S1's capacitance is wiring and CL's plate, so a
+compact S1 (CL's plate off TANK, the pair beside stage 1) can give a factor
+near 2, and the rest must come from stage-1 current, whose noise reaches
+GATE through N1's and P1's gate-drain capacitance: stage 1 already makes a
+third of the added noise at 7.5 GHz. The attempts of this budget are in
+``doc/attempts.rst`` (cds_benefit 15 to 17).
