@@ -6,9 +6,9 @@
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
 * capacitance with a low Q, so M1's gate swing falls by only 5 dB from 6 to
 * 9 GHz, and Ls sets the real part. Ld and Rd load the drain and peak it near
-* 9 GHz, which holds S21 within 2.2 dB across the band. Lt is the stage-1
+* 9 GHz, which holds S21 within 2.7 dB across the band. Lt is the stage-1
 * tank and Lo the follower's return.
-.param l_l1=1.229n l_lg=0.347n l_ls=0.241n l_ld=0.903n l_lt=4.484n l_lo=2n
+.param l_l1=1.15n l_lg=0.33n l_ls=0.245n l_ld=0.96n l_lt=4.5n l_lo=2n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 * FBO and FBI close the stage-1 bias loop outside the core, so the loop bench

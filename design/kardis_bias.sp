@@ -24,7 +24,7 @@ XMPF VBF VPB VDD VDD bias_mpf
 XMRF VBF VBF VRF VSS bias_mrf
 XRRF VRF VSS VSS rppd w=1u l=1.97u
 
-* trim legs, copies of the reference for 12.5, 25 and 62.5 uA
+* trim legs, copies of the reference for 12.5, 25 and 75 uA
 XMT0 T0D IBIAS VSS VSS bias_mt0
 XMS0 VBP2 TRIM0 T0D VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMT1 T1D IBIAS VSS VSS bias_mt1
@@ -32,17 +32,17 @@ XMS1 VBP2 TRIM1 T1D VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XMT2 T2D IBIAS VSS VSS bias_mt2
 XMS2 VBP2 TRIM2 T2D VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
-* VBP2 from a quarter-size replica of MP2, one of its four fingers, pulled to
-* VDD at code 0 through 204 kohm in four segments, so the pull takes about 6 % of
-* the replica's current
+* VBP2 from a replica of one of MP2's eight fingers, pulled to VDD at code 0
+* through 204 kohm in four segments, so the pull takes about 5 % of the
+* replica's current
 XMRP2 VBP2 VBP2 VDD VDD bias_mrp2
 XRUP1 VBP2 RUP1 VSS rppd w=0.5u l=100u
 XRUP2 RUP1 RUP2 VSS rppd w=0.5u l=100u
 XRUP3 RUP2 RUP3 VSS rppd w=0.5u l=100u
 XRUP4 RUP3 VDD VSS rppd w=0.5u l=100u
 
-* VBN2 from a quarter-size replica of MN2, fed 1:1 from VBP2, pulled to VSS
-* at code 0 in the same way
+* VBN2 from a replica of one of MN2's eight fingers, fed 1:1 from VBP2,
+* pulled to VSS at code 0 in the same way
 XMPM VBN2 VBP2 VDD VDD bias_mpm
 XMRN2 VBN2 VBN2 VSS VSS bias_mrn2
 XRDN1 VBN2 RDN1 VSS rppd w=0.5u l=100u

@@ -57,10 +57,10 @@ class Copy:
 DESIGN = [
     Device("m1", "n", 0.13 * UM, 10 * MA, 6.6, 0.5, 3 * UM, "main path, just above its gm3 zero for fT and a compressive a3", True),
     Device("m2", "n", 0.13 * UM, 10 * MA, 9.5, 0.6, 4 * UM, "cascode at low VGS, so X leaves M1 and the pair 100 mV over VDSAT at the two-tone peak"),
-    Device("n1", "n", 0.13 * UM, 0.5 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, mirrored from iref", True),
-    Device("p1", "p", 0.13 * UM, 0.5 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
-    Device("mn2", "n", 0.13 * UM, 0.175 * MA, 6.4, 0.5, 0.7 * UM, "CDS pair nMOS, on the same side of its gm3 zero as M1"),
-    Device("mp2", "p", 0.13 * UM, 0.175 * MA, 5.75, 0.6, 1.2 * UM, "CDS pair pMOS, on the same side of its gm3 zero as M1"),
+    Device("n1", "n", 0.13 * UM, 1 * MA, 6.5, 0.5, 2 * UM, "CDS stage 1 nMOS, at M1's density from its replica", True),
+    Device("p1", "p", 0.13 * UM, 1 * MA, 5.6, 0.7, 4 * UM, "CDS stage 1 pMOS, gate held by Rf"),
+    Device("mn2", "n", 0.13 * UM, 0.42 * MA, 4.0, 0.5, 0.35 * UM, "CDS pair nMOS, deep in strong inversion for its abs(gm3)/gm, on the same side of its gm3 zero as M1"),
+    Device("mp2", "p", 0.13 * UM, 0.55 * MA, 2.85, 0.6, 0.61 * UM, "CDS pair pMOS, deep in strong inversion for its abs(gm3)/gm, on the same side of its gm3 zero as M1"),
     Device("mf", "n", 0.13 * UM, 6 * MA, 7.5, 0.9, 4 * UM, "output follower, source returned through Lo, mirrored from its replica", True),
     Device("mb", "n", 1 * UM, 0.1 * MA, 14, 0.5, 3 * UM, "iref reference diode, long for mirror accuracy"),
     Device("pb", "p", 1 * UM, 0.05 * MA, 12, 0.6, 6 * UM, "pMOS reference at half of iref"),
@@ -68,7 +68,7 @@ DESIGN = [
     Copy("pbf", "pb", 0.1 * MA, "pMOS feeds of the one-finger replicas, twice the reference"),
     Copy("mt0", "mb", 0.0125 * MA, "trim leg of code 1"),
     Copy("mt1", "mb", 0.025 * MA, "trim leg of code 2"),
-    Copy("mt2", "mb", 0.0625 * MA, "trim leg of code 4, which sets the pair's current at the nominal code"),
+    Copy("mt2", "mb", 0.075 * MA, "trim leg of code 4, which sets the pair's current at the nominal code"),
 ]
 
 # Every sized transistor of the core is an array of one-finger units, because the drawn
