@@ -334,6 +334,11 @@ def mos(kit, name, kind, wf, l, roles, gate_height=0.3, source_height=0.4, tie=T
         if role != "s":
             y = tracks[role]
             pad = canvas.rect("metal1", Box(strip.cx - 0.105, y, strip.cx + 0.105, y + height))
+
+            # Stretch the pad of a short finger, whose strip alone is under Metal1's
+            # 0.09 um2, to 0.18 um from the gate's contact pad and from the source bar.
+            if strip.w * strip.h < 0.1 and len(nets) == 1:
+                canvas.rect("metal1", Box(strip.cx - 0.105, -0.03, strip.cx + 0.105, top + 0.08))
             count = max(1, int((height - 0.1 + 0.22) // 0.41))
             y0 = pad.cy - (count * 0.19 + (count - 1) * 0.22) / 2
             for index in range(count):
