@@ -5,7 +5,7 @@
 * reference diode for iref, long channel for mirror accuracy
 XMB0 IBIAS IBIAS VSS VSS bias_mb0
 
-* pMOS reference at half of iref, so the bias network stays under 0.5 mA
+* pMOS reference at a quarter of iref, so the bias network stays under 0.5 mA
 XMBP VPB IBIAS VSS VSS bias_mbp
 XMPB VPB VPB VDD VDD bias_mpb
 
