@@ -27,7 +27,7 @@ XCC2P S1 P2G cap_cmim w=15u l=15u
 * pair gate bias, decoupled on the mirror side
 XRBN2 VBN2 N2G VSS rppd w=0.5u l=50u
 XRBP2 VBP2 P2G VSS rppd w=0.5u l=50u
-* pair deep in strong inversion, about 0.4 and 0.5 mA in eight fingers each,
+* pair deep in strong inversion, about 0.3 and 0.47 mA in eight fingers each,
 * where abs(gm3)/gm is near its largest and on the same side of the zero as M1
 XMN2 X N2G VSS VSS cds_mn2
 XMP2 X P2G VDD VDD cds_mp2
