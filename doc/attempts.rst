@@ -115,9 +115,11 @@ code 0, the IIP3 of each product and the worse one for the benefit.
 16. Stage 1 at 1 mA (N1 and P1 doubled) with the tank's Q halved (1.5 kohm
     across TANK, Lt of 4.55 nH): abs(A1) 3.99, group delay 60 ps over M1's,
     5.44 dB at the pair's present current and 5.31 dB at 1.25 times, with the
-    products 22 deg and a factor of 1.27 apart. The doubled stage 1 sends
-    twice the noise into GATE through its gate-drain capacitance: NF 5.37 dB
-    at tt and 5.67 dB at ss_hot, and S11 -7.93 dB at ff_cold.
+    products 22 deg and a factor of 1.27 apart. NF 5.37 dB at tt and
+    5.67 dB at ss_hot, and S11 -7.93 dB at ff_cold. The NF came from the
+    ideal 1.5 kohm across TANK and the tank's tuning, not from stage 1's
+    current: with XRL itself shortened in its place the same stage reads
+    4.17 and 4.61 dB (attempt 18).
 17. The same stage 1 with P1 cascoded (a pMOS cascode of P1's size with its
     gate held at 0 V, Lt of 4.2 nH), so that S1 no longer drives GATE
     through P1's gate-drain capacitance: NF 4.95 dB at tt and 5.00 dB at
@@ -127,16 +129,24 @@ code 0, the IIP3 of each product and the worse one for the benefit.
     ss_cold and S1 falls to 0.37 V there, and S11 is -8.4 to -8.9 dB before
     the match is searched again.
 
-None of the three meets the row with the NF and S21 rows held, so the row
-stays in ``signoff/pending`` with 3.36 dB, the figure of the core in place.
-What bounds it is the group delay that stage 1 needs for its gain: a
-residual of 0.22 on the worse product asks the two products within about
-27 deg and 10 % of each other at the full size, and the tank gives that only
-at a Q under about 2, where abs(A1) at today's 7.3 GHz of gm/C at S1 falls
-to 2 to 2.8 and the pair can no longer reach the size at an r that S21 and
-the NF allow. Attempt 17 is the nearest (4.71 dB at an NF at its limit), and
-a compact S1 net with a cascoded stage 1 is the next step that the budget
-names.
+18. Stage 1 at 1 mA with XRL shortened from 50 to 8 um (1.07 kohm), so the
+    tank's Q falls near 2 without an added noise source, Lt of 4.8 nH, and the
+    pair's current raised 1.2 times, again in the extracted netlist of
+    5d72a60: 6.70 dB at tt (+11.06 against +4.36 dBm), the products 19 deg and
+    a factor of 1.23 apart, NF 4.65 dB at ss_hot, S21 9.45 dB at ss_hot and
+    S11 -8.04 dB at ff_cold.
+
+Attempt 18 was then built and drawn. On the drawn core the tank sees the
+wiring of the larger stage 1, and the follower runs at 60 units, so the pair
+was moved deep into strong inversion (eight fingers of 0.34 and 0.60 um at
+about 0.3 and 0.47 mA, from one-finger replicas and a 75 uA trim leg), Rd
+lengthened to 3.2 um, the four coils searched again on the extracted sparam
+and noise decks, and Lt set to 4.5 nH for the products' balance. The extracted
+core meets the row: 6.21 dB at tt at the port (+9.04 against +2.83 dBm),
+6.35 dB on the lower product and 6.21 dB on the upper, 1.58 dB at DRAIN
+(``signoff sim signoff/kardis.toml cds --corner tt``). The cost is thin
+margins elsewhere: NF 4.91 dB at ss_hot, S21 9.27 dB at ss_hot and S11
+-8.60 dB at ff_cold.
 
 IIP3 across the band (at least -5 dBm at 6.3, 7.5 and 8.9 GHz, no worse than code 0)
 --------------------------------------------------------------------------------------

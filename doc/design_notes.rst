@@ -826,7 +826,7 @@ The upper product sets the intercept. There the path's term arrives 20 deg
 from antiphase at 0.71 of the size that cancels, while on the lower product it
 sits 15 deg the other way at the full size. The two lie 35 deg and a factor
 of 1.4 apart, so no code and no pair size cancels both, and the best residual
-that one complex scale leaves on the pair of products is about 0.36.
+that one complex scale leaves on the pair of products is 0.34.
 
 The term that stays is the path's own shape, not the main path's. Referred to
 the gate's tones and to the main path's gain at each IM3 frequency, the
@@ -849,7 +849,9 @@ The main path's term is not the one to blame here, and the buffer does not
 cap the port as it did on the nMOS sink: its own IM3 is about the core's, and
 the CDS path cancels the sum. The fifth-order share stays under 0.3 of the
 residual at the depth that 6 dB asks (0.18 of 0.26 on the lower product is
-0.21 of 0.22). At 6.3 GHz the tank lies far from the tones and the path's term
+0.21 of 0.22). Note that the slope window binds first: a fifth-order share of
+0.21 in phase already reads a slope of 3.27 between -30 and -25 dBm, so the
+share must stay under about 0.2. At 6.3 GHz the tank lies far from the tones and the path's term
 arrives 58 to 73 deg off, which is why code 0 costs only 0.2 to 0.9 dB at the
 band's low edge, and at 8.9 GHz it is in phase but a fifth of the size.
 
@@ -879,7 +881,9 @@ for the capacitance, and the output noise summed by device group).
      - within about 10 % of 1 on both
    * - group delay of stage 1 less M1's vgs at 7.5 GHz
      - 134 less 9 ps
-     - 30 ps or less (3.2 deg a product)
+     - what turns the path's term between the products as the code-0 term
+       turns, which the split bench reads (about 10 deg against the path's
+       25 deg the other way)
    * - capacitance at S1, pair gates included
      - 116 fF: 30 fF of wiring at S1, 43 fF at TANK (30 fF of it CL's
        plate), 22 and 17 fF on the pair's gate nets
@@ -892,7 +896,7 @@ for the capacitance, and the output noise summed by device group).
      -
    * - fifth-order share at the port at -25 dBm, code 4
      - 0.14 and 0.02 of the IM3, 0.13 and 0.04 of the target residual
-     - under 0.3 of the residual
+     - under 0.2 of the residual, for the slope window
    * - the path at 6.3 and 8.9 GHz
      - 70 and 56 deg off at 0.42 and 0.52; 10 deg off at 0.19 and 0.18
      - no worse than code 0
@@ -901,8 +905,9 @@ for the capacitance, and the output noise summed by device group).
      - above 56.4 at every corner, so at most 177 um at 10 mA or 106 um at
        6 mA
    * - S21 at 9 GHz
-     - gate 1.06 per volt of wave, Gm 43.4 mS, (1 - r) 0.93, 118 ohm at
-       DRAIN per ampere of M1, buffer 0.59: 10.18 dB
+     - gate 1.06 per volt of wave, Gm 43.4 mS, 118 ohm at DRAIN per ampere
+       of M1 (127 ohm at code 0, so (1 - r) of 0.93 is inside it) and buffer
+       0.59, whose product is S21: 10.18 dB
      - 9 dB, so 1.18 dB to spend
    * - NF, highest from 6 to 9 GHz
      - 4.64 dB; of the added output noise at 7.5 and 9 GHz, stage 1 34 and
@@ -913,9 +918,12 @@ for the capacitance, and the output noise summed by device group).
        22.6 mS (50 ohm beside Lo), 3.7 mA
      - about twice the peak, 7.4 mA
 
-A tank whose group delay stays within 30 ps of M1's vgs has a Q of 0.94 or
-less at 7.5 GHz, so a bandwidth of 8 GHz and an abs(A1) of about 0.9 at
-today's 7.3 GHz of gm/C. The path cancels M1's in-band term at r near 0.1 only
+The budget was first written against M1's vgs, whose group delay is 9 ps. A
+tank whose delay stays within 30 ps of it has a Q of 0.94 or less at
+7.5 GHz, so a bandwidth of 8 GHz and an abs(A1) of about 0.9 at today's
+7.3 GHz of gm/C. The review of this budget (``doc/design_review.rst``, D3)
+showed that the reference is the code-0 term's own turn between the products,
+which the split bench measures, and not M1's vgs. The path cancels M1's in-band term at r near 0.1 only
 with abs(A1) near 4, because the pair's abs(a3/a1) is at most 1.2 V^-2 in
 strong inversion and r falls as 1/abs(A1)^2. The gap is a factor of 4.4 in
 gm/C at S1. About 70 % of S1's capacitance is wiring and CL's plate, so a

@@ -158,7 +158,7 @@ Second review of the plan
      - Severity
      - Fix
      - Covered by
-   * - C1
+   * - Q1
      - A resistor load of stage 1 keeps its value while gm falls with
        temperature at a fixed iref, so abs(A1) drifts past the 10 % rule.
        A DC sweep of stage 1 cannot see an AC-coupled load either, so a
@@ -476,3 +476,150 @@ on the drawn core; the band points come from ``make sweep-iip3``
      - minor
      - The argument is stated with those numbers.
      - The band points with code 0 beside them.
+
+
+After the band redesign
+-----------------------
+
+The band redesign met every binding row but the CDS benefit, with its
+linearity from M1's bias point and 24.6 mW of supply. A first plan for the
+cancellation and the 15 mW budget moved M1 into moderate inversion at 6 mA
+with a 4 mA follower. One reviewer read it by hand calculation and found C1
+to C5, and the plan was replaced by a diagnosis per IM3 product and a budget
+at ss_hot (``doc/design_notes.rst``, "The path's term bends between the two
+IM3 products" and "Budget of the cancellation at ss_hot"). A second reviewer,
+who had no part in either, read that budget and the first change to the bias
+network and the follower, worked the corners and code 0 with short runs of
+the schematic with the drawn wiring laid on, and found D1 to D6. Figures
+named as extracted come from ``signoff sim signoff/kardis.toml BENCH
+--corner tt,ss_hot,ss_cold,ff_cold`` on the core in ``design/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the pair at M1's gm/ID, a pair device needs about 23 uA at
+       Ap = 4 and 6 mA, against 0.3 mA budgeted, and at 0.3 mA Ap is 1.7 and
+       r about 0.17 (1.6 dB of S21). About 65 fF of drawn wiring at S1 caps
+       gm/(2 pi C) near 31 GHz at 1.2 mA, where Ap = 4 at M1's lag asks 35 to
+       57 GHz.
+     - serious
+     - Stage 1 budgeted at ss_hot from the measured 116 fF at S1 (7.3 GHz of
+       gm/C at 0.5 mA). Stage 1 now runs at 1 mA on a tank of Q near 2, and
+       the pair sits deep in strong inversion, where its abs(a3/a1) is
+       largest, at about 0.3 and 0.47 mA.
+     - The paths bench (``abs_a1``, ``stage1_delay_ps``, ``r_share``) at the
+       four corners and the cds row at tt (6.21 dB, extracted).
+   * - C2
+     - The port's two-tone peak is 143 mV into about 22 mS, so the
+       follower's current swings 3.2 mA and a 4 mA follower keeps 0.8 mA on
+       the trough, with its IM3 near -53 dBc and its gain falling from 0.65
+       to 0.44.
+     - serious
+     - The follower at about twice the peak: 60 units, 7.63 mA at tt and
+       6.90 mA at ss_cold against a 3.4 to 3.7 mA peak.
+     - ``follower_ma`` and the intercepts of the iip3 bench at the four
+       corners, and the S21 rows.
+   * - C3
+     - An M1 expansive at every corner at 6 mA runs under 36 A/m, so it is
+       wider and slower (about 250 um, fT 28.5 GHz), and the lowest S21 at
+       ss_hot falls to 2 or 3 dB.
+     - serious
+     - M1 stays at 10 mA on 166 um (60.6 A/m), above its highest gm3 zero
+       (56.4 A/m at ff_cold), and the budget states the width that the gm3
+       tables allow at each current.
+     - The gm3 rule of ``make size`` at every corner, and the sparam and
+       noise rows at ss_hot.
+   * - C4
+     - 8 deg at the centre plus 60 ps between the products lets the worse
+       product sit 14.5 deg off, a residual of 0.25 and 5.9 dB. The landed
+       core met the centre rule within 0.13 deg and kept 0.41 on the upper
+       product.
+     - serious
+     - The phase is budgeted on each product at the port. The iip3 and cds
+       benches print each product on its own, and the split bench splits it
+       into the code-0 term and the path's.
+     - ``iip3_gain_lower_db`` and ``iip3_gain_upper_db`` of the cds bench
+       (6.35 and 6.21 dB at tt) and ``signoff sim sweeps/kardis_sweeps.toml
+       split``.
+   * - C5
+     - A fifth-order term of about 0.19 of the residual stood at -25 dBm on
+       the landed core (slope 3.20), and at the depth that 7 dB needs it
+       pushes the slope to 3.3 or more, where the iip3 and cds rows have no
+       figure.
+     - serious
+     - A third level (-35 dBm) separates the fifth-order share in the split
+       bench, and the slope is printed at every corner.
+     - ``fifth_share_on_lower`` and ``_upper`` of the split bench and
+       ``im3_slope`` of the iip3 bench: 3.20, 3.02, 2.96 and 2.88 at tt,
+       ss_hot, ss_cold and ff_cold.
+   * - D1
+     - N1 biased from VG1 runs at M1's replica density, 60.2 A/m against its
+       own replica's 62.1 A/m, so it loses 3 % of its current and abs(A1)
+       falls by 1.5 % at every corner, under the stage1_gain row at tt and
+       ss_cold, and the CDS benefit falls by 0.27 dB.
+     - serious
+     - Stage 1 was resized to 1 mA on a lower-Q tank for the cancellation,
+       and the tank, the pair's current and the match were tuned on the
+       extracted core with N1 biased from VG1. The stage1_gain row is centred
+       on the new typical (3.89) with its width of 10 % kept.
+     - The paths bench at the four corners (3.89, 3.55, 3.99 and 4.15) and
+       the cds row at tt.
+   * - D2
+     - The follower cut from 70 to 60 units takes Cgs off DRAIN and moves the
+       drain's peak up, so S21 at 6 GHz falls about 0.45 dB: 9.03 dB at the
+       crossing ss_hot_bcs and 9.78 dB at ss_hot, and the port's IIP3 falls
+       0.5 to 1.1 dB.
+     - serious
+     - Rd lengthened to 3.2 um (449 ohm) and the four coils searched again
+       on the extracted core with S21, S11 and the NF at ss_hot in the
+       objective.
+     - The sparam rows (9.27 dB at ss_hot, extracted) and ``make
+       crossings`` at ss_hot_bcs (``doc/crossings.rst``).
+   * - D3
+     - The phase budget was referred to M1's vgs (9 ps), but the code-0 term
+       itself turns 9 to 11 deg between the products, the other way from the
+       path's delay. With 39 ps of stage-1 delay the worse product sits 13
+       deg off against the 10 deg budget, a residual of 0.233 against the
+       0.234 that 6 dB asks.
+     - serious
+     - The budget's reference is the code-0 term's measured turn, which the
+       split bench reads, and the tank was tuned for the products' balance
+       on the extracted core rather than for a delay figure.
+     - ``signoff sim sweeps/kardis_sweeps.toml split --corner tt,ss_hot`` on
+       the core in place.
+   * - D4
+     - A fifth-order share of 0.3 does not fit the slope window: in phase,
+       0.21 gives a slope of 3.27 and 0.3 gives 3.40, where the fit refuses
+       the rows.
+     - minor
+     - The share is held under 0.2.
+     - ``im3_slope`` of the iip3 bench at every corner.
+   * - D5
+     - The S21 chain at 9 GHz, ss_hot, counted (1 - r) twice: 1.06 x 43.4 mS
+       x 0.93 x 118 ohm x 0.59 gives 9.49 dB, not 10.18 dB.
+     - minor
+     - The 118 ohm per ampere of M1 already holds (1 - r), and the chain is
+       written so.
+     - The budget in ``doc/design_notes.rst``.
+   * - D6
+     - One complex scale leaves a residual of 0.342 on the landed core's two
+       products, not 0.36, and the notes named attempts not yet written.
+     - minor
+     - Corrected.
+     - The notes and ``doc/attempts.rst``.
+
+On the four-finger pair that the review read, code 0 still cut the pair off
+at every corner with the 204 kohm pulls (12 nA or less), the pair's currents
+with one-finger replicas stayed within 3 % of the earlier full-size replicas,
+the narrow nMOS fingers kept the gm3 sign,
+and the VBF feed and the trim legs keep 154 and 278 mV of headroom at
+ss_cold. The review's run of stage 1 at twice its current on a lower tank
+resistance kept the NF at ss_hot at 4.50 dB, which showed that the NF of
+cds_benefit attempt 16 came from its tank and not from the current.

@@ -22,6 +22,10 @@ TURN_RANGE = (0.7, 1.4)
 # alike, since its phase against the main branch's sets the cancellation. The output pole pair
 # follows the gain's magnitude alone: a phase that both branches share moves no intercept.
 MAIN_PHASE_WEIGHT = 0.3
+# weights of the worse product's size and of the turn between the products against the other
+# product's size, when the CDS branch is held to both products of the nominal two-tone
+HELD_WEIGHT = 10.0
+TURN_WEIGHT = 0.3
 
 
 class FitError(ValueError):
@@ -350,9 +354,11 @@ def fit(main, stage1, pair, stage1_load, paths, band, code0, nominal, stage1_own
 
     The main branch's pole pair follows the band shape of GATE, the input match; the CDS branch
     sits behind it, and its own pole pair follows the pair's gates over GATE, stage 1's tank. The
-    output pole pair follows what the gain needs beyond them. Each branch's a3 is scaled so that its product on the worse side of the nominal
-    two-tone, the one that sets the intercept, is the circuit's, and the CDS pole pair is moved
-    so that the two branches' products there stand at the circuit's relative phase.
+    output pole pair follows what the gain needs beyond them. The main branch's a3 is scaled so
+    that its product on the worse side of the code-0 two-tone is the circuit's. The CDS pole pair
+    is first moved so that the two branches' products on the nominal two-tone's worse side stand at
+    the circuit's relative phase, and then its frequency, its q and the CDS branch's a3 are set so
+    that both nominal products match the circuit's in size and in their turn between the sides.
     """
     for name in ("gate", "vgs", "stage1_in", "s1", "pair_in", "z_x"):
         value = getattr(paths, name)
@@ -378,38 +384,67 @@ def fit(main, stage1, pair, stage1_load, paths, band, code0, nominal, stage1_own
     side = int(np.argmax(np.abs(nominal.products)))
     main_product = code0.products[side]
     cds_product = nominal.products[side] - code0.products[side]
-    cds_pole = turned_pole(cds_shape, main_pole, tones, side, cmath.phase(cds_product / main_product))
-
-    # the CDS branch's a1 against the main branch's, from what it takes off each tone
-    ratio = np.array([(on - off) / off for on, off in zip(nominal.fundamental, code0.fundamental)])
-    shape = np.array([cds_pole.response(f) for f in tones])
-    kappa = float(np.sum((np.conj(shape) * ratio).real) / np.sum(np.abs(shape) ** 2))
-
-    # the output pole pair takes the rest of the gain's shape, and its scale sets a1m
-    branches = main_pole.response(band.frequency) * (1 + kappa * cds_pole.response(band.frequency))
-    through = band.gain / branches
-    output = fit_pole_pair(band.frequency, through, "the output", phase_weight=0.0)
-    level = float(np.exp(np.mean(np.log(np.abs(through / output.response(band.frequency))))))
-    rt = abs(paths.z_x) / abs(complex(output.response(CENTRE)))
-    a1m = level / (gin * rt)
-    a1c = kappa * a1m
-
-    # each branch's a3 from its part of the worse product
+    turned = turned_pole(cds_shape, main_pole, tones, side, cmath.phase(cds_product / main_product))
     low, high = tones
     near, far = (low, high) if side == 0 else (high, low)
-    product_frequency = nominal.product_frequencies()[side]
-    scale = 0.75 * gin ** 3 * rt * complex(output.response(product_frequency))
-    main_unit = scale * product_unit(main_pole.response, tones, side)
-    cds_unit = scale * product_unit(lambda f: main_pole.response(f) * cds_pole.response(f), tones, side)
 
-    # M1's sign: the product against the cube of the tones is the circuit's to within 90 degrees
-    def main_tone(frequency):
-        return gin * rt * a1m * complex(output.response(frequency) * main_pole.response(frequency))
+    def assemble(cds_pole, cds_factor=1.0):
+        """Both branches for one CDS pole pair, each a3 from its part of the worse product."""
+        # the CDS branch's a1 against the main branch's, from what it takes off each tone
+        ratio = np.array([(on - off) / off for on, off in zip(nominal.fundamental, code0.fundamental)])
+        shape = np.array([cds_pole.response(f) for f in tones])
+        kappa = float(np.sum((np.conj(shape) * ratio).real) / np.sum(np.abs(shape) ** 2))
 
-    wanted = main_product / (code0.fundamental[tones.index(near)] ** 2 * np.conj(code0.fundamental[tones.index(far)]))
-    unit = main_unit / (main_tone(near) ** 2 * np.conj(main_tone(far)))
-    a3m = math.copysign(abs(main_product) / abs(main_unit), (wanted / unit).real)
-    a3c = math.copysign(abs(cds_product) / abs(cds_unit), (cds_product / main_product / (cds_unit / (a3m * main_unit))).real)
+        # the output pole pair takes the rest of the gain's shape, and its scale sets a1m
+        branches = main_pole.response(band.frequency) * (1 + kappa * cds_pole.response(band.frequency))
+        through = band.gain / branches
+        output = fit_pole_pair(band.frequency, through, "the output", phase_weight=0.0)
+        level = float(np.exp(np.mean(np.log(np.abs(through / output.response(band.frequency))))))
+        rt = abs(paths.z_x) / abs(complex(output.response(CENTRE)))
+        a1m = level / (gin * rt)
+
+        units = []
+        for index, frequency in enumerate(nominal.product_frequencies()):
+            scale = 0.75 * gin ** 3 * rt * complex(output.response(frequency))
+            units.append((scale * product_unit(main_pole.response, tones, index),
+                          scale * product_unit(lambda f: main_pole.response(f) * cds_pole.response(f), tones, index)))
+        main_unit, cds_unit = units[side]
+
+        # M1's sign: the product against the cube of the tones is the circuit's to within 90 degrees
+        def main_tone(frequency):
+            return gin * rt * a1m * complex(output.response(frequency) * main_pole.response(frequency))
+
+        wanted = main_product / (code0.fundamental[tones.index(near)] ** 2 * np.conj(code0.fundamental[tones.index(far)]))
+        unit = main_unit / (main_tone(near) ** 2 * np.conj(main_tone(far)))
+        a3m = math.copysign(abs(main_product) / abs(main_unit), (wanted / unit).real)
+        a3c = cds_factor * math.copysign(abs(cds_product) / abs(cds_unit),
+                                         (cds_product / main_product / (cds_unit / (a3m * main_unit))).real)
+        totals = [a3m * main + a3c * cds for main, cds in units]
+        return dict(kappa=kappa, output=output, through=through, rt=rt, a1m=a1m, a3m=a3m, a3c=a3c, totals=totals)
+
+    # Hold the CDS branch to both products, since a design that cancels well leaves them about
+    # equal, and the one that was not fitted would otherwise set the model's intercept. The CDS
+    # pole pair's frequency and q and the CDS branch's a3 are moved so that the worse product's
+    # size is the circuit's, and the other product's size and the turn between them come as
+    # near as the branch can hold.
+    measured = [complex(value) for value in nominal.products]
+
+    def mismatch(values):
+        shift, sharpen, factor = values
+        built = assemble(PolePair(turned.hz * math.exp(shift), turned.q * math.exp(sharpen)), factor)
+        errors = [cmath.log(total / target) for total, target in zip(built["totals"], measured)]
+        turn = math.remainder(errors[1].imag - errors[0].imag, 2 * math.pi)
+        return [HELD_WEIGHT * errors[side].real, errors[1 - side].real, TURN_WEIGHT * turn]
+
+    limit = math.log(TURN_RANGE[1])
+    solved = least_squares(mismatch, [0.0, 0.0, 1.0], bounds=([-limit, -limit, 0.5], [limit, limit, 2.0]),
+                           x_scale=[0.05, 0.2, 0.2])
+    shift, sharpen, factor = solved.x
+    cds_pole = PolePair(turned.hz * math.exp(shift), turned.q * math.exp(sharpen))
+    built = assemble(cds_pole, factor)
+    kappa, output, through, rt = built["kappa"], built["output"], built["through"], built["rt"]
+    a1m, a3m, a3c = built["a1m"], built["a3m"], built["a3c"]
+    a1c = kappa * a1m
 
     # a2 and the scales against the DC transfers, each at its branch's own input
     main_gain = abs(paths.vgs) / (gin * abs(complex(main_pole.response(CENTRE))))

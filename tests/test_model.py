@@ -185,6 +185,21 @@ def test_fit_reads_the_worse_side():
     assert found.cds_turn != 0
 
 
+def test_fit_holds_both_products():
+    # the two-tones come from a CDS tank of q 4.5 while the band's phasors show 3.2, so the two
+    # products part as the circuit's do; a fit of the worse side alone leaves the other one off
+    model = known_model()
+    sharper = Fit(**{**model.__dict__, "cds": Branch(-0.02, 0.04, 1.8, PolePair(7.4e9, 4.5))})
+    paths, band, code0, nominal = circuit_of(model)
+    _, _, _, nominal = circuit_of(sharper)
+    found = fit(MAIN, STAGE, PAIR, 200.0, paths, band, code0, nominal)
+    for side in range(2):
+        main, other = found.products()[side]
+        print(f"side {side}: model {abs(main + other):.4g}, circuit {abs(nominal.products[side]):.4g}")
+        assert abs(main + other) == pytest.approx(abs(nominal.products[side]), rel=0.02)
+    assert found.cds.pole.q == pytest.approx(4.5, rel=0.05)
+
+
 def test_stage1_check_reads_the_stage_driven_alone():
     # the whole circuit's S1 holds 20 % more than the stage makes, fed from the main path;
     # the check is made against the stage's own transfer, and the circuit's is kept beside it
