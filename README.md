@@ -15,7 +15,7 @@ RFIN ------||-----+-- MID --^^^^-- GATE -- M1 (Ls* to VSS)    |
                   |                  |       |
                 VG1 (decoupled)   stage 1 -> pair (MN2, MP2)
 
-IBIAS (100 uA) -> bias mirrors: VG1, VCAS, VBN1, VBN2, VBP2, follower replica (VBF)
+IBIAS (100 uA) -> bias mirrors: VG1 (M1 and N1), VCAS, VBN2, VBP2, follower replica (VBF)
 TRIM2..0 -> pair bias legs, code 4 nominal, code 0 cuts the pair off
 ```
 
@@ -123,7 +123,7 @@ gdstk. The coils stay off the core as lumped models on its pins.
 ![KARDIS core](doc/kardis_core.png)
 
 The picture is made by `make picture` from the drawn layout. The core
-measures 285.6 by 220.1 um (62864 um2, the figure `kardis_core.area_um2` of
+measures 285.6 by 220.1 um (62847 um2, the figure `kardis_core.area_um2` of
 `signoff run signoff/kardis_core.toml`). M1 sits at the
 lower left corner inside a ptap guard ring, with its VG1 replica and two
 dummies beside it and the cascode to its right. The VSS pin lies on the bottom edge
@@ -152,13 +152,15 @@ The script follows the sizes in the netlists, and the rows, straps and lanes
 are placed from the drawn extents of their neighbours, so every unit count
 that `make size` writes is drawn. Every row below comes from `make size
 layout` and `signoff run signoff/kardis_core.toml`. The first row is the
-design's own sizes, and for the others the current of M1 or of the follower
-was changed in `DESIGN` of `kardis/sizing.py`. Only DRC and LVS are listed,
-because the idle current moves with these counts.
+design's own sizes. For the others the current of M1 or of the follower was
+changed in `DESIGN` of `kardis/sizing.py` at 6adb1b5, whose stage 1 and pair
+were half their present size, which is why its own count was 329 devices.
+Only DRC and LVS are listed, because the idle current moves with these
+counts.
 
 | device | units | core (um) | DRC | LVS |
 |---|---|---|---|---|
-| M1 and follower MF | 100 and 60 | 285.6 x 220.1 | no violation | 329 devices and 17 ports match |
+| M1 and follower MF | 100 and 60 | 285.6 x 220.1 | no violation | 345 devices and 17 ports match |
 | M1 | 60 | 265.2 x 220.1 | no violation | 289 devices and 17 ports match |
 | M1 | 140 | 306.0 x 220.1 | no violation | 369 devices and 17 ports match |
 | follower MF | 40 | 285.6 x 220.1 | no violation | 309 devices and 17 ports match |
@@ -239,17 +241,19 @@ the mismatch bench's two-tones").
 |---|---|---|
 | `sparam` | `.sp` from 1 to 20 GHz, Touchstone, scikit-rf | `s21_min_db`, `s21_ripple_db`, `s11_max_db`, `s22_max_db` (6 to 9 GHz), `k_min`, `delta_max` (1 to 20 GHz) |
 | `noise` | `.noise` from 6 to 9 GHz, noiseless source, NF against 290 K | `nf_max_db`, `nf_mid_db` |
-| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns after 2 ns | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, `buffer_im3_margin_db`, `follower_ma`, `m1_swing_mv`, `mn2_swing_mv` |
-| `cds` | the iip3 run at the corner's code and at code 0 | `iip3_gain_db` (port), `iip3_gain_drain_db` |
+| `iip3` | two-tone at 7.4 and 7.6 GHz, -30 and -25 dBm a tone, FFT over 5 ns after 2 ns | `iip3_dbm`, `im3_slope`, `iip3_drain_dbm`, each product on its own at the port and at DRAIN (`im3_lower_dbm`, `iip3_upper_dbm`, `iip3_drain_lower_dbm` and so on), `buffer_im3_margin_db`, `follower_ma`, `m1_swing_mv`, `mn2_swing_mv` |
+| `cds` | the iip3 run at the corner's code and at code 0 | `iip3_gain_db` (port), `iip3_gain_drain_db`, and each product's gain (`iip3_gain_lower_db`, `iip3_gain_upper_db`, `iip3_gain_drain_lower_db`, `iip3_gain_drain_upper_db`) |
 | `function` | -30 dBm at 7.5 GHz from the operating point, FFT over 4 ns | `gain_db` |
 | `loop` | stage-1 bias loop opened between FBO and FBI, double injection | `phase_margin_deg`, `dc_loop_gain` |
 | `startup` | supply and bench current ramped in 100 ns, no RF | `settle_us` |
 | `power` | idle transient | `power_mw` |
-| `paths` | operating point and AC of both paths at 7.5 GHz, the core instanced in the deck | `abs_a1`, `tank_peak_ghz`, `lag_diff_deg`, `r_share`, `feed_headroom_mv`, `m1_dc_margin_mv`, `mn2_dc_margin_mv` |
+| `paths` | operating point and AC of both paths at 7.5 GHz, the core instanced in the deck | `abs_a1`, `tank_peak_ghz`, `lag_diff_deg`, the group delays `stage1_delay_ps`, `vgs_delay_ps` and `delay_diff_ps`, `r_share`, `feed_headroom_mv`, `m1_dc_margin_mv`, `mn2_dc_margin_mv` |
 | `model` | block runs, model fit, the model's two-tone and the whole circuit's at -25 dBm, the model's AC gain and the whole circuit's S21 at 6, 7.5 and 9 GHz | `iip3_model_dbm`, `iip3_transistor_dbm`, `iip3_error_db`, `model_gain_error_db` |
 | `mismatch` | block runs and the fit on each seeded sample at tt, the transistors' figure from the fit's own whole-circuit run on the schematics | `iip3_dbm`, `cancelled_ratio`, `model_error_db` |
 | `idle` | idle transient of the core with its coils (`signoff/kardis_core.toml`) | `idd_ma` |
 | `band` | two-tones at 6.3, 7.5 and 8.9 GHz, code 4 and code 0 (`sweeps/kardis_sweeps.toml`, outside CI) | `iip3_6300mhz_dbm`, `iip3_off_6300mhz_dbm` and so on |
+| `split` | two-tones at the corner's code and at code 0, at -35, -30 and -25 dBm at 7.5 GHz and at -25 dBm at 6.3 and 8.9 GHz (`sweeps/kardis_sweeps.toml`, outside CI) | for each product, what the CDS path adds over the code-0 term at the port and at DRAIN (`port_add_upper`, `port_add_upper_offset_deg` from antiphase, `port_residual_upper` and so on), the buffer's own IM3 over the core's (`buffer_over_core_off_lower` and so on) and the fifth-order share at -25 dBm (`fifth_share_on_lower` and so on) |
+| `stage1_load` | AC of the extracted core with zero-volt sources put in series with stage 1's two input capacitors (`sweeps/kardis_sweeps.toml`, outside CI) | `g_lowest_ms`, `g_lowest_ghz`, `g_6250mhz_ms`, the conductance that stage 1 loads GATE with |
 | `sweep_iip3` | the model fitted at one corner, its two-tone at 15 centres from 6 to 9 GHz (`sweeps/kardis_sweeps.toml`, outside CI) | `iip3_6000mhz_dbm` and so on |
 | `blocker` | the model fitted at tt under a blocker at 6 and 9 GHz, and the whole circuit at the model's 1 dB point of the 6 GHz blocker (`sweeps/kardis_sweeps.toml`, outside CI) | `gain_6000mhz_m40dbm_db` and so on, `transistor_desense_6000mhz_db` |
 
