@@ -932,3 +932,80 @@ near 2, and the rest must come from stage-1 current, whose noise reaches
 GATE through N1's and P1's gate-drain capacitance: stage 1 already makes a
 third of the added noise at 7.5 GHz. The attempts of this budget are in
 ``doc/attempts.rst`` (cds_benefit 15 to 17).
+
+The cancellation on the core as drawn
+-------------------------------------
+
+Stage 1 now runs at 1 mA on a tank of Q near 2 (XRL of 8 um), the pair sits
+deep in strong inversion in eight fingers at about 0.3 and 0.47 mA, and Lt
+is 4.5 nH (``doc/attempts.rst``, cds_benefit 18). The split bench on the
+extracted core in place (``signoff sim sweeps/kardis_sweeps.toml split
+--corner tt,ss_hot``, at 60035d2):
+
+.. list-table:: The CDS path's term over the code-0 term at -25 dBm, core as drawn
+   :header-rows: 1
+
+   * - Point
+     - Lower product (2f1 - f2)
+     - Upper product (2f2 - f1)
+   * - port, tt, 7.5 GHz
+     - 0.95 at 11 deg, residual 0.20
+     - 0.80 at -4 deg, residual 0.21
+   * - DRAIN, tt, 7.5 GHz
+     - 1.67 at -18 deg, residual 0.78
+     - 1.21 at -25 deg, residual 0.51
+   * - port, ss_hot, 7.5 GHz
+     - 0.76 at 5 deg, residual 0.26
+     - 0.64 at -7 deg, residual 0.38
+   * - port, tt, 6.3 GHz
+     - 0.91 at 58 deg, residual 0.94
+     - 1.20 at 51 deg, residual 0.97
+   * - port, ss_hot, 6.3 GHz
+     - 0.74 at 57 deg, residual 0.86
+     - 0.97 at 51 deg, residual 0.84
+   * - port, tt, 8.9 GHz
+     - 0.60 at 2 deg, residual 0.40
+     - 0.54 at -3 deg, residual 0.46
+   * - fifth-order share at the port, code 4 and code 0, tt
+     - 0.21 and 0.21
+     - 0.19 and 0.13
+
+At 7.5 GHz the two products now lie 15 deg and a factor of 1.2 apart at tt,
+and the worse one keeps a residual of 0.21, which is the 6.21 dB of the cds
+row (6.35 dB on the lower product). The tank's group delay fell from 130 to
+72 ps (``stage1_delay_ps`` of the paths bench at tt, against 12 ps for M1's
+vgs), which is what closed the gap between the products. At ss_hot the path
+is weaker (0.64 on the upper product), since stage 1's gm falls at a fixed
+iref, and the gain there is 3.7 dB.
+
+What stays is the band's low edge. At 6.3 GHz the path's term is now as large
+as the code-0 term (0.9 to 1.2, where the high-Q tank gave 0.5) and still sits
+51 to 58 deg off antiphase, so it neither cancels nor adds much at tt and
+ss_hot, and at tt, ss_cold and ff_cold the band points read 0.45 to 1.53 dB
+under code 0 (``make sweep-iip3``, ``doc/band_iip3.csv``). The lower tank Q
+that raised abs(A1) at the edges raised the path's weight where its phase is
+wrong. A stage 1 whose group delay follows M1's across the band is the fix;
+retuning Lt does not move the 6.3 GHz angle (``doc/attempts.rst``, IIP3
+across the band, 6). The row ``band-cds-no-worse`` of ``signoff/pending``
+holds it.
+
+The fifth-order share is 0.21 and 0.19 of the IM3 at -25 dBm at tt, at the
+0.2 that the slope window leaves (``doc/design_review.rst``, D4; the lower
+product is 0.01 over it), and the slopes at the port are 3.20, 3.02, 2.96
+and 2.88 at tt, ss_hot, ss_cold and ff_cold, but at the crossing sf the slope falls to
+2.70 and the iip3 bench refuses its intercept (``make crossings``,
+``crossing-iip3-sf`` in ``signoff/pending``).
+
+Stage 1's load on GATE, measured again on this core with the stage1_load
+bench (``signoff sim sweeps/kardis_sweeps.toml stage1_load --corner
+tt,ss_hot``, extracted): -0.443 mS at 6 GHz, the lowest from 6 to 9 GHz,
+and -0.070 mS at 6.25 GHz at ss_hot (-0.427 and -0.033 mS at tt), against
+-0.66 mS at 6.25 GHz on the earlier match. The 1 mA stage 1 on a low-Q tank
+moved its negative conductance down and out of the band's low edge.
+
+The pair's headroom is thin. Eight fingers in strong inversion raise MN2's
+VDSAT, and it keeps 156 mV over it at DC at ss_cold (``mn2_dc_margin_mv`` of
+the paths bench) with a 73 mV fall at the -25 dBm trough (``mn2_swing_mv`` of
+the iip3 bench): 83 mV against the 100 mV of the headroom rule, 92 mV at
+ss_hot. M1 keeps 119 mV. X is set by M2, and raising it costs M1's share;
+the row ``pair-headroom`` of ``signoff/pending`` holds it.

@@ -452,7 +452,10 @@ on the drawn core; the band points come from ``make sweep-iip3``
        lower-Q gate lowers its weight against M1's side (the gate's
        conductance grows with M1). A cascoded or neutralised stage 1 is the
        lever that removes it.
-     - Open: ``stage1-input`` in ``signoff/pending``, and the band points.
+     - Open: ``stage1-input`` in ``signoff/pending`` (on the core as drawn
+       -0.443 mS at 6 GHz and -0.070 mS at 6.25 GHz at ss_hot, ``signoff
+       sim sweeps/kardis_sweeps.toml stage1_load --corner tt,ss_hot``), and
+       the band points.
    * - W3
      - M1 sat only 149 mV over VDSAT at ss_cold at DC and touched triode at
        the two-tone peak at 6.3 GHz.
@@ -581,7 +584,9 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
        on the extracted core with S21, S11 and the NF at ss_hot in the
        objective.
      - The sparam rows (9.27 dB at ss_hot, extracted) and ``make
-       crossings`` at ss_hot_bcs (``doc/crossings.rst``).
+       crossings`` at ss_hot_bcs (``doc/crossings.rst``), which reads
+       8.66 dB there and 8.91 dB at ff_hot_low: open, ``crossing-s21`` in
+       ``signoff/pending``.
    * - D3
      - The phase budget was referred to M1's vgs (9 ps), but the code-0 term
        itself turns 9 to 11 deg between the products, the other way from the
@@ -599,8 +604,11 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
        0.21 gives a slope of 3.27 and 0.3 gives 3.40, where the fit refuses
        the rows.
      - minor
-     - The share is held under 0.2.
-     - ``im3_slope`` of the iip3 bench at every corner.
+     - The share is held near 0.2: 0.21 and 0.19 at tt on the core as
+       drawn (split bench).
+     - ``im3_slope`` of the iip3 bench at every corner (2.88 to 3.20); at
+       the crossing sf the slope is 2.70 and the bench refuses its
+       intercept, ``crossing-iip3-sf`` in ``signoff/pending``.
    * - D5
      - The S21 chain at 9 GHz, ss_hot, counted (1 - r) twice: 1.06 x 43.4 mS
        x 0.93 x 118 ohm x 0.59 gives 9.49 dB, not 10.18 dB.

@@ -54,45 +54,70 @@ corner with the least margin.
 
 | figure | bench | command | tt | worst corner | limit | status |
 |---|---|---|---|---|---|---|
-| S21, lowest from 6 to 9 GHz | sparam | `signoff run` | 10.59 dB | 10.18 dB (ss_hot) | at least 9 dB | met |
-| S21 window, highest minus lowest from 6 to 9 GHz | sparam | `signoff run` | 1.54 dB | 1.91 dB (ss_hot) | at most 3 dB | met |
-| S11, highest from 6 to 9 GHz | sparam | `signoff run` | -9.48 dB | -9.23 dB (ff_cold) | at most -8 dB | met |
-| S22, highest from 6 to 9 GHz | sparam | `signoff run` | -4.20 dB | -3.87 dB (ff_cold) | | printed |
-| NF, highest from 6 to 9 GHz | noise | `signoff run` | 4.31 dB | 4.64 dB (ss_hot) | at most 5.0 dB | met |
-| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | `signoff run` | +7.02 dBm | +5.30 dBm (ss_hot) | at least -5 dBm | met |
-| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | `signoff run` | +7.19 dBm | +5.64 dBm (ff_cold) | | printed |
-| IIP3 at 6.3 GHz | band | `make sweep-iip3` | +1.35 dBm | -0.51 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.14 dB under code 0 at ff_cold |
-| IIP3 at 8.9 GHz | band | `make sweep-iip3` | +6.07 dBm | +4.93 dBm (ss_cold) | at least -5 dBm | met |
-| IIP3 gain of the CDS path at the port | cds | `signoff run` | 3.36 dB | | at least 6 dB at tt | missed |
-| IIP3 gain of the CDS path at DRAIN | cds | `signoff run` | 1.18 dB | | | printed |
-| Rollett K, lowest from 1 to 20 GHz | sparam | `signoff run` | 5.58 | 5.18 (ss_cold) | above 1 | met |
+| S21, lowest from 6 to 9 GHz | sparam | `signoff run` | 9.66 dB | 9.27 dB (ss_hot) | at least 9 dB | met |
+| S21 window, highest minus lowest from 6 to 9 GHz | sparam | `signoff run` | 2.30 dB | 2.67 dB (ss_hot) | at most 3 dB | met |
+| S11, highest from 6 to 9 GHz | sparam | `signoff run` | -8.74 dB | -8.60 dB (ff_cold) | at most -8 dB | met |
+| S22, highest from 6 to 9 GHz | sparam | `signoff run` | -4.78 dB | -4.39 dB (ff_cold) | | printed |
+| NF, highest from 6 to 9 GHz | noise | `signoff run` | 4.61 dB | 4.91 dB (ss_hot) | at most 5.0 dB | met |
+| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | `signoff run` | +9.04 dBm | +5.71 dBm (ss_hot) | at least -5 dBm | met |
+| IIP3 at 7.4 and 7.6 GHz, lower and upper product | iip3 | `signoff run` | +9.86 and +9.04 dBm | +7.97 and +5.71 dBm (ss_hot) | | printed |
+| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | `signoff run` | +7.48 dBm | +4.63 dBm (ff_cold) | | printed |
+| IM3 slope at the port, -30 to -25 dBm | iip3 | `signoff run` | 3.20 | 2.88 (ff_cold) | 2.7 to 3.3 | met |
+| IIP3 at 6.3 GHz | band | `make sweep-iip3` | +0.25 dBm | -1.56 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.45 to 1.53 dB under code 0 at tt, ss_cold and ff_cold (project row, open) |
+| IIP3 at 8.9 GHz | band | `make sweep-iip3` | +8.01 dBm | +6.59 dBm (ss_hot) | at least -5 dBm | met |
+| IIP3 gain of the CDS path at the port | cds | `signoff run` | 6.21 dB (lower product 6.35 dB) | | at least 6 dB at tt | met |
+| IIP3 gain of the CDS path at DRAIN | cds | `signoff run` | 1.58 dB | | | printed |
+| Rollett K, lowest from 1 to 20 GHz | sparam | `signoff run` | 5.74 | 5.38 (ss_cold) | above 1 | met |
 | abs(delta), highest from 1 to 20 GHz | sparam | `signoff run` | 0.73 | 0.75 (ff_cold) | below 1 | met |
-| supply power | power | `signoff run` | 24.6 mW | 27.7 mW (ff_cold) | at most 30 mW at tt | met |
-| phase margin of the stage-1 bias loop | loop | `signoff run` | 71.0 deg | 68.5 deg (ss_cold) | at least 60 deg | met |
-| start-up settling | startup | `signoff run` | 0.048 us | 0.048 us (tt) | at most 2 us | met |
-| gain of a -30 dBm tone at 7.5 GHz | function | `signoff run` | 12.1 dB | 11.9 dB (ff_cold) | at least 9 dB | met |
-| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | `signoff run` | 4.10 | 3.64 (ss_hot) | 4.09 to 4.99 | missed at ss_hot |
-| the replica feed's VDD - VBF - VDSAT | paths | `signoff run` | 236 mV | 125 mV (ss_hot) | 100 mV | met |
-| M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | `signoff run` | 199 mV | 115 mV (ss_cold) | 100 mV | met |
-| model IIP3 against the transistors' | model | `signoff run` | 0.015 dB | 0.042 dB (ff_cold) | at most 1.5 dB | met |
-| model gain against S21 at 6, 7.5 and 9 GHz | model | `signoff run` | 0.74 dB | 0.81 dB (ss_hot) | at most 1 dB (project row) | met |
-| model IIP3 against the band points at 6.3, 7.5 and 8.9 GHz | band, sweep_iip3 | `make sweep-iip3` | 0.39 dB | 2.21 dB (ff_cold, 8.9 GHz) | within 1.5 dB (project's) | missed at ff_cold at 6.3 and 8.9 GHz |
-| transistors' desensitisation at the model's 1 dB point, blocker at 6 GHz | blocker | `make blocker` | 0.22 dB (at -12.2 dBm) | | within 1 dB of 1 dB | met |
-| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | `signoff run` | +5.55 dBm | | at least -7 dBm | met |
-| model against the transistors on each mismatch sample | mismatch | `signoff run` | 0.022 dB (largest) | | at most 1.5 dB | met |
+| supply power | power | `signoff run` | 23.3 mW | | at most 30 mW at tt | met; 15 mW design budget open |
+| phase margin of the stage-1 bias loop | loop | `signoff run` | 77.2 deg | 74.4 deg (ss_cold) | at least 60 deg | met |
+| start-up settling | startup | `signoff run` | 0.026 us | 0.059 us (ss_cold) | at most 2 us | met |
+| gain of a -30 dBm tone at 7.5 GHz | function | `signoff run` | 12.0 dB | 11.8 dB (ff_cold) | at least 9 dB | met |
+| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | `signoff run` | 3.89 | 3.55 (ss_hot) | 3.50 to 4.27 (10 % about the typical, project row) | met |
+| group delay of stage 1 and of M1's vgs at 7.5 GHz | paths | `signoff run` | 72 and 12 ps | 77 and 13 ps (ss_hot) | | printed |
+| the replica feed's VDD - VBF - VDSAT | paths | `signoff run` | 246 mV | 136 mV (ss_hot) | 100 mV | met |
+| M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | `signoff run` | 202 mV | 119 mV (ss_cold) | 100 mV | met |
+| the pair's nMOS VDS over VDSAT at the -25 dBm trough | paths, iip3 | `signoff run` | 141 mV | 83 mV (ss_cold) | 100 mV | missed at ss_hot and ss_cold (project row, open) |
+| the follower's current | iip3 | `signoff run` | 7.63 mA | 6.90 mA (ss_cold) | about twice the 3.4 to 3.7 mA two-tone peak (design review C2) | printed |
+| model IIP3 against the transistors' | model | `signoff run` | 0.16 dB | 0.18 dB (ss_cold) | at most 1.5 dB | met |
+| model gain against S21 at 6, 7.5 and 9 GHz | model | `signoff run` | 0.55 dB | 0.64 dB (ss_hot) | at most 1 dB (project row) | met |
+| model IIP3 against the band points at 6.3, 7.5 and 8.9 GHz | band, sweep_iip3 | `make sweep-iip3` | 1.36 dB (6.3 GHz) | 3.61 dB (ff_cold, 8.9 GHz) | within 1.5 dB (project's) | missed at 6.3 GHz at ss_hot, ss_cold and ff_cold and at 8.9 GHz at ff_cold |
+| transistors' desensitisation at the model's 1 dB point, blocker at 6 GHz | blocker | `make blocker` at 7d60791, an earlier core | 0.22 dB (at -12.2 dBm) | | within 1 dB of 1 dB | met on that core, not run on this one |
+| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | `signoff run` | +7.26 dBm | | at least -7 dBm | met |
+| model against the transistors on each mismatch sample | mismatch | `signoff run` | 0.028 dB (largest) | | at most 1.5 dB | met |
 
-The power is 24.6 mW at tt against a design budget of 15 mW: M1 takes
-10 mA for the low-Q gate that holds the band's low edge, and the follower
-8.8 mA through Lo. The model and mismatch benches fit the model from block
+The power at tt splits by block as the operating point of the power bench
+gives it (extracted core):
+
+| block | current | power |
+|---|---|---|
+| M1 and the cascode M2 | 9.76 mA | 11.7 mW |
+| follower, returned through Lo | 7.63 mA | 9.2 mW |
+| CDS stage 1 (N1, P1) | 1.07 mA | 1.3 mW |
+| the pair's pMOS (its nMOS's 0.30 mA returns through X) | 0.47 mA | 0.6 mW |
+| bias network, iref included | 0.48 mA | 0.6 mW |
+| total | 19.44 mA | 23.3 mW |
+
+The power is 23.3 mW at tt (20.5, 19.3 and 26.5 mW at ss_hot, ss_cold and
+ff_cold) against a design budget of 15 mW. M1 takes 10 mA for the low-Q gate
+that holds the band's low edge and its compressive third-order term, and the
+follower runs at its bound, about twice the port's two-tone peak current
+into 50 ohm beside Lo; the two take 21.4 mW. The bias network is under
+0.5 mA at tt (0.51 mA at ff_cold). The budget's attempts and bound are in
+`doc/attempts.rst` (power-budget) and its row in `signoff/pending`.
+
+The model and mismatch benches fit the model from block
 runs on the schematics, with the drawn core's wiring laid on, and compare it
 with the transistors: the model bench with the extracted core, the mismatch
 bench with the schematic of each seeded sample. Each of the model's filters
 is a pole pair in the form of a tank (the input match at GATE, stage 1's
 tank at the pair's gates, the drain's tank at the output), fitted to the
 circuit's small-signal phasors from 6 to 9 GHz, so its gain follows S21.
-Both branches' cubics are read on the worse IM3 product: the main branch's
-from the whole circuit at code 0 at the port, so the buffer's cubic rides on
-it, and the CDS branch's as what the path adds there at the nominal code.
+The main branch's cubic is read on the worse IM3 product of the whole
+circuit at code 0 at the port, so the buffer's cubic rides on it. The CDS
+branch's pole pair and cubic are fitted by least squares to what the path
+adds at the nominal code on both products, so the model holds the turn of
+the path's term between them.
 The mismatch bench's transistor figure is the run that the CDS branch is
 read from, so its distance checks that the model gives back what it was
 fitted to; the band and the blocker hold the model to separate transistor
