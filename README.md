@@ -54,24 +54,24 @@ corner with the least margin.
 
 | figure | bench | command | tt | worst corner | limit | status |
 |---|---|---|---|---|---|---|
-| S21, lowest from 6 to 9 GHz | sparam | `signoff run` | 9.66 dB | 9.27 dB (ss_hot) | at least 9 dB | met |
+| S21, lowest from 6 to 9 GHz | sparam | `signoff run` | 9.66 dB | 9.26 dB (ss_hot) | at least 9 dB | met |
 | S21 window, highest minus lowest from 6 to 9 GHz | sparam | `signoff run` | 2.30 dB | 2.67 dB (ss_hot) | at most 3 dB | met |
 | S11, highest from 6 to 9 GHz | sparam | `signoff run` | -8.74 dB | -8.60 dB (ff_cold) | at most -8 dB | met |
 | S22, highest from 6 to 9 GHz | sparam | `signoff run` | -4.78 dB | -4.39 dB (ff_cold) | | printed |
-| NF, highest from 6 to 9 GHz | noise | `signoff run` | 4.61 dB | 4.91 dB (ss_hot) | at most 5.0 dB | met |
-| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | `signoff run` | +9.04 dBm | +5.71 dBm (ss_hot) | at least -5 dBm | met |
-| IIP3 at 7.4 and 7.6 GHz, lower and upper product | iip3 | `signoff run` | +9.86 and +9.04 dBm | +7.97 and +5.71 dBm (ss_hot) | | printed |
-| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | `signoff run` | +7.48 dBm | +4.63 dBm (ff_cold) | | printed |
-| IM3 slope at the port, -30 to -25 dBm | iip3 | `signoff run` | 3.20 | 2.88 (ff_cold) | 2.7 to 3.3 | met |
+| NF, highest from 6 to 9 GHz | noise | `signoff run` | 4.61 dB | 4.90 dB (ss_hot) | at most 5.0 dB | met |
+| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | `signoff run` | +9.03 dBm | +5.71 dBm (ss_hot) | at least -5 dBm | met |
+| IIP3 at 7.4 and 7.6 GHz, lower and upper product | iip3 | `signoff run` | +9.89 and +9.03 dBm | +7.98 and +5.71 dBm (ss_hot) | | printed |
+| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | `signoff run` | +7.47 dBm | +4.63 dBm (ff_cold) | | printed |
+| IM3 slope at the port, -30 to -25 dBm | iip3 | `signoff run` | 3.19 | 2.88 (ff_cold) | 2.7 to 3.3 | met |
 | IIP3 at 6.3 GHz | band | `make sweep-iip3` | +0.25 dBm | -1.56 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.45 to 1.53 dB under code 0 at tt, ss_cold and ff_cold (project row, open) |
 | IIP3 at 8.9 GHz | band | `make sweep-iip3` | +8.01 dBm | +6.59 dBm (ss_hot) | at least -5 dBm | met |
-| IIP3 gain of the CDS path at the port | cds | `signoff run` | 6.21 dB (lower product 6.35 dB) | | at least 6 dB at tt | met |
-| IIP3 gain of the CDS path at DRAIN | cds | `signoff run` | 1.58 dB | | | printed |
+| IIP3 gain of the CDS path at the port | cds | `signoff run` | 6.20 dB (lower product 6.38 dB) | | at least 6 dB at tt | met |
+| IIP3 gain of the CDS path at DRAIN | cds | `signoff run` | 1.57 dB | | | printed |
 | Rollett K, lowest from 1 to 20 GHz | sparam | `signoff run` | 5.74 | 5.38 (ss_cold) | above 1 | met |
 | abs(delta), highest from 1 to 20 GHz | sparam | `signoff run` | 0.73 | 0.75 (ff_cold) | below 1 | met |
 | supply power | power | `signoff run` | 23.3 mW | | at most 30 mW at tt | met; 15 mW design budget open |
-| phase margin of the stage-1 bias loop | loop | `signoff run` | 77.2 deg | 74.4 deg (ss_cold) | at least 60 deg | met |
-| start-up settling | startup | `signoff run` | 0.026 us | 0.059 us (ss_cold) | at most 2 us | met |
+| phase margin of the stage-1 bias loop | loop | `signoff run` | 77.1 deg | 74.4 deg (ss_cold) | at least 60 deg | met |
+| start-up settling | startup | `signoff run` | 0.046 us | 0.075 us (ss_cold) | at most 2 us | met |
 | gain of a -30 dBm tone at 7.5 GHz | function | `signoff run` | 12.0 dB | 11.8 dB (ff_cold) | at least 9 dB | met |
 | abs(A1) of the CDS stage 1 at 7.5 GHz | paths | `signoff run` | 3.89 | 3.55 (ss_hot) | 3.50 to 4.27 (10 % about the typical, project row) | met |
 | group delay of stage 1 and of M1's vgs at 7.5 GHz | paths | `signoff run` | 72 and 12 ps | 77 and 13 ps (ss_hot) | | printed |
