@@ -129,7 +129,12 @@ row at every corner with the curves, the model's band sweep beside the
 transistors' band points (`make sweep-iip3`, `doc/sweep_iip3.png`), the
 blocker run with its transistor check (`make blocker`, `doc/blocker.png`),
 and the CDS-off mode and trim codes (`make modes`, `doc/modes.rst`), each
-recorded at the commit that its file names. The missed rows and design
+recorded at the commit that its file names. `doc/blocker.csv`,
+`doc/modes.csv` and `doc/trim.csv` were made at 7d60791, on an earlier core
+(stage 1 at 0.5 mA on a tank of higher Q, the follower at 70 units), and
+have not been run again on the core in `design/`, so their figures in the
+datasheet describe that core. The band points, the model's band sweep and
+the crossings were run on the core in `design/`. The missed rows and design
 budgets are listed in `signoff/pending`, each with its best figure and its
 reason, and CI prints the list. `doc/attempts.rst` records the attempts at
 the missed rows, the 15 mW budget and the stretch rows, and
