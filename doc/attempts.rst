@@ -223,6 +223,56 @@ The two rows pulled against each other through r. With the tank, stage 1
 reaches an abs(A1) of 4.5 at the main path's lag, so the same cancellation
 needs less of M1's a1.
 
+nf at 85 C and 1.26 V (the crossings tt_hot_high, ss_hot_high and ff_hot_high)
+-------------------------------------------------------------------------------
+
+The core of cds_benefit attempt 18 read 5.04, 5.07 and 5.07 dB at tt,
+ss (wcs) and ff (bcs) at 1.26 V and 85 C, and 4.92, 4.90 and 4.97 dB at
+1.14 V (``signoff sim crossings/kardis_crossings.toml noise``, extracted
+core). Code 0 reads 3.34 dB at tt, 1.26 V, 85 C. The pair's nMOS takes its
+bias from MPM, which runs in triode (0.30 V of VDS against 0.47 V of VDSAT at
+tt, 1.14 V, 85 C), so its current follows VDD - VBN2: MN2 rises from 0.276
+to 0.344 mA from 1.14 to 1.26 V, MP2 from 0.459 to 0.494 mA (its trim leg
+sits at the edge of saturation) and stage 1 from 1.03 to 1.14 mA (S1 rises
+by 0.13 V). With ideal sources on the extracted netlist at tt,
+1.26 V, 85 C, holding VBN2 at its 1.14 V value lowers the NF by 0.08 dB,
+holding VBP2 by 0.05 dB and holding N1's current by 0.06 dB, while holding
+VCAS at 1.14 V raises it by 0.02 dB, because M1 then loses current. Attempts
+8 to 10 ran on the extracted netlist of that core with the changed devices
+edited in, without wiring of their own; attempt 11 was drawn.
+
+8. VBN2 from a supply-independent feed: MPM replaced by a second code-4 leg
+   of six units into a long-channel pMOS diode of six units, mirrored by
+   seven units into MRN2. NF 5.03, 5.09 and 5.02 dB at tt, ss and ff at
+   1.26 V and 85 C and 4.95, 4.98 and 4.96 dB at 1.14 V, with the CDS
+   benefit at 6.26 dB. The fixed ratio raises MN2 where the triode feed
+   held it low: 0.251 against 0.209 mA at ss_cold, which takes the pair's
+   DC margin over VDSAT from 156 to 139 mV. Left out, since the NF got worse
+   at ss and the pair's headroom by more than a tenth.
+9. Stage 1's pMOS in six fingers, XRL lengthened to 8.55 um to hold abs(A1)
+   at ss_hot, and Lg of 0.21 nH: NF 4.99 dB at worst (ff, 1.26 V, 85 C),
+   CDS benefit 6.46 dB. At 6.3 GHz at ss_cold code 4 reads -1.89 against
+   -0.83 dBm at code 0, 1.06 dB under where the core read 0.48 dB under.
+   Left out.
+10. The pair's nMOS in seven fingers, Lg of 0.21 nH and Lt of 4.45 nH: NF
+    4.89 dB at worst, and the 6.3 GHz points 0.32, 0.35 and 1.48 dB under
+    code 0 at tt, ss_cold and ff_cold, but the CDS benefit falls to
+    5.75 dB. Left out.
+11. The pair's nMOS in six fingers (0.23 mA at tt), the follower at 64
+    units, Lg of 0.21 nH, Ld of 0.925 nH and Lt of 4.42 nH, drawn and
+    extracted: NF 4.72, 4.77 and 4.72 dB at tt, ss and ff at 1.26 V and
+    85 C (``make crossings``) and 4.66 dB at ss_hot, the CDS benefit
+    6.27 dB, and at 6.3 GHz code 4 is 0.33, 0.48 and 1.59 dB under code 0
+    at tt, ss_cold and ff_cold (``make sweep-iip3``). The row is met at
+    every crossing.
+
+Every nMOS finger of the pair carries stage 1's noise into X. Removing
+one lowers the NF at ss, 1.26 V, 85 C by 0.12 dB, where lowering MN2's
+current by about the same share through MPM's width lowers it by 0.04 dB, because
+the fingers' gm falls with their current only at a fixed density. The
+shorter Lg, the follower's four more units and the retuned Ld and Lt return
+what the weaker pair takes from the benefit at the port.
+
 stage1_gain (4.09 to 4.99, within 10 % of the typical value)
 ------------------------------------------------------------
 

@@ -936,9 +936,9 @@ third of the added noise at 7.5 GHz. The attempts of this budget are in
 The cancellation on the core as drawn
 -------------------------------------
 
-Stage 1 now runs at 1 mA on a tank of Q near 2 (XRL of 8 um), the pair sits
-deep in strong inversion in eight fingers at about 0.3 and 0.47 mA, and Lt
-is 4.5 nH (``doc/attempts.rst``, cds_benefit 18). The split bench on the
+At 60035d2 stage 1 ran at 1 mA on a tank of Q near 2 (XRL of 8 um), the
+pair sat deep in strong inversion in eight fingers at about 0.3 and 0.47 mA,
+and Lt was 4.5 nH (``doc/attempts.rst``, cds_benefit 18). The split bench on the
 extracted core in place (``signoff sim sweeps/kardis_sweeps.toml split
 --corner tt,ss_hot``, at 60035d2):
 
@@ -1009,3 +1009,17 @@ the paths bench) with a 73 mV fall at the -25 dBm trough (``mn2_swing_mv`` of
 the iip3 bench): 83 mV against the 100 mV of the headroom rule, 92 mV at
 ss_hot. M1 keeps 119 mV. X is set by M2, and raising it costs M1's share;
 the row ``pair-headroom`` of ``signoff/pending`` holds it.
+
+NF rose with the supply at 85 C
+-------------------------------
+
+The core of cds_benefit attempt 18 read an NF of 5.07 dB at ss (wcs) and ff
+(bcs) at 1.26 V and 85 C, against 4.90 and 4.97 dB at 1.14 V and 3.34 dB at
+code 0. MPM, which feeds the VBN2 replica from VBP2, runs in triode, so MN2's
+current follows VDD - VBN2 and rose by a quarter, and every MN2 finger
+carries stage 1's noise into X. The pair's nMOS now has six fingers (0.23 mA
+at tt), and the follower at 64 units with Lg, Ld and Lt retuned gives the
+benefit at the port back. The fingers keep their density, so MN2's VDSAT and
+its headroom stay where they were. A feed that holds MN2's current against
+the supply does not help, because it raises the current at ss, where the
+triode feed holds it low (``doc/attempts.rst``, nf at 85 C and 1.26 V).

@@ -622,6 +622,13 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
      - minor
      - Corrected.
      - The notes and ``doc/attempts.rst``.
+   * - V1
+     - NF reached 5.07 dB at ss and ff at 1.26 V and 85 C, because MN2's
+       triode feed raises its current with VDD.
+     - minor
+     - MN2 in six fingers, the follower at 64 units, coils retuned.
+     - Crossings tt_hot_high, ss_hot_high and ff_hot_high of ``make
+       crossings``.
 
 On the four-finger pair that the review read, code 0 still cut the pair off
 at every corner with the 204 kohm pulls (12 nA or less), the pair's currents
