@@ -1019,7 +1019,8 @@ code 0. MPM, which feeds the VBN2 replica from VBP2, runs in triode, so MN2's
 current follows VDD - VBN2 and rose by a quarter, and every MN2 finger
 carries stage 1's noise into X. The pair's nMOS now has six fingers (0.23 mA
 at tt), and the follower at 64 units with Lg, Ld and Lt retuned gives the
-benefit at the port back. The fingers keep their density, so MN2's VDSAT and
-its headroom stay where they were. A feed that holds MN2's current against
+benefit at the port back. The fingers keep their density, so MN2's VDSAT
+stays where it was, and the pair keeps 82 mV over it at the -25 dBm trough at
+ss_cold (the paths and iip3 benches). A feed that holds MN2's current against
 the supply does not help, because it raises the current at ss, where the
 triode feed holds it low (``doc/attempts.rst``, nf at 85 C and 1.26 V).
