@@ -629,6 +629,14 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
      - MN2 in six fingers, the follower at 64 units, coils retuned.
      - Crossings tt_hot_high, ss_hot_high and ff_hot_high of ``make
        crossings``.
+   * - V2
+     - The trim page gave binary weights where the legs are 12.5, 25 and
+       75 uA, and no document said that the figures assume ideal VDD and
+       VSS at the pins.
+     - minor
+     - Weights corrected; the datasheet and README state the supply
+       and ground.
+     - ``doc/modes.rst``, the datasheet's Pins.
 
 On the four-finger pair that the review read, code 0 still cut the pair off
 at every corner with the 204 kohm pulls (12 nA or less), the pair's currents

@@ -4,7 +4,7 @@ Trim code and CDS-off mode
 The current of the CDS pair (MN2 and MP2) is set by a 3-bit trim code on the
 pins TRIM2, TRIM1 and TRIM0. Each pin gates one leg of ``kardis_bias``, a
 copy of the IBIAS reference that sinks its current from VBP2. The sum of the
-legs flows through the full-size replica of MP2, which sets VBP2 and feeds
+legs flows through a one-finger replica of MP2, which sets VBP2 and feeds
 the replica of MN2 1:1 to set VBN2, so the pair carries the code's current.
 The code is static, with a pin at VDD for 1 and at VSS for 0. Code 4 is the
 nominal setting, and every row of ``signoff/kardis.toml`` is judged there.
@@ -16,14 +16,14 @@ nominal setting, and every row of ``signoff/kardis.toml`` is judged there.
      - weight
      - leg current at 100 uA into IBIAS
    * - TRIM2
-     - 4
-     - 175 uA
+     - 6
+     - 75 uA
    * - TRIM1
      - 2
-     - 87.5 uA
+     - 25 uA
    * - TRIM0
      - 1
-     - 43.75 uA
+     - 12.5 uA
 
 In the testbenches the code is the corner parameter ``trim``, and
 ``benches/supply.inc`` drives each pin from VDD or ground through 1 kohm. To
@@ -40,7 +40,8 @@ cores.
 Trim codes
 ----------
 
-Each code step adds 43.75 uA to the pair. The model figures are from the
+The code is not binary. TRIM2 weighs six TRIM0 steps, so code 3 sets less
+current than code 4 by more than one step. The model figures are from the
 ``model`` bench at tt_codeN (``iip3_model_dbm``, and ``nf_model_db``, the
 noise figure that the fit takes from the schematic with the drawn core's
 wiring). The extracted core's figures are from the ``iip3`` and ``noise``
@@ -104,7 +105,7 @@ redesign with the model of tank-shaped pole pairs.
    ``make modes``. The line is the model fitted at each code, and the
    squares are the extracted core.
 
-IIP3 is not monotonic in the code. At code 1 (44 uA) the pair's third-order
+IIP3 is not monotonic in the code. At code 1 (a leg of 43.75 uA at 7d60791) the pair's third-order
 term adds to M1's instead of cancelling it (the fit prints the CDS branch's
 product on the worse side 15 degrees from the main branch's), and the IIP3
 falls 1.3 dB under code 0's. From code 2 it cancels, and the IIP3 climbs to
@@ -123,9 +124,9 @@ within 0.01 dB of the extracted core's at codes 3 to 5.
 CDS-off mode
 ------------
 
-At code 0 no leg conducts. VBP2 is pulled to VDD through 51 kohm (XRUP) and
-VBN2 to VSS through 51 kohm (XRDN), so the pair and both of its replicas are
-off. Stage 1 of the CDS path keeps its bias from VBN1, and M1, the cascode
+At code 0 no leg conducts. VBP2 is pulled to VDD through 204 kohm (XRUP1 to
+XRUP4) and VBN2 to VSS through 204 kohm (XRDN1 to XRDN4), so the pair and both
+of its replicas are off. Stage 1 of the CDS path keeps its bias from VG1, and M1, the cascode
 and the follower are untouched. The table compares code 0 with code 4 at the
 four locked corners. Every figure is from the extracted core. S21 is the
 lowest and S11 and NF are the highest from 6 to 9 GHz.

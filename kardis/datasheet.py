@@ -542,6 +542,11 @@ def design_section(sheet):
         f"TRIM0. Code {sheet.op.trim:g} is nominal, and code 0 turns the CDS pair off. The DC levels are those of "
         "the operating point of the schematic at tt, with the bench current and the nominal code, that "
         "``make datasheet`` runs in ``build/datasheet/op``.")
+    lines += paragraph(
+        "Every figure on this sheet holds with VDD and VSS ideal at the pins of ``kardis``, as every bench drives "
+        "them. The core holds no supply decoupling of its own, and the coils Ls, L1, Lt and Lo return to VSS and "
+        "Ld to VDD, so the figures depend on those pins. You must decouple the supply to VSS and join VSS to the "
+        "RF ground of the source and the load, close to the core.")
     body = []
     for pin in dict.fromkeys(sheet.top_pins + sheet.core_pins):
         cell = "kardis, kardis_core" if pin in sheet.top_pins else "kardis_core"

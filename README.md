@@ -52,6 +52,12 @@ sweep-iip3` and `make blocker` are the recorded runs of `doc/band_iip3.csv`
 and `doc/blocker.csv`, which name their commit. The worst corner is the
 corner with the least margin.
 
+Every figure holds with VDD and VSS ideal at the pins of `kardis`, as every
+bench drives them. The core holds no supply decoupling of its own, and the
+coils Ls, L1, Lt and Lo return to VSS and Ld to VDD, so you must decouple the
+supply to VSS and join VSS to the RF ground of the source and the load,
+close to the core.
+
 | figure | bench | command | tt | worst corner | limit | status |
 |---|---|---|---|---|---|---|
 | S21, lowest from 6 to 9 GHz | sparam | `signoff run` | 9.66 dB | 9.26 dB (ss_hot) | at least 9 dB | met |
