@@ -1024,3 +1024,8 @@ stays where it was, and the pair keeps 82 mV over it at the -25 dBm trough at
 ss_cold (the paths and iip3 benches). A feed that holds MN2's current against
 the supply does not help, because it raises the current at ss, where the
 triode feed holds it low (``doc/attempts.rst``, nf at 85 C and 1.26 V).
+
+The retuned Lt and Ld cancel both products deeply at tt (residuals of 0.24
+and 0.20), and the fifth-order share at -25 dBm rises to 0.17 on the lower
+product and 0.40 on the upper (split bench), so the IM3 slope at the port is
+2.75 at tt, near the 2.7 under which the iip3 bench refuses the intercept.

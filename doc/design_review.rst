@@ -604,11 +604,13 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
        0.21 gives a slope of 3.27 and 0.3 gives 3.40, where the fit refuses
        the rows.
      - minor
-     - The share is held near 0.2: 0.21 and 0.19 at tt on the core as
-       drawn (split bench).
-     - ``im3_slope`` of the iip3 bench at every corner (2.88 to 3.20); at
-       the crossing sf the slope is 2.70 and the bench refuses its
-       intercept, ``crossing-iip3-sf`` in ``signoff/pending``.
+     - The share is 0.17 at tt on the lower product, which sets the port's
+       intercept, and 0.40 on the more deeply cancelled upper one (split
+       bench, core as drawn).
+     - ``im3_slope`` of the iip3 bench at every corner (2.75 to 3.01); at
+       the crossings sf and ff_hot_high the slope is 2.66 and 2.61 and the
+       bench refuses its intercept, ``crossing-iip3-sf`` and
+       ``crossing-iip3-ff-hot-high`` in ``signoff/pending``.
    * - D5
      - The S21 chain at 9 GHz, ss_hot, counted (1 - r) twice: 1.06 x 43.4 mS
        x 0.93 x 118 ohm x 0.59 gives 9.49 dB, not 10.18 dB.
