@@ -572,7 +572,7 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
        and the tank, the pair's current and the match were tuned on the
        extracted core with N1 biased from VG1. The stage1_gain row is centred
        on the new typical (3.89) with its width of 10 % kept.
-     - The paths bench at the four corners (3.89, 3.55, 3.99 and 4.15) and
+     - The paths bench at the four corners (3.92, 3.58, 4.03 and 4.18) and
        the cds row at tt.
    * - D2
      - The follower cut from 70 to 60 units takes Cgs off DRAIN and moves the
@@ -583,10 +583,9 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
      - Rd lengthened to 3.2 um (449 ohm) and the four coils searched again
        on the extracted core with S21, S11 and the NF at ss_hot in the
        objective.
-     - The sparam rows (9.27 dB at ss_hot, extracted) and ``make
+     - The sparam rows (9.33 dB at ss_hot, extracted) and ``make
        crossings`` at ss_hot_bcs (``doc/crossings.rst``), which reads
-       8.66 dB there and 8.91 dB at ff_hot_low: open, ``crossing-s21`` in
-       ``signoff/pending``.
+       8.59 dB there: open, ``crossing-s21`` in ``signoff/pending``.
    * - D3
      - The phase budget was referred to M1's vgs (9 ps), but the code-0 term
        itself turns 9 to 11 deg between the products, the other way from the
