@@ -245,11 +245,11 @@ that everything that failed is on the pending list.
 
 CI calls `.ci/run`, which builds from source, runs `make check` and
 `make datasheet`, and prints `signoff/pending`. On clean clones on 8 cores,
-with an empty HOME, it ran in 1353 s with `PYTHON_EXE` set (a clone of
-7733e80 outside the project's folder, where signoff found no lock to compare)
-and in 1382 s without it (0dd5c08, beside the project's lock, which it
-compared). `doc/datasheet.rst` is built from the run of 7733e80; the run of
-0dd5c08 printed the same values for every row. Most of that time is the mismatch bench's 30 samples, run once
+with an empty HOME, two clones of b2a0eb4 ran it in 1198 s with `PYTHON_EXE`
+set (outside the project's folder, where signoff found no lock to compare)
+and in 1155 s without it (beside the project's lock, which it compared).
+`doc/datasheet.rst` is built from the second run; the first printed the same
+values for every row. Most of that time is the mismatch bench's 30 samples, run once
 in the spec check and once more in the copy with the planted fault
 m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
 the mismatch bench's two-tones").
