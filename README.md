@@ -65,7 +65,7 @@ close to the core.
 | S11, highest from 6 to 9 GHz | sparam | `signoff run` | -9.82 dB | -8.77 dB (ss_hot) | at most -8 dB | met |
 | S22, highest from 6 to 9 GHz | sparam | `signoff run` | -4.48 dB | -4.12 dB (ff_cold) | | printed |
 | NF, highest from 6 to 9 GHz | noise | `signoff run` | 4.28 dB | 4.66 dB (ss_hot) | at most 5.0 dB | met |
-| NF, highest from 6 to 9 GHz, at the crossings (tt, ss and ff at 1.14 to 1.26 V and -40 to 85 C) | noise | `make crossings` | | 4.77 dB (ss, 1.26 V, 85 C) | at most 5.0 dB | met |
+| NF, highest from 6 to 9 GHz, at the crossings that `make crossings` runs (`doc/crossings.rst`) | noise | `make crossings` | | 4.77 dB (ss_hot_high: ss, 1.26 V, 85 C) | at most 5.0 dB | met |
 | IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | `signoff run` | +9.12 dBm | +5.97 dBm (ss_hot) | at least -5 dBm | met |
 | IIP3 at 7.4 and 7.6 GHz, lower and upper product | iip3 | `signoff run` | +9.12 and +9.15 dBm | +7.81 and +5.97 dBm (ss_hot) | | printed |
 | IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | `signoff run` | +7.87 dBm | +4.88 dBm (ff_cold) | | printed |
