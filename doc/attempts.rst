@@ -268,8 +268,9 @@ edited in, without wiring of their own; attempt 11 was drawn.
 
 Every nMOS finger of the pair carries stage 1's noise into X. Removing
 one lowers the NF at ss, 1.26 V, 85 C by 0.12 dB, where lowering MN2's
-current by about the same share through MPM's width lowers it by 0.04 dB, because
-the fingers' gm falls with their current only at a fixed density. The
+current by about the same share through MPM's width lowers it by 0.04 dB:
+at a fixed density the pair's gm falls in step with its current, at a lower
+density it falls less. The
 shorter Lg, the follower's four more units and the retuned Ld and Lt return
 what the weaker pair takes from the benefit at the port.
 

@@ -1013,17 +1013,13 @@ the row ``pair-headroom`` of ``signoff/pending`` holds it.
 NF rose with the supply at 85 C
 -------------------------------
 
-The core of cds_benefit attempt 18 read an NF of 5.07 dB at ss (wcs) and ff
-(bcs) at 1.26 V and 85 C, against 4.90 and 4.97 dB at 1.14 V and 3.34 dB at
-code 0. MPM, which feeds the VBN2 replica from VBP2, runs in triode, so MN2's
-current follows VDD - VBN2 and rose by a quarter, and every MN2 finger
-carries stage 1's noise into X. The pair's nMOS now has six fingers (0.23 mA
-at tt), and the follower at 64 units with Lg, Ld and Lt retuned gives the
-benefit at the port back. The fingers keep their density, so MN2's VDSAT
-stays where it was, and the pair keeps 82 mV over it at the -25 dBm trough at
-ss_cold (the paths and iip3 benches). A feed that holds MN2's current against
-the supply does not help, because it raises the current at ss, where the
-triode feed holds it low (``doc/attempts.rst``, nf at 85 C and 1.26 V).
+With the pair's nMOS in eight fingers the NF passed 5.0 dB at 85 C and
+1.26 V. MPM, which feeds the VBN2 replica from VBP2, runs in triode, so MN2's
+current follows VDD - VBN2, and every MN2 finger carries stage 1's noise into
+X. The pair's nMOS now has six fingers at the same density, so its VDSAT
+stays where it was, and the follower at 64 units with Lg, Ld and Lt retuned
+gives the benefit at the port back. The figures and the attempts left out
+are in ``doc/attempts.rst`` (nf at 85 C and 1.26 V).
 
 The retuned Lt and Ld cancel both products deeply at tt (residuals of 0.24
 and 0.20), and the fifth-order share at -25 dBm rises to 0.17 on the lower
