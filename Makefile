@@ -108,7 +108,8 @@ BAND_IIP3_CSV ?= doc/band_iip3.csv
 BLOCKER_CSV ?= doc/blocker.csv
 MODES_CSV ?= doc/modes.csv
 TRIM_CSV ?= doc/trim.csv
+CROSSINGS_RST ?= doc/crossings.rst
 
 datasheet: $(PACKAGES)
 	$(PYTHON) -m kardis.datasheet --run $(RUN) --sweep-iip3 $(SWEEP_IIP3_CSV) --band-iip3 $(BAND_IIP3_CSV) \
-		--blocker $(BLOCKER_CSV) --modes $(MODES_CSV) --trim $(TRIM_CSV)
+		--blocker $(BLOCKER_CSV) --modes $(MODES_CSV) --trim $(TRIM_CSV) --crossings $(CROSSINGS_RST)

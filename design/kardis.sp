@@ -4,12 +4,11 @@
 .include straps.inc
 
 * L1 is the shunt arm of the high-pass section. Lg and Ls resonate the gate
-* capacitance with a low Q, so M1's gate swing falls by only 4 dB from 6 to
+* capacitance with a low Q, so M1's gate swing falls by only 5 dB from 6 to
 * 9 GHz, and Ls sets the real part. Ld and Rd load the drain and peak it near
-* 9 GHz, which holds S21 within 2.9 dB across the band. Lt is the stage-1
-* tank and Lo the follower's return. Lt and Ld are set for the balance of the
-* two IM3 products at the port.
-.param l_l1=1.15n l_lg=0.21n l_ls=0.245n l_ld=0.925n l_lt=4.42n l_lo=2n
+* 9 GHz, which holds S21 within 2.7 dB across the band. Lt is the stage-1
+* tank and Lo the follower's return.
+.param l_l1=1.15n l_lg=0.33n l_ls=0.245n l_ld=0.96n l_lt=4.5n l_lo=2n
 
 .subckt kardis RFIN RFOUT IBIAS TRIM2 TRIM1 TRIM0 VDD VSS
 * FBO and FBI close the stage-1 bias loop outside the core, so the loop bench

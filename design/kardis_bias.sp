@@ -41,7 +41,7 @@ XRUP2 RUP1 RUP2 VSS rppd w=0.5u l=100u
 XRUP3 RUP2 RUP3 VSS rppd w=0.5u l=100u
 XRUP4 RUP3 VDD VSS rppd w=0.5u l=100u
 
-* VBN2 from a replica of one of MN2's six fingers, fed 1:1 from VBP2,
+* VBN2 from a replica of one of MN2's eight fingers, fed 1:1 from VBP2,
 * pulled to VSS at code 0 in the same way
 XMPM VBN2 VBP2 VDD VDD bias_mpm
 XMRN2 VBN2 VBN2 VSS VSS bias_mrn2

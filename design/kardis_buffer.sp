@@ -5,7 +5,7 @@
 * gate AC-coupled, biased from the follower's replica
 XCIN DRAIN FG cap_cmim w=30u l=30u
 XRFG FG VBF VSS rppd w=0.5u l=20u
-* follower, 64 units mirrored from a one-unit replica at iref
+* follower, 70 units mirrored from a one-unit replica at iref
 XMF VDD FG FS VSS buffer_mf
 * The source returns to VSS through the off-core coil Lo on FS, so no sink
 * device and no VDSAT stand under the follower.

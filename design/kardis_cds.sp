@@ -27,10 +27,8 @@ XCC2P S1 P2G cap_cmim w=15u l=15u
 * pair gate bias, decoupled on the mirror side
 XRBN2 VBN2 N2G VSS rppd w=0.5u l=50u
 XRBP2 VBP2 P2G VSS rppd w=0.5u l=50u
-* pair deep in strong inversion, where abs(gm3)/gm is near its largest and on
-* the same side of the zero as M1. The nMOS takes six fingers at 0.23 mA and
-* the pMOS eight at 0.47 mA, because every nMOS finger carries stage 1's noise
-* into X and its current rises a quarter from 1.14 to 1.26 V.
+* pair deep in strong inversion, about 0.3 and 0.47 mA in eight fingers each,
+* where abs(gm3)/gm is near its largest and on the same side of the zero as M1
 XMN2 X N2G VSS VSS cds_mn2
 XMP2 X P2G VDD VDD cds_mp2
 .ends kardis_cds

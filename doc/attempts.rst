@@ -264,15 +264,25 @@ edited in, without wiring of their own; attempt 11 was drawn.
     85 C (``make crossings``) and 4.66 dB at ss_hot, the CDS benefit
     6.27 dB, and at 6.3 GHz code 4 is 0.33, 0.48 and 1.59 dB under code 0
     at tt, ss_cold and ff_cold (``make sweep-iip3``). The row is met at
-    every crossing.
+    every crossing, but Lt of 4.42 nH puts stage 1's tank higher, and the
+    negative conductance with which stage 1 loads GATE (``signoff sim
+    sweeps/kardis_sweeps.toml stage1_load --corner tt,ss_hot``, code 4,
+    extracted core) grows from -0.443 to -0.544 mS at 6 GHz and from -0.070
+    to -0.217 mS at 6.25 GHz at ss_hot (-0.427 to -0.541 and -0.033 to
+    -0.193 mS at tt), far more than a tenth of the listed stage1-input
+    figure. Left out, and the core of cds_benefit attempt 18 restored.
 
 Every nMOS finger of the pair carries stage 1's noise into X. Removing
 one lowers the NF at ss, 1.26 V, 85 C by 0.12 dB, where lowering MN2's
 current by about the same share through MPM's width lowers it by 0.04 dB:
 at a fixed density the pair's gm falls in step with its current, at a lower
-density it falls less. The
-shorter Lg, the follower's four more units and the retuned Ld and Lt return
-what the weaker pair takes from the benefit at the port.
+density it falls less. Each fewer finger takes from the benefit at the
+port, and what returns it (a shorter Lg, a wider follower, a lower Lt)
+moves the tank that sets stage 1's input conductance, or the 6.3 GHz band
+point. After four attempts the row stays unmet at these crossings, at
+5.04, 5.07 and 5.07 dB at tt, ss and ff on the restored core (``make
+crossings``, ``doc/crossings.rst``), and stands in ``signoff/pending`` as
+``crossing-nf-hot-high``.
 
 stage1_gain (4.09 to 4.99, within 10 % of the typical value)
 ------------------------------------------------------------

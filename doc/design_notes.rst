@@ -936,9 +936,9 @@ third of the added noise at 7.5 GHz. The attempts of this budget are in
 The cancellation on the core as drawn
 -------------------------------------
 
-At 60035d2 stage 1 ran at 1 mA on a tank of Q near 2 (XRL of 8 um), the
-pair sat deep in strong inversion in eight fingers at about 0.3 and 0.47 mA,
-and Lt was 4.5 nH (``doc/attempts.rst``, cds_benefit 18). The split bench on the
+Stage 1 now runs at 1 mA on a tank of Q near 2 (XRL of 8 um), the pair sits
+deep in strong inversion in eight fingers at about 0.3 and 0.47 mA, and Lt
+is 4.5 nH (``doc/attempts.rst``, cds_benefit 18). The split bench on the
 extracted core in place (``signoff sim sweeps/kardis_sweeps.toml split
 --corner tt,ss_hot``, at 60035d2):
 
@@ -1009,19 +1009,3 @@ the paths bench) with a 73 mV fall at the -25 dBm trough (``mn2_swing_mv`` of
 the iip3 bench): 83 mV against the 100 mV of the headroom rule, 92 mV at
 ss_hot. M1 keeps 119 mV. X is set by M2, and raising it costs M1's share;
 the row ``pair-headroom`` of ``signoff/pending`` holds it.
-
-NF rose with the supply at 85 C
--------------------------------
-
-With the pair's nMOS in eight fingers the NF passed 5.0 dB at 85 C and
-1.26 V. MPM, which feeds the VBN2 replica from VBP2, runs in triode, so MN2's
-current follows VDD - VBN2, and every MN2 finger carries stage 1's noise into
-X. The pair's nMOS now has six fingers at the same density, so its VDSAT
-stays where it was, and the follower at 64 units with Lg, Ld and Lt retuned
-gives the benefit at the port back. The figures and the attempts left out
-are in ``doc/attempts.rst`` (nf at 85 C and 1.26 V).
-
-The retuned Lt and Ld cancel both products deeply at tt (residuals of 0.24
-and 0.20), and the fifth-order share at -25 dBm rises to 0.17 on the lower
-product and 0.40 on the upper (split bench), so the IM3 slope at the port is
-2.75 at tt, near the 2.7 under which the iip3 bench refuses the intercept.

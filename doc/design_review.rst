@@ -572,7 +572,7 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
        and the tank, the pair's current and the match were tuned on the
        extracted core with N1 biased from VG1. The stage1_gain row is centred
        on the new typical (3.89) with its width of 10 % kept.
-     - The paths bench at the four corners (3.92, 3.58, 4.03 and 4.18) and
+     - The paths bench at the four corners (3.89, 3.55, 3.99 and 4.15) and
        the cds row at tt.
    * - D2
      - The follower cut from 70 to 60 units takes Cgs off DRAIN and moves the
@@ -583,9 +583,10 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
      - Rd lengthened to 3.2 um (449 ohm) and the four coils searched again
        on the extracted core with S21, S11 and the NF at ss_hot in the
        objective.
-     - The sparam rows (9.33 dB at ss_hot, extracted) and ``make
+     - The sparam rows (9.27 dB at ss_hot, extracted) and ``make
        crossings`` at ss_hot_bcs (``doc/crossings.rst``), which reads
-       8.59 dB there: open, ``crossing-s21`` in ``signoff/pending``.
+       8.66 dB there and 8.91 dB at ff_hot_low: open, ``crossing-s21`` in
+       ``signoff/pending``.
    * - D3
      - The phase budget was referred to M1's vgs (9 ps), but the code-0 term
        itself turns 9 to 11 deg between the products, the other way from the
@@ -603,11 +604,10 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
        0.21 gives a slope of 3.27 and 0.3 gives 3.40, where the fit refuses
        the rows.
      - minor
-     - The share is 0.17 at tt on the lower product, which sets the port's
-       intercept, and 0.40 on the more deeply cancelled upper one (split
-       bench, core as drawn).
-     - ``im3_slope`` of the iip3 bench at every corner (2.75 to 3.01); at
-       the crossings sf and ff_hot_high the slope is 2.66 and 2.61 and the
+     - The share is held near 0.2: 0.21 and 0.19 at tt on the core as
+       drawn (split bench).
+     - ``im3_slope`` of the iip3 bench at every corner (2.88 to 3.20); at
+       the crossings sf and ff_hot_high the slope is 2.70 and 2.66 and the
        bench refuses its intercept, ``crossing-iip3-sf`` and
        ``crossing-iip3-ff-hot-high`` in ``signoff/pending``.
    * - D5
@@ -624,12 +624,11 @@ named as extracted come from ``signoff sim signoff/kardis.toml BENCH
      - Corrected.
      - The notes and ``doc/attempts.rst``.
    * - V1
-     - NF reached 5.07 dB at ss and ff at 1.26 V and 85 C, because MN2's
-       triode feed raises its current with VDD.
-     - minor
-     - MN2 in six fingers, the follower at 64 units, coils retuned.
-     - Crossings tt_hot_high, ss_hot_high and ff_hot_high of ``make
-       crossings``.
+     - NF reaches 5.07 dB at ss and ff at 1.26 V and 85 C, as MN2's triode
+       feed raises its current with VDD.
+     - serious
+     - Open after four attempts (``doc/attempts.rst``).
+     - ``make crossings``; ``crossing-nf-hot-high`` in ``signoff/pending``.
    * - V2
      - The trim page gave binary weights where the legs are 12.5, 25 and
        75 uA, and no document said that the figures assume ideal VDD and

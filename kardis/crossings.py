@@ -45,15 +45,28 @@ class Result:
     source: str
 
 
+def corner_tables(path):
+    with Path(path).open("rb") as handle:
+        return tomllib.load(handle).get("corner", [])
+
+
 def crossing_corners(config=CONFIG, limits=LIMITS):
-    def names(path):
-        with Path(path).open("rb") as handle:
-            return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
-    locked = set(names(limits))
-    corners = [name for name in names(config) if name not in locked]
+    locked = {corner["name"] for corner in corner_tables(limits)}
+    corners = [corner["name"] for corner in corner_tables(config) if corner["name"] not in locked]
     if not corners:
         raise CrossingError(f"{config} names no corner beyond the locked ones")
     return corners
+
+
+def corner_terms(config=CONFIG):
+    # each corner in words: process, supply, temperature and, where set, the passives' case
+    terms = {}
+    for corner in corner_tables(config):
+        words = [corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+        if "res" in corner:
+            words.append(f"{corner['res']} passives")
+        terms[corner["name"]] = ", ".join(words)
+    return terms
 
 
 def parse(bench, corner, text, returncode):
@@ -77,7 +90,27 @@ def parse(bench, corner, text, returncode):
     return results
 
 
-def render(results, command):
+def misses_in_words(results, terms):
+    # one sentence a row that was missed or whose run failed, naming each corner and its figure
+    rows = {}
+    for result in results:
+        if result.verdict != "met":
+            rows.setdefault((result.bench, result.row), []).append(result)
+    sentences = []
+    for (bench, row), found in rows.items():
+        places = [f"{result.corner} ({terms.get(result.corner, 'corner not described')})"
+                  + (f" with {result.value}" if result.verdict == "missed" else "")
+                  for result in found]
+        where = places[0] if len(places) == 1 else ", ".join(places[:-1]) + " and " + places[-1]
+        if row == "(run)":
+            sentences.append(f"The {bench} bench's run fails at {where}, for the reason that the table gives.")
+        else:
+            sentences.append(f"The {bench} bench's row {row} ({found[0].limit}) is missed at {where}.")
+    return sentences
+
+
+def render(results, command, terms=None):
+    terms = terms or {}
     sources = sorted({result.source for result in results if result.source})
     source = " and the ".join(sources) or "configured netlists"
     lines = [
@@ -90,6 +123,14 @@ def render(results, command):
         "that the specification's ranges allow and CI does not run, with the command",
         f"``{command}``. Missed rows and failed runs are kept in the table.",
         "",
+    ]
+    misses = misses_in_words(results, terms)
+    if misses:
+        lines += ["Rows missed and runs failed, in words:", ""]
+        lines += [f"- {sentence}" for sentence in misses] + [""]
+    else:
+        lines += ["Every row was met and every run gave its figures.", ""]
+    lines += [
         ".. list-table::",
         "   :header-rows: 1",
         "",
@@ -138,7 +179,7 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     command = f"make crossings ({options.config.relative_to(ROOT)}, one signoff sim a bench and corner)"
-    options.out.write_text(render(results, command))
+    options.out.write_text(render(results, command, corner_terms(options.config)))
     missed = sum(result.verdict != "met" for result in results)
     print(f"crossings: wrote {options.out}, {len(results) - missed} rows met, {missed} missed or failed", flush=True)
     return 0

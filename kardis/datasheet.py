@@ -15,9 +15,11 @@ from pathlib import Path
 import numpy as np
 
 from kardis import decks
+from kardis.crossings import corner_terms
 from kardis.datasheet_inputs import (STATISTIC, SheetError, blocker_curves, check_item, close,
                                      corners_of, desense_level, figure_beside, find_row, mean_and_sigma,
-                                     mismatch_samples, printed, read_band, read_blocker, read_modes, read_pending,
+                                     mismatch_samples, printed, read_band, read_blocker, read_crossings, read_modes,
+                                     read_pending,
                                      read_report, read_sweep, read_text, read_trim, spec_rows, stale_inputs)
 from kardis.raw import RawFileError, read_raw
 from kardis.sweep import BAND_DISTANCE_DB
@@ -507,6 +509,8 @@ class Sheet:
     sparam: dict
     noise_figures: dict
     noise_curves: dict
+    crossings: list
+    crossing_terms: dict
     samples: list
     mismatch_row: object
     sweep: object
@@ -613,11 +617,44 @@ def small_signal_section(sheet, base, run_kardis):
                            "9 GHz and the NF at 7.5 GHz, the middle of its sweep, so the table gives these two "
                            "figures of the extracted core at each corner, with the source resistor at 290 K."
                            + peak)
+    lines += paragraph(crossing_noise_sentence(sheet.crossings, sheet.crossing_terms))
     body = [[corner, f"{figures['nf_mid_db']:.2f}", f"{figures['nf_max_db']:.2f}",
              signed(nf.limit.margin(figures["nf_max_db"]))] for corner, figures in sheet.noise_figures.items()]
     return lines + list_table(
         f"Noise figure, extracted core, signoff run signoff/kardis.toml (limit {nf.limit.text} dB)",
         ["Corner", "NF at 7.5 GHz (dB)", "NF, highest from 6 to 9 GHz (dB)", "Margin (dB)"], body)
+
+
+def crossing_noise_sentence(crossings, terms):
+    # the nf row at the crossings beyond the four corners, in words, from the page that make crossings wrote
+    found = [row for row in crossings if row["bench"] == "noise"]
+    if not found:
+        raise SheetError("the crossings page holds no run of the noise bench")
+    judged = [row for row in found if row["row"] == "nf"]
+    failed = [row["corner"] for row in found if row["verdict"] == "failed"]
+    missed = [row for row in judged if row["verdict"] == "missed"]
+    met = [row for row in judged if row["verdict"] == "met"]
+
+    def figure(row):
+        value, *unit = row["value"].split()
+        return f"{float(value):.2f}" + (f" {unit[0]}" if unit else "")
+
+    head = ("At the crossings that ``make crossings`` runs on the extracted core beyond the four corners "
+            "(``doc/crossings.rst``), ")
+    words = []
+    if missed:
+        words.append(f"NF misses its row ({missed[0]['limit']} dB) at "
+                     + joined([f"{row['corner']} ({terms.get(row['corner'], 'corner not described')}) with "
+                               f"{figure(row)}" for row in missed]))
+    if met:
+        highest = max(met, key=lambda row: float(row["value"].split()[0]))
+        others = "crossing" if len(met) == 1 else counted(len(met), "crossing", "crossings").lower()
+        words.append(f"it meets the row at the other {others}, with "
+                     f"{figure(highest)} at most ({highest['corner']})" if missed else
+                     f"NF meets the row at every crossing, with {figure(highest)} at most ({highest['corner']})")
+    if failed:
+        words.append(f"the noise bench's run failed at {joined(failed)}, so no NF is recorded there")
+    return head + "; ".join(words) + "."
 
 
 def linearity_section(sheet, base, run_kardis):
@@ -845,6 +882,9 @@ def collect(options, work, commit):
     if not noise_curves:
         say("the noise bench keeps no curve, so the datasheet gives its printed figures at each corner")
 
+    crossings = read_crossings(options.crossings)
+    crossing_terms = corner_terms()
+
     # mismatch samples
     mismatch_row = find_row(rows, "iip3_mismatch", spec)
     statistic = STATISTIC.match(mismatch_row.worst_where)
@@ -905,9 +945,10 @@ def collect(options, work, commit):
     command = (f"make datasheet (python3 -m kardis.datasheet --run {shown(run)} "
                f"--sweep-iip3 {shown(options.sweep_iip3)} --band-iip3 {shown(options.band_iip3)} "
                f"--blocker {shown(options.blocker)} "
-               f"--modes {shown(options.modes)} --trim {shown(options.trim)})")
+               f"--modes {shown(options.modes)} --trim {shown(options.trim)} "
+               f"--crossings {shown(options.crossings)})")
     return Sheet(run, commit, command, intro, diagram, top_pins, core_pins, corners, locked, rows, report,
-                 core_rows, core_report, sparam, noise_figures, noise_curves, samples, mismatch_row, sweep, band, blocker,
+                 core_rows, core_report, sparam, noise_figures, noise_curves, crossings, crossing_terms, samples, mismatch_row, sweep, band, blocker,
                  modes, trim, op, read_pending(ROOT / "signoff" / "pending"), area, sides, layout_picture, drc, lvs,
                  pictures, drawn)
 
@@ -965,6 +1006,7 @@ def main(argv=None):
     parser.add_argument("--band-iip3", type=Path, default=DOC / "band_iip3.csv")
     parser.add_argument("--modes", type=Path, default=DOC / "modes.csv")
     parser.add_argument("--trim", type=Path, default=DOC / "trim.csv")
+    parser.add_argument("--crossings", type=Path, default=DOC / "crossings.rst")
     parser.add_argument("--out", type=Path, default=DOC / "datasheet.rst")
     parser.add_argument("--html", type=Path, default=ROOT / "build" / "datasheet.html")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "datasheet")

@@ -53,3 +53,16 @@ def test_rows_of_other_corners_are_left_to_them():
 def test_row_on_the_configured_netlists_is_read():
     (result,) = parse("sparam", "sf", "row s21, missed: 8.57 dB (at least 9) at sf\n", 1)
     assert (result.verdict, result.value, result.source) == ("missed", "8.57 dB", "extracted core")
+
+
+def test_misses_are_put_in_words():
+    from kardis.crossings import misses_in_words, render
+    results = parse("paths", "sf", MISSED, 1) + parse("iip3", "ss_hot_bcs", FAILED, 1) + parse("power", "fs", MET, 0)
+    terms = {"sf": "sf, 1.2 V, 27 C"}
+    sentences = misses_in_words(results, terms)
+    assert sentences[0] == "The paths bench's row stage1_gain (at least 4.09, at most 4.99) is missed at sf (sf, 1.2 V, 27 C) with 4.0."
+    assert sentences[1] == ("The iip3 bench's run fails at ss_hot_bcs (corner not described), "
+                            "for the reason that the table gives.")
+    assert len(sentences) == 2
+    assert "Rows missed and runs failed, in words:" in render(results, "make crossings", terms)
+    assert "Every row was met" in render(parse("power", "fs", MET, 0), "make crossings", terms)

@@ -60,57 +60,57 @@ close to the core.
 
 | figure | bench | command | tt | worst corner | limit | status |
 |---|---|---|---|---|---|---|
-| S21, lowest from 6 to 9 GHz | sparam | `signoff run` | 10.04 dB | 9.33 dB (ss_hot) | at least 9 dB | met |
-| S21 window, highest minus lowest from 6 to 9 GHz | sparam | `signoff run` | 2.28 dB | 2.90 dB (ss_hot) | at most 3 dB | met |
-| S11, highest from 6 to 9 GHz | sparam | `signoff run` | -9.82 dB | -8.77 dB (ss_hot) | at most -8 dB | met |
-| S22, highest from 6 to 9 GHz | sparam | `signoff run` | -4.48 dB | -4.12 dB (ff_cold) | | printed |
-| NF, highest from 6 to 9 GHz | noise | `signoff run` | 4.28 dB | 4.66 dB (ss_hot) | at most 5.0 dB | met |
-| NF, highest from 6 to 9 GHz, at the crossings that `make crossings` runs (`doc/crossings.rst`) | noise | `make crossings` | | 4.77 dB (ss_hot_high: ss, 1.26 V, 85 C) | at most 5.0 dB | met |
-| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | `signoff run` | +9.12 dBm | +5.97 dBm (ss_hot) | at least -5 dBm | met |
-| IIP3 at 7.4 and 7.6 GHz, lower and upper product | iip3 | `signoff run` | +9.12 and +9.15 dBm | +7.81 and +5.97 dBm (ss_hot) | | printed |
-| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | `signoff run` | +7.87 dBm | +4.88 dBm (ff_cold) | | printed |
-| IM3 slope at the port, -30 to -25 dBm | iip3 | `signoff run` | 2.75 | 2.75 (tt) | 2.7 to 3.3 | met |
-| IIP3 at 6.3 GHz | band | `make sweep-iip3` | +1.06 dBm | -0.86 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.33 to 1.59 dB under code 0 at tt, ss_cold and ff_cold (project row, open) |
-| IIP3 at 8.9 GHz | band | `make sweep-iip3` | +7.43 dBm | +6.22 dBm (ss_hot) | at least -5 dBm | met |
-| IIP3 gain of the CDS path at the port | cds | `signoff run` | 6.27 dB (lower product 5.51 dB, upper 6.30 dB) | | at least 6 dB at tt | met |
-| IIP3 gain of the CDS path at DRAIN | cds | `signoff run` | 2.11 dB | | | printed |
-| Rollett K, lowest from 1 to 20 GHz | sparam | `signoff run` | 5.33 | 4.99 (ss_cold) | above 1 | met |
+| S21, lowest from 6 to 9 GHz | sparam | `signoff run` | 9.66 dB | 9.26 dB (ss_hot) | at least 9 dB | met |
+| S21 window, highest minus lowest from 6 to 9 GHz | sparam | `signoff run` | 2.30 dB | 2.67 dB (ss_hot) | at most 3 dB | met |
+| S11, highest from 6 to 9 GHz | sparam | `signoff run` | -8.74 dB | -8.60 dB (ff_cold) | at most -8 dB | met |
+| S22, highest from 6 to 9 GHz | sparam | `signoff run` | -4.78 dB | -4.39 dB (ff_cold) | | printed |
+| NF, highest from 6 to 9 GHz | noise | `signoff run` | 4.61 dB | 4.90 dB (ss_hot) | at most 5.0 dB | met |
+| NF, highest from 6 to 9 GHz, at the crossings that `make crossings` runs (`doc/crossings.rst`) | noise | `make crossings` | | 5.07 dB (ss_hot_high and ff_hot_high: ss and ff, 1.26 V, 85 C) | at most 5.0 dB | missed at 1.26 V and 85 C: 5.04, 5.07 and 5.07 dB at tt, ss and ff (open) |
+| IIP3 at 7.4 and 7.6 GHz, CDS path at code 4 | iip3 | `signoff run` | +9.03 dBm | +5.71 dBm (ss_hot) | at least -5 dBm | met |
+| IIP3 at 7.4 and 7.6 GHz, lower and upper product | iip3 | `signoff run` | +9.89 and +9.03 dBm | +7.98 and +5.71 dBm (ss_hot) | | printed |
+| IIP3 at 7.4 and 7.6 GHz at DRAIN | iip3 | `signoff run` | +7.47 dBm | +4.63 dBm (ff_cold) | | printed |
+| IM3 slope at the port, -30 to -25 dBm | iip3 | `signoff run` | 3.19 | 2.88 (ff_cold) | 2.7 to 3.3 | met |
+| IIP3 at 6.3 GHz | band | `make sweep-iip3` | +0.25 dBm | -1.56 dBm (ss_cold) | at least -5 dBm | met; the CDS path 0.45 to 1.53 dB under code 0 at tt, ss_cold and ff_cold (project row, open) |
+| IIP3 at 8.9 GHz | band | `make sweep-iip3` | +8.01 dBm | +6.59 dBm (ss_hot) | at least -5 dBm | met |
+| IIP3 gain of the CDS path at the port | cds | `signoff run` | 6.20 dB (lower product 6.38 dB) | | at least 6 dB at tt | met |
+| IIP3 gain of the CDS path at DRAIN | cds | `signoff run` | 1.57 dB | | | printed |
+| Rollett K, lowest from 1 to 20 GHz | sparam | `signoff run` | 5.74 | 5.38 (ss_cold) | above 1 | met |
 | abs(delta), highest from 1 to 20 GHz | sparam | `signoff run` | 0.73 | 0.75 (ff_cold) | below 1 | met |
-| supply power | power | `signoff run` | 23.6 mW | | at most 30 mW at tt | met; 15 mW design budget open |
+| supply power | power | `signoff run` | 23.3 mW | | at most 30 mW at tt | met; 15 mW design budget open |
 | phase margin of the stage-1 bias loop | loop | `signoff run` | 77.1 deg | 74.4 deg (ss_cold) | at least 60 deg | met |
-| start-up settling | startup | `signoff run` | 0.046 us | 0.074 us (ss_cold) | at most 2 us | met |
-| gain of a -30 dBm tone at 7.5 GHz | function | `signoff run` | 12.3 dB | 12.1 dB (ff_cold) | at least 9 dB | met |
-| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | `signoff run` | 3.92 | 3.58 (ss_hot) | 3.50 to 4.27 (10 % about the typical, project row) | met |
-| group delay of stage 1 and of M1's vgs at 7.5 GHz | paths | `signoff run` | 73 and 10 ps | 78 and 11 ps (ss_hot) | | printed |
+| start-up settling | startup | `signoff run` | 0.046 us | 0.075 us (ss_cold) | at most 2 us | met |
+| gain of a -30 dBm tone at 7.5 GHz | function | `signoff run` | 12.0 dB | 11.8 dB (ff_cold) | at least 9 dB | met |
+| abs(A1) of the CDS stage 1 at 7.5 GHz | paths | `signoff run` | 3.89 | 3.55 (ss_hot) | 3.50 to 4.27 (10 % about the typical, project row) | met |
+| group delay of stage 1 and of M1's vgs at 7.5 GHz | paths | `signoff run` | 72 and 12 ps | 77 and 13 ps (ss_hot) | | printed |
 | the replica feed's VDD - VBF - VDSAT | paths | `signoff run` | 246 mV | 136 mV (ss_hot) | 100 mV | met |
-| M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | `signoff run` | 199 mV | 117 mV (ss_cold) | 100 mV | met |
-| the pair's nMOS VDS over VDSAT at the -25 dBm trough | paths, iip3 | `signoff run` | 139 mV | 82 mV (ss_cold) | 100 mV | missed at ss_hot and ss_cold (project row, open) |
-| the follower's current | iip3 | `signoff run` | 7.95 mA | 7.19 mA (ss_cold) | about twice the two-tone peak (design review C2), 64 units where that bound asks 60 | printed |
-| model IIP3 against the transistors' | model | `signoff run` | 0.15 dB | 0.17 dB (ss_cold) | at most 1.5 dB | met |
-| model gain against S21 at 6, 7.5 and 9 GHz | model | `signoff run` | 0.69 dB | 0.76 dB (ss_hot) | at most 1 dB (project row) | met |
-| model IIP3 against the band points at 6.3, 7.5 and 8.9 GHz | band, sweep_iip3 | `make sweep-iip3` | 0.87 dB (8.9 GHz) | 1.72 dB (ff_cold, 8.9 GHz) | within 1.5 dB (project's) | missed at 6.3 and 8.9 GHz at ff_cold |
+| M1's VDS over VDSAT at the -25 dBm trough | paths, iip3 | `signoff run` | 202 mV | 119 mV (ss_cold) | 100 mV | met |
+| the pair's nMOS VDS over VDSAT at the -25 dBm trough | paths, iip3 | `signoff run` | 141 mV | 83 mV (ss_cold) | 100 mV | missed at ss_hot and ss_cold (project row, open) |
+| the follower's current | iip3 | `signoff run` | 7.63 mA | 6.90 mA (ss_cold) | about twice the 3.4 to 3.7 mA two-tone peak (design review C2) | printed |
+| model IIP3 against the transistors' | model | `signoff run` | 0.16 dB | 0.18 dB (ss_cold) | at most 1.5 dB | met |
+| model gain against S21 at 6, 7.5 and 9 GHz | model | `signoff run` | 0.55 dB | 0.64 dB (ss_hot) | at most 1 dB (project row) | met |
+| model IIP3 against the band points at 6.3, 7.5 and 8.9 GHz | band, sweep_iip3 | `make sweep-iip3` | 1.36 dB (6.3 GHz) | 3.61 dB (ff_cold, 8.9 GHz) | within 1.5 dB (project's) | missed at 6.3 GHz at ss_hot, ss_cold and ff_cold and at 8.9 GHz at ff_cold |
 | transistors' desensitisation at the model's 1 dB point, blocker at 6 GHz | blocker | `make blocker` at 7d60791, an earlier core | 0.22 dB (at -12.2 dBm) | | within 1 dB of 1 dB | met on that core, not run on this one |
-| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | `signoff run` | +8.00 dBm | | at least -7 dBm | met |
-| model against the transistors on each mismatch sample | mismatch | `signoff run` | 0.035 dB (largest) | | at most 1.5 dB | met |
+| IIP3 of the model under mismatch, mean - 3 sigma | mismatch | `signoff run` | +7.26 dBm | | at least -7 dBm | met |
+| model against the transistors on each mismatch sample | mismatch | `signoff run` | 0.028 dB (largest) | | at most 1.5 dB | met |
 
 The power at tt splits by block as the operating point of the power bench
 gives it (extracted core):
 
 | block | current | power |
 |---|---|---|
-| M1 and the cascode M2 | 9.68 mA | 11.6 mW |
-| follower, returned through Lo | 7.95 mA | 9.5 mW |
+| M1 and the cascode M2 | 9.76 mA | 11.7 mW |
+| follower, returned through Lo | 7.63 mA | 9.2 mW |
 | CDS stage 1 (N1, P1) | 1.07 mA | 1.3 mW |
-| the pair's pMOS (its nMOS's 0.23 mA returns through X) | 0.47 mA | 0.6 mW |
+| the pair's pMOS (its nMOS's 0.30 mA returns through X) | 0.47 mA | 0.6 mW |
 | bias network, iref included | 0.48 mA | 0.6 mW |
-| total | 19.66 mA | 23.6 mW |
+| total | 19.44 mA | 23.3 mW |
 
-The power is 23.6 mW at tt (20.8, 19.6 and 26.7 mW at ss_hot, ss_cold and
+The power is 23.3 mW at tt (20.5, 19.3 and 26.5 mW at ss_hot, ss_cold and
 ff_cold) against a design budget of 15 mW. M1 takes 10 mA for the low-Q gate
 that holds the band's low edge and its compressive third-order term, and the
-follower runs four units over its bound of about twice the port's two-tone
-peak current into 50 ohm beside Lo, which keeps its own cubic at the port
-small; the two take 21.1 mW. The bias network is under 0.5 mA at tt. The budget's attempts and bound are in
+follower runs at its bound, about twice the port's two-tone peak current
+into 50 ohm beside Lo; the two take 21.4 mW. The bias network is under
+0.5 mA at tt (0.51 mA at ff_cold). The budget's attempts and bound are in
 `doc/attempts.rst` (power-budget) and its row in `signoff/pending`.
 
 The model and mismatch benches fit the model from block
@@ -131,7 +131,11 @@ fitted to; the band and the blocker hold the model to separate transistor
 runs (`doc/model.rst`).
 
 `make crossings` runs the short benches at the corners CI does not run and
-writes `doc/crossings.rst`. The datasheet, `doc/datasheet.rst`, gathers every
+writes `doc/crossings.rst`. NF misses its row of at most 5.0 dB at 85 C with
+a 1.26 V supply: 5.04, 5.07 and 5.07 dB at tt, ss and ff there (`make
+crossings`, extracted core). Four attempts to meet it are in
+`doc/attempts.rst` (nf at 85 C and 1.26 V), and the row stands in
+`signoff/pending`. The datasheet, `doc/datasheet.rst`, gathers every
 row at every corner with the curves, the model's band sweep beside the
 transistors' band points (`make sweep-iip3`, `doc/sweep_iip3.png`), the
 blocker run with its transistor check (`make blocker`, `doc/blocker.png`),
@@ -160,7 +164,7 @@ gdstk. The coils stay off the core as lumped models on its pins.
 ![KARDIS core](doc/kardis_core.png)
 
 The picture is made by `make picture` from the drawn layout. The core
-measures 287.4 by 220.1 um (63252 um2, the figure `kardis_core.area_um2` of
+measures 285.6 by 220.1 um (62847 um2, the figure `kardis_core.area_um2` of
 `signoff run signoff/kardis_core.toml`). M1 sits at the
 lower left corner inside a ptap guard ring, with its VG1 replica and two
 dummies beside it and the cascode to its right. The VSS pin lies on the bottom edge
@@ -197,7 +201,7 @@ counts.
 
 | device | units | core (um) | DRC | LVS |
 |---|---|---|---|---|
-| M1 and follower MF | 100 and 64 | 287.4 x 220.1 | no violation | 347 devices and 17 ports match |
+| M1 and follower MF | 100 and 60 | 285.6 x 220.1 | no violation | 345 devices and 17 ports match |
 | M1 | 60 | 265.2 x 220.1 | no violation | 289 devices and 17 ports match |
 | M1 | 140 | 306.0 x 220.1 | no violation | 369 devices and 17 ports match |
 | follower MF | 40 | 285.6 x 220.1 | no violation | 309 devices and 17 ports match |
@@ -245,11 +249,11 @@ that everything that failed is on the pending list.
 
 CI calls `.ci/run`, which builds from source, runs `make check` and
 `make datasheet`, and prints `signoff/pending`. On clean clones on 8 cores,
-with an empty HOME, two clones of b2a0eb4 ran it in 1198 s with `PYTHON_EXE`
-set (outside the project's folder, where signoff found no lock to compare)
-and in 1155 s without it (beside the project's lock, which it compared).
-`doc/datasheet.rst` is built from the second run; the first printed the same
-values for every row. Most of that time is the mismatch bench's 30 samples, run once
+with an empty HOME, it ran in 1353 s with `PYTHON_EXE` set (a clone of
+7733e80 outside the project's folder, where signoff found no lock to compare)
+and in 1382 s without it (0dd5c08, beside the project's lock, which it
+compared). `doc/datasheet.rst` is built from the run of 7733e80; the run of
+0dd5c08 printed the same values for every row. Most of that time is the mismatch bench's 30 samples, run once
 in the spec check and once more in the copy with the planted fault
 m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
 the mismatch bench's two-tones").
@@ -333,5 +337,5 @@ bugs.
 | fault | configuration | slip | row that fails |
 |---|---|---|---|
 | `m1_replica_full_size` | `signoff/kardis.toml` | the VG1 replica takes M1's 100 units, so M1 runs at 100 uA | `function_tt` |
-| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch`, not caught: the fault's copy reads -3.93 dBm mean - 3 sigma against -7 dBm (`.ci/run` of b2a0eb4), so it stands in `signoff/pending` |
+| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch`, not caught: the fault's copy reads -3.63 dBm mean - 3 sigma against -7 dBm (`.ci/run` of XXXXXXX), so it stands in `signoff/pending` |
 | `vbn2_replica_via` | `signoff/kardis_core.toml` | the via that closes the VBN2 replica diode left out of the layout script, so its gate floats | `lvs` |
