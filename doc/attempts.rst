@@ -277,9 +277,10 @@ one lowers the NF at ss, 1.26 V, 85 C by 0.12 dB, where lowering MN2's
 current by about the same share through MPM's width lowers it by 0.04 dB:
 at a fixed density the pair's gm falls in step with its current, at a lower
 density it falls less. Each fewer finger takes from the benefit at the
-port, and what returns it (a shorter Lg, a wider follower, a lower Lt)
-moves the tank that sets stage 1's input conductance, or the 6.3 GHz band
-point. After four attempts the row stays unmet at these crossings, at
+port (attempt 10 kept 5.75 dB), and in attempt 11 what returned it, a
+lower Lt among it, moved the tank that sets stage 1's input conductance.
+Attempt 9 kept the benefit and lowered the 6.3 GHz band point at ss_cold.
+After four attempts the row stays unmet at these crossings, at
 5.04, 5.07 and 5.07 dB at tt, ss and ff on the restored core (``make
 crossings``, ``doc/crossings.rst``), and stands in ``signoff/pending`` as
 ``crossing-nf-hot-high``.
