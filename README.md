@@ -253,7 +253,8 @@ ran it at the same time on 8 cores, with an empty HOME: 4562 s with
 `PYTHON_EXE` set (outside the project's folder, where signoff found no lock
 to compare) and 4610 s without it (beside the project's lock, which it
 compared). Run one at a time, earlier cores of the same benches took 1155 to
-1382 s. `doc/datasheet.rst` is built from the second run; the first printed
+1382 s. `doc/datasheet.rst` is built from the second run, by `make datasheet`
+at b63803d, which changed no circuit; the first run printed
 the same values for every row. Most of that time is the mismatch bench's 30 samples, run once
 in the spec check and once more in the copy with the planted fault
 m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
