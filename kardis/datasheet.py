@@ -18,8 +18,8 @@ from kardis import decks
 from kardis.crossings import corner_terms
 from kardis.datasheet_inputs import (STATISTIC, SheetError, blocker_curves, check_item, close,
                                      corners_of, desense_level, figure_beside, find_row, mean_and_sigma,
-                                     mismatch_samples, printed, read_band, read_blocker, read_crossings, read_modes,
-                                     read_pending,
+                                     mismatch_samples, number, printed, read_band, read_blocker, read_crossings,
+                                     read_modes, read_pending,
                                      read_report, read_sweep, read_text, read_trim, spec_rows, stale_inputs)
 from kardis.raw import RawFileError, read_raw
 from kardis.sweep import BAND_DISTANCE_DB
@@ -635,9 +635,15 @@ def crossing_noise_sentence(crossings, terms):
     missed = [row for row in judged if row["verdict"] == "missed"]
     met = [row for row in judged if row["verdict"] == "met"]
 
+    def value(row):
+        return number(row["value"].split()[0], f"the crossings page, row nf at {row['corner']}")
+
     def figure(row):
-        value, *unit = row["value"].split()
-        return f"{float(value):.2f}" + (f" {unit[0]}" if unit else "")
+        unit = row["value"].split()[1:]
+        return f"{value(row):.2f}" + (f" {unit[0]}" if unit else "")
+
+    if not judged and not failed:
+        raise SheetError("the crossings page holds no nf row and no failed run of the noise bench")
 
     head = ("At the crossings that ``make crossings`` runs on the extracted core beyond the four corners "
             "(``doc/crossings.rst``), ")
@@ -647,7 +653,7 @@ def crossing_noise_sentence(crossings, terms):
                      + joined([f"{row['corner']} ({terms.get(row['corner'], 'corner not described')}) with "
                                f"{figure(row)}" for row in missed]))
     if met:
-        highest = max(met, key=lambda row: float(row["value"].split()[0]))
+        highest = max(met, key=value)
         others = "crossing" if len(met) == 1 else counted(len(met), "crossing", "crossings").lower()
         words.append(f"it meets the row at the other {others}, with "
                      f"{figure(highest)} at most ({highest['corner']})" if missed else

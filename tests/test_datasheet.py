@@ -337,6 +337,10 @@ def test_crossings_page_gives_the_nf_row_in_words(tmp_path):
     assert "it meets the row at the other crossing, with 4.60 dB at most (sf)" in sentence
     with pytest.raises(SheetError, match="no run of the noise bench"):
         crossing_noise_sentence([row for row in rows if row["bench"] != "noise"], {})
+    with pytest.raises(SheetError, match="no nf row"):
+        crossing_noise_sentence([dict(rows[0], row="nf_mid")], {})
+    with pytest.raises(SheetError, match="is not a number"):
+        crossing_noise_sentence([dict(rows[0], value="n/a dB")], {})
 
 
 @pytest.mark.parametrize("old, new, message", [
