@@ -248,14 +248,12 @@ with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 CI calls `.ci/run`, which builds from source, runs `make check` and
-`make datasheet`, and prints `signoff/pending`. Two clean clones of fa7bad2
-ran it at the same time on 8 cores, with an empty HOME: 4562 s with
-`PYTHON_EXE` set (outside the project's folder, where signoff found no lock
-to compare) and 4610 s without it (beside the project's lock, which it
-compared). Run one at a time, earlier cores of the same benches took 1155 to
-1382 s. `doc/datasheet.rst` is built from the second run, by `make datasheet`
-at b63803d, which changed no circuit; the first run printed
-the same values for every row. Most of that time is the mismatch bench's 30 samples, run once
+`make datasheet`, and prints `signoff/pending`. Two clean clones of 22225dc
+ran it one after the other on 8 cores, with an empty HOME: 2856 s without
+`PYTHON_EXE` (beside the project's lock, which it compared) and 2518 s with
+it set (outside the project's folder, where signoff found no lock to
+compare). `doc/datasheet.rst` is built from the first run; the second
+printed the same values for every row. Most of that time is the mismatch bench's 30 samples, run once
 in the spec check and once more in the copy with the planted fault
 m1_replica_widened on 4 cores (`doc/design_notes.rst`, "CI's time went to
 the mismatch bench's two-tones").
@@ -339,5 +337,5 @@ bugs.
 | fault | configuration | slip | row that fails |
 |---|---|---|---|
 | `m1_replica_full_size` | `signoff/kardis.toml` | the VG1 replica takes M1's 100 units, so M1 runs at 100 uA | `function_tt` |
-| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch`, not caught: the fault's copy reads -3.57 dBm mean - 3 sigma against -7 dBm (`.ci/run` of fa7bad2), so it stands in `signoff/pending` |
+| `m1_replica_widened` | `signoff/kardis.toml` | the VG1 replica widened to ten units at the same current, so M1 runs at a tenth of its current and the CDS path adds to its third-order term; it moves the model's IIP3 | `iip3_mismatch`, not caught: the fault's copy reads -3.57 dBm mean - 3 sigma against -7 dBm (`.ci/run` of 22225dc), so it stands in `signoff/pending` |
 | `vbn2_replica_via` | `signoff/kardis_core.toml` | the via that closes the VBN2 replica diode left out of the layout script, so its gate floats | `lvs` |
